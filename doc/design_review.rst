@@ -1,0 +1,203 @@
+Design review
+=============
+
+We keep the review of our plan here as a short table of our own. The first
+table holds the twelve findings of the design review of the plan. The second
+section holds the cases of a second review of the plan. Each row names the
+test or run that covers it. Most of these tests and runs are not built yet,
+and each such row says so.
+
+Findings
+--------
+
+.. list-table:: Table 1. Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 500 ns ``linearize`` record has 19,201 points, and ngspice ``fft``
+       pads them to 32,768, so no bin falls on 2, 4, 6 or 10 MHz. IIP2 came
+       out at -23 dBm where +50 dBm was expected.
+     - high
+     - We read each tone with a single-bin DFT over exactly 19,200 samples,
+       dropping the last point, which repeats the first.
+     - Not built yet. Planned: unit test of the single-bin DFT on a synthetic
+       record (2 and 6 MHz at 40 mV, 4 MHz at 4 uV), each amplitude within
+       0.1 dB and the IM2 ratio within 0.5 dB.
+   * - 2
+     - Halving R_L in the layout takes about 6 dB off the gain. If the
+       worst-corner gain is 18 dB or more, spec:gain still passes, and LVS
+       does not compare resistor bodies of the same device.
+     - high
+     - The sizer predicts the faulted gain. A second fault entry judges the
+       extracted tile against our own gain prediction, and a miss of
+       spec:gain goes on the pending list. We never weaken the design to
+       catch a fault.
+     - Not built yet. Planned: fault entries spec:gain and the own gain
+       prediction on the extracted tile, with predicted and measured figures
+       in the fault report.
+   * - 3
+     - Dropping two M3a fingers lowers IIP2 by only 5 to 16 dB, so spec:iip2
+       may still pass with margin.
+     - high
+     - An lvs entry for the same patch catches it. The spec:iip2 entry stays,
+       and its miss is listed if it passes.
+     - Fault entry m3a_fingers, which fails lvs of mirror_array in every run
+       of ``signoff run signoff/mixer.toml``. The spec:iip2 entry needs the
+       mixer and is not built yet.
+   * - 4
+     - With I1 = 0.8 mA, I2a = 0.1 mA and N from 6 to 12, the switches get
+       I1 - N I2a: 0.2 mA at N = 6, zero at N = 8, -0.4 mA at N = 12. The
+       reviewers' probe at N = 8 left 0.04 mA in the switches and 2.43 mA of
+       supply.
+     - high
+     - We set N I2a = rho I1, with rho from the fitted g'm/I of M1 and M1a
+       (about 0.22), so the switches keep about 0.78 I1. Hard constraints
+       hold switch current, R_L headroom at 1.62 V with the cold resistor,
+       and supply current at every corner.
+     - Not built yet. Planned: sizing tests, one of which refuses N = 12 with
+       I2a = 0.1 mA and I1 = 0.8 mA, and a printout of switch current at every
+       corner.
+   * - 5
+     - The s-term of Eq. (A.16) holds C_N gm6a (1 - N). At N = 10 and
+       C_N = 1 pF it turns negative and the poles lie at +444 +/- j451 MHz,
+       while the net capacitance at C is still positive.
+     - high
+     - We size C_N from K inside a pole rule on the four-node model (A, B, C,
+       D), differential and common mode: every pole in the left half plane
+       with a damping ratio of 0.3 or more, at every corner and at the
+       smallest G1 of the LO cycle.
+     - Not built yet. Planned: pole test in the sizer with a case just past
+       the rule, and the stability bench (LO on, no RF, kick at node C) on
+       the extracted tile; see case 1 below.
+   * - 6
+     - If the N sweep may pick Eq. (7) or Eq. (9) after the fact, the proof
+       cannot fail.
+     - medium
+     - Each equation belongs to its own stage: Eq. (9) with Eq. (19) for the
+       tile, Eq. (7) for the summed-drain stage. The proof fails when a
+       sweep's optimum lies nearer the other equation's prediction.
+     - Not built yet. Planned: both N sweeps, each judged against its own
+       prediction.
+   * - 7
+     - A matched tile turns no IM2 into a differential output, so an N sweep
+       on the outputs reads zero at every N.
+     - medium
+     - We read the transconductor's 4 MHz common-mode current into A and B
+       with those nodes held, and confirm on the full tile with one fixed
+       mismatch sample kept across alterparam.
+     - Not built yet. Planned: the N-sweep study and its report.
+   * - 8
+     - The CI plan counted about 130 runs, but the fault entries bring it to
+       about 240. At 45 s an extracted run, that is 91 minutes on the 2 cores
+       every machine kind has.
+     - high
+     - We budget on 2 cores: 20 s or less per extracted two-tone run, bias RC
+       of 20 ns or less, runs from the operating point, and the spec:iip2
+       fault entry only with --release.
+     - Not built yet. Planned: CI time on 2 cores recorded with each change
+       to the benches, and one extracted two-tone run timed in the first
+       extraction issue.
+   * - 9
+     - In one 500 ns trnoise window the 2 MHz bin scatters by 5.6 dB and reads
+       2.5 dB low, and trnoise does not repeat.
+     - medium
+     - We average 4 windows over the bins from 6 to 14 MHz, for about 1 dB of
+       scatter, and count that in the budget.
+     - Not built yet. Planned: noise bench, its NF checked once against
+       .noise of the tile with the LO held and against a hand figure from
+       Eq. (23) and (24).
+   * - 10
+     - The NF bench and Eq. (23) and (24) need a source resistance, and the
+       ideal source has none.
+     - medium
+     - The noise bench uses a 50 Ohm differential source resistance, split
+       25 Ohm per leg, at 290 K.
+     - Not built yet. Planned: noise bench.
+   * - 11
+     - The MiM bottom plate is met3, so met3 routing under a MiM array shorts
+       to it or fails DRC.
+     - medium
+     - We route only on li1, met1 and met2 beneath a MiM array.
+     - Not built yet. Planned: DRC of the MiM arrays (not built yet) and of
+       the tile.
+   * - 12
+     - With a constant IREF the gain drops at ss and 125 C, since gm falls and
+       res_xhigh_po loses about a fifth of its value.
+     - medium
+     - A bias study sets the mirrored IREF against an on-tile constant-gm
+       reference and keeps the one with the larger worst-corner margin on
+       gain and supply current.
+     - Not built yet. Planned: bias study report at every corner, and the
+       crossings run; see case 2 below.
+
+Second review
+-------------
+
+.. list-table:: Table 2. Cases of the second review of the plan
+   :header-rows: 1
+   :widths: 4 26 16 8 28 18
+
+   * - Case
+     - Failing case
+     - Holds for the plan
+     - Probe
+     - Rule for the part when built
+     - Status
+   * - 1
+     - The stability bench fails only on output tones off the 2 MHz grid. A
+       C_N loop that oscillates after the kick and locks to the LO at
+       fLO/5 = 480 MHz sits on the grid, and so do its LO products, so an
+       oscillating tile passes. Our 500 ns DFT has no off-grid bin at all.
+     - Yes, by arithmetic reading: 480 MHz = 240 x 2 MHz, and its LO products
+       1920 and 2880 MHz lie on the grid too.
+     - None; arithmetic reading.
+     - After the kick decays, fail on any tone other than DC and multiples of
+       2.4 GHz, on or off the 2 MHz grid, read at nodes A to D and at OUTP and
+       OUTN, from a record that has off-grid bins (for example a longer window
+       or a denser DFT).
+     - not built yet, listed in signoff/pending under release1:benches
+   * - 2
+     - The rows reach -40 C only with fast devices at 1.98 V and 125 C only
+       with slow devices at 1.62 V, and never move the resistors on their own.
+       A tile with 12.5 dB of gain at ss_hot passes, but with R_L 15% low
+       there it has 11.1 dB, under the 12 dB limit, and the crossings study
+       only reports it. Fast, 125 C, 1.98 V is left out, and start-up is never
+       run at slow, -40 C, 1.62 V.
+     - Yes, by arithmetic reading: R_L 15% low costs 20 log10(0.85) =
+       -1.41 dB.
+     - None; arithmetic reading.
+     - The crossings become an own test that fails outside the
+       specification's limits. It includes fast, 125 C, 1.98 V, and the
+       resistors at their low and high values at each crossing. The sizer
+       sizes for the crossings. Any start-up bench also runs at slow, -40 C,
+       1.62 V.
+     - not built yet, listed in signoff/pending under release2:crossings
+   * - 3
+     - Only the IIP2 rows use mismatch samples, and mc200 runs only the
+       two-tone bench, which prints neither gain nor supply current. A direct
+       10 uA replica of M1 (0.8 mA in 40 um) is 0.5 um wide, with about 12 mV
+       of threshold spread at minimum length. With gm/I near 11 per volt the
+       current of M1 and M2 spreads about 13% at one sigma, so at 2.5 sigma
+       the 1.6 mA grows by about 0.5 mA and a tile at its 2.0 mA target
+       exceeds 2.5 mA. The opposite error lowers gain.
+     - Yes, and the probe shows it worse than the case says. The replica's
+       threshold spreads by 44 mV, not 12 mV, because the kit scales the
+       offset of a short, narrow device. M1's current spreads by 35% at one
+       sigma. At 2.5 sigma the current of M1 and M2 rises by 1.6 mA with a
+       replica each and by 2.3 mA with one shared replica, from the probe's
+       1.31 mA a side. The narrow replica also mirrors 131 times 10 uA
+       instead of 80 times.
+     - Replica probe in benches/probes, 200 samples at tt, 27 C, seed 1.
+     - The two-tone mismatch runs also print gain and mean supply current,
+       and an own check fails when any sample is outside the specification's
+       gain and supply-current limits. No extra runs are needed. The bias
+       study sizes the replica for mismatch and does not use a direct
+       0.5 um replica.
+     - not built yet, listed in signoff/pending under release1:mc200 and
+       release1:sizing

@@ -1,0 +1,3 @@
+pub mod layout;
+pub mod netlist;
+pub mod sizing;

@@ -1,0 +1,167 @@
+use std::fmt;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Nfet,
+    Pfet,
+}
+
+impl Kind {
+    pub fn model(self) -> &'static str {
+        match self {
+            Kind::Nfet => "sky130_fd_pr__nfet_01v8",
+            Kind::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+}
+
+/// Finger count and the drawn width and length of one finger, in um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DeviceSize {
+    pub fingers: u32,
+    pub width: f64,
+    pub length: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SizingError(pub String);
+
+impl fmt::Display for SizingError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for SizingError {}
+
+// The kit's smallest legal nfet_01v8 and pfet_01v8 finger.
+const MIN_WIDTH: f64 = 0.42;
+const MIN_LENGTH: f64 = 0.15;
+const GRID: f64 = 0.005;
+
+impl DeviceSize {
+    pub fn check(&self, device: &str) -> Result<(), SizingError> {
+        if self.fingers == 0 {
+            return Err(SizingError(format!("{device}: zero fingers")));
+        }
+        for (name, value, least) in [("width", self.width, MIN_WIDTH), ("length", self.length, MIN_LENGTH)] {
+            if !value.is_finite() || value <= 0.0 {
+                return Err(SizingError(format!("{device}: {name} {value} um is not positive")));
+            }
+            if value < least - 1e-9 {
+                return Err(SizingError(format!("{device}: {name} {value} um is under the kit's {least} um")));
+            }
+            if ((value / GRID).round() * GRID - value).abs() > 1e-9 {
+                return Err(SizingError(format!("{device}: {name} {value} um is off the 0.005 um grid")));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn width_nm(&self) -> i64 {
+        (self.width * 1000.0).round() as i64
+    }
+
+    pub fn length_nm(&self) -> i64 {
+        (self.length * 1000.0).round() as i64
+    }
+}
+
+/// The central cells' devices. One record feeds both the tiler and the netlister.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizing {
+    pub m3a: DeviceSize,
+    pub m4a: DeviceSize,
+    pub m5a: DeviceSize,
+    pub m6a: DeviceSize,
+    pub m3: DeviceSize,
+    pub m4: DeviceSize,
+    pub m5: DeviceSize,
+    pub m6: DeviceSize,
+}
+
+impl Sizing {
+    /// First-pass sizes before the sizer exists: N = 18 / 2 = 9.
+    pub fn first_pass() -> Sizing {
+        let diode = DeviceSize { fingers: 2, width: 1.0, length: 0.15 };
+        let mirror = DeviceSize { fingers: 18, width: 1.0, length: 0.15 };
+        let switch = DeviceSize { fingers: 8, width: 2.0, length: 0.15 };
+        Sizing {
+            m3a: mirror,
+            m4a: mirror,
+            m5a: diode,
+            m6a: diode,
+            m3: switch,
+            m4: switch,
+            m5: switch,
+            m6: switch,
+        }
+    }
+
+    pub fn check(&self) -> Result<(), SizingError> {
+        for (name, size) in self.devices() {
+            size.check(name)?;
+        }
+        Ok(())
+    }
+
+    pub fn devices(&self) -> [(&'static str, DeviceSize); 8] {
+        [
+            ("M3a", self.m3a),
+            ("M4a", self.m4a),
+            ("M5a", self.m5a),
+            ("M6a", self.m6a),
+            ("M3", self.m3),
+            ("M4", self.m4),
+            ("M5", self.m5),
+            ("M6", self.m6),
+        ]
+    }
+
+    /// Mirror ratio as drawn, fingers(M3a) / fingers(M5a).
+    pub fn mirror_ratio(&self) -> f64 {
+        self.m3a.fingers as f64 / self.m5a.fingers as f64
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn first_pass_is_legal() {
+        let sizing = Sizing::first_pass();
+        sizing.check().unwrap();
+        assert_eq!(sizing.mirror_ratio(), 9.0);
+    }
+
+    #[test]
+    fn zero_fingers_refused() {
+        let mut sizing = Sizing::first_pass();
+        sizing.m4a.fingers = 0;
+        let error = sizing.check().unwrap_err();
+        assert!(error.0.contains("M4a: zero fingers"), "{error}");
+    }
+
+    #[test]
+    fn negative_width_refused() {
+        let mut sizing = Sizing::first_pass();
+        sizing.m5.width = -2.0;
+        let error = sizing.check().unwrap_err();
+        assert!(error.0.contains("M5: width -2 um is not positive"), "{error}");
+    }
+
+    #[test]
+    fn limits_just_past() {
+        let size = DeviceSize { fingers: 1, width: 0.415, length: 0.15 };
+        assert!(size.check("M1").is_err());
+        let size = DeviceSize { fingers: 1, width: 0.42, length: 0.145 };
+        assert!(size.check("M1").is_err());
+        let size = DeviceSize { fingers: 1, width: 0.42, length: 0.15 };
+        assert!(size.check("M1").is_ok());
+        let size = DeviceSize { fingers: 1, width: 0.4225, length: 0.15 };
+        assert!(size.check("M1").is_err());
+        let size = DeviceSize { fingers: 1, width: f64::NAN, length: 0.15 };
+        assert!(size.check("M1").is_err());
+    }
+}

@@ -1,0 +1,27 @@
+# diode-mirror-sizer
+
+We size and lay out a 2.4 GHz double-balanced active mixer for a zero-IF receiver tile on SKY130 at 1.8 V. The mixer is a Gilbert cell whose auxiliary transconductors, mirrored into the main ones, cancel the common-mode IM2 and add to the fundamental. This repository holds the Rust tool that draws the cells and writes their netlists, the sign-off configuration and the design notes.
+
+So far the tool draws the two matched structures that set the IIP2:
+
+| cell | devices | ports |
+|---|---|---|
+| mirror_array | M3a, M4a, M5a, M6a, pfet_01v8 | A B C D VDD |
+| switching_quad | M3, M4, M5, M6, nfet_01v8 | A B LOP LON OUTP OUTN VSS |
+
+doc/cells.rst describes them and doc/design_review.rst keeps the review of the plan.
+
+## Set-up
+
+```sh
+make        # GDS into build/gds, LVS netlists into build/netlist
+make test   # cargo test, then signoff run signoff/mixer.toml
+```
+
+The project needs:
+
+- Rust with cargo, and GNU make.
+- `signoff`, the machine's sign-off command, which runs KLayout, Magic and netgen on the sky130A kit under `$PDK_ROOT`.
+- ngspice for the probes in benches/probes.
+
+Only a run of `signoff run signoff/mixer.toml` whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `.ci/run` runs `make test` with an empty HOME, prints that list and fails on SIGNOFF FAIL or ERROR.
