@@ -191,3 +191,6 @@ Known limits
   route these nodes directly.
 - The gate bars are poly strapped with li1 and contacted over every
   gate. Their resistance is not yet in a bench.
+- A row that ends in a drain gives that drain's net the dummy's outer
+  diffusion as well. In the mirror array that adds junction capacitance to
+  C and D, where C_N will connect, and to A and B.

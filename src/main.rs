@@ -13,24 +13,18 @@ fn run(arguments: &[String]) -> Result<(), String> {
     };
     let sizing = Sizing::first_pass();
     let output = PathBuf::from(output);
+    let (spec, text) = match cell.as_str() {
+        "mirror_array" => (cells::mirror(&sizing), netlist::mirror_array(&sizing)),
+        "switching_quad" => (cells::quad(&sizing), netlist::switching_quad(&sizing)),
+        _ => return Err(format!("no cell {cell}\n{USAGE}")),
+    };
     match view.as_str() {
         "gds" => {
-            let spec = match cell.as_str() {
-                "mirror_array" => cells::mirror(&sizing),
-                "switching_quad" => cells::quad(&sizing),
-                _ => return Err(format!("no cell {cell}\n{USAGE}")),
-            }
-            .map_err(|error| error.to_string())?;
-            let drawn = array::draw(&spec)?;
+            let drawn = array::draw(&spec.map_err(|error| error.to_string())?)?;
             gds::write(&drawn, &output)
         }
         "netlist" => {
-            let text = match cell.as_str() {
-                "mirror_array" => netlist::mirror_array(&sizing),
-                "switching_quad" => netlist::switching_quad(&sizing),
-                _ => return Err(format!("no cell {cell}\n{USAGE}")),
-            }
-            .map_err(|error| error.to_string())?;
+            let text = text.map_err(|error| error.to_string())?;
             std::fs::write(&output, text).map_err(|error| format!("writing {}: {error}", output.display()))
         }
         _ => Err(USAGE.into()),

@@ -49,10 +49,14 @@ impl DeviceSize {
                 return Err(SizingError(format!("{device}: {name} {value} um is not positive")));
             }
             if value < least - 1e-9 {
-                return Err(SizingError(format!("{device}: {name} {value} um is under the kit's {least} um")));
+                return Err(SizingError(format!(
+                    "{device}: {name} {value} um is under the kit's {least} um"
+                )));
             }
             if ((value / GRID).round() * GRID - value).abs() > 1e-9 {
-                return Err(SizingError(format!("{device}: {name} {value} um is off the 0.005 um grid")));
+                return Err(SizingError(format!(
+                    "{device}: {name} {value} um is off the 0.005 um grid"
+                )));
             }
         }
         Ok(())
@@ -83,9 +87,21 @@ pub struct Sizing {
 impl Sizing {
     /// First-pass sizes before the sizer exists: N = 18 / 2 = 9.
     pub fn first_pass() -> Sizing {
-        let diode = DeviceSize { fingers: 2, width: 1.0, length: 0.15 };
-        let mirror = DeviceSize { fingers: 18, width: 1.0, length: 0.15 };
-        let switch = DeviceSize { fingers: 8, width: 2.0, length: 0.15 };
+        let diode = DeviceSize {
+            fingers: 2,
+            width: 1.0,
+            length: 0.15,
+        };
+        let mirror = DeviceSize {
+            fingers: 18,
+            width: 1.0,
+            length: 0.15,
+        };
+        let switch = DeviceSize {
+            fingers: 8,
+            width: 2.0,
+            length: 0.15,
+        };
         Sizing {
             m3a: mirror,
             m4a: mirror,
@@ -153,15 +169,35 @@ mod tests {
 
     #[test]
     fn limits_just_past() {
-        let size = DeviceSize { fingers: 1, width: 0.415, length: 0.15 };
+        let size = DeviceSize {
+            fingers: 1,
+            width: 0.415,
+            length: 0.15,
+        };
         assert!(size.check("M1").is_err());
-        let size = DeviceSize { fingers: 1, width: 0.42, length: 0.145 };
+        let size = DeviceSize {
+            fingers: 1,
+            width: 0.42,
+            length: 0.145,
+        };
         assert!(size.check("M1").is_err());
-        let size = DeviceSize { fingers: 1, width: 0.42, length: 0.15 };
+        let size = DeviceSize {
+            fingers: 1,
+            width: 0.42,
+            length: 0.15,
+        };
         assert!(size.check("M1").is_ok());
-        let size = DeviceSize { fingers: 1, width: 0.4225, length: 0.15 };
+        let size = DeviceSize {
+            fingers: 1,
+            width: 0.4225,
+            length: 0.15,
+        };
         assert!(size.check("M1").is_err());
-        let size = DeviceSize { fingers: 1, width: f64::NAN, length: 0.15 };
+        let size = DeviceSize {
+            fingers: 1,
+            width: f64::NAN,
+            length: 0.15,
+        };
         assert!(size.check("M1").is_err());
     }
 }

@@ -22,17 +22,36 @@ fn covered(cell: &Cell, layer: Layer, rect: &Rect) -> bool {
 #[test]
 fn fingers_match_the_record() {
     let sizing = Sizing::first_pass();
-    for (cell, devices) in [(mirror(&sizing), cells::mirror_devices(&sizing)), (quad(&sizing), cells::quad_devices(&sizing))] {
+    for (cell, devices) in [
+        (mirror(&sizing), cells::mirror_devices(&sizing)),
+        (quad(&sizing), cells::quad_devices(&sizing)),
+    ] {
         for device in devices {
             let gates: Vec<_> = cell.gates_of(device.name).collect();
             assert_eq!(gates.len() as u32, device.size.fingers, "{} fingers", device.name);
             for gate in gates {
                 assert_eq!(gate.rect.width(), device.size.length_nm(), "{} length", device.name);
                 assert_eq!(gate.rect.height(), device.size.width_nm(), "{} width", device.name);
-                assert!(covered(&cell, Layer::Poly, &gate.rect), "{} gate has no poly", device.name);
-                assert!(covered(&cell, Layer::Diff, &gate.rect), "{} gate has no diffusion", device.name);
-                let strip = cell.on(Layer::Diff).find(|d| d.intersection(&gate.rect).is_some()).unwrap();
-                assert_eq!(strip.height(), device.size.width_nm(), "{} diffusion height", device.name);
+                assert!(
+                    covered(&cell, Layer::Poly, &gate.rect),
+                    "{} gate has no poly",
+                    device.name
+                );
+                assert!(
+                    covered(&cell, Layer::Diff, &gate.rect),
+                    "{} gate has no diffusion",
+                    device.name
+                );
+                let strip = cell
+                    .on(Layer::Diff)
+                    .find(|d| d.intersection(&gate.rect).is_some())
+                    .unwrap();
+                assert_eq!(
+                    strip.height(),
+                    device.size.width_nm(),
+                    "{} diffusion height",
+                    device.name
+                );
             }
         }
     }
@@ -65,8 +84,17 @@ fn every_row_ends_in_dummies() {
             let mut gates: Vec<_> = cell.gates.iter().filter(|gate| gate.row == row).collect();
             gates.sort_by_key(|gate| gate.rect.x0);
             assert!(gates.len() > 2);
-            assert!(gates[0].device.is_none(), "{} row {row} starts with {:?}", cell.name, gates[0].device);
-            assert!(gates.last().unwrap().device.is_none(), "{} row {row} ends in a device", cell.name);
+            assert!(
+                gates[0].device.is_none(),
+                "{} row {row} starts with {:?}",
+                cell.name,
+                gates[0].device
+            );
+            assert!(
+                gates.last().unwrap().device.is_none(),
+                "{} row {row} ends in a device",
+                cell.name
+            );
             assert!(gates[1..gates.len() - 1].iter().all(|gate| gate.device.is_some()));
         }
     }
@@ -102,8 +130,14 @@ fn other_finger_counts_stay_common_centroid() {
         sizing.m6a.fingers = diode_fingers;
         let spec = cells::mirror(&sizing).unwrap_or_else(|error| panic!("{mirror_fingers}/{diode_fingers}: {error}"));
         let cell = array::draw(&spec).unwrap();
-        assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64, "{mirror_fingers}/{diode_fingers}");
-        assert!(centroid_gap(&cell, "M5a", "M6a") <= GRID as f64, "{mirror_fingers}/{diode_fingers}");
+        assert!(
+            centroid_gap(&cell, "M3a", "M4a") <= GRID as f64,
+            "{mirror_fingers}/{diode_fingers}"
+        );
+        assert!(
+            centroid_gap(&cell, "M5a", "M6a") <= GRID as f64,
+            "{mirror_fingers}/{diode_fingers}"
+        );
         assert_eq!(cell.gates_of("M3a").count() as u32, mirror_fingers);
         assert_eq!(cell.gates_of("M6a").count() as u32, diode_fingers);
     }
@@ -113,10 +147,25 @@ fn other_finger_counts_stay_common_centroid() {
 fn centroid_gap_sees_a_moved_finger() {
     let sizing = Sizing::first_pass();
     let mut cell = mirror(&sizing);
-    let index = cell.gates.iter().position(|gate| gate.device.as_deref() == Some("M4a")).unwrap();
-    cell.gates[index].rect = cell.gates[index].rect.moved(2000, 0);
+    let index = cell
+        .gates
+        .iter()
+        .position(|gate| gate.device.as_deref() == Some("M4a"))
+        .unwrap();
+    let home = cell.gates[index].rect;
+
+    // One finger moved across, then up, each read in both orders
+    for (dx, dy) in [(2000, 0), (0, 2000), (-2000, 0), (0, -2000)] {
+        cell.gates[index].rect = home.moved(dx, dy);
+        assert!(centroid_gap(&cell, "M3a", "M4a") > GRID as f64, "{dx} {dy}");
+        assert!(centroid_gap(&cell, "M4a", "M3a") > GRID as f64, "{dx} {dy}");
+    }
+
+    // One of 18 fingers moved 95 nm shifts the centroid 5.3 nm, just past one grid step
+    cell.gates[index].rect = home.moved(95, 0);
     assert!(centroid_gap(&cell, "M3a", "M4a") > GRID as f64);
-    assert!(centroid_gap(&cell, "M4a", "M3a") > GRID as f64);
+    cell.gates[index].rect = home.moved(90, 0);
+    assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64);
 }
 
 // REFUSED RECORDS
@@ -159,11 +208,19 @@ fn unmatched_records_refused() {
 #[test]
 fn every_port_is_a_pin_on_metal() {
     let sizing = Sizing::first_pass();
-    for (cell, ports) in [(mirror(&sizing), cells::MIRROR_PORTS.to_vec()), (quad(&sizing), cells::QUAD_PORTS.to_vec())] {
+    for (cell, ports) in [
+        (mirror(&sizing), cells::MIRROR_PORTS.to_vec()),
+        (quad(&sizing), cells::QUAD_PORTS.to_vec()),
+    ] {
         let names: Vec<&str> = cell.pins.iter().map(|pin| pin.net.as_str()).collect();
         assert_eq!(names, ports);
         for pin in &cell.pins {
-            assert!(covered(&cell, pin.layer, &pin.rect), "{} pin {} is off its metal", cell.name, pin.net);
+            assert!(
+                covered(&cell, pin.layer, &pin.rect),
+                "{} pin {} is off its metal",
+                cell.name,
+                pin.net
+            );
         }
     }
 }
@@ -174,7 +231,12 @@ fn everything_on_the_grid() {
     for cell in [mirror(&sizing), quad(&sizing)] {
         for shape in &cell.shapes {
             let r = shape.rect;
-            assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % GRID == 0), "{:?} {:?} off grid", shape.layer, r);
+            assert!(
+                [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % GRID == 0),
+                "{:?} {:?} off grid",
+                shape.layer,
+                r
+            );
         }
     }
 }

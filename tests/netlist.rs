@@ -7,7 +7,12 @@ use mirror_sizer::sizing::Sizing;
 fn summary(text: &str) -> Result<Vec<String>, String> {
     let mut lines = text.lines();
     let header = lines.next().ok_or("empty netlist")?;
-    let ports: Vec<&str> = header.strip_prefix(".subckt ").ok_or(format!("no .subckt line: {header}"))?.split_whitespace().skip(1).collect();
+    let ports: Vec<&str> = header
+        .strip_prefix(".subckt ")
+        .ok_or(format!("no .subckt line: {header}"))?
+        .split_whitespace()
+        .skip(1)
+        .collect();
     let mut devices: BTreeMap<String, (String, u32)> = BTreeMap::new();
     let mut ended = false;
     for line in lines {
@@ -19,7 +24,10 @@ fn summary(text: &str) -> Result<Vec<String>, String> {
         let [instance, drain, gate, source, body, model, width, length] = fields[..] else {
             return Err(format!("unparsed line: {line}"));
         };
-        let (device, _) = instance.strip_prefix('X').and_then(|name| name.rsplit_once('_')).ok_or(format!("bad instance {instance}"))?;
+        let (device, _) = instance
+            .strip_prefix('X')
+            .and_then(|name| name.rsplit_once('_'))
+            .ok_or(format!("bad instance {instance}"))?;
         let rest = format!("{model} {drain} {gate} {source} {body} {width} {length}");
         let entry = devices.entry(device.to_string()).or_insert((rest.clone(), 0));
         if entry.0 != rest {
@@ -39,7 +47,11 @@ fn summary(text: &str) -> Result<Vec<String>, String> {
 
 fn case(name: &str) -> Vec<String> {
     let path = format!("{}/tests/cases/{name}.devices", env!("CARGO_MANIFEST_DIR"));
-    std::fs::read_to_string(path).unwrap().lines().map(String::from).collect()
+    std::fs::read_to_string(path)
+        .unwrap()
+        .lines()
+        .map(String::from)
+        .collect()
 }
 
 #[test]

@@ -37,10 +37,22 @@ pub fn draw(spec: &ArraySpec) -> Result<Cell, String> {
         let high = row.tracks.iter().map(|t| t.1 + half_track).max().unwrap();
         (bounds.y0.min(low), bounds.y1.max(high), bounds.x0)
     };
-    let pitch = rows.iter().map(|row| { let (y0, y1, _) = extent(row); y1 - y0 }).max().unwrap() + ROW_GAP;
+    let pitch = rows
+        .iter()
+        .map(|row| {
+            let (y0, y1, _) = extent(row);
+            y1 - y0
+        })
+        .max()
+        .unwrap()
+        + ROW_GAP;
     let left = rows.iter().map(|row| extent(row).2).min().unwrap();
     let strap_x = |net: &str| -> Result<i64, String> {
-        let k = spec.ports.iter().position(|port| port == net).ok_or(format!("net {net} is not a port of {}", spec.name))?;
+        let k = spec
+            .ports
+            .iter()
+            .position(|port| port == net)
+            .ok_or(format!("net {net} is not a port of {}", spec.name))?;
         Ok(left - STRAP_CLEAR - (spec.ports.len() - 1 - k) as i64 * STRAP_PITCH)
     };
     let mut vias: Vec<(String, i64)> = Vec::new();
@@ -51,7 +63,10 @@ pub fn draw(spec: &ArraySpec) -> Result<Cell, String> {
         for (net, y) in &row.tracks {
             let x = strap_x(net)?;
             let reach = VIA2 / 2 + MET2_OVER_VIA2_ONE_WAY;
-            cell.add(Layer::Met2, Rect::new(x - reach, y + dy - half_track, row.right, y + dy + half_track));
+            cell.add(
+                Layer::Met2,
+                Rect::new(x - reach, y + dy - half_track, row.right, y + dy + half_track),
+            );
             cell.add(Layer::Via2, Rect::centred(x, y + dy, VIA2, VIA2));
             vias.push((net.clone(), y + dy));
         }
@@ -64,7 +79,13 @@ pub fn draw(spec: &ArraySpec) -> Result<Cell, String> {
     }
 
     // GUARD RING
-    let inner = Rect::new(strap_x(&spec.ports[0])? - STRAP_WIDTH / 2, 0, cell.bounds().unwrap().x1, top).grow(RING_CLEAR);
+    let inner = Rect::new(
+        strap_x(&spec.ports[0])? - STRAP_WIDTH / 2,
+        0,
+        cell.bounds().unwrap().x1,
+        top,
+    )
+    .grow(RING_CLEAR);
     let ring_centre_top = inner.y1 + RING_WIDTH / 2;
     ring(&mut cell, spec.kind, inner);
 
@@ -78,9 +99,21 @@ pub fn draw(spec: &ArraySpec) -> Result<Cell, String> {
             low = Some(low.map_or(ring_centre_top, |y| y.min(ring_centre_top)));
         }
         let low = low.ok_or(format!("port {port} of {} reaches no row", spec.name))?;
-        cell.add(Layer::Met3, Rect::new(x - STRAP_WIDTH / 2, low - VIA2 / 2 - MET3_OVER_VIA2, x + STRAP_WIDTH / 2, pin_top));
+        cell.add(
+            Layer::Met3,
+            Rect::new(
+                x - STRAP_WIDTH / 2,
+                low - VIA2 / 2 - MET3_OVER_VIA2,
+                x + STRAP_WIDTH / 2,
+                pin_top,
+            ),
+        );
         let rect = Rect::new(x - STRAP_WIDTH / 2, pin_top - PIN_LENGTH, x + STRAP_WIDTH / 2, pin_top);
-        cell.pins.push(Pin { net: port.clone(), layer: Layer::Met3, rect });
+        cell.pins.push(Pin {
+            net: port.clone(),
+            layer: Layer::Met3,
+            rect,
+        });
     }
     Ok(cell)
 }
@@ -116,20 +149,63 @@ fn ring(cell: &mut Cell, kind: Kind, inner: Rect) {
         let start = a + (b - a - span) / 2 / GRID * GRID;
         for k in 0..count {
             let p = start + k * (size + space) + size / 2;
-            let rect = if horizontal { Rect::centred(p, fixed, size, size) } else { Rect::centred(fixed, p, size, size) };
+            let rect = if horizontal {
+                Rect::centred(p, fixed, size, size)
+            } else {
+                Rect::centred(fixed, p, size, size)
+            };
             cell.add(layer, rect);
         }
     };
     for (layer, size, space) in [(Layer::Licon, LICON, LICON_SPACE), (Layer::Mcon, MCON, MCON_SPACE)] {
-        along(cell, layer, size, space, outer.x0 + margin, outer.x1 - margin, inner.y0 - w / 2, true);
-        along(cell, layer, size, space, outer.x0 + margin, outer.x1 - margin, inner.y1 + w / 2, true);
-        along(cell, layer, size, space, outer.y0 + margin, outer.y1 - margin, inner.x0 - w / 2, false);
-        along(cell, layer, size, space, outer.y0 + margin, outer.y1 - margin, inner.x1 + w / 2, false);
+        along(
+            cell,
+            layer,
+            size,
+            space,
+            outer.x0 + margin,
+            outer.x1 - margin,
+            inner.y0 - w / 2,
+            true,
+        );
+        along(
+            cell,
+            layer,
+            size,
+            space,
+            outer.x0 + margin,
+            outer.x1 - margin,
+            inner.y1 + w / 2,
+            true,
+        );
+        along(
+            cell,
+            layer,
+            size,
+            space,
+            outer.y0 + margin,
+            outer.y1 - margin,
+            inner.x0 - w / 2,
+            false,
+        );
+        along(
+            cell,
+            layer,
+            size,
+            space,
+            outer.y0 + margin,
+            outer.y1 - margin,
+            inner.x1 + w / 2,
+            false,
+        );
     }
 }
 
 fn body_stack(cell: &mut Cell, x: i64, y: i64) {
     cell.add(Layer::Via1, Rect::centred(x, y, VIA1, VIA1));
-    cell.add(Layer::Met2, Rect::centred(x, y, VIA2 + 2 * MET2_OVER_VIA2_ONE_WAY, VIA2 + 2 * MET3_OVER_VIA2));
+    cell.add(
+        Layer::Met2,
+        Rect::centred(x, y, VIA2 + 2 * MET2_OVER_VIA2_ONE_WAY, VIA2 + 2 * MET3_OVER_VIA2),
+    );
     cell.add(Layer::Via2, Rect::centred(x, y, VIA2, VIA2));
 }

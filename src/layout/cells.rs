@@ -18,7 +18,15 @@ pub struct Device {
 }
 
 pub fn mirror_devices(sizing: &Sizing) -> Vec<Device> {
-    let pfet = |name, size, drain, gate| Device { name, kind: Kind::Pfet, size, drain, gate, source: "VDD", body: "VDD" };
+    let pfet = |name, size, drain, gate| Device {
+        name,
+        kind: Kind::Pfet,
+        size,
+        drain,
+        gate,
+        source: "VDD",
+        body: "VDD",
+    };
     vec![
         pfet("M3a", sizing.m3a, "A", "D"),
         pfet("M4a", sizing.m4a, "B", "C"),
@@ -28,7 +36,15 @@ pub fn mirror_devices(sizing: &Sizing) -> Vec<Device> {
 }
 
 pub fn quad_devices(sizing: &Sizing) -> Vec<Device> {
-    let nfet = |name, size, drain, gate, source| Device { name, kind: Kind::Nfet, size, drain, gate, source, body: "VSS" };
+    let nfet = |name, size, drain, gate, source| Device {
+        name,
+        kind: Kind::Nfet,
+        size,
+        drain,
+        gate,
+        source,
+        body: "VSS",
+    };
     vec![
         nfet("M3", sizing.m3, "OUTP", "LOP", "A"),
         nfet("M4", sizing.m4, "OUTN", "LON", "A"),
@@ -77,7 +93,10 @@ pub fn mirror(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
     let lower: Vec<u32> = devices.iter().map(|device| device.size.fingers / 2).collect();
     let total: u32 = lower.iter().sum();
     if total % 2 != 0 {
-        return Err(SizingError(format!("{} fingers in the lower half do not fill two equal rows", total)));
+        return Err(SizingError(format!(
+            "{} fingers in the lower half do not fill two equal rows",
+            total
+        )));
     }
     let per_row = total / 2;
 
@@ -126,7 +145,9 @@ pub fn mirror(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
         let mut units: Vec<Unit> = ends.first().map(|&k| Unit::Half(k)).into_iter().collect();
         let tail = ends.get(1).map(|&k| Unit::Half(k));
         for _ in 0..(per_row - ends.len() as u32) / 2 {
-            let k = next.next().ok_or(SizingError("the mirror's pairs ran out before the rows were full".into()))?;
+            let k = next.next().ok_or(SizingError(
+                "the mirror's pairs ran out before the rows were full".into(),
+            ))?;
             units.push(Unit::Pair(k));
         }
         units.extend(tail);
@@ -136,7 +157,9 @@ pub fn mirror(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
         if top(&units[0]) == top(&units[last]) {
             let swap = (1..last)
                 .find(|&j| top(&units[j]) != top(&units[0]) && matches!(units[last], Unit::Pair(_)))
-                .ok_or(SizingError("a mirror row has fingers on one bar only, so one bar cannot leave the row".into()))?;
+                .ok_or(SizingError(
+                    "a mirror row has fingers on one bar only, so one bar cannot leave the row".into(),
+                ))?;
             units.swap(swap, last);
         }
         rows.push(units);
@@ -144,7 +167,11 @@ pub fn mirror(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
     if next.next().is_some() {
         return Err(SizingError("the mirror's pairs do not fit two rows".into()));
     }
-    let mut turned: Vec<Vec<Unit>> = rows.iter().rev().map(|units| units.iter().rev().copied().collect()).collect();
+    let mut turned: Vec<Vec<Unit>> = rows
+        .iter()
+        .rev()
+        .map(|units| units.iter().rev().copied().collect())
+        .collect();
     rows.append(&mut turned);
 
     let mut specs = Vec::new();
@@ -163,7 +190,10 @@ pub fn mirror(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
 fn mirror_row(devices: &[Device], size: DeviceSize, units: &[Unit]) -> Result<RowSpec, SizingError> {
     let mut regions: Vec<String> = Vec::new();
     let mut fingers: Vec<Finger> = Vec::new();
-    let finger = |k: usize| Finger { device: devices[k].name.into(), gate: devices[k].gate.into() };
+    let finger = |k: usize| Finger {
+        device: devices[k].name.into(),
+        gate: devices[k].gate.into(),
+    };
     for (position, unit) in units.iter().enumerate() {
         match *unit {
             Unit::Half(k) if position == 0 => {
@@ -221,9 +251,16 @@ pub fn quad(sizing: &Sizing) -> Result<ArraySpec, SizingError> {
     let mut forward_regions = vec!["A".to_string()];
     for _ in 0..count / 2 {
         for device in order {
-            forward_fingers.push(Finger { device: device.name.into(), gate: device.gate.into() });
+            forward_fingers.push(Finger {
+                device: device.name.into(),
+                gate: device.gate.into(),
+            });
             let last = forward_regions.last().unwrap().clone();
-            let next = if device.source == last { device.drain } else { device.source };
+            let next = if device.source == last {
+                device.drain
+            } else {
+                device.source
+            };
             forward_regions.push(next.into());
         }
     }

@@ -6,13 +6,26 @@ use super::geometry::{Cell, Rect};
 
 // A fixed date keeps rebuilt GDS byte for byte equal.
 fn fixed_date() -> GdsDateTimes {
-    let date = GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
-    GdsDateTimes { modified: date.clone(), accessed: date }
+    let date = GdsDateTime {
+        year: 70,
+        month: 1,
+        day: 1,
+        hour: 0,
+        minute: 0,
+        second: 0,
+    };
+    GdsDateTimes {
+        modified: date.clone(),
+        accessed: date,
+    }
 }
 
 fn boundary((layer, datatype): (i16, i16), rect: &Rect) -> Result<GdsElement, String> {
     let point = |x: i64, y: i64| -> Result<GdsPoint, String> {
-        Ok(GdsPoint::new(i32::try_from(x).map_err(|_| "coordinate out of range")?, i32::try_from(y).map_err(|_| "coordinate out of range")?))
+        Ok(GdsPoint::new(
+            i32::try_from(x).map_err(|_| "coordinate out of range")?,
+            i32::try_from(y).map_err(|_| "coordinate out of range")?,
+        ))
     };
     let xy = vec![
         point(rect.x0, rect.y0)?,
@@ -21,7 +34,12 @@ fn boundary((layer, datatype): (i16, i16), rect: &Rect) -> Result<GdsElement, St
         point(rect.x0, rect.y1)?,
         point(rect.x0, rect.y0)?,
     ];
-    Ok(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }))
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy,
+        ..Default::default()
+    }))
 }
 
 pub fn library(cell: &Cell) -> Result<GdsLibrary, String> {
@@ -31,7 +49,10 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary, String> {
         structure.elems.push(boundary(shape.layer.drawing(), &shape.rect)?);
     }
     for pin in &cell.pins {
-        let (label, pin_purpose) = pin.layer.label_and_pin().ok_or(format!("pin {} is not on a routing layer", pin.net))?;
+        let (label, pin_purpose) = pin
+            .layer
+            .label_and_pin()
+            .ok_or(format!("pin {} is not on a routing layer", pin.net))?;
         structure.elems.push(boundary(pin_purpose, &pin.rect)?);
         let (x, y) = pin.rect.centre2();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
@@ -49,5 +70,7 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary, String> {
 }
 
 pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
-    library(cell)?.save(path).map_err(|error| format!("writing {}: {error:?}", path.display()))
+    library(cell)?
+        .save(path)
+        .map_err(|error| format!("writing {}: {error:?}", path.display()))
 }

@@ -11,7 +11,12 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Rect {
-        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
     }
 
     /// Box of width w and height h centred on (x, y); both sizes must be even in nm.
@@ -36,7 +41,12 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
     }
 
     pub fn intersection(&self, other: &Rect) -> Option<Rect> {
@@ -85,7 +95,10 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str) -> Cell {
-        Cell { name: name.to_string(), ..Default::default() }
+        Cell {
+            name: name.to_string(),
+            ..Default::default()
+        }
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -93,7 +106,10 @@ impl Cell {
     }
 
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)
+        self.shapes
+            .iter()
+            .filter(move |shape| shape.layer == layer)
+            .map(|shape| &shape.rect)
     }
 
     pub fn bounds(&self) -> Option<Rect> {
@@ -105,16 +121,24 @@ impl Cell {
             self.add(shape.layer, shape.rect.moved(dx, dy));
         }
         for pin in other.pins {
-            self.pins.push(Pin { rect: pin.rect.moved(dx, dy), ..pin });
+            self.pins.push(Pin {
+                rect: pin.rect.moved(dx, dy),
+                ..pin
+            });
         }
         for gate in other.gates {
-            self.gates.push(Gate { rect: gate.rect.moved(dx, dy), ..gate });
+            self.gates.push(Gate {
+                rect: gate.rect.moved(dx, dy),
+                ..gate
+            });
         }
     }
 
     /// Gates of one device, dummies excluded.
     pub fn gates_of<'a>(&'a self, device: &'a str) -> impl Iterator<Item = &'a Gate> + 'a {
-        self.gates.iter().filter(move |gate| gate.device.as_deref() == Some(device))
+        self.gates
+            .iter()
+            .filter(move |gate| gate.device.as_deref() == Some(device))
     }
 
     /// Twice the mean gate centre of a device.
@@ -137,7 +161,11 @@ mod tests {
     #[test]
     fn centroid_by_hand() {
         let mut cell = Cell::new("hand");
-        let gate = |device: Option<&str>, x0: i64, y0: i64| Gate { device: device.map(String::from), row: 0, rect: Rect::new(x0, y0, x0 + 150, y0 + 1000) };
+        let gate = |device: Option<&str>, x0: i64, y0: i64| Gate {
+            device: device.map(String::from),
+            row: 0,
+            rect: Rect::new(x0, y0, x0 + 150, y0 + 1000),
+        };
         cell.gates.push(gate(Some("M1"), 0, 0));
         cell.gates.push(gate(Some("M1"), 1000, 3000));
         cell.gates.push(gate(Some("M2"), 400, 1000));

@@ -79,7 +79,10 @@ impl RowSpec {
         }
         for finger in &self.fingers {
             if finger.gate != self.top && finger.gate != self.bottom {
-                return Err(format!("{} has gate net {}, which is on neither bar", finger.device, finger.gate));
+                return Err(format!(
+                    "{} has gate net {}, which is on neither bar",
+                    finger.device, finger.gate
+                ));
             }
         }
         let first = self.side(&self.fingers[0]);
@@ -89,7 +92,10 @@ impl RowSpec {
         }
         let least = 2 * DIFF_OVER_LICON_ONE_WAY + LICON;
         if self.width < least {
-            return Err(format!("width {} nm is under {} nm, the least that takes a contact", self.width, least));
+            return Err(format!(
+                "width {} nm is under {} nm, the least that takes a contact",
+                self.width, least
+            ));
         }
         Ok(())
     }
@@ -157,7 +163,12 @@ impl RowSpec {
         let licons = (width - 2 * DIFF_OVER_LICON_ONE_WAY + LICON_SPACE) / (LICON + LICON_SPACE);
         let licon_span = licons * LICON + (licons - 1) * LICON_SPACE;
         let licon_y0 = (width - licon_span) / 2;
-        let strip = Rect::new(0, licon_y0 - LI_OVER_LICON_ONE_WAY, 0, licon_y0 + licon_span + LI_OVER_LICON_ONE_WAY);
+        let strip = Rect::new(
+            0,
+            licon_y0 - LI_OVER_LICON_ONE_WAY,
+            0,
+            licon_y0 + licon_span + LI_OVER_LICON_ONE_WAY,
+        );
         let mcons = (strip.height() + MCON_SPACE) / (MCON + MCON_SPACE);
         let mcon_span = mcons * MCON + (mcons - 1) * MCON_SPACE;
         let mcon_y0 = strip.y0 + (strip.height() - mcon_span) / 2;
@@ -169,7 +180,10 @@ impl RowSpec {
                 let y = licon_y0 + k * (LICON + LICON_SPACE);
                 cell.add(Layer::Licon, Rect::new(x - LICON / 2, y, x + LICON / 2, y + LICON));
             }
-            cell.add(Layer::Li, Rect::new(x - LI_WIDTH / 2, strip.y0, x + LI_WIDTH / 2, strip.y1));
+            cell.add(
+                Layer::Li,
+                Rect::new(x - LI_WIDTH / 2, strip.y0, x + LI_WIDTH / 2, strip.y1),
+            );
             if j == 0 || j == count {
                 continue;
             }
@@ -177,7 +191,10 @@ impl RowSpec {
                 let y = mcon_y0 + k * (MCON + MCON_SPACE);
                 cell.add(Layer::Mcon, Rect::new(x - MCON / 2, y, x + MCON / 2, y + MCON));
             }
-            cell.add(Layer::Met1, Rect::new(x - STRIP_WIDTH / 2, strip_y0, x + STRIP_WIDTH / 2, strip_y1));
+            cell.add(
+                Layer::Met1,
+                Rect::new(x - STRIP_WIDTH / 2, strip_y0, x + STRIP_WIDTH / 2, strip_y1),
+            );
             let y = track_y(net);
             cell.add(Layer::Via1, Rect::centred(x, y, VIA1, VIA1));
         }
@@ -203,7 +220,11 @@ impl RowSpec {
             };
             cell.add(Layer::Poly, Rect::new(x0, y0, x0 + length, y1));
             let device = (i > 0 && i < count - 1).then(|| self.fingers[i - 1].device.clone());
-            cell.gates.push(Gate { device, row: 0, rect: Rect::new(x0, 0, x0 + length, width) });
+            cell.gates.push(Gate {
+                device,
+                row: 0,
+                rect: Rect::new(x0, 0, x0 + length, width),
+            });
         }
 
         // GATE BARS AND DUMMY HEADS
@@ -217,7 +238,10 @@ impl RowSpec {
             for i in first..=last {
                 if gate_sides[i] == side {
                     let x = gate_centre2(i) / 2;
-                    cell.add(Layer::Licon, Rect::new(x - LICON / 2, licon_y, x + LICON / 2, licon_y + LICON));
+                    cell.add(
+                        Layer::Licon,
+                        Rect::new(x - LICON / 2, licon_y, x + LICON / 2, licon_y + LICON),
+                    );
                 }
             }
             let npc = Rect::new(xa - LICON / 2, licon_y, xb + LICON / 2, licon_y + LICON).grow(NPC_OVER_LICON);
@@ -233,7 +257,11 @@ impl RowSpec {
             let jog_x = if leaves_left { region_x(0) } else { region_x(count) };
             let xa = gate_centre2(first) / 2 - LICON / 2 - LI_OVER_LICON_ONE_WAY;
             let xb = gate_centre2(last) / 2 + LICON / 2 + LI_OVER_LICON_ONE_WAY;
-            let (xa, xb) = if leaves_left { (jog_x - MCON / 2, xb) } else { (xa, jog_x + MCON / 2) };
+            let (xa, xb) = if leaves_left {
+                (jog_x - MCON / 2, xb)
+            } else {
+                (xa, jog_x + MCON / 2)
+            };
             cell.add(Layer::Li, Rect::new(xa, licon_y, xb, licon_y + LICON));
             bar_li.push((side, jog_x, licon_y));
         }
@@ -241,7 +269,10 @@ impl RowSpec {
             let side = gate_sides[i];
             let licon_y = head(&mut cell, side, i, i);
             let (xa, xb) = (region_x(j_outer.min(j_inner)), region_x(j_outer.max(j_inner)));
-            cell.add(Layer::Li, Rect::new(xa - LI_WIDTH / 2, licon_y, xb + LI_WIDTH / 2, licon_y + LICON));
+            cell.add(
+                Layer::Li,
+                Rect::new(xa - LI_WIDTH / 2, licon_y, xb + LI_WIDTH / 2, licon_y + LICON),
+            );
             for j in [j_outer, j_inner] {
                 let x = region_x(j);
                 let (ya, yb) = match side {
@@ -259,7 +290,10 @@ impl RowSpec {
                 Side::Bottom => &self.bottom,
             };
             let y = track_y(net);
-            cell.add(Layer::Mcon, Rect::new(x - MCON / 2, licon_y, x + MCON / 2, licon_y + MCON));
+            cell.add(
+                Layer::Mcon,
+                Rect::new(x - MCON / 2, licon_y, x + MCON / 2, licon_y + MCON),
+            );
             let reach = VIA1 / 2 + MET_OVER_VIA1_ONE_WAY;
             let (ya, yb) = if y < licon_y {
                 (y - reach, licon_y + LICON + MET1_OVER_MCON_ONE_WAY)

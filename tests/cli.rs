@@ -1,0 +1,47 @@
+use std::process::Command;
+
+fn tool() -> Command {
+    Command::new(env!("CARGO_BIN_EXE_diode-mirror-sizer"))
+}
+
+#[test]
+fn writes_both_views() {
+    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-cli-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    for cell in ["mirror_array", "switching_quad"] {
+        let gds = folder.join(format!("{cell}.gds"));
+        let spice = folder.join(format!("{cell}.spice"));
+        assert!(tool()
+            .args(["gds", cell, gds.to_str().unwrap()])
+            .status()
+            .unwrap()
+            .success());
+        assert!(tool()
+            .args(["netlist", cell, spice.to_str().unwrap()])
+            .status()
+            .unwrap()
+            .success());
+        let library = gds21::GdsLibrary::open(&gds).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        assert_eq!(library.structs[0].name, cell);
+        assert!(std::fs::read_to_string(&spice)
+            .unwrap()
+            .starts_with(&format!(".subckt {cell} ")));
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn unknown_cell_or_view_fails() {
+    for arguments in [
+        ["gds", "mixer_tile", "out.gds"],
+        ["netlist", "mixer_tile", "out.spice"],
+        ["lef", "mirror_array", "out.lef"],
+    ] {
+        let output = tool().args(arguments).output().unwrap();
+        assert!(!output.status.success(), "{arguments:?}");
+        assert!(String::from_utf8_lossy(&output.stderr).contains("diode-mirror-sizer:"));
+    }
+    let output = tool().arg("gds").output().unwrap();
+    assert!(!output.status.success());
+}
