@@ -169,35 +169,15 @@ mod tests {
 
     #[test]
     fn limits_just_past() {
-        let size = DeviceSize {
+        let size = |width, length| DeviceSize {
             fingers: 1,
-            width: 0.415,
-            length: 0.15,
+            width,
+            length,
         };
-        assert!(size.check("M1").is_err());
-        let size = DeviceSize {
-            fingers: 1,
-            width: 0.42,
-            length: 0.145,
-        };
-        assert!(size.check("M1").is_err());
-        let size = DeviceSize {
-            fingers: 1,
-            width: 0.42,
-            length: 0.15,
-        };
-        assert!(size.check("M1").is_ok());
-        let size = DeviceSize {
-            fingers: 1,
-            width: 0.4225,
-            length: 0.15,
-        };
-        assert!(size.check("M1").is_err());
-        let size = DeviceSize {
-            fingers: 1,
-            width: f64::NAN,
-            length: 0.15,
-        };
-        assert!(size.check("M1").is_err());
+        assert!(size(0.415, 0.15).check("M1").is_err());
+        assert!(size(0.42, 0.145).check("M1").is_err());
+        assert!(size(0.42, 0.15).check("M1").is_ok());
+        assert!(size(0.4225, 0.15).check("M1").is_err());
+        assert!(size(f64::NAN, 0.15).check("M1").is_err());
     }
 }

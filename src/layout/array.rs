@@ -157,47 +157,16 @@ fn ring(cell: &mut Cell, kind: Kind, inner: Rect) {
             cell.add(layer, rect);
         }
     };
+    let edges = [
+        (outer.x0, outer.x1, inner.y0 - w / 2, true),
+        (outer.x0, outer.x1, inner.y1 + w / 2, true),
+        (outer.y0, outer.y1, inner.x0 - w / 2, false),
+        (outer.y0, outer.y1, inner.x1 + w / 2, false),
+    ];
     for (layer, size, space) in [(Layer::Licon, LICON, LICON_SPACE), (Layer::Mcon, MCON, MCON_SPACE)] {
-        along(
-            cell,
-            layer,
-            size,
-            space,
-            outer.x0 + margin,
-            outer.x1 - margin,
-            inner.y0 - w / 2,
-            true,
-        );
-        along(
-            cell,
-            layer,
-            size,
-            space,
-            outer.x0 + margin,
-            outer.x1 - margin,
-            inner.y1 + w / 2,
-            true,
-        );
-        along(
-            cell,
-            layer,
-            size,
-            space,
-            outer.y0 + margin,
-            outer.y1 - margin,
-            inner.x0 - w / 2,
-            false,
-        );
-        along(
-            cell,
-            layer,
-            size,
-            space,
-            outer.y0 + margin,
-            outer.y1 - margin,
-            inner.x1 + w / 2,
-            false,
-        );
+        for (a, b, fixed, horizontal) in edges {
+            along(cell, layer, size, space, a + margin, b - margin, fixed, horizontal);
+        }
     }
 }
 
