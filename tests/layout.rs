@@ -162,10 +162,14 @@ fn centroid_gap_sees_a_moved_finger() {
     }
 
     // One of 18 fingers moved 95 nm shifts the centroid 5.3 nm, just past one grid step
-    cell.gates[index].rect = home.moved(95, 0);
-    assert!(centroid_gap(&cell, "M3a", "M4a") > GRID as f64);
-    cell.gates[index].rect = home.moved(90, 0);
-    assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64);
+    for (dx, dy) in [(95, 0), (0, 95)] {
+        cell.gates[index].rect = home.moved(dx, dy);
+        assert!(centroid_gap(&cell, "M3a", "M4a") > GRID as f64, "{dx} {dy}");
+    }
+    for (dx, dy) in [(90, 0), (0, 90)] {
+        cell.gates[index].rect = home.moved(dx, dy);
+        assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64, "{dx} {dy}");
+    }
 }
 
 // REFUSED RECORDS
