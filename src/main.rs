@@ -1,32 +1,213 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use mirror_sizer::characterise::{self, Bias, Specification};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist;
-use mirror_sizer::sizing::Sizing;
+use mirror_sizer::sizing::{Kind, Sizing};
+use mirror_sizer::spice::Simulator;
 
-const USAGE: &str = "usage: diode-mirror-sizer gds|netlist mirror_array|switching_quad OUTPUT";
+const USAGE: &str = "usage:
+  diode-mirror-sizer gds|netlist mirror_array|switching_quad OUTPUT
+  diode-mirror-sizer characterise [-j N] [--limits FILE] [--output DIR]
+  diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
+                            [--limits FILE] [--sweeps DIR]
+  diode-mirror-sizer compare-gm [--limits FILE] [--sweeps DIR]
+  diode-mirror-sizer report [--limits FILE] [--sweeps DIR] OUTPUT";
 
-fn run(arguments: &[String]) -> Result<(), String> {
-    let [view, cell, output] = arguments else {
-        return Err(USAGE.into());
-    };
+const LIMITS: &str = "signoff/mixer.limits.toml";
+const SWEEPS: &str = "build/characterisation";
+
+/// `--name value` pairs and the bare words left over.
+struct Options {
+    pairs: Vec<(String, String)>,
+    words: Vec<String>,
+}
+
+impl Options {
+    fn parse(arguments: &[String], names: &[&str]) -> Result<Options, String> {
+        let mut pairs = Vec::new();
+        let mut words = Vec::new();
+        let mut rest = arguments.iter();
+        while let Some(argument) = rest.next() {
+            if argument.starts_with('-') {
+                if !names.contains(&argument.as_str()) {
+                    return Err(format!("unknown option {argument}\n{USAGE}"));
+                }
+                let value = rest.next().ok_or(format!("{argument} needs a value\n{USAGE}"))?;
+                if pairs.iter().any(|(name, _)| name == argument) {
+                    return Err(format!("{argument} is given twice"));
+                }
+                pairs.push((argument.clone(), value.clone()));
+            } else {
+                words.push(argument.clone());
+            }
+        }
+        Ok(Options { pairs, words })
+    }
+
+    fn get(&self, name: &str) -> Option<&str> {
+        self.pairs
+            .iter()
+            .find(|(key, _)| key == name)
+            .map(|(_, value)| value.as_str())
+    }
+
+    fn path(&self, name: &str, default: &str) -> PathBuf {
+        PathBuf::from(self.get(name).unwrap_or(default))
+    }
+
+    fn number(&self, name: &str) -> Result<Option<f64>, String> {
+        self.get(name)
+            .map(|text| {
+                text.parse::<f64>()
+                    .ok()
+                    .filter(|value| value.is_finite())
+                    .ok_or(format!("{name} {text} is not a number"))
+            })
+            .transpose()
+    }
+
+    fn required(&self, name: &str) -> Result<f64, String> {
+        self.number(name)?.ok_or(format!("{name} is required\n{USAGE}"))
+    }
+}
+
+fn view(view: &str, cell: &str, output: &Path) -> Result<(), String> {
     let sizing = Sizing::first_pass();
-    let output = PathBuf::from(output);
-    let (spec, text) = match cell.as_str() {
+    let (spec, text) = match cell {
         "mirror_array" => (cells::mirror(&sizing), netlist::mirror_array(&sizing)),
         "switching_quad" => (cells::quad(&sizing), netlist::switching_quad(&sizing)),
         _ => return Err(format!("no cell {cell}\n{USAGE}")),
     };
-    match view.as_str() {
+    match view {
         "gds" => {
             let drawn = array::draw(&spec.map_err(|error| error.to_string())?)?;
-            gds::write(&drawn, &output)
+            gds::write(&drawn, output)
         }
         "netlist" => {
             let text = text.map_err(|error| error.to_string())?;
-            std::fs::write(&output, text).map_err(|error| format!("writing {}: {error}", output.display()))
+            std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()))
         }
+        _ => Err(USAGE.into()),
+    }
+}
+
+fn characterise(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["-j", "--limits", "--output"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let cores = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let jobs = match options.get("-j") {
+        Some(text) => text
+            .parse::<usize>()
+            .ok()
+            .filter(|&count| count > 0)
+            .ok_or(format!("-j {text} is not a positive count"))?,
+        None => cores,
+    };
+    let output = options.path("--output", SWEEPS);
+    let report = |line: &str| eprintln!("{line}");
+    let summary = characterise::characterise(
+        &options.path("--limits", LIMITS),
+        &output,
+        jobs,
+        cores,
+        &Simulator::default(),
+        &report,
+    )?;
+    eprintln!(
+        "characterise: {} corners in {:.1} s on {} jobs, into {}",
+        summary.corners.len(),
+        summary.wall_seconds,
+        summary.jobs,
+        output.display()
+    );
+    Ok(())
+}
+
+fn taylor(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(
+        arguments,
+        &[
+            "--corner", "--device", "--width", "--length", "--vds", "--vgs", "--id", "--limits", "--sweeps",
+        ],
+    )?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    specification.library()?;
+    let corner = specification.corner(
+        options
+            .get("--corner")
+            .ok_or(format!("--corner is required\n{USAGE}"))?,
+    )?;
+    let kind = match options.get("--device") {
+        Some("nfet_01v8") => Kind::Nfet,
+        Some("pfet_01v8") => Kind::Pfet,
+        Some(other) => return Err(format!("--device {other} is neither nfet_01v8 nor pfet_01v8")),
+        None => return Err(format!("--device is required\n{USAGE}")),
+    };
+    let finger = characterise::find_finger(
+        &characterise::fingers(&Sizing::first_pass()),
+        kind,
+        options.required("--width")?,
+        options.required("--length")?,
+    )?;
+    let bias = match (options.number("--vgs")?, options.number("--id")?) {
+        (Some(vgs), None) => Bias::Vgs(vgs),
+        (None, Some(id)) => Bias::Current(id),
+        _ => return Err(format!("give one of --vgs and --id\n{USAGE}")),
+    };
+    let folder = options.path("--sweeps", SWEEPS).join(&corner.name);
+    let fit = characterise::coefficients(&folder, &finger, options.required("--vds")?, bias)?;
+    println!("vgs = {:.6e}", fit.vgs);
+    println!("id = {:.6e}", fit.id);
+    println!("gm = {:.6e}", fit.gm);
+    println!("gm2 = {:.6e}", fit.gm2);
+    println!("gm3 = {:.6e}", fit.gm3);
+    Ok(())
+}
+
+fn compare_gm(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--limits", "--sweeps"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let comparisons = characterise::compare_gm(&options.path("--limits", LIMITS), &options.path("--sweeps", SWEEPS))?;
+    let mut failures = 0;
+    for comparison in &comparisons {
+        println!("{comparison}");
+        failures += comparison.judge().is_err() as usize;
+    }
+    if failures > 0 {
+        return Err(format!(
+            "{failures} fitted gm values are more than {}% from the operating point",
+            characterise::GM_TOLERANCE * 100.0
+        ));
+    }
+    println!("gm check: pass");
+    Ok(())
+}
+
+fn report(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--limits", "--sweeps"])?;
+    let [output] = &options.words[..] else {
+        return Err(USAGE.into());
+    };
+    let text = characterise::report(&options.path("--limits", LIMITS), &options.path("--sweeps", SWEEPS))?;
+    std::fs::write(output, text).map_err(|error| format!("writing {output}: {error}"))
+}
+
+fn run(arguments: &[String]) -> Result<(), String> {
+    match arguments {
+        [command, rest @ ..] if command == "characterise" => characterise(rest),
+        [command, rest @ ..] if command == "taylor" => taylor(rest),
+        [command, rest @ ..] if command == "compare-gm" => compare_gm(rest),
+        [command, rest @ ..] if command == "report" => report(rest),
+        [kind, cell, output] => view(kind, cell, Path::new(output)),
         _ => Err(USAGE.into()),
     }
 }

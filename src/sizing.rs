@@ -13,6 +13,13 @@ impl Kind {
             Kind::Pfet => "sky130_fd_pr__pfet_01v8",
         }
     }
+
+    pub fn device(self) -> &'static str {
+        match self {
+            Kind::Nfet => "nfet_01v8",
+            Kind::Pfet => "pfet_01v8",
+        }
+    }
 }
 
 /// Finger count and the drawn width and length of one finger, in um.
@@ -22,6 +29,42 @@ pub struct DeviceSize {
     pub width: f64,
     pub length: f64,
 }
+
+/// W and L of one passive unit, in um.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Plate {
+    pub width: f64,
+    pub length: f64,
+}
+
+impl Plate {
+    /// The kit's fixed-width res_xhigh_po device of this width, which Magic extracts.
+    pub fn resistor_model(&self) -> String {
+        format!(
+            "sky130_fd_pr__res_xhigh_po_{}",
+            format!("{:.2}", self.width).replace('.', "p")
+        )
+    }
+}
+
+/// The unit finger of the characterisation.
+pub const UNIT_FINGER: DeviceSize = DeviceSize {
+    fingers: 1,
+    width: 1.0,
+    length: 0.15,
+};
+
+/// One res_xhigh_po segment of R_L and the gate resistors, about 3 kOhm.
+pub const RESISTOR_UNIT: Plate = Plate {
+    width: 1.41,
+    length: 2.0,
+};
+
+/// One cap_mim_m3_1 plate of C_N and C_L, about 0.2 pF.
+pub const CAPACITOR_UNIT: Plate = Plate {
+    width: 10.0,
+    length: 10.0,
+};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct SizingError(pub String);

@@ -11,17 +11,21 @@ So far the tool draws the two matched structures that set the IIP2:
 
 doc/cells.rst describes them and doc/design_review.rst keeps the review of the plan.
 
+The sizer will start from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the unit fingers of nfet_01v8 and pfet_01v8, and every other finger the tile draws, at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
+
 ## Set-up
 
 ```sh
-make        # GDS into build/gds, LVS netlists into build/netlist
-make test   # cargo test, then signoff run signoff/mixer.toml
+make        # GDS into build/gds, LVS netlists into build/netlist, sweeps into build/characterisation
+make test   # cargo test, the fit checks, then signoff run signoff/mixer.toml
+make doc    # the generated tables of doc/characterisation.rst
 ```
 
 The project needs:
 
 - Rust with cargo, and GNU make.
 - `signoff`, the machine's sign-off command, which runs KLayout, Magic and netgen on the sky130A kit under `$PDK_ROOT`.
-- ngspice for the probes in benches/probes.
+- ngspice, for the characterisation and the probes in benches/probes.
+- python3 with numpy, for the independent check of the fits. `make PYTHON=...` picks another interpreter.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `.ci/run` runs `make test` with an empty HOME, prints that list and fails on SIGNOFF FAIL or ERROR.
