@@ -118,23 +118,7 @@ fn nokit_refused() {
     assert!(error.contains("kit nokit"), "{error}");
     let error = characterise::characterise(&path, &folder, 1, 1, &Simulator::default(), &|_| {}).unwrap_err();
     assert!(error.contains("kit nokit"), "{error}");
-    let (passed, _, stderr) = tool(&[
-        "taylor",
-        "--limits",
-        path.to_str().unwrap(),
-        "--corner",
-        "tt",
-        "--device",
-        "nfet_01v8",
-        "--width",
-        "1",
-        "--length",
-        "0.15",
-        "--vds",
-        "0.9",
-        "--vgs",
-        "0.7",
-    ]);
+    let (passed, _, stderr) = taylor(&["--limits", path.to_str().unwrap(), "--vds", "0.9", "--vgs", "0.7"]);
     assert!(!passed && stderr.contains("kit nokit"), "{stderr}");
 }
 
@@ -177,11 +161,10 @@ fn synthetic_sweeps(name: &str) -> PathBuf {
     folder
 }
 
-fn taylor(sweeps: &Path, bias: &[&str]) -> (bool, String, String) {
+/// The unit nfet at tt, with the sweeps, limits and bias that the case gives.
+fn taylor(rest: &[&str]) -> (bool, String, String) {
     let mut arguments = vec![
         "taylor",
-        "--sweeps",
-        sweeps.to_str().unwrap(),
         "--corner",
         "tt",
         "--device",
@@ -191,14 +174,23 @@ fn taylor(sweeps: &Path, bias: &[&str]) -> (bool, String, String) {
         "--length",
         "0.15",
     ];
-    arguments.extend_from_slice(bias);
+    arguments.extend_from_slice(rest);
     tool(&arguments)
+}
+
+/// taylor on the stored sweeps in one folder.
+fn taylor_on(sweeps: &Path, bias: &[&str]) -> (bool, String, String) {
+    let arguments: Vec<&str> = ["--sweeps", sweeps.to_str().unwrap()]
+        .into_iter()
+        .chain(bias.iter().copied())
+        .collect();
+    taylor(&arguments)
 }
 
 #[test]
 fn taylor_gives_the_square_law_back() {
     let sweeps = synthetic_sweeps("square");
-    let (passed, stdout, stderr) = taylor(&sweeps, &["--vds", "0.9", "--vgs", "0.9"]);
+    let (passed, stdout, stderr) = taylor_on(&sweeps, &["--vds", "0.9", "--vgs", "0.9"]);
     assert!(passed, "{stderr}");
     let k = K * (1.0 + MODULATION * 0.9);
     assert!(close(printed(&stdout, "gm2"), k, 1e-3), "{stdout}");
@@ -210,10 +202,10 @@ fn taylor_gives_the_square_law_back() {
 
     // By current, and between two swept drain voltages
     let current = k * 0.04;
-    let (passed, stdout, stderr) = taylor(&sweeps, &["--vds", "0.9", "--id", &current.to_string()]);
+    let (passed, stdout, stderr) = taylor_on(&sweeps, &["--vds", "0.9", "--id", &current.to_string()]);
     assert!(passed, "{stderr}");
     assert!((printed(&stdout, "vgs") - 0.65).abs() < 1e-6, "{stdout}");
-    let (passed, stdout, stderr) = taylor(&sweeps, &["--vds", "0.45", "--vgs", "0.9"]);
+    let (passed, stdout, stderr) = taylor_on(&sweeps, &["--vds", "0.45", "--vgs", "0.9"]);
     assert!(passed, "{stderr}");
     assert!(
         close(printed(&stdout, "gm2"), K * (1.0 + MODULATION * 0.45), 1e-3),
@@ -242,7 +234,7 @@ fn taylor_refuses_bad_biases() {
         ),
         (&["--vds", "0.9"][..], "give one of --vgs and --id"),
     ] {
-        let (passed, _, stderr) = taylor(&sweeps, bias);
+        let (passed, _, stderr) = taylor_on(&sweeps, bias);
         assert!(!passed && stderr.contains(message), "{bias:?}: {stderr}");
     }
 }
