@@ -317,7 +317,7 @@ impl Sweeps {
                 let vgs = (index as i64 * GATE_STEP_MV) as f64 / 1000.0;
                 if (row[0] - vgs).abs() > 1e-6 || (row[1] - vds).abs() > 1e-6 {
                     return Err(format!(
-                        "{name}: row {} holds vgs {} V and vds {} V where the sweep puts {vgs} V and {vds} V",
+                        "{name}: line {} holds vgs {} V and vds {} V where the sweep puts {vgs} V and {vds} V",
                         step * points + index + 2,
                         row[0],
                         row[1]
@@ -810,7 +810,7 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
     list_table(
         &mut text,
         &format!(
-            "Unit passives: {} with L = {} um, and cap_mim_m3_1 of {} um by {} um",
+            "Unit passives, {} of L = {} um and cap_mim_m3_1 of {} um by {} um",
             RESISTOR_UNIT.resistor_model().trim_start_matches("sky130_fd_pr__"),
             RESISTOR_UNIT.length,
             CAPACITOR_UNIT.width,

@@ -217,25 +217,16 @@ fn taylor_gives_the_square_law_back() {
 fn taylor_refuses_bad_biases() {
     let sweeps = synthetic_sweeps("biases");
     for (bias, message) in [
-        (
-            &["--vds", "0.9", "--vgs", "1.79"][..],
-            "ends inside the 20 mV fit window around 1.79 V",
-        ),
-        (&["--vds", "0.9", "--vgs", "2.0"][..], "bias 2 V is outside the sweep"),
-        (
-            &["--vds", "1.9", "--vgs", "0.9"][..],
-            "vds 1.9 V is outside the swept 0.1 V to 1.8 V",
-        ),
-        (&["--vds", "0.9", "--id", "1"][..], "current 1 A is outside the sweep"),
-        (&["--vds", "0.9", "--vgs", "nan"][..], "--vgs nan is not a number"),
-        (
-            &["--vds", "0.9", "--vgs", "0.9", "--id", "1e-5"][..],
-            "give one of --vgs and --id",
-        ),
-        (&["--vds", "0.9"][..], "give one of --vgs and --id"),
+        ("--vds 0.9 --vgs 1.79", "ends inside the 20 mV fit window around 1.79 V"),
+        ("--vds 0.9 --vgs 2.0", "bias 2 V is outside the sweep"),
+        ("--vds 1.9 --vgs 0.9", "vds 1.9 V is outside the swept 0.1 V to 1.8 V"),
+        ("--vds 0.9 --id 1", "current 1 A is outside the sweep"),
+        ("--vds 0.9 --vgs nan", "--vgs nan is not a number"),
+        ("--vds 0.9 --vgs 0.9 --id 1e-5", "give one of --vgs and --id"),
+        ("--vds 0.9", "give one of --vgs and --id"),
     ] {
-        let (passed, _, stderr) = taylor_on(&sweeps, bias);
-        assert!(!passed && stderr.contains(message), "{bias:?}: {stderr}");
+        let (passed, _, stderr) = taylor_on(&sweeps, &bias.split_whitespace().collect::<Vec<_>>());
+        assert!(!passed && stderr.contains(message), "{bias}: {stderr}");
     }
 }
 
@@ -253,65 +244,23 @@ fn taylor_refuses_unknown_names() {
     ];
     for (rest, message) in [
         (
-            &[
-                "--corner",
-                "slow",
-                "--device",
-                "nfet_01v8",
-                "--width",
-                "1",
-                "--length",
-                "0.15",
-            ][..],
+            "--corner slow --device nfet_01v8 --width 1 --length 0.15",
             "unknown corner slow",
         ),
+        ("--corner tt --device nmos --width 1 --length 0.15", "--device nmos"),
         (
-            &["--corner", "tt", "--device", "nmos", "--width", "1", "--length", "0.15"][..],
-            "--device nmos",
-        ),
-        (
-            &[
-                "--corner",
-                "tt",
-                "--device",
-                "nfet_01v8",
-                "--width",
-                "3",
-                "--length",
-                "0.15",
-            ][..],
+            "--corner tt --device nfet_01v8 --width 3 --length 0.15",
             "no nfet_01v8 finger of W = 3 um",
         ),
+        ("--corner ss_hot --device nfet_01v8 --width 1 --length 0.15", "no sweep"),
         (
-            &[
-                "--corner",
-                "ss_hot",
-                "--device",
-                "nfet_01v8",
-                "--width",
-                "1",
-                "--length",
-                "0.15",
-            ][..],
-            "no sweep",
-        ),
-        (
-            &[
-                "--corner",
-                "tt",
-                "--device",
-                "pfet_01v8",
-                "--width",
-                "1",
-                "--length",
-                "0.15",
-            ][..],
+            "--corner tt --device pfet_01v8 --width 1 --length 0.15",
             "pfet_01v8_w1_l0.15.dat",
         ),
     ] {
-        let arguments: Vec<&str> = base.iter().chain(rest).copied().collect();
+        let arguments: Vec<&str> = base.into_iter().chain(rest.split_whitespace()).collect();
         let (passed, _, stderr) = tool(&arguments);
-        assert!(!passed && stderr.contains(message), "{rest:?}: {stderr}");
+        assert!(!passed && stderr.contains(message), "{rest}: {stderr}");
     }
 }
 
@@ -343,7 +292,7 @@ fn garbled_sweeps_refused() {
         (
             60,
             " 5.0e-02  2.0e-01  1.0e-12",
-            "row 60 holds vgs 0.05 V and vds 0.2 V",
+            "line 60 holds vgs 0.05 V and vds 0.2 V",
         ),
     ] {
         let error = corrupt(number, text);
