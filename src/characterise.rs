@@ -532,6 +532,14 @@ pub fn characterise(
     let specification = Specification::read(limits)?;
     let library = specification.library()?;
     let fingers = fingers(&Sizing::first_pass());
+
+    // Drop the old summary first, so that a run that fails part-way leaves make
+    // nothing to take as up to date.
+    let path = output.join("summary.toml");
+    if path.exists() {
+        std::fs::remove_file(&path).map_err(|error| format!("removing {}: {error}", path.display()))?;
+    }
+
     let start = Instant::now();
     let jobs = jobs.clamp(1, specification.corners.len());
     let next = AtomicUsize::new(0);
@@ -574,7 +582,6 @@ pub fn characterise(
         wall_seconds: start.elapsed().as_secs_f64(),
         corners,
     };
-    let path = output.join("summary.toml");
     std::fs::write(&path, summary.to_toml()).map_err(|error| format!("writing {}: {error}", path.display()))?;
     Ok(summary)
 }

@@ -487,3 +487,14 @@ fn typical_corner_against_hand_figures() {
         "{stored}"
     );
 }
+
+#[test]
+fn failed_run_leaves_no_summary() {
+    let output = scratch("stale");
+    std::fs::write(output.join("summary.toml"), "kit = \"sky130\"\n").unwrap();
+    let missing = Simulator {
+        program: "/nonexistent/ngspice".into(),
+    };
+    assert!(characterise::characterise(&limits(), &output, 2, 2, &missing, &|_| {}).is_err());
+    assert!(!output.join("summary.toml").exists());
+}
