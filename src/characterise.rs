@@ -34,6 +34,13 @@ pub const LIBRARY: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 
 // CORNERS
 
+/// A TOML number, written with or without a decimal point.
+fn number(value: &toml::Value) -> Option<f64> {
+    value
+        .as_float()
+        .or_else(|| value.as_integer().map(|whole| whole as f64))
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -66,13 +73,7 @@ impl Specification {
         let mut corners = Vec::new();
         for entry in entries {
             let text = |key: &str| entry.get(key).and_then(|value| value.as_str()).map(String::from);
-            let number = |key: &str| {
-                entry.get(key).and_then(|value| {
-                    value
-                        .as_float()
-                        .or_else(|| value.as_integer().map(|whole| whole as f64))
-                })
-            };
+            let number = |key: &str| entry.get(key).and_then(number);
             let corner_name = text("name").ok_or_else(|| format!("{name}: a corner has no name"))?;
             let missing = |key: &str| format!("{name}: corner {corner_name} has no {key}");
             corners.push(Corner {
@@ -722,11 +723,7 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
     let number = |table: &toml::Table, key: &str| -> Result<f64, String> {
         table
             .get(key)
-            .and_then(|value| {
-                value
-                    .as_float()
-                    .or_else(|| value.as_integer().map(|whole| whole as f64))
-            })
+            .and_then(number)
             .ok_or(format!("{}: no {key}", summary_path.display()))
     };
     let runs = summary
