@@ -498,3 +498,17 @@ fn failed_run_leaves_no_summary() {
     assert!(characterise::characterise(&limits(), &output, 2, 2, &missing, &|_| {}).is_err());
     assert!(!output.join("summary.toml").exists());
 }
+
+#[test]
+fn drain_voltage_just_past_the_sweep_refused() {
+    let path = scratch("drain").join(UNIT_NFET);
+    write_sweep(&path, square_law);
+    let sweeps = Sweeps::read(&path).unwrap();
+    for vds in [0.1, 1.8, 0.15] {
+        assert!(sweeps.curve(vds).is_ok(), "{vds}");
+    }
+    for vds in [0.0999, 1.8001, f64::NAN] {
+        let error = sweeps.curve(vds).unwrap_err();
+        assert!(error.contains("is outside the swept 0.1 V to 1.8 V"), "{error}");
+    }
+}
