@@ -7,10 +7,12 @@ LIMITS := signoff/mixer.limits.toml
 
 VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 CHARACTERISATION := build/characterisation/summary.toml
+SIZING := build/sizing/mixer.toml
+SIZING_REPORT := build/sizing/sizing.rst
 
 .PHONY: all views doc test clean
 
-all: views $(CHARACTERISATION)
+all: views $(SIZING_REPORT)
 
 views: $(VIEWS)
 
@@ -18,18 +20,27 @@ $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 	touch $@
 
-build/gds/%.gds: $(TOOL)
+build/gds/%.gds: $(TOOL) $(SIZING)
 	@mkdir -p $(@D)
-	$(TOOL) gds $* $@
+	$(TOOL) gds $* --sizing $(SIZING) $@
 
-build/netlist/%.spice: $(TOOL)
+build/netlist/%.spice: $(TOOL) $(SIZING)
 	@mkdir -p $(@D)
-	$(TOOL) netlist $* $@
+	$(TOOL) netlist $* --sizing $(SIZING) $@
 
 $(CHARACTERISATION): $(TOOL) $(LIMITS)
 	$(TOOL) characterise --limits $(LIMITS) --output $(@D)
 
-doc: doc/characterisation_tables.rst
+$(SIZING): $(TOOL) $(LIMITS) $(CHARACTERISATION)
+	$(TOOL) size --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
+
+$(SIZING_REPORT): $(SIZING)
+	$(TOOL) sizing-report --sizing $< $@
+
+doc: doc/characterisation_tables.rst doc/sizing.rst
+
+doc/sizing.rst: $(SIZING_REPORT)
+	cp $< $@
 
 doc/characterisation_tables.rst: $(CHARACTERISATION)
 	$(TOOL) report --limits $(LIMITS) --sweeps $(<D) $@

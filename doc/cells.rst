@@ -7,10 +7,11 @@ M4a turns common-mode IM2 into a differential output. The switching quad's
 mismatch lets IM2 leak to the output. We draw both as cells of their own, from
 one sizing record that feeds the tiler and the netlister alike.
 
-First-pass sizes
-----------------
+Sizes
+-----
 
-The sizer does not exist yet, so the record holds the first-pass sizes. Every
+The sizes come from the sizing record that ``diode-mirror-sizer size`` writes
+(Operating point sizer), and the table gives the record of this commit. Every
 finger is one gate of the kit's device, and the LVS netlist has one instance
 for each finger.
 
@@ -27,7 +28,7 @@ for each finger.
      - Source
    * - M3a
      - pfet_01v8
-     - 18
+     - 16
      - 1
      - 0.15
      - A
@@ -35,7 +36,7 @@ for each finger.
      - VDD
    * - M4a
      - pfet_01v8
-     - 18
+     - 16
      - 1
      - 0.15
      - B
@@ -59,7 +60,7 @@ for each finger.
      - VDD
    * - M3
      - nfet_01v8
-     - 8
+     - 6
      - 2
      - 0.15
      - OUTP
@@ -67,7 +68,7 @@ for each finger.
      - A
    * - M4
      - nfet_01v8
-     - 8
+     - 6
      - 2
      - 0.15
      - OUTN
@@ -75,7 +76,7 @@ for each finger.
      - A
    * - M5
      - nfet_01v8
-     - 8
+     - 6
      - 2
      - 0.15
      - OUTP
@@ -83,14 +84,14 @@ for each finger.
      - B
    * - M6
      - nfet_01v8
-     - 8
+     - 6
      - 2
      - 0.15
      - OUTN
      - LOP
      - B
 
-The drawn mirror ratio is fingers(M3a) / fingers(M5a) = 9.
+The drawn mirror ratio is fingers(M3a) / fingers(M5a) = 8.
 
 Rows
 ----
@@ -122,15 +123,15 @@ as M5a does with M6a. A device with an odd finger count in the lower half
 takes one lone finger at a row end, where its drain ends the strip. Pairs of
 fingers around a shared drain fill the rest, M3a and M4a alternating.
 
-For the first-pass sizes the rows read, from the bottom, with a bar between
-lone fingers and pairs:
+For the sizes above the rows read, from the bottom, with a bar between a lone
+finger and the pairs, each name standing for a pair:
 
 .. code-block:: text
 
-   M4a | M3a M4a M4a M3a | M3a
-   M6a | M3a M4a M4a M3a | M5a
-   M5a | M3a M4a M4a M3a | M6a
-   M3a | M3a M4a M4a M3a | M4a
+   M5a | M3a M3a M4a M4a
+   M6a | M3a M4a M4a M3a
+         M3a M4a M4a M3a | M6a
+         M4a M4a M3a M3a | M5a
 
 The gates on C (M4a and M6a) take the upper bar and those on D (M3a and M5a)
 the lower one.
@@ -161,12 +162,12 @@ From ``signoff run signoff/mixer.toml`` on this commit:
      - pass
      - pass
      - pass
-     - 159.59
+     - 153.61
    * - switching_quad
      - pass
      - pass
      - pass
-     - 156.58
+     - 138.86
 
 signoff ran no antenna rules, and it judges density only on the finished
 tile. Two planted faults guard the cells in every run. One drops a pair of

@@ -16,9 +16,8 @@ units that R_L, the gate resistors, C_N and C_L are counted in.
 Fingers and corners
 -------------------
 
-Every finger has nf = 1. The list is the two unit fingers followed by every
-other finger size in the sizing record, so a new device of the tile joins the
-characterisation without a change here.
+Every finger has nf = 1. The list is the sizer's finger library, and the sizer
+counts fingers of these and of nothing else.
 
 .. list-table:: Characterised fingers
    :header-rows: 1
@@ -30,7 +29,7 @@ characterisation without a change here.
    * - nfet_01v8
      - 1
      - 0.15
-     - unit finger
+     - unit finger, auxiliary devices (M1a, M2a)
    * - pfet_01v8
      - 1
      - 0.15
@@ -38,7 +37,7 @@ characterisation without a change here.
    * - nfet_01v8
      - 2
      - 0.15
-     - switching quad (M3 to M6)
+     - main devices (M1, M2) and switching quad (M3 to M6)
 
 The corners are read from the specification's limits file, with their process
 section, temperature and supply. The finger sweeps do not depend on the supply,
@@ -184,11 +183,11 @@ the temperature. The unit in the tables below moves by under 1% from -40 C to
 for the body, from 25 C), the unit reads about 16% high at -40 C and 22% low at
 125 C, which is what the plan expects of res_xhigh_po.
 
-- The sizer must take R_L at its coldest and hottest from the card, not from
-  this table. That rule is on the pending list under the sizer.
+- The sizer takes R_L at its coldest and hottest from the card, not from this
+  table (Operating point sizer, R_L and temperature).
 - signoff's benches load the same models, so at ss_hot they see R_L about 27%
-  above the card's value and read the gain about 2 dB high. The sizer's margin on the gain
-  at ss_hot has to cover that.
+  above the card's value and read the gain about 2 dB above the sizer's
+  prediction.
 
 The MiM card has no temperature or voltage coefficient, so the unit capacitor
 is the same at every corner.

@@ -38,9 +38,10 @@ Findings
        extracted tile against our own gain prediction, and a miss of
        spec:gain goes on the pending list. We never weaken the design to
        catch a fault.
-     - Not built yet. Planned: fault entries spec:gain and the own gain
-       prediction on the extracted tile, with predicted and measured figures
-       in the fault report.
+     - The sizing record predicts the gain with R_L halved at every corner.
+       Not built yet: the fault entries spec:gain and the own gain prediction
+       on the extracted tile, with predicted and measured figures in the
+       fault report.
    * - 3
      - Dropping two M3a fingers lowers IIP2 by only 5 to 16 dB, so spec:iip2
        may still pass with margin.
@@ -48,8 +49,9 @@ Findings
      - An lvs entry for the same patch catches it. The spec:iip2 entry stays,
        and its miss is listed if it passes.
      - Fault entry m3a_fingers, which fails lvs of mirror_array in every run
-       of ``signoff run signoff/mixer.toml``. The spec:iip2 entry needs the
-       mixer and is not built yet.
+       of ``signoff run signoff/mixer.toml``. The sizing record predicts the N
+       error and the IM2 left at node A with the two fingers dropped. The
+       spec:iip2 entry needs the mixer and is not built yet.
    * - 4
      - With I1 = 0.8 mA, I2a = 0.1 mA and N from 6 to 12, the switches get
        I1 - N I2a: 0.2 mA at N = 6, zero at N = 8, -0.4 mA at N = 12. The
@@ -60,9 +62,11 @@ Findings
        (about 0.22), so the switches keep about 0.78 I1. Hard constraints
        hold switch current, R_L headroom at 1.62 V with the cold resistor,
        and supply current at every corner.
-     - Not built yet. Planned: sizing tests, one of which refuses N = 12 with
-       I2a = 0.1 mA and I1 = 0.8 mA, and a printout of switch current at every
-       corner.
+     - ``finding_4_point_refused_for_its_switch_current`` in tests/sizing.rs
+       refuses N = 12 with I2a = 0.1 mA and I1 = 0.8 mA, naming the switch
+       current. The unit tests of src/sizing/solve.rs hold each constraint
+       just past and just inside its limit. The sizing record gives the
+       switch current at every corner (Operating point sizer).
    * - 5
      - The s-term of Eq. (A.16) holds C_N gm6a (1 - N). At N = 10 and
        C_N = 1 pF it turns negative and the poles lie at +444 +/- j451 MHz,

@@ -4,8 +4,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::time::Instant;
 
-use crate::layout::cells::{mirror_devices, quad_devices};
-use crate::sizing::{Kind, Sizing, CAPACITOR_UNIT, RESISTOR_UNIT, UNIT_FINGER};
+use crate::sizing::{Kind, CAPACITOR_UNIT, RESISTOR_UNIT};
 use crate::spice::{Simulator, Table, SEED};
 use crate::taylor::{Coefficients, Curve, ORDER, WINDOW};
 
@@ -35,7 +34,7 @@ pub const LIBRARY: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
 // CORNERS
 
 /// A TOML number, written with or without a decimal point.
-fn number(value: &toml::Value) -> Option<f64> {
+pub fn number(value: &toml::Value) -> Option<f64> {
     value
         .as_float()
         .or_else(|| value.as_integer().map(|whole| whole as f64))
@@ -147,35 +146,26 @@ impl Finger {
     }
 }
 
-/// The unit fingers of both devices, then every other finger size that the tile draws.
-pub fn fingers(sizing: &Sizing) -> Vec<Finger> {
-    let mut list = vec![
-        Finger {
-            kind: Kind::Nfet,
-            width: UNIT_FINGER.width,
-            length: UNIT_FINGER.length,
-        },
-        Finger {
-            kind: Kind::Pfet,
-            width: UNIT_FINGER.width,
-            length: UNIT_FINGER.length,
-        },
-    ];
-    for device in mirror_devices(sizing).into_iter().chain(quad_devices(sizing)) {
-        let finger = Finger {
-            kind: device.kind,
-            width: device.size.width,
-            length: device.size.length,
-        };
-        if !list
-            .iter()
-            .any(|known| known.matches(finger.kind, finger.width, finger.length))
-        {
-            list.push(finger);
-        }
-    }
-    list
-}
+/// The finger library: the unit nfet of M1a and M2a, the unit pfet of the
+/// mirror array, and the 2 um nfet of M1, M2 and the switching quad. The sizer
+/// counts fingers of these and nothing else.
+pub const FINGERS: [Finger; 3] = [
+    Finger {
+        kind: Kind::Nfet,
+        width: 1.0,
+        length: 0.15,
+    },
+    Finger {
+        kind: Kind::Pfet,
+        width: 1.0,
+        length: 0.15,
+    },
+    Finger {
+        kind: Kind::Nfet,
+        width: 2.0,
+        length: 0.15,
+    },
+];
 
 pub fn find_finger(list: &[Finger], kind: Kind, width: f64, length: f64) -> Result<Finger, String> {
     list.iter()
@@ -532,7 +522,7 @@ pub fn characterise(
 ) -> Result<Summary, String> {
     let specification = Specification::read(limits)?;
     let library = specification.library()?;
-    let fingers = fingers(&Sizing::first_pass());
+    let fingers = FINGERS;
 
     // Drop the old summary first, so that a run that fails part-way leaves make
     // nothing to take as up to date.
@@ -675,7 +665,7 @@ impl std::fmt::Display for GmComparison {
 /// The fitted gm of every finger at every corner beside ngspice's @m[gm] at the same bias.
 pub fn compare_gm(limits: &Path, sweeps: &Path) -> Result<Vec<GmComparison>, String> {
     let specification = Specification::read(limits)?;
-    let fingers = fingers(&Sizing::first_pass());
+    let fingers = FINGERS;
     let mut comparisons = Vec::new();
     for corner in &specification.corners {
         let folder = sweeps.join(&corner.name);
@@ -750,12 +740,7 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
         .collect();
 
     // COEFFICIENT TABLES
-    for kind in [Kind::Nfet, Kind::Pfet] {
-        let finger = Finger {
-            kind,
-            width: UNIT_FINGER.width,
-            length: UNIT_FINGER.length,
-        };
+    for finger in [FINGERS[0], FINGERS[1]] {
         let mut curves = Vec::new();
         for corner in &specification.corners {
             let path = sweeps.join(&corner.name).join(finger.sweep_file());
@@ -781,7 +766,7 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
         }
         let device = format!(
             "{} unit finger (W = {} um, L = {} um) at Vds = {REPORT_VDS} V",
-            kind.device(),
+            finger.kind.device(),
             finger.width,
             finger.length
         );

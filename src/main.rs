@@ -4,11 +4,18 @@ use std::process::ExitCode;
 use mirror_sizer::characterise::{self, Bias, Specification};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist;
-use mirror_sizer::sizing::{Kind, Sizing};
+use mirror_sizer::sizing::kit::ResistorTemperature;
+use mirror_sizer::sizing::limits::Limits;
+use mirror_sizer::sizing::record::Record;
+use mirror_sizer::sizing::report;
+use mirror_sizer::sizing::solve::{self, Overrides, Sizer};
+use mirror_sizer::sizing::Kind;
 use mirror_sizer::spice::Simulator;
 
 const USAGE: &str = "usage:
-  diode-mirror-sizer gds|netlist mirror_array|switching_quad OUTPUT
+  diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
+  diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--limits FILE] [--sweeps DIR] [--output FILE]
+  diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
   diode-mirror-sizer characterise [-j N] [--limits FILE] [--output DIR]
   diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
                             [--limits FILE] [--sweeps DIR]
@@ -17,6 +24,7 @@ const USAGE: &str = "usage:
 
 const LIMITS: &str = "signoff/mixer.limits.toml";
 const SWEEPS: &str = "build/characterisation";
+const RECORD: &str = "build/sizing/mixer.toml";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -73,12 +81,19 @@ impl Options {
     }
 }
 
-fn view(view: &str, cell: &str, output: &Path) -> Result<(), String> {
-    let sizing = Sizing::first_pass();
-    let (spec, text) = match cell {
+fn view(view: &str, arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--sizing"])?;
+    let [cell, output] = &options.words[..] else {
+        return Err(USAGE.into());
+    };
+    let output = Path::new(output);
+    let sizing = Record::read(&options.path("--sizing", RECORD))?
+        .sizing()
+        .map_err(|error| error.to_string())?;
+    let (spec, text) = match cell.as_str() {
         "mirror_array" => (cells::mirror(&sizing), netlist::mirror_array(&sizing)),
         "switching_quad" => (cells::quad(&sizing), netlist::switching_quad(&sizing)),
-        _ => return Err(format!("no cell {cell}\n{USAGE}")),
+        other => return Err(format!("no cell {other}\n{USAGE}")),
     };
     match view {
         "gds" => {
@@ -151,7 +166,7 @@ fn taylor(arguments: &[String]) -> Result<(), String> {
         None => return Err(format!("--device is required\n{USAGE}")),
     };
     let finger = characterise::find_finger(
-        &characterise::fingers(&Sizing::first_pass()),
+        &characterise::FINGERS,
         kind,
         options.required("--width")?,
         options.required("--length")?,
@@ -201,13 +216,72 @@ fn report(arguments: &[String]) -> Result<(), String> {
     std::fs::write(output, text).map_err(|error| format!("writing {output}: {error}"))
 }
 
+fn size(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--n", "--i1", "--i2a", "--limits", "--sweeps", "--output"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let output = options.path("--output", RECORD);
+
+    // Drop the old record first, so that a refused point leaves none behind.
+    if output.exists() {
+        std::fs::remove_file(&output).map_err(|error| format!("removing {}: {error}", output.display()))?;
+    }
+
+    let overrides = Overrides {
+        ratio: options.number("--n")?,
+        main_current: options.number("--i1")?,
+        auxiliary_current: options.number("--i2a")?,
+    };
+    let limits_path = options.path("--limits", LIMITS);
+    let specification = Specification::read(&limits_path)?;
+    let library = specification.library()?;
+    let limits = Limits::read(&limits_path)?;
+    let fits = solve::read_fits(&specification, &options.path("--sweeps", SWEEPS))?;
+    let root = std::env::var_os("PDK_ROOT").ok_or("PDK_ROOT is not set")?;
+    let design = specification.corner(solve::DESIGN_CORNER)?;
+    let body = ResistorTemperature::read(Path::new(&root), &library, &design.process)?;
+    let sizer = Sizer {
+        fits: &fits,
+        limits,
+        body,
+    };
+    let record = sizer.size(&overrides).map_err(|error| format!("refused: {error}"))?;
+    record.write(&output)?;
+    let point = &record.point;
+    eprintln!(
+        "size: N = {}, I1 = {:.4} mA, I2a = {:.4} mA, I_sw = {:.4} mA, R_L = {} x {} segments, C_L = {} units, into {}",
+        point.ratio,
+        point.main_current * 1e3,
+        point.auxiliary_current * 1e3,
+        point.switch_current * 1e3,
+        record.load.series,
+        record.load.parallel,
+        record.load.capacitor_units,
+        output.display()
+    );
+    Ok(())
+}
+
+fn sizing_report(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--sizing"])?;
+    let [output] = &options.words[..] else {
+        return Err(USAGE.into());
+    };
+    let path = options.path("--sizing", RECORD);
+    let text = report::sizing(&Record::read(&path)?, &path);
+    std::fs::write(output, text).map_err(|error| format!("writing {output}: {error}"))
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
         [command, rest @ ..] if command == "taylor" => taylor(rest),
         [command, rest @ ..] if command == "compare-gm" => compare_gm(rest),
         [command, rest @ ..] if command == "report" => report(rest),
-        [kind, cell, output] => view(kind, cell, Path::new(output)),
+        [command, rest @ ..] if command == "size" => size(rest),
+        [command, rest @ ..] if command == "sizing-report" => sizing_report(rest),
+        [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }
 }

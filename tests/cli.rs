@@ -1,5 +1,7 @@
 use std::process::Command;
 
+const CASE: &str = "tests/cases/sizing.toml";
+
 fn tool() -> Command {
     Command::new(env!("CARGO_BIN_EXE_diode-mirror-sizer"))
 }
@@ -12,12 +14,12 @@ fn writes_both_views() {
         let gds = folder.join(format!("{cell}.gds"));
         let spice = folder.join(format!("{cell}.spice"));
         assert!(tool()
-            .args(["gds", cell, gds.to_str().unwrap()])
+            .args(["gds", cell, "--sizing", CASE, gds.to_str().unwrap()])
             .status()
             .unwrap()
             .success());
         assert!(tool()
-            .args(["netlist", cell, spice.to_str().unwrap()])
+            .args(["netlist", cell, "--sizing", CASE, spice.to_str().unwrap()])
             .status()
             .unwrap()
             .success());
@@ -34,9 +36,9 @@ fn writes_both_views() {
 #[test]
 fn unknown_cell_or_view_fails() {
     for arguments in [
-        ["gds", "mixer_tile", "out.gds"],
-        ["netlist", "mixer_tile", "out.spice"],
-        ["lef", "mirror_array", "out.lef"],
+        ["gds", "mixer_tile", "--sizing", CASE, "out.gds"],
+        ["netlist", "mixer_tile", "--sizing", CASE, "out.spice"],
+        ["lef", "mirror_array", "--sizing", CASE, "out.lef"],
     ] {
         let output = tool().args(arguments).output().unwrap();
         assert!(!output.status.success(), "{arguments:?}");

@@ -3,7 +3,16 @@ use mirror_sizer::layout::cells;
 use mirror_sizer::layout::geometry::{Cell, Rect};
 use mirror_sizer::layout::layers::Layer;
 use mirror_sizer::layout::rules::GRID;
+use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::Sizing;
+
+/// The committed record that the layout and netlist cases follow.
+fn recorded() -> Sizing {
+    Record::read(std::path::Path::new("tests/cases/sizing.toml"))
+        .unwrap()
+        .sizing()
+        .unwrap()
+}
 
 fn mirror(sizing: &Sizing) -> Cell {
     array::draw(&cells::mirror(sizing).unwrap()).unwrap()
@@ -21,7 +30,7 @@ fn covered(cell: &Cell, layer: Layer, rect: &Rect) -> bool {
 
 #[test]
 fn fingers_match_the_record() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     for (cell, devices) in [
         (mirror(&sizing), cells::mirror_devices(&sizing)),
         (quad(&sizing), cells::quad_devices(&sizing)),
@@ -59,7 +68,7 @@ fn fingers_match_the_record() {
 
 #[test]
 fn record_change_reaches_the_layout() {
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m3a.width = 1.5;
     sizing.m4a.width = 1.5;
     sizing.m5a.width = 1.5;
@@ -78,7 +87,7 @@ fn record_change_reaches_the_layout() {
 
 #[test]
 fn every_row_ends_in_dummies() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     for (cell, rows) in [(mirror(&sizing), 4), (quad(&sizing), 2)] {
         for row in 0..rows {
             let mut gates: Vec<_> = cell.gates.iter().filter(|gate| gate.row == row).collect();
@@ -110,7 +119,7 @@ fn centroid_gap(cell: &Cell, first: &str, second: &str) -> f64 {
 
 #[test]
 fn matched_pairs_share_their_centroid() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     let cell = mirror(&sizing);
     assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64);
     assert!(centroid_gap(&cell, "M5a", "M6a") <= GRID as f64);
@@ -123,7 +132,7 @@ fn matched_pairs_share_their_centroid() {
 #[test]
 fn other_finger_counts_stay_common_centroid() {
     for (mirror_fingers, diode_fingers) in [(16, 4), (12, 2), (20, 4), (8, 8)] {
-        let mut sizing = Sizing::first_pass();
+        let mut sizing = recorded();
         sizing.m3a.fingers = mirror_fingers;
         sizing.m4a.fingers = mirror_fingers;
         sizing.m5a.fingers = diode_fingers;
@@ -145,7 +154,7 @@ fn other_finger_counts_stay_common_centroid() {
 
 #[test]
 fn centroid_gap_sees_a_moved_finger() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     let mut cell = mirror(&sizing);
     let index = cell
         .gates
@@ -161,12 +170,15 @@ fn centroid_gap_sees_a_moved_finger() {
         assert!(centroid_gap(&cell, "M4a", "M3a") > GRID as f64, "{dx} {dy}");
     }
 
-    // One of 18 fingers moved 95 nm shifts the centroid 5.3 nm, just past one grid step
-    for (dx, dy) in [(95, 0), (0, 95)] {
+    // One finger of n moved by n grid steps and 10 nm shifts the centroid just past one step
+    let count = sizing.m4a.fingers as i64;
+    let past = GRID * count + 10;
+    for (dx, dy) in [(past, 0), (0, past)] {
         cell.gates[index].rect = home.moved(dx, dy);
         assert!(centroid_gap(&cell, "M3a", "M4a") > GRID as f64, "{dx} {dy}");
     }
-    for (dx, dy) in [(90, 0), (0, 90)] {
+    let inside = GRID * (count - 1);
+    for (dx, dy) in [(inside, 0), (0, inside)] {
         cell.gates[index].rect = home.moved(dx, dy);
         assert!(centroid_gap(&cell, "M3a", "M4a") <= GRID as f64, "{dx} {dy}");
     }
@@ -176,11 +188,11 @@ fn centroid_gap_sees_a_moved_finger() {
 
 #[test]
 fn zero_fingers_refused() {
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m3a.fingers = 0;
     let error = cells::mirror(&sizing).unwrap_err();
     assert_eq!(error.to_string(), "M3a: zero fingers");
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m6.fingers = 0;
     let error = cells::quad(&sizing).unwrap_err();
     assert_eq!(error.to_string(), "M6: zero fingers");
@@ -188,7 +200,7 @@ fn zero_fingers_refused() {
 
 #[test]
 fn negative_width_refused() {
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m6a.width = -1.0;
     let error = cells::mirror(&sizing).unwrap_err();
     assert_eq!(error.to_string(), "M6a: width -1 um is not positive");
@@ -196,13 +208,13 @@ fn negative_width_refused() {
 
 #[test]
 fn unmatched_records_refused() {
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m3a.fingers = 17;
     assert!(cells::mirror(&sizing).unwrap_err().to_string().contains("17 fingers"));
-    let mut sizing = Sizing::first_pass();
-    sizing.m5.fingers = 6;
+    let mut sizing = recorded();
+    sizing.m5.fingers = sizing.m3.fingers + 2;
     assert!(cells::quad(&sizing).is_err());
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m4a.length = 0.18;
     assert!(cells::mirror(&sizing).unwrap_err().to_string().contains("same W and L"));
 }
@@ -211,7 +223,7 @@ fn unmatched_records_refused() {
 
 #[test]
 fn every_port_is_a_pin_on_metal() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     for (cell, ports) in [
         (mirror(&sizing), cells::MIRROR_PORTS.to_vec()),
         (quad(&sizing), cells::QUAD_PORTS.to_vec()),
@@ -231,7 +243,7 @@ fn every_port_is_a_pin_on_metal() {
 
 #[test]
 fn everything_on_the_grid() {
-    let sizing = Sizing::first_pass();
+    let sizing = recorded();
     for cell in [mirror(&sizing), quad(&sizing)] {
         for shape in &cell.shapes {
             let r = shape.rect;

@@ -1,7 +1,16 @@
 use std::collections::BTreeMap;
 
 use mirror_sizer::netlist;
+use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::Sizing;
+
+/// The committed record that the layout and netlist cases follow.
+fn recorded() -> Sizing {
+    Record::read(std::path::Path::new("tests/cases/sizing.toml"))
+        .unwrap()
+        .sizing()
+        .unwrap()
+}
 
 /// Ports and one line per device, with its fingers counted, from a written subcircuit.
 fn summary(text: &str) -> Result<Vec<String>, String> {
@@ -56,20 +65,20 @@ fn case(name: &str) -> Vec<String> {
 
 #[test]
 fn mirror_netlist_matches_case() {
-    let text = netlist::mirror_array(&Sizing::first_pass()).unwrap();
+    let text = netlist::mirror_array(&recorded()).unwrap();
     assert_eq!(summary(&text).unwrap(), case("mirror_array"));
 }
 
 #[test]
 fn quad_netlist_matches_case() {
-    let text = netlist::switching_quad(&Sizing::first_pass()).unwrap();
+    let text = netlist::switching_quad(&recorded()).unwrap();
     assert_eq!(summary(&text).unwrap(), case("switching_quad"));
 }
 
 #[test]
 fn changed_record_differs_from_case() {
-    let mut sizing = Sizing::first_pass();
-    sizing.m3a.fingers = 16;
+    let mut sizing = recorded();
+    sizing.m3a.fingers = 14;
     let text = netlist::mirror_array(&sizing).unwrap();
     assert_ne!(summary(&text).unwrap(), case("mirror_array"));
 }
@@ -84,7 +93,7 @@ fn garbled_netlist_is_refused() {
 
 #[test]
 fn refused_record_writes_nothing() {
-    let mut sizing = Sizing::first_pass();
+    let mut sizing = recorded();
     sizing.m4.width = -2.0;
     assert!(netlist::switching_quad(&sizing).is_err());
 }

@@ -1,5 +1,13 @@
 use std::fmt;
 
+use crate::characterise::{Finger, FINGERS};
+
+pub mod kit;
+pub mod limits;
+pub mod record;
+pub mod report;
+pub mod solve;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Nfet,
@@ -47,12 +55,10 @@ impl Plate {
     }
 }
 
-/// The unit finger of the characterisation.
-pub const UNIT_FINGER: DeviceSize = DeviceSize {
-    fingers: 1,
-    width: 1.0,
-    length: 0.15,
-};
+/// The fingers that the sizer counts, from the characterised library.
+pub const AUXILIARY_FINGER: Finger = FINGERS[0];
+pub const MIRROR_FINGER: Finger = FINGERS[1];
+pub const MAIN_FINGER: Finger = FINGERS[2];
 
 /// One res_xhigh_po segment of R_L and the gate resistors, about 3 kOhm.
 pub const RESISTOR_UNIT: Plate = Plate {
@@ -128,35 +134,6 @@ pub struct Sizing {
 }
 
 impl Sizing {
-    /// First-pass sizes before the sizer exists: N = 18 / 2 = 9.
-    pub fn first_pass() -> Sizing {
-        let diode = DeviceSize {
-            fingers: 2,
-            width: 1.0,
-            length: 0.15,
-        };
-        let mirror = DeviceSize {
-            fingers: 18,
-            width: 1.0,
-            length: 0.15,
-        };
-        let switch = DeviceSize {
-            fingers: 8,
-            width: 2.0,
-            length: 0.15,
-        };
-        Sizing {
-            m3a: mirror,
-            m4a: mirror,
-            m5a: diode,
-            m6a: diode,
-            m3: switch,
-            m4: switch,
-            m5: switch,
-            m6: switch,
-        }
-    }
-
     pub fn check(&self) -> Result<(), SizingError> {
         for (name, size) in self.devices() {
             size.check(name)?;
@@ -186,29 +163,6 @@ impl Sizing {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn first_pass_is_legal() {
-        let sizing = Sizing::first_pass();
-        sizing.check().unwrap();
-        assert_eq!(sizing.mirror_ratio(), 9.0);
-    }
-
-    #[test]
-    fn zero_fingers_refused() {
-        let mut sizing = Sizing::first_pass();
-        sizing.m4a.fingers = 0;
-        let error = sizing.check().unwrap_err();
-        assert!(error.0.contains("M4a: zero fingers"), "{error}");
-    }
-
-    #[test]
-    fn negative_width_refused() {
-        let mut sizing = Sizing::first_pass();
-        sizing.m5.width = -2.0;
-        let error = sizing.check().unwrap_err();
-        assert!(error.0.contains("M5: width -2 um is not positive"), "{error}");
-    }
 
     #[test]
     fn limits_just_past() {

@@ -1,0 +1,365 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use mirror_sizer::characterise;
+use mirror_sizer::sizing::kit::ResistorTemperature;
+use mirror_sizer::sizing::limits::Limits;
+use mirror_sizer::sizing::record::Record;
+use mirror_sizer::sizing::solve::SWITCH_SHARE;
+use mirror_sizer::spice::Simulator;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn limits() -> PathBuf {
+    root().join("signoff/mixer.limits.toml")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-sizing-{name}-{}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is set"))
+}
+
+/// The limits file cut to tt and ss_hot, which hold the lowest supply and the hottest corner.
+fn two_corners(folder: &Path) -> PathBuf {
+    let mut table: toml::Table = std::fs::read_to_string(limits()).unwrap().parse().unwrap();
+    let corners = table["corner"].as_array_mut().unwrap();
+    corners.retain(|corner| matches!(corner["name"].as_str(), Some("tt") | Some("ss_hot")));
+    let path = folder.join("limits.toml");
+    std::fs::write(&path, table.to_string()).unwrap();
+    path
+}
+
+/// One characterisation of both corners, shared by every test here.
+fn fixture() -> &'static (PathBuf, PathBuf) {
+    static FIXTURE: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
+    FIXTURE.get_or_init(|| {
+        let folder = scratch("fits");
+        let path = two_corners(&folder);
+        characterise::characterise(&path, &folder, 2, 2, &Simulator::default(), &|_| {}).unwrap();
+        (path, folder)
+    })
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), target).unwrap();
+        }
+    }
+}
+
+fn tool(arguments: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_diode-mirror-sizer"))
+        .args(arguments)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+/// `size` on the shared fits, with a stale record planted first.
+fn size(name: &str, sweeps: &Path, extra: &[&str]) -> (bool, String, PathBuf) {
+    let (limits, _) = fixture();
+    let output = scratch(name).join("mixer.toml");
+    std::fs::write(&output, "stale").unwrap();
+    let mut arguments = vec![
+        "size",
+        "--limits",
+        limits.to_str().unwrap(),
+        "--sweeps",
+        sweeps.to_str().unwrap(),
+        "--output",
+        output.to_str().unwrap(),
+    ];
+    arguments.extend_from_slice(extra);
+    let (success, stderr) = tool(&arguments);
+    (success, stderr, output)
+}
+
+fn refused(name: &str, sweeps: &Path, extra: &[&str], says: &str) {
+    let (success, stderr, output) = size(name, sweeps, extra);
+    assert!(!success, "{extra:?} was accepted");
+    assert!(stderr.contains(says), "{extra:?}: {stderr}");
+    assert!(!output.exists(), "{extra:?} left a record");
+}
+
+// THE SIZED POINT
+
+#[test]
+fn sizes_the_tile_from_the_fits() {
+    let (_, sweeps) = fixture();
+    let (success, stderr, output) = size("default", sweeps, &[]);
+    assert!(success, "{stderr}");
+    let record = Record::read(&output).unwrap();
+    let point = &record.point;
+    assert!(point.overrides.is_empty());
+    let sizing = record.sizing().unwrap();
+    assert_eq!(point.ratio, sizing.mirror_ratio());
+    assert!((point.ratio_eq19 - point.ratio).abs() < 1e-6, "{point:?}");
+    assert!((point.ratio_eq9 - point.ratio).abs() < 0.5, "{point:?}");
+    assert!((point.ratio_eq7 - point.ratio_eq9 / 2.0).abs() < 1e-9, "{point:?}");
+    assert_eq!(record.corners.len(), 2);
+    for corner in &record.corners {
+        assert!(corner.switch_current >= SWITCH_SHARE * point.main_current, "{corner:?}");
+        assert!(corner.bandwidth >= 30e6, "{corner:?}");
+        assert!(
+            (corner.gain_db - corner.half_load_gain_db - 6.0206).abs() < 1e-3,
+            "{corner:?}"
+        );
+    }
+    for item in &record.headroom {
+        assert!(item.spare() >= 0.05, "{item:?}");
+        assert_eq!(item.vdd, 1.62);
+    }
+
+    // Both cells and their netlists come from this record
+    let folder = output.parent().unwrap();
+    for (view, cell, file) in [
+        ("gds", "mirror_array", "mirror_array.gds"),
+        ("netlist", "mirror_array", "mirror_array.spice"),
+        ("gds", "switching_quad", "switching_quad.gds"),
+        ("netlist", "switching_quad", "switching_quad.spice"),
+    ] {
+        let target = folder.join(file);
+        let (success, stderr) = tool(&[
+            view,
+            cell,
+            "--sizing",
+            output.to_str().unwrap(),
+            target.to_str().unwrap(),
+        ]);
+        assert!(success, "{stderr}");
+        assert!(target.is_file());
+    }
+    let netlist = std::fs::read_to_string(folder.join("mirror_array.spice")).unwrap();
+    let fingers = record.device("M3a").unwrap().fingers as usize;
+    assert_eq!(netlist.matches("XM3a_").count(), fingers);
+
+    let report = folder.join("sizing.rst");
+    let (success, stderr) = tool(&[
+        "sizing-report",
+        "--sizing",
+        output.to_str().unwrap(),
+        report.to_str().unwrap(),
+    ]);
+    assert!(success, "{stderr}");
+    let text = std::fs::read_to_string(report).unwrap();
+    for heading in [
+        "Operating point",
+        "Devices",
+        "Headroom",
+        "Predicted figures",
+        "I_sw (mA)",
+        "ss_hot",
+    ] {
+        assert!(text.contains(heading), "{heading}");
+    }
+}
+
+#[test]
+fn overrides_pass_the_same_constraints() {
+    let (_, sweeps) = fixture();
+    let (success, stderr, output) = size("ratio", sweeps, &["--n", "6"]);
+    assert!(success, "{stderr}");
+    let record = Record::read(&output).unwrap();
+    assert_eq!(record.point.ratio, 6.0);
+    assert_eq!(record.point.overrides, ["--n"]);
+    assert!((record.point.ratio_eq19 - 6.0).abs() < 1e-6);
+
+    let (success, stderr, output) = size("auxiliary", sweeps, &["--i2a", "4e-5"]);
+    assert!(success, "{stderr}");
+    let record = Record::read(&output).unwrap();
+    assert_eq!(record.point.auxiliary_current, 4e-5);
+    assert!(
+        (record.point.ratio - record.point.ratio_eq19).abs() <= 0.5,
+        "{:?}",
+        record.point
+    );
+}
+
+// CONSTRAINTS
+
+#[test]
+fn finding_4_point_refused_for_its_switch_current() {
+    let (_, sweeps) = fixture();
+    refused(
+        "finding4",
+        sweeps,
+        &["--n", "12", "--i2a", "1e-4", "--i1", "8e-4"],
+        "refused: switch current: at tt",
+    );
+}
+
+#[test]
+fn large_main_current_refused_for_headroom_or_supply() {
+    let (_, sweeps) = fixture();
+    refused("headroom", sweeps, &["--i1", "8e-3"], "refused: R_L headroom: at ");
+    refused("supply", sweeps, &["--i1", "1.3e-3"], "refused: supply current: at tt");
+}
+
+#[test]
+fn bad_overrides_refused() {
+    let (_, sweeps) = fixture();
+    refused(
+        "half",
+        sweeps,
+        &["--n", "7.5"],
+        "--n 7.5: the mirror array draws N in whole numbers",
+    );
+    refused("negative", sweeps, &["--n", "-3"], "--n -3 is not positive");
+    refused("zero", sweeps, &["--i1", "0"], "--i1 0 is not positive");
+    refused("word", sweeps, &["--i2a", "some"], "--i2a some is not a number");
+}
+
+// BAD FITS
+
+#[test]
+fn garbled_or_missing_fits_refused() {
+    let (_, sweeps) = fixture();
+    let garbled = scratch("garbled").join("fits");
+    copy_folder(sweeps, &garbled);
+    let sweep = garbled.join("ss_hot").join("pfet_01v8_w1_l0.15.dat");
+    let text = std::fs::read_to_string(&sweep).unwrap();
+    let mut lines: Vec<&str> = text.lines().collect();
+    lines[500] = " 4.99e-01 nonsense 1.0e-06";
+    std::fs::write(&sweep, lines.join("\n")).unwrap();
+    refused("garbled-run", &garbled, &[], "pfet_01v8_w1_l0.15.dat");
+
+    std::fs::remove_file(&sweep).unwrap();
+    refused("missing-run", &garbled, &[], "no sweep");
+
+    std::fs::remove_file(garbled.join("summary.toml")).unwrap();
+    refused("unfinished-run", &garbled, &[], "the characterisation has not finished");
+}
+
+#[test]
+fn garbled_limits_refused() {
+    let folder = scratch("limits");
+    let text = std::fs::read_to_string(limits()).unwrap();
+    let path = folder.join("limits.toml");
+    std::fs::write(&path, text.replace("unit = \"mA\"", "unit = \"A\"")).unwrap();
+    let error = Limits::read(&path).unwrap_err();
+    assert!(error.contains("row supply_current is in A"), "{error}");
+    std::fs::write(&path, text.replace("name = \"iip3\"", "name = \"third\"")).unwrap();
+    assert!(Limits::read(&path).unwrap_err().contains("no [[spec]] row iip3"));
+    let read = Limits::read(&limits()).unwrap();
+    assert_eq!(
+        (read.gain_db, read.supply_current, read.bandwidth),
+        (12.0, 2.5e-3, 20e6)
+    );
+}
+
+// RESISTOR CARD
+
+#[test]
+fn kit_card_gives_the_body_coefficients() {
+    let library = pdk_root().join(characterise::LIBRARY);
+    let body = ResistorTemperature::read(&pdk_root(), &library, "tt").unwrap();
+    // tc1 = -1.47e-3 - 5e-7 x 2000 Ohm a square
+    assert!((body.tc1 + 2.47e-3).abs() < 1e-12, "{body:?}");
+    assert_eq!((body.tc2, body.tnom), (2.7e-6, 25.0));
+    assert!(body.factor(-40.0) > 1.17 && body.factor(125.0) < 0.79);
+}
+
+#[test]
+fn garbled_card_refused() {
+    let fake = scratch("card");
+    let models = fake.join(mirror_sizer::sizing::kit::RESISTOR_MODELS);
+    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
+    let library = fake.join("sky130.lib.spice");
+    std::fs::write(&library, ".lib tt\n.param corner_factor=1\n.endl tt\n").unwrap();
+    let card = |body: &str| {
+        std::fs::write(
+            &models,
+            format!(".subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1\n{body}\n.ends sky130_fd_pr__res_xhigh_po\n"),
+        )
+        .unwrap();
+        ResistorTemperature::read(&fake, &library, "tt")
+    };
+    assert!(card(".model resbody r tc1 = -2e-3 tc2 = 1e-6 tnom = 25").is_ok());
+    assert!(card(".model resbody r tc1 = {-1e-3-5e-7*sw_rs} tc2 = 1e-6 tnom = 25")
+        .unwrap_err()
+        .contains("unknown parameter"));
+    assert!(card(".model resbody r tc1 = -2e-3 tnom = 25")
+        .unwrap_err()
+        .contains("no tc2"));
+    assert!(card(".model reshead r tc1 = -2e-3")
+        .unwrap_err()
+        .contains("no .model resbody"));
+    assert!(ResistorTemperature::read(&fake, &library, "ss")
+        .unwrap_err()
+        .contains("no section ss"));
+}
+
+// RECORD
+
+#[test]
+fn garbled_record_refused_by_the_views() {
+    let folder = scratch("record");
+    let text = std::fs::read_to_string(root().join("tests/cases/sizing.toml")).unwrap();
+    let output = folder.join("mirror_array.gds");
+    for (from, to, says) in [
+        (
+            "fingers = 16",
+            "fingers = \"many\"",
+            "device M3a: fingers is not a positive whole number",
+        ),
+        ("name = \"M5a\"", "name = \"M7a\"", "the record needs one device M5a"),
+        (
+            "rl_series = 3",
+            "rl_series = 0",
+            "load: rl_series is not a positive whole number",
+        ),
+        ("[load]", "[loads]", "no [load] table"),
+    ] {
+        assert!(text.contains(from), "{from}");
+        let path = folder.join("mixer.toml");
+        std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+        let (success, stderr) = tool(&[
+            "gds",
+            "mirror_array",
+            "--sizing",
+            path.to_str().unwrap(),
+            output.to_str().unwrap(),
+        ]);
+        assert!(!success && stderr.contains(says), "{to}: {stderr}");
+        assert!(!output.exists());
+    }
+    let (success, stderr) = tool(&[
+        "netlist",
+        "mirror_array",
+        "--sizing",
+        "/nonexistent/mixer.toml",
+        "out.spice",
+    ]);
+    assert!(
+        !success && stderr.contains("run `diode-mirror-sizer size` first"),
+        "{stderr}"
+    );
+}
+
+#[test]
+fn record_reads_back_as_written() {
+    let text = std::fs::read_to_string(root().join("tests/cases/sizing.toml")).unwrap();
+    let record = Record::parse(&text).unwrap();
+    assert_eq!(Record::parse(&record.to_toml()).unwrap(), record);
+}

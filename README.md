@@ -11,14 +11,16 @@ So far the tool draws the two matched structures that set the IIP2:
 
 doc/cells.rst describes them and doc/design_review.rst keeps the review of the plan.
 
-The sizer will start from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the unit fingers of nfet_01v8 and pfet_01v8, and every other finger the tile draws, at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
+The sizer starts from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the sizer's finger library of nfet_01v8 and pfet_01v8 at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
+
+`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L, refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
 
 ## Set-up
 
 ```sh
-make        # GDS into build/gds, LVS netlists into build/netlist, sweeps into build/characterisation
+make        # sweeps into build/characterisation, the sizing record into build/sizing, then GDS and LVS netlists
 make test   # cargo test, the fit checks, then signoff run signoff/mixer.toml
-make doc    # the generated tables of doc/characterisation.rst
+make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
 ```
 
 The project needs:
