@@ -1,29 +1,14 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use mirror_sizer::characterise::{self, Finger, GmComparison, Specification, Sweeps};
 use mirror_sizer::sizing::{Kind, CAPACITOR_UNIT, RESISTOR_UNIT};
 use mirror_sizer::spice::{Simulator, Table};
 use mirror_sizer::taylor::Coefficients;
 
+mod common;
+use common::{limits, scratch, tool};
+
 const UNIT_NFET: &str = "nfet_01v8_w1_l0.15.dat";
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn limits() -> PathBuf {
-    root().join("signoff/mixer.limits.toml")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-{name}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 /// The specification's limits file with its text edited, written beside the scratch data.
 fn edited_limits(folder: &Path, edit: impl Fn(&mut toml::Table)) -> PathBuf {
@@ -63,19 +48,6 @@ fn square_law(vgs: f64, vds: f64) -> f64 {
         } else {
             0.0
         }
-}
-
-fn tool(arguments: &[&str]) -> (bool, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_diode-mirror-sizer"))
-        .args(arguments)
-        .current_dir(root())
-        .output()
-        .unwrap();
-    (
-        output.status.success(),
-        String::from_utf8_lossy(&output.stdout).into_owned(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-    )
 }
 
 fn printed(stdout: &str, name: &str) -> f64 {

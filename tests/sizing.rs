@@ -1,5 +1,4 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::OnceLock;
 
 use mirror_sizer::characterise;
@@ -9,21 +8,12 @@ use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::solve::SWITCH_SHARE;
 use mirror_sizer::spice::Simulator;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{limits, root, scratch};
 
-fn limits() -> PathBuf {
-    root().join("signoff/mixer.limits.toml")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-sizing-{name}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+fn tool(arguments: &[&str]) -> (bool, String) {
+    let (success, _, stderr) = common::tool(arguments);
+    (success, stderr)
 }
 
 fn pdk_root() -> PathBuf {
@@ -44,7 +34,7 @@ fn two_corners(folder: &Path) -> PathBuf {
 fn fixture() -> &'static (PathBuf, PathBuf) {
     static FIXTURE: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
     FIXTURE.get_or_init(|| {
-        let folder = scratch("fits");
+        let folder = scratch("sizing-fits");
         let path = two_corners(&folder);
         characterise::characterise(&path, &folder, 2, 2, &Simulator::default(), &|_| {}).unwrap();
         (path, folder)
@@ -62,18 +52,6 @@ fn copy_folder(from: &Path, to: &Path) {
             std::fs::copy(entry.path(), target).unwrap();
         }
     }
-}
-
-fn tool(arguments: &[&str]) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_diode-mirror-sizer"))
-        .args(arguments)
-        .current_dir(root())
-        .output()
-        .unwrap();
-    (
-        output.status.success(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-    )
 }
 
 /// `size` on the shared fits, with a stale record planted first.

@@ -322,6 +322,15 @@ pub fn check_switch_current(currents: &[(String, f64)], main_current: f64) -> Re
     Ok(())
 }
 
+/// Keeps each device's item of least spare Vds, and an undecided one over any other.
+pub fn keep_worst(items: &mut Vec<Headroom>, found: Headroom) {
+    match items.iter_mut().find(|known| known.device == found.device) {
+        Some(known) if found.spare() < known.spare() || found.spare().is_nan() => *known = found,
+        Some(_) => {}
+        None => items.push(found),
+    }
+}
+
 pub fn check_headroom(items: &[Headroom]) -> Result<(), SizingError> {
     let worst = items
         .iter()
@@ -440,18 +449,19 @@ impl Sizer<'_> {
             .collect()
     }
 
-    fn least_supply(&self) -> f64 {
+    fn over_corners(&self, figure: impl Fn(&CornerFits) -> f64) -> Vec<(String, f64)> {
         self.fits
             .iter()
-            .map(|fits| fits.corner.vdd)
-            .fold(f64::INFINITY, f64::min)
+            .map(|fits| (fits.corner.name.clone(), figure(fits)))
+            .collect()
+    }
+
+    fn least_supply(&self) -> f64 {
+        least(&self.over_corners(|fits| fits.corner.vdd)).1
     }
 
     fn coldest(&self) -> f64 {
-        self.fits
-            .iter()
-            .map(|fits| fits.corner.temp)
-            .fold(f64::INFINITY, f64::min)
+        least(&self.over_corners(|fits| fits.corner.temp)).1
     }
 
     /// Node A sits at M1's largest saturation voltage over the corners plus the margin.
@@ -606,11 +616,7 @@ impl Sizer<'_> {
 
         // R_L
         let cold = self.coldest();
-        let unit_cold = self
-            .fits
-            .iter()
-            .map(|fits| fits.resistor * self.body.factor(cold))
-            .fold(0.0, f64::max);
+        let unit_cold = greatest(&self.over_corners(|fits| fits.resistor * self.body.factor(cold))).1;
         let mut candidates: Vec<(u32, u32)> = (1..=MOST_SEGMENTS)
             .flat_map(|series| (1..=MOST_SEGMENTS).map(move |parallel| (series, parallel)))
             .collect();
@@ -638,18 +644,19 @@ impl Sizer<'_> {
         let segments = series as f64 / parallel as f64;
 
         // C_L
-        let time_constant = self
-            .fits
-            .iter()
-            .map(|fits| resistor_at(fits, &self.body, fits.corner.temp) * segments * fits.capacitor)
-            .fold(0.0, f64::max);
-        let capacitor_units = (1.0 / (2.0 * PI * time_constant * POLE_TARGET)).floor() as u32;
-        if capacitor_units == 0 {
+        let time_constant = greatest(
+            &self.over_corners(|fits| resistor_at(fits, &self.body, fits.corner.temp) * segments * fits.capacitor),
+        )
+        .1;
+        let capacitor_units = (1.0 / (2.0 * PI * time_constant * POLE_TARGET)).floor();
+        if !(capacitor_units >= 1.0) {
             return Err(SizingError(format!(
                 "C_L: one unit capacitor already puts the baseband pole under {} MHz",
                 POLE_TARGET / 1e6
             )));
         }
+
+        let capacitor_units = capacitor_units as u32;
 
         // PREDICTIONS
         let faulted = Core {
@@ -813,11 +820,7 @@ impl Sizer<'_> {
                 item("M3a", vdd - core.node_a, side.mirror.saturation()),
                 item("M3", output - core.node_a, switch.saturation()),
             ] {
-                match items.iter_mut().find(|known| known.device == found.device) {
-                    Some(known) if found.spare() < known.spare() => *known = found,
-                    Some(_) => {}
-                    None => items.push(found),
-                }
+                keep_worst(&mut items, found);
             }
         }
         Ok(items)
@@ -930,6 +933,25 @@ mod tests {
         assert!(error.0.contains("M3"), "{error}");
         assert!(check_headroom(&[headroom("M3", "tt", f64::NAN), headroom("M1", "tt", 0.4)]).is_err());
         assert!(check_headroom(&[]).is_err());
+    }
+
+    #[test]
+    fn worst_headroom_of_each_device_in_both_orders() {
+        let tight = headroom("M3", "ss_hot", 0.3);
+        let loose = headroom("M3", "tt", 0.4);
+        for order in [[tight.clone(), loose.clone()], [loose.clone(), tight.clone()]] {
+            let mut items = Vec::new();
+            for item in order {
+                keep_worst(&mut items, item);
+            }
+            keep_worst(&mut items, headroom("M1", "tt", 0.5));
+            assert_eq!(items.len(), 2);
+            assert_eq!(items[0].corner, "ss_hot");
+        }
+        let mut items = vec![tight];
+        keep_worst(&mut items, headroom("M3", "fs", f64::NAN));
+        assert_eq!(items[0].corner, "fs");
+        assert!(check_headroom(&items).is_err());
     }
 
     #[test]
