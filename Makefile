@@ -50,6 +50,7 @@ test: all
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
 	$(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
+	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
 	signoff run signoff/mixer.toml
 
 clean:

@@ -220,6 +220,8 @@ Command line
      - writes the tables below from the record
    * - ``diode-mirror-sizer gds|netlist CELL OUTPUT``
      - draws a cell or writes its LVS netlist from the record
+   * - ``diode-mirror-sizer compare-bias``
+     - the second simulation below, in build/sizing/bias
 
 ``make`` runs the sizer after the characterisation. ``make doc`` copies the
 generated tables into doc/sizing.rst, and signoff's rebuilt check fails when
@@ -258,6 +260,18 @@ Checks
    * - The cells drawn from the record clean in DRC, LVS and extraction, and
        both LVS faults caught
      - ``signoff run signoff/mixer.toml``
+   * - The recorded drain currents of M1, M1a, M3a, M5a and a switch against
+       ngspice's operating point of every finger at the recorded Vgs and Vds
+       at tt, within 2%, and a record with M3a's current doubled refused
+     - ``diode-mirror-sizer compare-bias`` in ``make test``, and
+       ``recorded_bias_against_ngspice``
+
+The second simulation runs the kit's models on the sized devices with all
+their fingers, so it checks the finger scaling, the pfet's signs and the drain
+voltages at which the sizer reads the sweeps. In the run of ``make test`` on
+the committed record the largest difference was 0.13%, for M1, whose V_A lies
+between two swept drain voltages. M3a agreed to 0.01%, which confirms the
+mirror's extra current of the Currents section above in ngspice.
 
 Findings
 --------

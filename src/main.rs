@@ -6,6 +6,7 @@ use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
+use mirror_sizer::sizing::operating;
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::report;
 use mirror_sizer::sizing::solve::{self, Overrides, Sizer};
@@ -16,6 +17,7 @@ const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
   diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--limits FILE] [--sweeps DIR] [--output FILE]
   diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
+  diode-mirror-sizer compare-bias [--limits FILE] [--sizing FILE] [--folder DIR]
   diode-mirror-sizer characterise [-j N] [--limits FILE] [--output DIR]
   diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
                             [--limits FILE] [--sweeps DIR]
@@ -25,6 +27,7 @@ const USAGE: &str = "usage:
 const LIMITS: &str = "signoff/mixer.limits.toml";
 const SWEEPS: &str = "build/characterisation";
 const RECORD: &str = "build/sizing/mixer.toml";
+const BIAS_RUN: &str = "build/sizing/bias";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -273,6 +276,34 @@ fn sizing_report(arguments: &[String]) -> Result<(), String> {
     std::fs::write(output, text).map_err(|error| format!("writing {output}: {error}"))
 }
 
+fn compare_bias(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--limits", "--sizing", "--folder"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    let record = Record::read(&options.path("--sizing", RECORD))?;
+    let comparisons = operating::compare(
+        &record,
+        &specification,
+        &Simulator::default(),
+        &options.path("--folder", BIAS_RUN),
+    )?;
+    let mut failures = 0;
+    for comparison in &comparisons {
+        println!("{comparison}");
+        failures += comparison.judge().is_err() as usize;
+    }
+    if failures > 0 {
+        return Err(format!(
+            "{failures} recorded drain currents are more than {}% from ngspice at the recorded bias",
+            operating::BIAS_TOLERANCE * 100.0
+        ));
+    }
+    println!("bias check: pass");
+    Ok(())
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
@@ -281,6 +312,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "report" => report(rest),
         [command, rest @ ..] if command == "size" => size(rest),
         [command, rest @ ..] if command == "sizing-report" => sizing_report(rest),
+        [command, rest @ ..] if command == "compare-bias" => compare_bias(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }

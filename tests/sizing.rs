@@ -174,6 +174,49 @@ fn overrides_pass_the_same_constraints() {
     );
 }
 
+// SECOND SIMULATION
+
+#[test]
+fn recorded_bias_against_ngspice() {
+    let (limits, sweeps) = fixture();
+    let (success, stderr, output) = size("bias", sweeps, &[]);
+    assert!(success, "{stderr}");
+    let folder = output.parent().unwrap().join("run");
+    let arguments = |record: &Path| {
+        vec![
+            "compare-bias".to_string(),
+            "--limits".into(),
+            limits.display().to_string(),
+            "--sizing".into(),
+            record.display().to_string(),
+            "--folder".into(),
+            folder.display().to_string(),
+        ]
+    };
+    let run = |record: &Path| {
+        let list = arguments(record);
+        let list: Vec<&str> = list.iter().map(String::as_str).collect();
+        common::tool(&list)
+    };
+    let (success, stdout, stderr) = run(&output);
+    assert!(success && stdout.contains("bias check: pass"), "{stdout}{stderr}");
+
+    // The mirror's current doubled in the record is caught
+    let text = std::fs::read_to_string(&output).unwrap();
+    let mut record = Record::parse(&text).unwrap();
+    for device in record.devices.iter_mut().filter(|device| device.name == "M3a") {
+        device.id *= 2.0;
+    }
+    let doubled = output.with_file_name("doubled.toml");
+    record.write(&doubled).unwrap();
+    let (success, stdout, stderr) = run(&doubled);
+    assert!(!success, "{stdout}");
+    assert!(
+        stdout.contains("M3a: recorded") && stderr.contains("1 recorded drain currents"),
+        "{stdout}{stderr}"
+    );
+}
+
 // CONSTRAINTS
 
 #[test]

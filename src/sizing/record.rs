@@ -87,11 +87,22 @@ pub struct Corner {
     pub fault_im2_suppression_db: f64,
 }
 
+/// One device of the tile with its bias at the design corner, pfet values in magnitudes.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub size: DeviceSize,
+    pub vgs: f64,
+    pub vds: f64,
+    pub id: f64,
+}
+
 /// The sizing record, build/sizing/mixer.toml, which the tiler and the netlister both read.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Record {
     pub point: OperatingPoint,
-    pub devices: Vec<(String, Kind, DeviceSize)>,
+    pub devices: Vec<Device>,
     pub load: Load,
     pub headroom: Vec<Headroom>,
     pub corners: Vec<Corner>,
@@ -105,8 +116,8 @@ impl Record {
     pub fn device(&self, name: &str) -> Result<DeviceSize, SizingError> {
         self.devices
             .iter()
-            .find(|(known, _, _)| known == name)
-            .map(|(_, _, size)| *size)
+            .find(|device| device.name == name)
+            .map(|device| device.size)
             .ok_or_else(|| SizingError(format!("the sizing record has no device {name}")))
     }
 
@@ -154,13 +165,16 @@ impl Record {
         ] {
             writeln!(text, "{key} = {value:.6e}").unwrap();
         }
-        for (name, kind, size) in &self.devices {
+        for device in &self.devices {
             writeln!(text, "\n[[device]]").unwrap();
-            writeln!(text, "name = \"{name}\"").unwrap();
-            writeln!(text, "model = \"{}\"", kind.model()).unwrap();
-            writeln!(text, "fingers = {}", size.fingers).unwrap();
-            writeln!(text, "w = {}", size.width).unwrap();
-            writeln!(text, "l = {}", size.length).unwrap();
+            writeln!(text, "name = \"{}\"", device.name).unwrap();
+            writeln!(text, "model = \"{}\"", device.kind.model()).unwrap();
+            writeln!(text, "fingers = {}", device.size.fingers).unwrap();
+            writeln!(text, "w = {}", device.size.width).unwrap();
+            writeln!(text, "l = {}", device.size.length).unwrap();
+            writeln!(text, "vgs = {:.6e}", device.vgs).unwrap();
+            writeln!(text, "vds = {:.6e}", device.vds).unwrap();
+            writeln!(text, "id = {:.6e}", device.id).unwrap();
         }
         let load = &self.load;
         writeln!(text, "\n[load]").unwrap();
@@ -267,18 +281,21 @@ impl Record {
                 .and_then(|value| value.as_integer())
                 .filter(|&count| count > 0 && count <= u32::MAX as i64)
                 .ok_or_else(|| format!("{place}: fingers is not a positive whole number"))?;
-            devices.push((
-                name,
+            devices.push(Device {
                 kind,
-                DeviceSize {
+                size: DeviceSize {
                     fingers: fingers as u32,
                     width: positive(entry, &place, "w")?,
                     length: positive(entry, &place, "l")?,
                 },
-            ));
+                vgs: positive(entry, &place, "vgs")?,
+                vds: positive(entry, &place, "vds")?,
+                id: positive(entry, &place, "id")?,
+                name,
+            });
         }
         for name in DEVICES {
-            if devices.iter().filter(|(known, _, _)| known == name).count() != 1 {
+            if devices.iter().filter(|device| device.name == name).count() != 1 {
                 return Err(format!("the record needs one device {name}"));
             }
         }

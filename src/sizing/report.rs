@@ -102,21 +102,37 @@ pub fn sizing(record: &Record, path: &Path) -> String {
     let rows: Vec<Vec<String>> = record
         .devices
         .iter()
-        .map(|(name, kind, size)| {
+        .map(|device| {
             vec![
-                name.clone(),
-                kind.device().to_string(),
-                size.fingers.to_string(),
-                format!("{}", size.width),
-                format!("{}", size.length),
-                format!("{}", size.width * size.fingers as f64),
+                device.name.clone(),
+                device.kind.device().to_string(),
+                device.size.fingers.to_string(),
+                format!("{}", device.size.width),
+                format!("{}", device.size.length),
+                format!("{}", device.size.width * device.size.fingers as f64),
+                format!("{:.3}", device.vgs),
+                format!("{:.3}", device.vds),
+                format!("{:.4}", device.id * 1e3),
             ]
         })
         .collect();
     table(
         &mut text,
-        "Devices, nf = 1 a finger",
-        &["Device", "Kind", "Fingers", "W (um)", "L (um)", "Total W (um)"],
+        &format!(
+            "Devices, nf = 1 a finger, with the bias at {} and pfet values in magnitudes",
+            point.corner
+        ),
+        &[
+            "Device",
+            "Kind",
+            "Fingers",
+            "W (um)",
+            "L (um)",
+            "Total W (um)",
+            "Vgs (V)",
+            "Vds (V)",
+            "I_D (mA)",
+        ],
         &rows,
     );
     let load = &record.load;

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
-use super::record::{Corner as CornerRecord, Headroom, Load, OperatingPoint, Record};
+use super::record::{Corner as CornerRecord, Device, Headroom, Load, OperatingPoint, Record};
 use super::{DeviceSize, Kind, SizingError, AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
 use crate::characterise::{Corner, Finger, Measured, Specification, Sweeps, FINGERS};
 use crate::layout::cells;
@@ -726,19 +726,36 @@ impl Sizer<'_> {
         let mirror = finger(&MIRROR_FINGER, core.mirror_fingers);
         let diode_size = finger(&MIRROR_FINGER, core.diode_fingers);
         let switch = finger(&MAIN_FINGER, switch_fingers);
+        let design_load = resistor_at(design, &self.body, design.corner.temp) * segments;
+        let design_output = design.corner.vdd - design_load * design_bias.switch_current();
+        let pair = at_current(
+            &design.main,
+            switch_fingers,
+            design_bias.switch_current() / 2.0,
+            design_output - core.node_a,
+        )
+        .map_err(|error| SizingError(format!("{DESIGN_CORNER}: switch: {error}")))?;
+        let device = |name: &str, kind, size, bias: &Bias| Device {
+            name: name.to_string(),
+            kind,
+            size,
+            vgs: bias.vgs,
+            vds: bias.vds,
+            id: bias.id,
+        };
         let devices = vec![
-            ("M1", Kind::Nfet, main),
-            ("M2", Kind::Nfet, main),
-            ("M1a", Kind::Nfet, auxiliary),
-            ("M2a", Kind::Nfet, auxiliary),
-            ("M3a", Kind::Pfet, mirror),
-            ("M4a", Kind::Pfet, mirror),
-            ("M5a", Kind::Pfet, diode_size),
-            ("M6a", Kind::Pfet, diode_size),
-            ("M3", Kind::Nfet, switch),
-            ("M4", Kind::Nfet, switch),
-            ("M5", Kind::Nfet, switch),
-            ("M6", Kind::Nfet, switch),
+            device("M1", Kind::Nfet, main, &design_bias.main),
+            device("M2", Kind::Nfet, main, &design_bias.main),
+            device("M1a", Kind::Nfet, auxiliary, &design_bias.auxiliary),
+            device("M2a", Kind::Nfet, auxiliary, &design_bias.auxiliary),
+            device("M3a", Kind::Pfet, mirror, &design_bias.mirror),
+            device("M4a", Kind::Pfet, mirror, &design_bias.mirror),
+            device("M5a", Kind::Pfet, diode_size, &design_bias.diode),
+            device("M6a", Kind::Pfet, diode_size, &design_bias.diode),
+            device("M3", Kind::Nfet, switch, &pair),
+            device("M4", Kind::Nfet, switch, &pair),
+            device("M5", Kind::Nfet, switch, &pair),
+            device("M6", Kind::Nfet, switch, &pair),
         ];
         let mut overridden = Vec::new();
         for (name, value) in [
@@ -770,10 +787,7 @@ impl Sizer<'_> {
                 node_a: core.node_a,
                 node_c: design_bias.node_c,
             },
-            devices: devices
-                .into_iter()
-                .map(|(name, kind, size)| (name.to_string(), kind, size))
-                .collect(),
+            devices,
             load: Load {
                 series,
                 parallel,

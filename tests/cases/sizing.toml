@@ -24,6 +24,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 20
 w = 2
 l = 0.15
+vgs = 8.610269e-1
+vds = 2.880000e-1
+id = 8.000000e-4
 
 [[device]]
 name = "M2"
@@ -31,6 +34,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 20
 w = 2
 l = 0.15
+vgs = 8.610269e-1
+vds = 2.880000e-1
+id = 8.000000e-4
 
 [[device]]
 name = "M1a"
@@ -38,6 +44,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 10
 w = 1
 l = 0.15
+vgs = 6.817238e-1
+vds = 9.186632e-1
+id = 2.021248e-5
 
 [[device]]
 name = "M2a"
@@ -45,6 +54,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 10
 w = 1
 l = 0.15
+vgs = 6.817238e-1
+vds = 9.186632e-1
+id = 2.021248e-5
 
 [[device]]
 name = "M3a"
@@ -52,6 +64,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 16
 w = 1
 l = 0.15
+vgs = 8.813368e-1
+vds = 1.512000e0
+id = 2.564697e-4
 
 [[device]]
 name = "M4a"
@@ -59,6 +74,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 16
 w = 1
 l = 0.15
+vgs = 8.813368e-1
+vds = 1.512000e0
+id = 2.564697e-4
 
 [[device]]
 name = "M5a"
@@ -66,6 +84,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 2
 w = 1
 l = 0.15
+vgs = 8.813368e-1
+vds = 8.813362e-1
+id = 2.021248e-5
 
 [[device]]
 name = "M6a"
@@ -73,6 +94,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 2
 w = 1
 l = 0.15
+vgs = 8.813368e-1
+vds = 8.813362e-1
+id = 2.021248e-5
 
 [[device]]
 name = "M3"
@@ -80,6 +104,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
+vgs = 8.378734e-1
+vds = 8.166811e-1
+id = 2.717651e-4
 
 [[device]]
 name = "M4"
@@ -87,6 +114,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
+vgs = 8.378734e-1
+vds = 8.166811e-1
+id = 2.717651e-4
 
 [[device]]
 name = "M5"
@@ -94,6 +124,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
+vgs = 8.378734e-1
+vds = 8.166811e-1
+id = 2.717651e-4
 
 [[device]]
 name = "M6"
@@ -101,6 +134,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
+vgs = 8.378734e-1
+vds = 8.166811e-1
+id = 2.717651e-4
 
 [load]
 rl_series = 3
