@@ -1,12 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use mirror_sizer::characterise::{self, Bias, Specification};
+use mirror_sizer::characterise::{self, Bias, GmComparison, Specification};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
-use mirror_sizer::sizing::operating;
+use mirror_sizer::sizing::operating::{self, BiasComparison};
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::report;
 use mirror_sizer::sizing::solve::{self, Overrides, Sizer};
@@ -195,11 +195,7 @@ fn compare_gm(arguments: &[String]) -> Result<(), String> {
         return Err(USAGE.into());
     }
     let comparisons = characterise::compare_gm(&options.path("--limits", LIMITS), &options.path("--sweeps", SWEEPS))?;
-    let mut failures = 0;
-    for comparison in &comparisons {
-        println!("{comparison}");
-        failures += comparison.judge().is_err() as usize;
-    }
+    let failures = print_judged(&comparisons, GmComparison::judge);
     if failures > 0 {
         return Err(format!(
             "{failures} fitted gm values are more than {}% from the operating point",
@@ -208,6 +204,17 @@ fn compare_gm(arguments: &[String]) -> Result<(), String> {
     }
     println!("gm check: pass");
     Ok(())
+}
+
+/// Prints every comparison and counts those that fail.
+fn print_judged<T: std::fmt::Display>(comparisons: &[T], judge: impl Fn(&T) -> Result<(), String>) -> usize {
+    comparisons
+        .iter()
+        .filter(|comparison| {
+            println!("{comparison}");
+            judge(comparison).is_err()
+        })
+        .count()
 }
 
 fn report(arguments: &[String]) -> Result<(), String> {
@@ -289,11 +296,7 @@ fn compare_bias(arguments: &[String]) -> Result<(), String> {
         &Simulator::default(),
         &options.path("--folder", BIAS_RUN),
     )?;
-    let mut failures = 0;
-    for comparison in &comparisons {
-        println!("{comparison}");
-        failures += comparison.judge().is_err() as usize;
-    }
+    let failures = print_judged(&comparisons, BiasComparison::judge);
     if failures > 0 {
         return Err(format!(
             "{failures} recorded drain currents are more than {}% from ngspice at the recorded bias",
