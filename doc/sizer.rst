@@ -276,6 +276,11 @@ mirror's extra current of the Currents section above in ngspice.
 Findings
 --------
 
+The figures here and in the Currents section come from the committed record
+at the end of this note. ``make`` wrote it from the five-corner
+characterisation, and signoff's rebuilt check found it equal to the one that
+the CI run rebuilt on 2 cores.
+
 - The cancellation drifts over the corners. N is set at tt, where the IM2 at
   node A cancels to rounding, but the fits put the cancelling N at 7.2 at
   ss_hot and 8.3 at sf, so about 20 dB of the IM2 of M1 is left at ss_hot and

@@ -664,6 +664,7 @@ impl Sizer<'_> {
             ..core
         };
         let mut corners = Vec::new();
+        let mut pairs = Vec::new();
         for (fits, (_, side)) in self.fits.iter().zip(&sides) {
             let load = resistor_at(fits, &self.body, fits.corner.temp) * segments;
             let fault = Transconductor::evaluate(fits, &faulted, fits.corner.vdd)
@@ -675,6 +676,7 @@ impl Sizer<'_> {
                 .map_err(|error| SizingError(format!("{}: switch: {error}", fits.corner.name)))?;
             let switches = 2.0 * (pair.gm + pair.gds);
             let division = switches / (switches + side.main.gds + side.mirror.gds);
+            pairs.push(pair);
             corners.push(CornerRecord {
                 name: fits.corner.name.clone(),
                 vdd: fits.corner.vdd,
@@ -710,31 +712,22 @@ impl Sizer<'_> {
         check_bandwidth(&by_corner(|corner| corner.bandwidth), self.limits.bandwidth)?;
 
         // RECORD
-        let design_bias = Transconductor::evaluate(design, &core, design.corner.vdd)
-            .map_err(|error| SizingError(format!("{DESIGN_CORNER}: {error}")))?;
-        let main = DeviceSize {
-            fingers: core.main_fingers,
-            width: MAIN_FINGER.width,
-            length: MAIN_FINGER.length,
-        };
+        let design_bias = design_side;
         let finger = |finger: &Finger, fingers| DeviceSize {
             fingers,
             width: finger.width,
             length: finger.length,
         };
+        let main = finger(&MAIN_FINGER, core.main_fingers);
         let auxiliary = finger(&AUXILIARY_FINGER, core.auxiliary_fingers);
         let mirror = finger(&MIRROR_FINGER, core.mirror_fingers);
         let diode_size = finger(&MIRROR_FINGER, core.diode_fingers);
         let switch = finger(&MAIN_FINGER, switch_fingers);
-        let design_load = resistor_at(design, &self.body, design.corner.temp) * segments;
-        let design_output = design.corner.vdd - design_load * design_bias.switch_current();
-        let pair = at_current(
-            &design.main,
-            switch_fingers,
-            design_bias.switch_current() / 2.0,
-            design_output - core.node_a,
-        )
-        .map_err(|error| SizingError(format!("{DESIGN_CORNER}: switch: {error}")))?;
+        let pair = pairs[self
+            .fits
+            .iter()
+            .position(|fits| fits.corner.name == DESIGN_CORNER)
+            .unwrap()];
         let device = |name: &str, kind, size, bias: &Bias| Device {
             name: name.to_string(),
             kind,
