@@ -4,6 +4,7 @@ use crate::characterise::{Finger, FINGERS};
 
 pub mod kit;
 pub mod limits;
+pub mod mismatch;
 pub mod operating;
 pub mod record;
 pub mod report;
