@@ -7,6 +7,7 @@ pub mod limits;
 pub mod operating;
 pub mod record;
 pub mod report;
+pub mod small_signal;
 pub mod solve;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
