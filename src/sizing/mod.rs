@@ -9,6 +9,7 @@ pub mod network;
 pub mod operating;
 pub mod record;
 pub mod report;
+pub mod small_signal;
 pub mod solve;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
