@@ -6,6 +6,7 @@ pub mod kit;
 pub mod limits;
 pub mod operating;
 pub mod record;
+pub mod reference;
 pub mod report;
 pub mod solve;
 
