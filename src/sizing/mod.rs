@@ -8,6 +8,7 @@ pub mod mismatch;
 pub mod network;
 pub mod operating;
 pub mod record;
+pub mod reference;
 pub mod report;
 pub mod small_signal;
 pub mod solve;
