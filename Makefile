@@ -51,6 +51,7 @@ test: all
 	$(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
+	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
 	signoff run signoff/mixer.toml
 
 clean:

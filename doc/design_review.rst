@@ -76,9 +76,18 @@ Findings
        D), differential and common mode: every pole in the left half plane
        with a damping ratio of 0.3 or more, at every corner and at the
        smallest G1 of the LO cycle.
-     - Not built yet. Planned: pole test in the sizer with a case just past
-       the rule, and the stability bench (LO on, no RF, kick at node C) on
-       the extracted tile; see case 1 below.
+     - The unit tests of src/sizing/model.rs refuse a pole pair of damping
+       ratio 0.299 and accept one of 0.301, refuse the review's +444 +/- j451
+       MHz pair, and build the mixer's four-node model at N = 10 and
+       C_N = 1 pF with a weak node A, whose differential pair lies at about
+       +95 +/- j310 MHz and is refused while C_P2 stays positive
+       (``plan_point_of_finding_5_refused``). The same model is taken just
+       either side of a damping ratio of 0.3 in
+       ``model_just_past_the_damping_rule``. Every ``size`` run checks both
+       modes and both LO states at every corner, and checks the model's
+       poles against ngspice .pz of the same network within 1%. Not built
+       yet: the stability bench (LO on, no RF, kick at node C) on the
+       extracted tile; see case 1 below.
    * - 6
      - If the N sweep may pick Eq. (7) or Eq. (9) after the fact, the proof
        cannot fail.
@@ -104,9 +113,12 @@ Findings
      - We budget on 2 cores: 20 s or less per extracted two-tone run, bias RC
        of 20 ns or less, runs from the operating point, and the spec:iip2
        fault entry only with --release.
-     - Not built yet. Planned: CI time on 2 cores recorded with each change
-       to the benches, and one extracted two-tone run timed in the first
-       extraction issue.
+     - The sizer sizes every gate resistor and coupling capacitor of the bias
+       network so that its RC stays at 20 ns or less with the resistor cold,
+       and refuses a network whose gate or mirror node settles slower
+       (``time_constants_just_past`` in src/sizing/bias.rs). Not built yet:
+       CI time on 2 cores recorded with each change to the benches, and one
+       extracted two-tone run timed in the first extraction issue.
    * - 9
      - In one 500 ns trnoise window the 2 MHz bin scatters by 5.6 dB and reads
        2.5 dB low, and trnoise does not repeat.
@@ -137,8 +149,13 @@ Findings
      - A bias study sets the mirrored IREF against an on-tile constant-gm
        reference and keeps the one with the larger worst-corner margin on
        gain and supply current.
-     - Not built yet. Planned: bias study report at every corner, and the
-       crossings run; see case 2 below.
+     - The sizer predicts the gain and the supply current at every corner
+       for the mirrored IREF and for a constant-gm reference on
+       res_xhigh_po with its start-up branch, simulated in ngspice at every
+       corner and started from a VDD ramp, also at ss, -40 C, 1.62 V. The
+       Bias study table of doc/sizing.rst gives both, and
+       ``kept_scheme_in_both_orders`` in src/sizing/bias.rs tests the choice.
+       Not built yet: the crossings run; see case 2 below.
 
 Second review
 -------------
@@ -203,5 +220,13 @@ Second review
        gain and supply-current limits. No extra runs are needed. The bias
        study sizes the replica for mismatch and does not use a direct
        0.5 um replica.
-     - not built yet, listed in signoff/pending under release1:mc200 and
-       release1:sizing
+     - The sizer sizes the replica from the kit's threshold cards so that
+       M1's current 2.5 sigma up keeps the supply within the limit and 2.5
+       sigma down keeps the gain 1.5 dB over it, at every corner.
+       ``diode-mirror-sizer compare-replica`` in ``make test`` runs 200
+       fixed-seed samples of the bias chain at tt and holds the predicted
+       sigma within 20% of theirs, and
+       ``replica_one_step_too_small_refused`` in tests/sizing.rs refuses a
+       replica one finger too small. The gain and supply check of the
+       two-tone mismatch runs is not built yet, listed in signoff/pending
+       under release1:mc200.

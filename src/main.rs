@@ -4,20 +4,24 @@ use std::process::ExitCode;
 use mirror_sizer::characterise::{self, Bias, GmComparison, Specification};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist;
+use mirror_sizer::sizing::bias::MONTE_CARLO_SAMPLES;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
+use mirror_sizer::sizing::mismatch::{self as replica, SpreadComparison};
 use mirror_sizer::sizing::operating::{self, BiasComparison};
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::report;
-use mirror_sizer::sizing::solve::{self, Overrides, Sizer};
+use mirror_sizer::sizing::solve::{self, Bench, Overrides, Sizer};
 use mirror_sizer::sizing::Kind;
 use mirror_sizer::spice::Simulator;
 
 const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
-  diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--limits FILE] [--sweeps DIR] [--output FILE]
+  diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--cn UNITS] [--replica FINGERS] [--limits FILE] [--sweeps DIR]
+                          [--output FILE]
   diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
   diode-mirror-sizer compare-bias [--limits FILE] [--sizing FILE] [--folder DIR]
+  diode-mirror-sizer compare-replica [--limits FILE] [--sizing FILE] [--folder DIR]
   diode-mirror-sizer characterise [-j N] [--limits FILE] [--output DIR]
   diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
                             [--limits FILE] [--sweeps DIR]
@@ -28,6 +32,7 @@ const LIMITS: &str = "signoff/mixer.limits.toml";
 const SWEEPS: &str = "build/characterisation";
 const RECORD: &str = "build/sizing/mixer.toml";
 const BIAS_RUN: &str = "build/sizing/bias";
+const REPLICA_RUN: &str = "build/sizing/replica";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -66,6 +71,15 @@ impl Options {
 
     fn path(&self, name: &str, default: &str) -> PathBuf {
         PathBuf::from(self.get(name).unwrap_or(default))
+    }
+
+    fn count(&self, name: &str) -> Result<Option<u32>, String> {
+        self.get(name)
+            .map(|text| {
+                text.parse::<u32>()
+                    .map_err(|_| format!("{name} {text} is not a whole number"))
+            })
+            .transpose()
     }
 
     fn number(&self, name: &str) -> Result<Option<f64>, String> {
@@ -227,7 +241,19 @@ fn report(arguments: &[String]) -> Result<(), String> {
 }
 
 fn size(arguments: &[String]) -> Result<(), String> {
-    let options = Options::parse(arguments, &["--n", "--i1", "--i2a", "--limits", "--sweeps", "--output"])?;
+    let options = Options::parse(
+        arguments,
+        &[
+            "--n",
+            "--i1",
+            "--i2a",
+            "--cn",
+            "--replica",
+            "--limits",
+            "--sweeps",
+            "--output",
+        ],
+    )?;
     if !options.words.is_empty() {
         return Err(USAGE.into());
     }
@@ -242,6 +268,8 @@ fn size(arguments: &[String]) -> Result<(), String> {
         ratio: options.number("--n")?,
         main_current: options.number("--i1")?,
         auxiliary_current: options.number("--i2a")?,
+        miller_units: options.count("--cn")?,
+        replica_fingers: options.count("--replica")?,
     };
     let limits_path = options.path("--limits", LIMITS);
     let specification = Specification::read(&limits_path)?;
@@ -251,16 +279,27 @@ fn size(arguments: &[String]) -> Result<(), String> {
     let root = std::env::var_os("PDK_ROOT").ok_or("PDK_ROOT is not set")?;
     let design = specification.corner(solve::DESIGN_CORNER)?;
     let body = ResistorTemperature::read(Path::new(&root), &library, &design.process)?;
+    let runs = output
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+        .unwrap_or(Path::new("."))
+        .join("runs");
     let sizer = Sizer {
         fits: &fits,
         limits,
         body,
+        bench: Bench {
+            specification: &specification,
+            simulator: Simulator::default(),
+            folder: runs,
+            pdk_root: PathBuf::from(&root),
+        },
     };
     let record = sizer.size(&overrides).map_err(|error| format!("refused: {error}"))?;
     record.write(&output)?;
     let point = &record.point;
     eprintln!(
-        "size: N = {}, I1 = {:.4} mA, I2a = {:.4} mA, I_sw = {:.4} mA, R_L = {} x {} segments, C_L = {} units, into {}",
+        "size: N = {}, I1 = {:.4} mA, I2a = {:.4} mA, I_sw = {:.4} mA, R_L = {} x {} segments, C_L = {} units, C_N = {} units, replica {} fingers, {}, into {}",
         point.ratio,
         point.main_current * 1e3,
         point.auxiliary_current * 1e3,
@@ -268,6 +307,9 @@ fn size(arguments: &[String]) -> Result<(), String> {
         record.load.series,
         record.load.parallel,
         record.load.capacitor_units,
+        record.miller.units,
+        record.bias.replica_fingers,
+        record.bias.kept,
         output.display()
     );
     Ok(())
@@ -307,6 +349,44 @@ fn compare_bias(arguments: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn compare_replica(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--limits", "--sizing", "--folder"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    let record = Record::read(&options.path("--sizing", RECORD))?;
+    let chain = record.bias_chain(&specification)?;
+    let library = specification.library()?;
+    let run = replica::monte_carlo(
+        &chain,
+        &library,
+        MONTE_CARLO_SAMPLES,
+        &Simulator::default(),
+        &options.path("--folder", REPLICA_RUN),
+    )?;
+    let comparison = SpreadComparison {
+        predicted: record.bias.spread_side,
+        simulated: run.relative,
+    };
+    println!(
+        "replica: {} samples, M1 at {:.4} mA nominal, {:.4} mA mean, {:.4} to {:.4} mA",
+        MONTE_CARLO_SAMPLES,
+        run.nominal * 1e3,
+        run.mean * 1e3,
+        run.least * 1e3,
+        run.greatest * 1e3
+    );
+    if print_judged(&[comparison], SpreadComparison::judge) > 0 {
+        return Err(format!(
+            "the predicted spread of M1's current is more than {}% from the Monte Carlo's",
+            replica::SPREAD_TOLERANCE * 100.0
+        ));
+    }
+    println!("replica check: pass");
+    Ok(())
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
@@ -316,6 +396,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "size" => size(rest),
         [command, rest @ ..] if command == "sizing-report" => sizing_report(rest),
         [command, rest @ ..] if command == "compare-bias" => compare_bias(rest),
+        [command, rest @ ..] if command == "compare-replica" => compare_replica(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }

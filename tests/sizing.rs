@@ -2,10 +2,12 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
 use mirror_sizer::characterise;
+use mirror_sizer::sizing::bias::BIAS_TIME_CONSTANT;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
+use mirror_sizer::sizing::model::{CANCELLED_SHARE, LEAST_DAMPING};
 use mirror_sizer::sizing::record::Record;
-use mirror_sizer::sizing::solve::SWITCH_SHARE;
+use mirror_sizer::sizing::solve::{CONSTANT_GM, MIRRORED, SWITCH_SHARE};
 use mirror_sizer::spice::Simulator;
 
 mod common;
@@ -92,9 +94,15 @@ fn sizes_the_tile_from_the_fits() {
     assert!(point.overrides.is_empty());
     let sizing = record.sizing().unwrap();
     assert_eq!(point.ratio, sizing.mirror_ratio());
-    assert!((point.ratio_eq19 - point.ratio).abs() < 1e-6, "{point:?}");
+    assert!(point.refined, "{point:?}");
+    assert!((point.ratio_offset - point.ratio).abs() < 0.01, "{point:?}");
+    assert!((point.ratio_eq19 - point.ratio).abs() < 0.5, "{point:?}");
     assert!((point.ratio_eq9 - point.ratio).abs() < 0.5, "{point:?}");
-    assert!((point.ratio_eq7 - point.ratio_eq9 / 2.0).abs() < 1e-9, "{point:?}");
+    // the record keeps seven digits
+    assert!(
+        (point.ratio_eq7 / (point.ratio_eq9 / 2.0) - 1.0).abs() < 1e-6,
+        "{point:?}"
+    );
     assert_eq!(record.corners.len(), 2);
     for corner in &record.corners {
         assert!(corner.switch_current >= SWITCH_SHARE * point.main_current, "{corner:?}");
@@ -107,6 +115,31 @@ fn sizes_the_tile_from_the_fits() {
     for item in &record.headroom {
         assert!(item.spare() >= 0.05, "{item:?}");
         assert_eq!(item.vdd, 1.62);
+    }
+
+    // C_N, the pole rule and its second simulation
+    let miller = &record.miller;
+    assert!(miller.units >= 1 && miller.share >= CANCELLED_SHARE, "{miller:?}");
+    assert!(miller.pole_check <= 0.01, "{miller:?}");
+    assert_eq!(record.stability.len(), 2 * 2 * 2);
+    assert!(
+        record.stability.iter().all(|row| row.damping >= LEAST_DAMPING),
+        "{:?}",
+        record.stability
+    );
+
+    // Bias network, replica and study
+    let bias = &record.bias;
+    assert!(bias.kept == MIRRORED || bias.kept == CONSTANT_GM, "{bias:?}");
+    assert!(record.gates.iter().all(|time| time.time_constant <= BIAS_TIME_CONSTANT));
+    assert_eq!(record.study.len(), 2 * 2);
+    for corner in &record.corners {
+        assert!(
+            corner.spread_supply <= 2.5e-3 && corner.spread_gain_db >= 13.5,
+            "{corner:?}"
+        );
+        assert!(corner.supply_current > 2.0 * point.main_current, "{corner:?}");
+        assert!(corner.gamma > 0.5 && corner.noise_stage > 0.0, "{corner:?}");
     }
 
     // Both cells and their netlists come from this record
@@ -148,6 +181,10 @@ fn sizes_the_tile_from_the_fits() {
         "Predicted figures",
         "I_sw (mA)",
         "ss_hot",
+        "C_N and the pole rule",
+        "Bias network",
+        "Bias study",
+        "Noise-factor penalty",
     ] {
         assert!(text.contains(heading), "{heading}");
     }
@@ -172,6 +209,62 @@ fn overrides_pass_the_same_constraints() {
         "{:?}",
         record.point
     );
+}
+
+#[test]
+fn miller_override_passes_the_pole_rule() {
+    let (_, sweeps) = fixture();
+    let (success, stderr, output) = size("miller", sweeps, &["--cn", "3"]);
+    assert!(success, "{stderr}");
+    let record = Record::read(&output).unwrap();
+    assert_eq!(record.miller.units, 3);
+    assert_eq!(record.point.overrides, ["--cn"]);
+    refused("no-miller", sweeps, &["--cn", "0"], "--cn 0 is not a count of units");
+    refused(
+        "word-miller",
+        sweeps,
+        &["--cn", "two"],
+        "--cn two is not a whole number",
+    );
+}
+
+/// With the supply limit at 2.40 mA the replica needs more than one finger, and one fewer is refused.
+#[test]
+fn replica_one_step_too_small_refused() {
+    let (limits, sweeps) = fixture();
+    let folder = scratch("replica-limits");
+    let text = std::fs::read_to_string(limits).unwrap();
+    let tight = folder.join("limits.toml");
+    std::fs::write(&tight, text.replace("max = 2.5", "max = 2.4")).unwrap();
+    let run = |name: &str, extra: &[&str]| {
+        let output = scratch(name).join("mixer.toml");
+        let mut arguments = vec![
+            "size",
+            "--limits",
+            tight.to_str().unwrap(),
+            "--sweeps",
+            sweeps.to_str().unwrap(),
+            "--output",
+            output.to_str().unwrap(),
+        ];
+        arguments.extend_from_slice(extra);
+        let (success, stderr) = tool(&arguments);
+        (success, stderr, output)
+    };
+    let (success, stderr, output) = run("replica-sized", &[]);
+    assert!(success, "{stderr}");
+    let fingers = Record::read(&output).unwrap().bias.replica_fingers;
+    assert!(fingers >= 2, "{fingers}");
+    let smaller = (fingers - 1).to_string();
+    let (success, stderr, output) = run("replica-small", &["--replica", &smaller]);
+    assert!(!success && !output.exists(), "{stderr}");
+    assert!(
+        stderr.contains(&format!("replica: with {smaller} fingers")) && stderr.contains("supply current"),
+        "{stderr}"
+    );
+    let given = fingers.to_string();
+    let (success, stderr, _) = run("replica-given", &["--replica", &given]);
+    assert!(success, "{stderr}");
 }
 
 // SECOND SIMULATION
@@ -234,7 +327,12 @@ fn finding_4_point_refused_for_its_switch_current() {
 fn large_main_current_refused_for_headroom_or_supply() {
     let (_, sweeps) = fixture();
     refused("headroom", sweeps, &["--i1", "8e-3"], "refused: R_L headroom: at ");
-    refused("supply", sweeps, &["--i1", "1.3e-3"], "refused: supply current: at tt");
+    refused(
+        "supply",
+        sweeps,
+        &["--i1", "1.3e-3"],
+        "refused: supply current: at ss_hot",
+    );
 }
 
 #[test]
@@ -351,6 +449,27 @@ fn garbled_record_refused_by_the_views() {
             "load: rl_series is not a positive whole number",
         ),
         ("[load]", "[loads]", "no [load] table"),
+        ("[miller]", "[millers]", "no [miller] table"),
+        (
+            "cn_units = 1",
+            "cn_units = 0",
+            "miller: cn_units is not a positive whole number",
+        ),
+        (
+            "kept = \"mirrored IREF\"",
+            "kept = 3",
+            "bias: kept is missing or not a name",
+        ),
+        (
+            "damping = ",
+            "damping = \"high\" #",
+            "stability: damping is missing or not a number",
+        ),
+        (
+            "scheme = \"mirrored IREF\"",
+            "scheme = 7",
+            "bias_study tt: scheme is missing or not a name",
+        ),
     ] {
         assert!(text.contains(from), "{from}");
         let path = folder.join("mixer.toml");

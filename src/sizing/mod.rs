@@ -2,10 +2,13 @@ use std::fmt;
 
 use crate::characterise::{Finger, FINGERS};
 
+pub mod bias;
 pub mod kit;
 pub mod limits;
 pub mod mismatch;
+pub mod model;
 pub mod network;
+pub mod noise;
 pub mod operating;
 pub mod record;
 pub mod reference;

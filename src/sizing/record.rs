@@ -1,8 +1,11 @@
 use std::fmt::Write;
 use std::path::Path;
 
+use super::bias::{Branch, Network, SchemePoint};
+use super::mismatch::BiasChain;
 use super::{DeviceSize, Kind, Sizing, SizingError};
 use crate::characterise::number;
+use crate::characterise::Specification;
 
 /// The design point, at the design corner.
 #[derive(Clone, Debug, PartialEq)]
@@ -22,6 +25,12 @@ pub struct OperatingPoint {
     pub switch_current: f64,
     pub node_a: f64,
     pub node_c: f64,
+    /// The N that cancels the IM2 at the 4 MHz offset with C_N and the RF kernels.
+    pub ratio_offset: f64,
+    /// The N of the first pass, from the low-offset cancellation.
+    pub first_ratio: f64,
+    /// Whether the second pass set N and I2a from the 4 MHz terms.
+    pub refined: bool,
 }
 
 /// R_L as series and parallel unit segments, C_L as unit capacitors, per output.
@@ -47,6 +56,75 @@ impl Load {
     pub fn capacitance(&self) -> f64 {
         self.capacitor_unit * self.capacitor_units as f64
     }
+}
+
+/// C_N as unit capacitors, with K and the share of C_P2 it cancels at the design corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miller {
+    pub units: u32,
+    pub unit: f64,
+    pub gain_re: f64,
+    pub gain_im: f64,
+    pub node_c_capacitance: f64,
+    pub share: f64,
+    /// The largest difference of a pole from ngspice's pole analysis of the same network.
+    pub pole_check: f64,
+}
+
+impl Miller {
+    pub fn capacitance(&self) -> f64 {
+        self.unit * self.units as f64
+    }
+}
+
+/// The least damped pole of one corner, LO state and mode of the C_N loop.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stability {
+    pub corner: String,
+    pub state: String,
+    pub mode: String,
+    pub damping: f64,
+    pub real_hz: f64,
+    pub imaginary_hz: f64,
+}
+
+/// The mirrored IREF network, its replica's mismatch, and the bias study's verdict.
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasRecord {
+    pub kept: String,
+    pub reference: f64,
+    pub replica_fingers: u32,
+    pub main_source_fingers: u32,
+    pub auxiliary_source_fingers: u32,
+    pub auxiliary_replica_fingers: u32,
+    pub switch_source_fingers: u32,
+    pub main_replica_width: f64,
+    pub auxiliary_replica_width: f64,
+    pub switch_replica_width: f64,
+    pub network_supply: f64,
+    pub spread_side: f64,
+    pub spread_pair: f64,
+    pub spread_shared: f64,
+    pub spread_own: f64,
+    pub gm_over_id: [f64; 3],
+    pub mirrored_gain_margin: f64,
+    pub mirrored_supply_margin: f64,
+    pub constant_gain_margin: f64,
+    pub constant_supply_margin: f64,
+    pub constant_started: bool,
+    pub constant_supply: f64,
+}
+
+/// One bias RC: a gate's coupling capacitor and resistor, or a mirror node.
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasTime {
+    pub name: String,
+    pub coupling_units: u32,
+    pub resistor_units: u32,
+    pub capacitance: f64,
+    pub resistance: f64,
+    pub time_constant: f64,
+    pub divider_db: f64,
 }
 
 /// One device's Vds against its saturation voltage, at its worst corner.
@@ -85,6 +163,25 @@ pub struct Corner {
     pub half_load_gain_db: f64,
     pub fault_ratio_error: f64,
     pub fault_im2_suppression_db: f64,
+    pub radio_transconductance: f64,
+    pub radio_gain_db: f64,
+    pub miller_gain_re: f64,
+    pub miller_gain_im: f64,
+    pub node_c_capacitance: f64,
+    pub miller_share: f64,
+    pub ratio_offset: f64,
+    pub offset_suppression_db: f64,
+    pub balanced_damping: f64,
+    pub steered_damping: f64,
+    pub lo_bias: f64,
+    pub gamma: f64,
+    pub noise_stage: f64,
+    pub noise_mixer: f64,
+    pub bias_main_current: f64,
+    pub bias_auxiliary_current: f64,
+    pub bias_gain_db: f64,
+    pub spread_supply: f64,
+    pub spread_gain_db: f64,
 }
 
 /// One device of the tile with its bias at the design corner, pfet values in magnitudes.
@@ -104,6 +201,11 @@ pub struct Record {
     pub point: OperatingPoint,
     pub devices: Vec<Device>,
     pub load: Load,
+    pub miller: Miller,
+    pub stability: Vec<Stability>,
+    pub bias: BiasRecord,
+    pub gates: Vec<BiasTime>,
+    pub study: Vec<SchemePoint>,
     pub headroom: Vec<Headroom>,
     pub corners: Vec<Corner>,
 }
@@ -113,6 +215,31 @@ const DEVICES: [&str; 12] = [
 ];
 
 impl Record {
+    /// The chain from IREF to M1 as the record sizes it, at the design corner.
+    pub fn bias_chain(&self, specification: &Specification) -> Result<BiasChain, String> {
+        let corner = specification.corner(&self.point.corner)?;
+        let main = self.device("M1").map_err(|error| error.to_string())?;
+        let branch = |source_fingers, replica_fingers, replica_width| Branch {
+            source_fingers,
+            replica_fingers,
+            replica_width,
+        };
+        let network = Network {
+            main: branch(
+                self.bias.main_source_fingers,
+                self.bias.replica_fingers,
+                self.bias.main_replica_width,
+            ),
+            auxiliary: branch(
+                self.bias.auxiliary_source_fingers,
+                self.bias.auxiliary_replica_fingers,
+                self.bias.auxiliary_replica_width,
+            ),
+            switch: branch(self.bias.switch_source_fingers, 1, self.bias.switch_replica_width),
+        };
+        Ok(network.chain(main.fingers, corner.vdd, self.point.node_a))
+    }
+
     pub fn device(&self, name: &str) -> Result<DeviceSize, SizingError> {
         self.devices
             .iter()
@@ -162,9 +289,12 @@ impl Record {
             ("i_sw", point.switch_current),
             ("v_a", point.node_a),
             ("v_c", point.node_c),
+            ("n_offset", point.ratio_offset),
+            ("n_first_pass", point.first_ratio),
         ] {
             writeln!(text, "{key} = {value:.6e}").unwrap();
         }
+        writeln!(text, "refined = {}", point.refined).unwrap();
         for device in &self.devices {
             writeln!(text, "\n[[device]]").unwrap();
             writeln!(text, "name = \"{}\"", device.name).unwrap();
@@ -184,6 +314,48 @@ impl Record {
         writeln!(text, "rl_cold_ohm = {:.6e}", load.resistor_cold).unwrap();
         writeln!(text, "cl_units = {}", load.capacitor_units).unwrap();
         writeln!(text, "cl_unit_f = {:.6e}", load.capacitor_unit).unwrap();
+        let miller = &self.miller;
+        writeln!(text, "\n[miller]").unwrap();
+        writeln!(text, "cn_units = {}", miller.units).unwrap();
+        for (key, value) in miller.figures() {
+            writeln!(text, "{key} = {value:.6e}").unwrap();
+        }
+        for row in &self.stability {
+            writeln!(text, "\n[[stability]]").unwrap();
+            writeln!(text, "corner = \"{}\"", row.corner).unwrap();
+            writeln!(text, "lo = \"{}\"", row.state).unwrap();
+            writeln!(text, "mode = \"{}\"", row.mode).unwrap();
+            for (key, value) in row.figures() {
+                writeln!(text, "{key} = {value:.6e}").unwrap();
+            }
+        }
+        let bias = &self.bias;
+        writeln!(text, "\n[bias]").unwrap();
+        writeln!(text, "kept = \"{}\"", bias.kept).unwrap();
+        writeln!(text, "constant_gm_started = {}", bias.constant_started).unwrap();
+        for (key, value) in bias.counts() {
+            writeln!(text, "{key} = {value}").unwrap();
+        }
+        for (key, value) in bias.figures() {
+            writeln!(text, "{key} = {value:.6e}").unwrap();
+        }
+        for time in &self.gates {
+            writeln!(text, "\n[[bias_rc]]").unwrap();
+            writeln!(text, "name = \"{}\"", time.name).unwrap();
+            writeln!(text, "coupling_units = {}", time.coupling_units).unwrap();
+            writeln!(text, "resistor_units = {}", time.resistor_units).unwrap();
+            for (key, value) in time.figures() {
+                writeln!(text, "{key} = {value:.6e}").unwrap();
+            }
+        }
+        for point in &self.study {
+            writeln!(text, "\n[[bias_study]]").unwrap();
+            writeln!(text, "scheme = \"{}\"", point.scheme).unwrap();
+            writeln!(text, "corner = \"{}\"", point.corner).unwrap();
+            for (key, value) in study_figures(point) {
+                writeln!(text, "{key} = {value:.6e}").unwrap();
+            }
+        }
         for item in &self.headroom {
             writeln!(text, "\n[[headroom]]").unwrap();
             writeln!(text, "device = \"{}\"", item.device).unwrap();
@@ -264,6 +436,12 @@ impl Record {
             switch_current: real(point, "operating_point", "i_sw")?,
             node_a: positive(point, "operating_point", "v_a")?,
             node_c: positive(point, "operating_point", "v_c")?,
+            ratio_offset: positive(point, "operating_point", "n_offset")?,
+            first_ratio: positive(point, "operating_point", "n_first_pass")?,
+            refined: point
+                .get("refined")
+                .and_then(|value| value.as_bool())
+                .ok_or("operating_point: refined is not true or false")?,
         };
 
         let mut devices = Vec::new();
@@ -317,6 +495,103 @@ impl Record {
             capacitor_unit: positive(load, "load", "cl_unit_f")?,
         };
 
+        let entry = section("miller")?;
+        let miller = Miller {
+            units: count(entry, "miller", "cn_units")?,
+            unit: positive(entry, "miller", "cn_unit_f")?,
+            gain_re: real(entry, "miller", "k_re")?,
+            gain_im: real(entry, "miller", "k_im")?,
+            node_c_capacitance: positive(entry, "miller", "cp2_f")?,
+            share: real(entry, "miller", "cancelled_share")?,
+            pole_check: real(entry, "miller", "pz_difference")?,
+        };
+
+        let mut stability = Vec::new();
+        for entry in list("stability")? {
+            let entry = entry.as_table().ok_or("a [[stability]] entry is not a table")?;
+            stability.push(Stability {
+                corner: text_of(entry, "stability", "corner")?,
+                state: text_of(entry, "stability", "lo")?,
+                mode: text_of(entry, "stability", "mode")?,
+                damping: real(entry, "stability", "damping")?,
+                real_hz: real(entry, "stability", "pole_re_hz")?,
+                imaginary_hz: real(entry, "stability", "pole_im_hz")?,
+            });
+        }
+
+        let entry = section("bias")?;
+        let figure = |key: &str| real(entry, "bias", key);
+        let bias = BiasRecord {
+            kept: text_of(entry, "bias", "kept")?,
+            constant_started: entry
+                .get("constant_gm_started")
+                .and_then(|value| value.as_bool())
+                .ok_or("bias: constant_gm_started is not true or false")?,
+            replica_fingers: count(entry, "bias", "replica_fingers")?,
+            main_source_fingers: count(entry, "bias", "main_source_fingers")?,
+            auxiliary_source_fingers: count(entry, "bias", "auxiliary_source_fingers")?,
+            auxiliary_replica_fingers: count(entry, "bias", "auxiliary_replica_fingers")?,
+            switch_source_fingers: count(entry, "bias", "switch_source_fingers")?,
+            reference: positive(entry, "bias", "iref")?,
+            main_replica_width: positive(entry, "bias", "main_replica_w")?,
+            auxiliary_replica_width: positive(entry, "bias", "auxiliary_replica_w")?,
+            switch_replica_width: positive(entry, "bias", "switch_replica_w")?,
+            network_supply: positive(entry, "bias", "network_supply")?,
+            spread_side: positive(entry, "bias", "spread_side")?,
+            spread_pair: positive(entry, "bias", "spread_pair")?,
+            spread_shared: figure("spread_shared")?,
+            spread_own: figure("spread_own")?,
+            gm_over_id: [
+                positive(entry, "bias", "gm_over_id_mb1")?,
+                positive(entry, "bias", "gm_over_id_mp1")?,
+                positive(entry, "bias", "gm_over_id_m1")?,
+            ],
+            mirrored_gain_margin: figure("mirrored_gain_margin_db")?,
+            mirrored_supply_margin: figure("mirrored_supply_margin")?,
+            constant_gain_margin: figure("constant_gm_gain_margin_db")?,
+            constant_supply_margin: figure("constant_gm_supply_margin")?,
+            constant_supply: figure("constant_gm_supply")?,
+        };
+
+        let mut gates = Vec::new();
+        for entry in list("bias_rc")? {
+            let entry = entry.as_table().ok_or("a [[bias_rc]] entry is not a table")?;
+            let name = text_of(entry, "bias_rc", "name")?;
+            let place = format!("bias_rc {name}");
+            let whole = |key: &str| -> Result<u32, String> {
+                entry
+                    .get(key)
+                    .and_then(|value| value.as_integer())
+                    .filter(|&count| (0..=u32::MAX as i64).contains(&count))
+                    .map(|count| count as u32)
+                    .ok_or_else(|| format!("{place}: {key} is not a whole number"))
+            };
+            gates.push(BiasTime {
+                coupling_units: whole("coupling_units")?,
+                resistor_units: whole("resistor_units")?,
+                capacitance: positive(entry, &place, "capacitance_f")?,
+                resistance: positive(entry, &place, "resistance_ohm")?,
+                time_constant: positive(entry, &place, "time_constant_s")?,
+                divider_db: real(entry, &place, "divider_db")?,
+                name,
+            });
+        }
+
+        let mut study = Vec::new();
+        for entry in list("bias_study")? {
+            let entry = entry.as_table().ok_or("a [[bias_study]] entry is not a table")?;
+            let corner = text_of(entry, "bias_study", "corner")?;
+            let place = format!("bias_study {corner}");
+            study.push(SchemePoint {
+                scheme: text_of(entry, &place, "scheme")?,
+                main_current: positive(entry, &place, "i1")?,
+                auxiliary_current: positive(entry, &place, "i2a")?,
+                supply: positive(entry, &place, "idd")?,
+                gain_db: real(entry, &place, "gain_db")?,
+                corner,
+            });
+        }
+
         let mut headroom = Vec::new();
         for entry in list("headroom")? {
             let entry = entry.as_table().ok_or("a [[headroom]] entry is not a table")?;
@@ -352,6 +627,25 @@ impl Record {
                 half_load_gain_db: figure("gain_half_rl_db")?,
                 fault_ratio_error: figure("n_error_two_m3a_fingers_dropped")?,
                 fault_im2_suppression_db: figure("im2_suppression_two_m3a_fingers_dropped_db")?,
+                radio_transconductance: figure("gm_2g4")?,
+                radio_gain_db: figure("gain_2g4_db")?,
+                miller_gain_re: figure("k_re")?,
+                miller_gain_im: figure("k_im")?,
+                node_c_capacitance: figure("cp2_f")?,
+                miller_share: figure("cancelled_share")?,
+                ratio_offset: figure("n_offset")?,
+                offset_suppression_db: figure("im2_suppression_offset_db")?,
+                balanced_damping: figure("damping_balanced")?,
+                steered_damping: figure("damping_steered")?,
+                lo_bias: figure("lo_bias")?,
+                gamma: figure("gamma")?,
+                noise_stage: figure("noise_eq23")?,
+                noise_mixer: figure("noise_eq24")?,
+                bias_main_current: figure("bias_i1")?,
+                bias_auxiliary_current: figure("bias_i2a")?,
+                bias_gain_db: figure("bias_gain_db")?,
+                spread_supply: figure("idd_spread")?,
+                spread_gain_db: figure("gain_spread_db")?,
                 name,
             });
         }
@@ -359,14 +653,105 @@ impl Record {
             point,
             devices,
             load,
+            miller,
+            stability,
+            bias,
+            gates,
+            study,
             headroom,
             corners,
         })
     }
 }
 
+impl Miller {
+    fn figures(&self) -> [(&'static str, f64); 6] {
+        [
+            ("cn_unit_f", self.unit),
+            ("k_re", self.gain_re),
+            ("k_im", self.gain_im),
+            ("cp2_f", self.node_c_capacitance),
+            ("cancelled_share", self.share),
+            ("pz_difference", self.pole_check),
+        ]
+    }
+}
+
+impl Stability {
+    fn figures(&self) -> [(&'static str, f64); 3] {
+        [
+            ("damping", self.damping),
+            ("pole_re_hz", self.real_hz),
+            ("pole_im_hz", self.imaginary_hz),
+        ]
+    }
+}
+
+impl BiasRecord {
+    fn counts(&self) -> [(&'static str, u32); 5] {
+        [
+            ("replica_fingers", self.replica_fingers),
+            ("main_source_fingers", self.main_source_fingers),
+            ("auxiliary_source_fingers", self.auxiliary_source_fingers),
+            ("auxiliary_replica_fingers", self.auxiliary_replica_fingers),
+            ("switch_source_fingers", self.switch_source_fingers),
+        ]
+    }
+
+    fn figures(&self) -> [(&'static str, f64); 17] {
+        [
+            ("iref", self.reference),
+            ("main_replica_w", self.main_replica_width),
+            ("auxiliary_replica_w", self.auxiliary_replica_width),
+            ("switch_replica_w", self.switch_replica_width),
+            ("network_supply", self.network_supply),
+            ("spread_side", self.spread_side),
+            ("spread_pair", self.spread_pair),
+            ("spread_shared", self.spread_shared),
+            ("spread_own", self.spread_own),
+            ("gm_over_id_mb1", self.gm_over_id[0]),
+            ("gm_over_id_mp1", self.gm_over_id[1]),
+            ("gm_over_id_m1", self.gm_over_id[2]),
+            ("mirrored_gain_margin_db", self.mirrored_gain_margin),
+            ("mirrored_supply_margin", self.mirrored_supply_margin),
+            ("constant_gm_gain_margin_db", self.constant_gain_margin),
+            ("constant_gm_supply_margin", self.constant_supply_margin),
+            ("constant_gm_supply", self.constant_supply),
+        ]
+    }
+}
+
+impl BiasTime {
+    fn figures(&self) -> [(&'static str, f64); 4] {
+        [
+            ("capacitance_f", self.capacitance),
+            ("resistance_ohm", self.resistance),
+            ("time_constant_s", self.time_constant),
+            ("divider_db", self.divider_db),
+        ]
+    }
+}
+
+fn study_figures(point: &SchemePoint) -> [(&'static str, f64); 4] {
+    [
+        ("i1", point.main_current),
+        ("i2a", point.auxiliary_current),
+        ("idd", point.supply),
+        ("gain_db", point.gain_db),
+    ]
+}
+
+fn count(table: &toml::Table, place: &str, key: &str) -> Result<u32, String> {
+    table
+        .get(key)
+        .and_then(|value| value.as_integer())
+        .filter(|&count| count > 0 && count <= u32::MAX as i64)
+        .map(|count| count as u32)
+        .ok_or_else(|| format!("{place}: {key} is not a positive whole number"))
+}
+
 impl Corner {
-    fn figures(&self) -> [(&'static str, f64); 14] {
+    fn figures(&self) -> [(&'static str, f64); 33] {
         [
             ("i_sw", self.switch_current),
             ("idd", self.supply_current),
@@ -385,6 +770,25 @@ impl Corner {
                 "im2_suppression_two_m3a_fingers_dropped_db",
                 self.fault_im2_suppression_db,
             ),
+            ("gm_2g4", self.radio_transconductance),
+            ("gain_2g4_db", self.radio_gain_db),
+            ("k_re", self.miller_gain_re),
+            ("k_im", self.miller_gain_im),
+            ("cp2_f", self.node_c_capacitance),
+            ("cancelled_share", self.miller_share),
+            ("n_offset", self.ratio_offset),
+            ("im2_suppression_offset_db", self.offset_suppression_db),
+            ("damping_balanced", self.balanced_damping),
+            ("damping_steered", self.steered_damping),
+            ("lo_bias", self.lo_bias),
+            ("gamma", self.gamma),
+            ("noise_eq23", self.noise_stage),
+            ("noise_eq24", self.noise_mixer),
+            ("bias_i1", self.bias_main_current),
+            ("bias_i2a", self.bias_auxiliary_current),
+            ("bias_gain_db", self.bias_gain_db),
+            ("idd_spread", self.spread_supply),
+            ("gain_spread_db", self.spread_gain_db),
         ]
     }
 }

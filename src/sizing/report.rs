@@ -1,7 +1,9 @@
 use std::fmt::Write;
 use std::path::Path;
 
+use super::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS};
 use super::record::Record;
+use super::solve::{CONSTANT_GM, MIRRORED};
 
 fn table(text: &mut String, caption: &str, header: &[&str], rows: &[Vec<String>]) {
     writeln!(text, ".. list-table:: {caption}\n   :header-rows: 1\n").unwrap();
@@ -89,6 +91,18 @@ pub fn sizing(record: &Record, path: &Path) -> String {
         ],
         vec!["V_A (V)".into(), format!("{:.3}", point.node_a)],
         vec!["V_C (V)".into(), format!("{:.3}", point.node_c)],
+        vec![
+            "N of the first pass, low offset".into(),
+            format!("{}", point.first_ratio),
+        ],
+        vec![
+            "N at the 4 MHz offset with C_N, Eq. (19)".into(),
+            format!("{:.3}", point.ratio_offset),
+        ],
+        vec![
+            "N and I2a set by the 4 MHz terms".into(),
+            if point.refined { "yes" } else { "no, given by overrides" }.into(),
+        ],
     ];
     table(
         &mut text,
@@ -257,6 +271,401 @@ pub fn sizing(record: &Record, path: &Path) -> String {
             "N error, two M3a fingers dropped (%)",
             "IM2 left, two M3a fingers dropped (dB)",
         ],
+        &rows,
+    );
+    let rows: Vec<Vec<String>> = record
+        .corners
+        .iter()
+        .map(|corner| {
+            vec![
+                corner.name.clone(),
+                format!("{:.3}", corner.ratio_offset),
+                suppression(corner.offset_suppression_db),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "The same at the 4 MHz offset of the two-tone bench, with C_N, the capacitances and the RF kernels at 2.402 and 2.406 GHz",
+        &["Corner", "N that cancels", "IM2 left (dB)"],
+        &rows,
+    );
+
+    // MILLER CAPACITOR
+    section(&mut text, "C_N and the pole rule");
+    let miller = &record.miller;
+    let rows = vec![
+        vec!["C_N, cap_mim_m3_1 units".into(), miller.units.to_string()],
+        vec!["C_N (pF)".into(), format!("{:.3}", miller.capacitance() * 1e12)],
+        vec![
+            "K = v(A) / v(C) at 2.402 GHz".into(),
+            format!("{:.3} {:+.3}j", miller.gain_re, miller.gain_im),
+        ],
+        vec!["C_P2 (fF)".into(), format!("{:.2}", miller.node_c_capacitance * 1e15)],
+        vec![
+            "C_N (Re K - 1) / C_P2 (%)".into(),
+            format!("{:.0}", miller.share * 100.0),
+        ],
+        vec![
+            "Largest pole difference from ngspice .pz (%)".into(),
+            // rounding sets the figure under 1e-6 %, which would differ from run to run
+            if miller.pole_check < 1e-8 {
+                "under 1e-6".to_string()
+            } else {
+                format!("{:.2e}", miller.pole_check * 100.0)
+            },
+        ],
+    ];
+    table(
+        &mut text,
+        &format!("C_N at {}", point.corner),
+        &["Quantity", "Value"],
+        &rows,
+    );
+    let rows: Vec<Vec<String>> = record
+        .corners
+        .iter()
+        .map(|corner| {
+            vec![
+                corner.name.clone(),
+                format!("{:.3} {:+.3}j", corner.miller_gain_re, corner.miller_gain_im),
+                format!("{:.2}", corner.node_c_capacitance * 1e15),
+                format!("{:.0}", corner.miller_share * 100.0),
+                format!("{:.2}", corner.radio_transconductance * 1e3),
+                format!("{:.2}", corner.radio_gain_db),
+                format!("{:.2}", corner.balanced_damping),
+                format!("{:.2}", corner.steered_damping),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "K, the cancelled share of C_P2, the transconductance that reaches the switches at 2.402 GHz with the gain it gives, and the least damping ratio in each LO state",
+        &[
+            "Corner",
+            "K",
+            "C_P2 (fF)",
+            "Share (%)",
+            "G_m at 2.4 GHz (mS)",
+            "Gain at 2.4 GHz (dB)",
+            "Least damping, balanced",
+            "Least damping, steered",
+        ],
+        &rows,
+    );
+    let rows: Vec<Vec<String>> = record
+        .stability
+        .iter()
+        .map(|row| {
+            vec![
+                row.corner.clone(),
+                row.state.clone(),
+                row.mode.clone(),
+                format!("{:.3}", row.damping),
+                format!("{:.1} {:+.1}j", row.real_hz / 1e6, row.imaginary_hz / 1e6),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "The least damped pole of the four-node model in each corner, LO state and mode",
+        &["Corner", "LO", "Mode", "Damping ratio", "Pole (MHz)"],
+        &rows,
+    );
+
+    // BIAS NETWORK
+    section(&mut text, "Bias network");
+    let bias = &record.bias;
+    let main_fingers = record.device("M1").map_or(0, |size| size.fingers);
+    let auxiliary_fingers = record.device("M1a").map_or(0, |size| size.fingers);
+    let step = bias.reference / SOURCE_FINGERS as f64;
+    let device = |name: &str, kind: &str, width: f64, length: f64, fingers: u32, current: f64, role: &str| {
+        vec![
+            name.to_string(),
+            kind.to_string(),
+            format!("{width}"),
+            format!("{length}"),
+            fingers.to_string(),
+            format!("{:.1}", current * 1e6),
+            role.to_string(),
+        ]
+    };
+    let rows = vec![
+        device(
+            "MB0",
+            "nfet_01v8",
+            SINK_WIDTH,
+            SINK_LENGTH,
+            SINK_FINGERS,
+            bias.reference,
+            "IREF diode",
+        ),
+        device(
+            "MB1",
+            "nfet_01v8",
+            SINK_WIDTH,
+            SINK_LENGTH,
+            SINK_FINGERS,
+            bias.reference,
+            "copy of IREF into MP0",
+        ),
+        device(
+            "MP0",
+            "pfet_01v8",
+            SOURCE_WIDTH,
+            SOURCE_LENGTH,
+            SOURCE_FINGERS,
+            bias.reference,
+            "source diode",
+        ),
+        device(
+            "MP1",
+            "pfet_01v8",
+            SOURCE_WIDTH,
+            SOURCE_LENGTH,
+            bias.main_source_fingers,
+            step * bias.main_source_fingers as f64,
+            "feeds MR1",
+        ),
+        device(
+            "MP2",
+            "pfet_01v8",
+            SOURCE_WIDTH,
+            SOURCE_LENGTH,
+            bias.auxiliary_source_fingers,
+            step * bias.auxiliary_source_fingers as f64,
+            "feeds MR2",
+        ),
+        device(
+            "MP3",
+            "pfet_01v8",
+            SOURCE_WIDTH,
+            SOURCE_LENGTH,
+            bias.switch_source_fingers,
+            step * bias.switch_source_fingers as f64,
+            "feeds the switch stack",
+        ),
+        device(
+            "MR1",
+            "nfet_01v8",
+            bias.main_replica_width,
+            0.15,
+            bias.replica_fingers,
+            step * bias.main_source_fingers as f64,
+            &format!("M1 replica, gates M1 and M2, {main_fingers} fingers each"),
+        ),
+        device(
+            "MR2",
+            "nfet_01v8",
+            bias.auxiliary_replica_width,
+            0.15,
+            bias.auxiliary_replica_fingers,
+            step * bias.auxiliary_source_fingers as f64,
+            &format!("M1a replica, gates M1a and M2a, {auxiliary_fingers} fingers each"),
+        ),
+        device(
+            "MRS",
+            "nfet_01v8",
+            bias.switch_replica_width,
+            0.15,
+            1,
+            step * bias.switch_source_fingers as f64,
+            "switch replica, gates the switches",
+        ),
+        device(
+            "MRX",
+            "nfet_01v8",
+            2.0,
+            0.15,
+            1,
+            step * bias.switch_source_fingers as f64,
+            "M1 finger under MRS, gate at MR1's",
+        ),
+    ];
+    table(
+        &mut text,
+        &format!(
+            "Devices of the {} network, L and W in um, currents in uA at the design point",
+            MIRRORED
+        ),
+        &["Device", "Kind", "W", "L", "Fingers", "I_D", "Role"],
+        &rows,
+    );
+    let rows = vec![
+        vec![
+            "Supply of the network (mA)".into(),
+            format!("{:.3}", bias.network_supply * 1e3),
+        ],
+        vec![
+            "gm/Id of MB1, MP1 and M1 (1/V)".into(),
+            format!(
+                "{:.2}, {:.2}, {:.2}",
+                bias.gm_over_id[0], bias.gm_over_id[1], bias.gm_over_id[2]
+            ),
+        ],
+        vec![
+            "Sigma of one side's I1, shared by both sides (%)".into(),
+            format!("{:.2}", bias.spread_shared * 100.0),
+        ],
+        vec![
+            "Sigma of one side's I1, M1's own (%)".into(),
+            format!("{:.2}", bias.spread_own * 100.0),
+        ],
+        vec![
+            "Sigma of one side's I1 (%)".into(),
+            format!("{:.2}", bias.spread_side * 100.0),
+        ],
+        vec![
+            "Sigma of I1 + I2 over one side's I1 (%)".into(),
+            format!("{:.2}", bias.spread_pair * 100.0),
+        ],
+    ];
+    table(
+        &mut text,
+        "Mismatch of M1's bias from the kit's threshold cards",
+        &["Quantity", "Value"],
+        &rows,
+    );
+    let rows: Vec<Vec<String>> = record
+        .corners
+        .iter()
+        .map(|corner| {
+            vec![
+                corner.name.clone(),
+                format!("{:.4}", corner.bias_main_current * 1e3),
+                format!("{:.2}", corner.bias_auxiliary_current * 1e6),
+                format!("{:.3}", corner.supply_current * 1e3),
+                format!("{:.3}", corner.spread_supply * 1e3),
+                format!("{:.2}", corner.bias_gain_db),
+                format!("{:.2}", corner.spread_gain_db),
+                format!("{:.3}", corner.lo_bias),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        &format!(
+            "Currents that the replicas set at every corner, the supply and the gain, and both with M1 moved by {SPREAD_SIGMAS} sigma of mismatch, up for the supply and down for the gain"
+        ),
+        &[
+            "Corner",
+            "I1 (mA)",
+            "I2a (uA)",
+            "I_DD (mA)",
+            &format!("I_DD, +{SPREAD_SIGMAS} sigma (mA)"),
+            "Gain (dB)",
+            &format!("Gain, -{SPREAD_SIGMAS} sigma (dB)"),
+            "LO bias (V)",
+        ],
+        &rows,
+    );
+    let rows: Vec<Vec<String>> = record
+        .gates
+        .iter()
+        .map(|time| {
+            let count = |units: u32| {
+                if units == 0 {
+                    "".to_string()
+                } else {
+                    units.to_string()
+                }
+            };
+            vec![
+                time.name.clone(),
+                count(time.coupling_units),
+                count(time.resistor_units),
+                format!("{:.3}", time.capacitance * 1e12),
+                format!("{:.2}", time.resistance / 1e3),
+                format!("{:.2}", time.time_constant * 1e9),
+                if time.coupling_units == 0 {
+                    "".to_string()
+                } else {
+                    format!("{:.2}", time.divider_db)
+                },
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "Bias RCs: the gates' coupling capacitors and res_xhigh_po resistors, cold, and the network's nodes",
+        &[
+            "Node",
+            "Coupling units",
+            "Resistor units",
+            "C (pF)",
+            "R (kOhm)",
+            "RC (ns)",
+            "Divider (dB)",
+        ],
+        &rows,
+    );
+
+    // BIAS STUDY
+    section(&mut text, "Bias study");
+    let rows: Vec<Vec<String>> = record
+        .study
+        .iter()
+        .map(|point| {
+            vec![
+                point.scheme.clone(),
+                point.corner.clone(),
+                format!("{:.4}", point.main_current * 1e3),
+                format!("{:.3}", point.supply * 1e3),
+                format!("{:.2}", point.gain_db),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "Predicted current, supply and gain of each bias scheme",
+        &["Scheme", "Corner", "I1 (mA)", "I_DD (mA)", "Gain (dB)"],
+        &rows,
+    );
+    let started = if bias.constant_started {
+        "starts"
+    } else {
+        "does not start"
+    };
+    let rows = vec![
+        vec![
+            MIRRORED.to_string(),
+            format!("{:.2}", bias.mirrored_gain_margin),
+            format!("{:.3}", bias.mirrored_supply_margin * 1e3),
+        ],
+        vec![
+            CONSTANT_GM.to_string(),
+            format!("{:.2}", bias.constant_gain_margin),
+            format!("{:.3}", bias.constant_supply_margin * 1e3),
+        ],
+    ];
+    table(
+        &mut text,
+        &format!(
+            "Worst-corner margins to the specification's limits; the {} is kept, and the constant-gm reference {started} from a VDD ramp at every corner and at ss, -40 C, 1.62 V",
+            bias.kept
+        ),
+        &["Scheme", "Gain margin (dB)", "Supply margin (mA)"],
+        &rows,
+    );
+
+    // NOISE
+    section(&mut text, "Noise-factor penalty");
+    let rows: Vec<Vec<String>> = record
+        .corners
+        .iter()
+        .map(|corner| {
+            vec![
+                corner.name.clone(),
+                format!("{:.2}", corner.gamma),
+                format!("{:.2}", corner.noise_stage),
+                format!("{:.1}", corner.noise_mixer),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "gamma of M1's finger from ngspice .noise, and the noise factor that N > 1 adds, Eq. (23) for the stage and Eq. (24) for the mixer, single sideband, R_S = 50 Ohm",
+        &["Corner", "gamma", "Added F, Eq. (23)", "Added F, Eq. (24)"],
         &rows,
     );
     text

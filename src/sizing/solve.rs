@@ -1,12 +1,27 @@
 use std::f64::consts::PI;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
+use super::bias::{
+    self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
+    SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS,
+};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
-use super::record::{Corner as CornerRecord, Device, Headroom, Load, OperatingPoint, Record};
+use super::mismatch::{self, ThresholdMismatch};
+use super::model::{
+    check_poles, least_damped, poles, Half, LoState, Mode, Pole, CANCELLED_SHARE, FIRST_TONE, MOST_MILLER_UNITS,
+};
+use super::network::{compare_poles, Complex};
+use super::noise;
+use super::record::{
+    BiasRecord, BiasTime, Corner as CornerRecord, Device, Headroom, Load, Miller, OperatingPoint, Record, Stability,
+};
+use super::reference;
+use super::small_signal::{self, CornerBias, FingerBias, SmallSignal, SwitchBias};
 use super::{DeviceSize, Kind, SizingError, AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
 use crate::characterise::{Corner, Finger, Measured, Specification, Sweeps, FINGERS};
 use crate::layout::cells;
+use crate::spice::Simulator;
 
 // DESIGN CHOICES
 
@@ -52,9 +67,9 @@ const SOURCE_RESISTANCE: f64 = 50.0;
 /// The stored sweeps and passives of one corner.
 pub struct CornerFits {
     pub corner: Corner,
-    main: Sweeps,
-    auxiliary: Sweeps,
-    mirror: Sweeps,
+    pub main: Sweeps,
+    pub auxiliary: Sweeps,
+    pub mirror: Sweeps,
     pub resistor: f64,
     pub capacitor: f64,
 }
@@ -125,7 +140,7 @@ fn drain_current(sweeps: &Sweeps, vgs: f64, vds: f64) -> Result<f64, String> {
 
 /// A device at vgs. Below the sweep's first Vds the device is read at that Vds,
 /// where the headroom check fails it anyway.
-fn at_vgs(sweeps: &Sweeps, fingers: u32, vgs: f64, vds: f64) -> Result<Bias, String> {
+pub fn at_vgs(sweeps: &Sweeps, fingers: u32, vgs: f64, vds: f64) -> Result<Bias, String> {
     let at = swept(vds);
     let fit = sweeps.curve(at)?.fit(vgs).map_err(|error| error.to_string())?;
     let (low, high) = (swept(at - GDS_STEP), swept(at + GDS_STEP));
@@ -142,7 +157,7 @@ fn at_vgs(sweeps: &Sweeps, fingers: u32, vgs: f64, vds: f64) -> Result<Bias, Str
     })
 }
 
-fn at_current(sweeps: &Sweeps, fingers: u32, current: f64, vds: f64) -> Result<Bias, String> {
+pub fn at_current(sweeps: &Sweeps, fingers: u32, current: f64, vds: f64) -> Result<Bias, String> {
     let fit = sweeps
         .curve(swept(vds))?
         .fit_at_current(current / fingers as f64)
@@ -151,7 +166,7 @@ fn at_current(sweeps: &Sweeps, fingers: u32, current: f64, vds: f64) -> Result<B
 }
 
 /// A diode-connected device, whose Vds is its own Vgs.
-fn diode(sweeps: &Sweeps, fingers: u32, current: f64) -> Result<Bias, String> {
+pub fn diode(sweeps: &Sweeps, fingers: u32, current: f64) -> Result<Bias, String> {
     let mut vds = 0.9;
     for _ in 0..30 {
         let bias = at_current(sweeps, fingers, current, vds)?;
@@ -397,6 +412,8 @@ pub struct Overrides {
     pub ratio: Option<f64>,
     pub main_current: Option<f64>,
     pub auxiliary_current: Option<f64>,
+    pub miller_units: Option<u32>,
+    pub replica_fingers: Option<u32>,
 }
 
 fn count(total: f64, each: f64) -> u32 {
@@ -421,10 +438,108 @@ pub fn resistor_at(fits: &CornerFits, body: &ResistorTemperature, temp: f64) -> 
     fits.resistor * body.factor(temp)
 }
 
+/// What the sizer runs in ngspice beside the fits, and where.
+pub struct Bench<'a> {
+    pub specification: &'a Specification,
+    pub simulator: Simulator,
+    pub folder: PathBuf,
+    pub pdk_root: PathBuf,
+}
+
 pub struct Sizer<'a> {
     pub fits: &'a [CornerFits],
     pub limits: Limits,
     pub body: ResistorTemperature,
+    pub bench: Bench<'a>,
+}
+
+/// The small-signal table and C_N that the 4 MHz terms of the cancellation use.
+struct Refinement<'t> {
+    table: &'t SmallSignal,
+    measured_mirror: u32,
+    miller: f64,
+}
+
+impl Refinement<'_> {
+    fn half(&self, side: &Transconductor, mirror_fingers: f64) -> Half {
+        Half::new(
+            side,
+            self.table,
+            mirror_fingers / self.measured_mirror as f64,
+            LoState::Balanced,
+            self.miller,
+        )
+    }
+}
+
+/// The first half at one core: switch current, switches, R_L and C_L.
+struct Operating {
+    sides: Vec<(String, Transconductor)>,
+    switch_fingers: u32,
+    series: u32,
+    parallel: u32,
+    segments: f64,
+    unit_cold: f64,
+    headroom: Vec<Headroom>,
+    capacitor_units: u32,
+    switches: Vec<Bias>,
+}
+
+impl Operating {
+    fn load(&self, fits: &CornerFits, body: &ResistorTemperature) -> f64 {
+        resistor_at(fits, body, fits.corner.temp) * self.segments
+    }
+}
+
+/// C_N as chosen, with K and the share of C_P2 that it cancels at the design corner.
+struct MillerChoice {
+    units: u32,
+    capacitance: f64,
+    gain: Complex,
+    share: f64,
+    node_c: f64,
+    poles: Vec<Pole>,
+}
+
+fn sizing_error(corner: &str) -> impl Fn(String) -> SizingError + '_ {
+    move |error| SizingError(format!("{corner}: {error}"))
+}
+
+/// M3a's bias scaled to x times its fingers, for a continuous N.
+fn scaled(bias: Bias, x: f64) -> Bias {
+    Bias {
+        id: bias.id * x,
+        gm: bias.gm * x,
+        gm2: bias.gm2 * x,
+        gm3: bias.gm3 * x,
+        gds: bias.gds * x,
+        ..bias
+    }
+}
+
+/// The root of residual between low and high by bisection, refused when it keeps its sign.
+fn bisect(
+    mut low: f64,
+    mut high: f64,
+    residual: impl Fn(f64) -> Result<f64, SizingError>,
+    what: &str,
+) -> Result<f64, SizingError> {
+    let low_residual = residual(low)?;
+    let high_residual = residual(high)?;
+    if !(low_residual.signum() != high_residual.signum()) {
+        return Err(SizingError(format!(
+            "cancellation: no {what} from {low:.4e} to {high:.4e} cancels the IM2"
+        )));
+    }
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        if residual(middle)?.signum() == low_residual.signum() {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
 }
 
 impl Sizer<'_> {
@@ -433,6 +548,13 @@ impl Sizer<'_> {
             .iter()
             .find(|fits| fits.corner.name == DESIGN_CORNER)
             .ok_or_else(|| SizingError(format!("the limits file has no {DESIGN_CORNER} corner to design at")))
+    }
+
+    fn design_index(&self) -> usize {
+        self.fits
+            .iter()
+            .position(|fits| fits.corner.name == DESIGN_CORNER)
+            .unwrap_or(0)
     }
 
     fn each<T>(
@@ -482,37 +604,64 @@ impl Sizer<'_> {
         Err(SizingError("node A: M1's saturation voltage does not settle".into()))
     }
 
-    /// The auxiliary current that cancels the IM2 at the design corner with the drawn fingers.
-    fn cancelling_current(&self, core: &Core) -> Result<f64, SizingError> {
+    /// The IM2 left at node A at the design corner: its real part at the 4 MHz
+    /// offset with the RF kernels when a refinement is given, else the low-offset form.
+    fn residual(&self, core: &Core, refinement: Option<&Refinement>) -> Result<f64, SizingError> {
         let design = self.design()?;
-        let residual = |current: f64| -> Result<f64, SizingError> {
-            let trial = Core {
-                auxiliary_current: current,
-                ..*core
-            };
-            let side = Transconductor::evaluate(design, &trial, design.corner.vdd)
-                .map_err(|error| SizingError(format!("{DESIGN_CORNER}: {error}")))?;
-            Ok(side.main.gm2 - side.mirror_im2())
+        let side = Transconductor::evaluate(design, core, design.corner.vdd).map_err(sizing_error(DESIGN_CORNER))?;
+        match refinement {
+            None => Ok(side.main.gm2 - side.mirror_im2()),
+            Some(refinement) => Ok(refinement
+                .half(&side, core.mirror_fingers as f64)
+                .im2_residual()
+                .map_err(sizing_error(DESIGN_CORNER))?
+                .re),
+        }
+    }
+
+    /// The auxiliary current that cancels the IM2 at the design corner with the drawn fingers.
+    fn cancelling_current(&self, core: &Core, refinement: Option<&Refinement>) -> Result<f64, SizingError> {
+        let residual = |current: f64| {
+            self.residual(
+                &Core {
+                    auxiliary_current: current,
+                    ..*core
+                },
+                refinement,
+            )
         };
-        let (mut low, mut high) = (core.auxiliary_current / 3.0, core.auxiliary_current * 3.0);
-        let (low_residual, high_residual) = (residual(low)?, residual(high)?);
-        if low_residual.signum() == high_residual.signum() {
-            return Err(SizingError(format!(
-                "cancellation: no auxiliary current from {:.4} to {:.4} mA cancels the IM2 at N = {}",
-                low * 1e3,
-                high * 1e3,
+        bisect(
+            core.auxiliary_current / 3.0,
+            core.auxiliary_current * 3.0,
+            residual,
+            &format!(
+                "auxiliary current at N = {}",
                 core.mirror_fingers as f64 / core.diode_fingers as f64
-            )));
-        }
-        for _ in 0..60 {
-            let middle = 0.5 * (low + high);
-            if residual(middle)?.signum() == low_residual.signum() {
-                low = middle;
-            } else {
-                high = middle;
-            }
-        }
-        Ok(0.5 * (low + high))
+            ),
+        )
+    }
+
+    /// The continuous N that cancels the IM2 at the 4 MHz offset at one corner, M3a scaled with N.
+    fn offset_ratio(&self, fits: &CornerFits, core: &Core, refinement: &Refinement) -> Result<f64, SizingError> {
+        let name = fits.corner.name.as_str();
+        let unit = Core {
+            mirror_fingers: core.diode_fingers,
+            ..*core
+        };
+        let side = Transconductor::evaluate(fits, &unit, fits.corner.vdd).map_err(sizing_error(name))?;
+        let ratio = core.mirror_fingers as f64 / core.diode_fingers as f64;
+        let residual = |x: f64| -> Result<f64, SizingError> {
+            let trial = Transconductor {
+                mirror: scaled(side.mirror, x),
+                ..side
+            };
+            Ok(refinement
+                .half(&trial, x * core.diode_fingers as f64)
+                .im2_residual()
+                .map_err(sizing_error(name))?
+                .re)
+        };
+        bisect(ratio / 3.0, ratio * 3.0, residual, "N")
     }
 
     /// Finger counts and currents of the transconductor, from the overrides or the cancellation.
@@ -528,6 +677,14 @@ impl Sizer<'_> {
                 if !(value.is_finite() && value > 0.0) {
                     return Err(SizingError(format!("{name} {value} is not positive")));
                 }
+            }
+        }
+        for (name, value) in [
+            ("--cn", overrides.miller_units),
+            ("--replica", overrides.replica_fingers),
+        ] {
+            if value == Some(0) {
+                return Err(SizingError(format!("{name} 0 is not a count of units")));
             }
         }
         let main_fingers = count(main_current, per_finger(MAIN_DENSITY, &MAIN_FINGER));
@@ -560,8 +717,8 @@ impl Sizer<'_> {
                     auxiliary_fingers: count(unit.auxiliary_current, per_finger(AUXILIARY_DENSITY, &AUXILIARY_FINGER)),
                     ..unit
                 };
-                let side = Transconductor::evaluate(design, &at, design.corner.vdd)
-                    .map_err(|error| SizingError(format!("{DESIGN_CORNER}: {error}")))?;
+                let side =
+                    Transconductor::evaluate(design, &at, design.corner.vdd).map_err(sizing_error(DESIGN_CORNER))?;
                 let rho = (side.main.gm2 / side.main.id) / (side.auxiliary.gm2 / side.auxiliary.id);
                 rho * main_current / ratio
             }
@@ -576,26 +733,36 @@ impl Sizer<'_> {
         core.mirror_fingers = match overrides.ratio {
             Some(ratio) => ratio_fingers(ratio)?,
             None => {
-                let side = Transconductor::evaluate(design, &core, design.corner.vdd)
-                    .map_err(|error| SizingError(format!("{DESIGN_CORNER}: {error}")))?;
+                let side =
+                    Transconductor::evaluate(design, &core, design.corner.vdd).map_err(sizing_error(DESIGN_CORNER))?;
                 diode_fingers * side.ratio_eq19(&core).round().max(1.0) as u32
             }
         };
         if overrides.auxiliary_current.is_none() {
-            core.auxiliary_current = self.cancelling_current(&core)?;
+            core.auxiliary_current = self.cancelling_current(&core, None)?;
         }
         Ok(core)
     }
 
-    /// The constrained sizes and the predicted figures at every corner.
-    pub fn size(&self, overrides: &Overrides) -> Result<Record, SizingError> {
+    /// N and I2a again with the 4 MHz terms of Eq. (19), C_N and the RF kernels.
+    fn refine(&self, core: &Core, refinement: &Refinement) -> Result<Core, SizingError> {
         let design = self.design()?;
-        let core = self.core(overrides)?;
+        let ratio = self.offset_ratio(design, core, refinement)?;
+        let mut refined = Core {
+            mirror_fingers: core.diode_fingers * ratio.round().max(1.0) as u32,
+            ..*core
+        };
+        refined.auxiliary_current = self.cancelling_current(&refined, Some(refinement))?;
+        Ok(refined)
+    }
+
+    /// Switch current, switches, R_L and C_L at one core.
+    fn operating(&self, core: &Core) -> Result<Operating, SizingError> {
         let least_supply = self.least_supply();
 
         // SWITCH CURRENT
-        let sides = self.each(|fits| Transconductor::evaluate(fits, &core, fits.corner.vdd))?;
-        let low_supply = self.each(|fits| Transconductor::evaluate(fits, &core, least_supply))?;
+        let sides = self.each(|fits| Transconductor::evaluate(fits, core, fits.corner.vdd))?;
+        let low_supply = self.each(|fits| Transconductor::evaluate(fits, core, least_supply))?;
         let currents: Vec<(String, f64)> = sides
             .iter()
             .map(|(corner, side)| (corner.clone(), side.switch_current()))
@@ -608,7 +775,7 @@ impl Sizer<'_> {
         check_switch_current(&currents, core.main_current)?;
 
         // SWITCHES
-        let design_side = &sides.iter().find(|(corner, _)| corner == DESIGN_CORNER).unwrap().1;
+        let design_side = &sides[self.design_index()].1;
         let switch_fingers = even(
             design_side.switch_current() / 2.0,
             per_finger(SWITCH_DENSITY, &MAIN_FINGER),
@@ -628,7 +795,7 @@ impl Sizer<'_> {
         let mut last_refusal = None;
         for (series, parallel) in candidates {
             let load = unit_cold * series as f64 / parallel as f64;
-            let items = self.headroom(&core, &low_supply, switch_fingers, load, least_supply)?;
+            let items = self.headroom(core, &low_supply, switch_fingers, load, least_supply)?;
             match check_headroom(&items) {
                 Ok(()) => {
                     chosen = Some((series, parallel, items));
@@ -656,7 +823,202 @@ impl Sizer<'_> {
             )));
         }
 
-        let capacitor_units = capacitor_units as u32;
+        // SWITCH BIAS
+        let mut switches = Vec::new();
+        for (fits, (_, side)) in self.fits.iter().zip(&sides) {
+            let load = resistor_at(fits, &self.body, fits.corner.temp) * segments;
+            let current = side.switch_current();
+            let output = fits.corner.vdd - load * current;
+            switches.push(
+                at_current(&fits.main, switch_fingers, current / 2.0, output - core.node_a)
+                    .map_err(|error| SizingError(format!("{}: switch: {error}", fits.corner.name)))?,
+            );
+        }
+        Ok(Operating {
+            sides,
+            switch_fingers,
+            series,
+            parallel,
+            segments,
+            unit_cold,
+            headroom,
+            capacitor_units: capacitor_units as u32,
+            switches,
+        })
+    }
+
+    /// The small-signal table of every corner from ngspice, at this core's bias.
+    fn measure(&self, core: &Core, operating: &Operating, pass: u32) -> Result<Vec<SmallSignal>, SizingError> {
+        let mut biases = Vec::new();
+        for (fits, (_, side)) in self.fits.iter().zip(&operating.sides) {
+            let finger = |finger: &Finger, fingers, vgs, vds| FingerBias {
+                kind: finger.kind,
+                width: finger.width,
+                length: finger.length,
+                fingers,
+                vgs,
+                vds,
+            };
+            let vdd = fits.corner.vdd;
+            let load = operating.load(fits, &self.body);
+            biases.push(CornerBias {
+                corner: fits.corner.clone(),
+                main: finger(&MAIN_FINGER, core.main_fingers, side.main.vgs, core.node_a),
+                auxiliary: finger(
+                    &AUXILIARY_FINGER,
+                    core.auxiliary_fingers,
+                    side.auxiliary.vgs,
+                    side.node_c,
+                ),
+                diode: finger(&MIRROR_FINGER, core.diode_fingers, side.diode.vgs, side.diode.vgs),
+                mirror: finger(&MIRROR_FINGER, core.mirror_fingers, side.diode.vgs, vdd - core.node_a),
+                switch: SwitchBias {
+                    width: MAIN_FINGER.width,
+                    length: MAIN_FINGER.length,
+                    fingers: operating.switch_fingers,
+                    current: side.switch_current() / 2.0,
+                    node_a: core.node_a,
+                    output: vdd - load * side.switch_current(),
+                },
+            });
+        }
+        small_signal::measure(
+            &biases,
+            self.bench.specification,
+            &self.bench.simulator,
+            &self.bench.folder.join(format!("small_signal_{pass}")),
+        )
+        .map_err(|error| SizingError(format!("small-signal table: {error}")))
+    }
+
+    /// C_N: the given count, or the smallest count whose Miller capacitance cancels
+    /// CANCELLED_SHARE of C_P2 at the design corner. Either passes the pole rule at
+    /// every corner in both LO states.
+    fn miller(
+        &self,
+        operating: &Operating,
+        tables: &[SmallSignal],
+        given: Option<u32>,
+    ) -> Result<MillerChoice, SizingError> {
+        let design = self.design()?;
+        let index = self.design_index();
+        let counts: Vec<u32> = match given {
+            Some(units) => vec![units],
+            None => (1..=MOST_MILLER_UNITS).collect(),
+        };
+        let mut best: Option<(u32, f64)> = None;
+        let mut refusal = None;
+        for units in counts {
+            let capacitance = units as f64 * design.capacitor;
+            let mut found = Vec::new();
+            for ((corner, side), table) in operating.sides.iter().zip(tables) {
+                for state in [LoState::Balanced, LoState::Steered] {
+                    let half = Half::new(side, table, 1.0, state, capacitance);
+                    found.extend(poles(&half, corner, state).map_err(SizingError)?);
+                }
+            }
+            let half = Half::new(
+                &operating.sides[index].1,
+                &tables[index],
+                1.0,
+                LoState::Balanced,
+                capacitance,
+            );
+            let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(DESIGN_CORNER))?;
+            let node_c = half.node_c_capacitance();
+            let share = capacitance * (gain.re - 1.0) / node_c;
+            if let Err(error) = check_poles(&found) {
+                refusal = Some(SizingError(format!("{error}, with C_N of {units} units")));
+                continue;
+            }
+            if best.is_none_or(|(_, known)| share > known) {
+                best = Some((units, share));
+            }
+            if given.is_some() || share >= CANCELLED_SHARE {
+                return Ok(MillerChoice {
+                    units,
+                    capacitance,
+                    gain,
+                    share,
+                    node_c,
+                    poles: found,
+                });
+            }
+        }
+        Err(match (best, refusal) {
+            (Some((units, share)), _) => SizingError(format!(
+                "C_N: no count of unit capacitors up to {MOST_MILLER_UNITS} cancels {:.0}% of C_P2 at {DESIGN_CORNER}; the most is {:.0}% with {units} units",
+                CANCELLED_SHARE * 100.0,
+                share * 100.0
+            )),
+            (None, Some(refusal)) => refusal,
+            (None, None) => SizingError("C_N: no count of unit capacitors to try".into()),
+        })
+    }
+
+    /// The constrained sizes and the predicted figures at every corner.
+    pub fn size(&self, overrides: &Overrides) -> Result<Record, SizingError> {
+        let design = self.design()?;
+        let index = self.design_index();
+
+        // FIRST PASS, LOW OFFSET
+        let first_core = self.core(overrides)?;
+        let first = self.operating(&first_core)?;
+        let first_tables = self.measure(&first_core, &first, 1)?;
+        let first_miller = self.miller(&first, &first_tables, overrides.miller_units)?;
+
+        // SECOND PASS, 4 MHz TERMS
+        // Only the sizer's own N and I2a are refined; a designer's point stands as given.
+        let refinement = Refinement {
+            table: &first_tables[index],
+            measured_mirror: first_core.mirror_fingers,
+            miller: first_miller.capacitance,
+        };
+        let refined = overrides.ratio.is_none() && overrides.auxiliary_current.is_none();
+        let (core, operating, tables, miller) = if refined {
+            let core = self.refine(&first_core, &refinement)?;
+            let operating = self.operating(&core)?;
+            let tables = self.measure(&core, &operating, 2)?;
+            let miller = self.miller(&operating, &tables, overrides.miller_units)?;
+            (core, operating, tables, miller)
+        } else {
+            (first_core, first, first_tables.clone(), first_miller)
+        };
+        let design_side = operating.sides[index].1;
+        let final_refinement = Refinement {
+            table: &tables[index],
+            measured_mirror: core.mirror_fingers,
+            miller: miller.capacitance,
+        };
+
+        // SECOND SIMULATION OF THE POLES
+        // ngspice's pole search gives up on the four-node network when the two modes'
+        // poles lie close together, so each mode's two-node network goes to it alone.
+        // poles() has checked that the four-node network's poles are their union.
+        let mut pole_check = 0.0f64;
+        for ((corner, side), table) in operating.sides.iter().zip(&tables) {
+            for state in [LoState::Balanced, LoState::Steered] {
+                let half = Half::new(side, table, 1.0, state, miller.capacitance);
+                for mode in [Mode::Differential, Mode::Common] {
+                    let place = format!("{corner}, {} LO, {} mode", state.name(), mode.name());
+                    let folder = self
+                        .bench
+                        .folder
+                        .join(format!("poles_{corner}_{}_{}", state.name(), mode.name()));
+                    let comparisons = compare_poles(&half.mode_network(mode), &self.bench.simulator, &folder)
+                        .map_err(|error| SizingError(format!("pole check: {place}: {error}")))?;
+                    for comparison in &comparisons {
+                        comparison
+                            .judge()
+                            .map_err(|error| SizingError(format!("pole check: {place}: {error}")))?;
+                        pole_check = pole_check.max(comparison.difference().abs());
+                    }
+                }
+            }
+        }
+
+        // BIAS NETWORK
+        let network = self.bias(&core, &operating, &tables, &miller, overrides.replica_fingers)?;
 
         // PREDICTIONS
         let faulted = Core {
@@ -664,31 +1026,61 @@ impl Sizer<'_> {
             ..core
         };
         let mut corners = Vec::new();
-        let mut pairs = Vec::new();
-        for (fits, (_, side)) in self.fits.iter().zip(&sides) {
-            let load = resistor_at(fits, &self.body, fits.corner.temp) * segments;
-            let fault = Transconductor::evaluate(fits, &faulted, fits.corner.vdd)
-                .map_err(|error| SizingError(format!("{}: {error}", fits.corner.name)))?;
+        for (number, (fits, (_, side))) in self.fits.iter().zip(&operating.sides).enumerate() {
+            let name = fits.corner.name.as_str();
+            let load = operating.load(fits, &self.body);
+            let fault = Transconductor::evaluate(fits, &faulted, fits.corner.vdd).map_err(sizing_error(name))?;
             let transconductance = side.transconductance();
-            let current = side.switch_current();
-            let output = fits.corner.vdd - load * current;
-            let pair = at_current(&fits.main, switch_fingers, current / 2.0, output - core.node_a)
-                .map_err(|error| SizingError(format!("{}: switch: {error}", fits.corner.name)))?;
+            let pair = operating.switches[number];
             let switches = 2.0 * (pair.gm + pair.gds);
             let division = switches / (switches + side.main.gds + side.mirror.gds);
-            pairs.push(pair);
+            let table = &tables[number];
+            let refinement = Refinement {
+                table,
+                measured_mirror: core.mirror_fingers,
+                miller: miller.capacitance,
+            };
+            let half = refinement.half(side, core.mirror_fingers as f64);
+            let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(name))?;
+            let radio = half.transconductance(FIRST_TONE).map_err(sizing_error(name))?;
+            let residual = half.im2_residual().map_err(sizing_error(name))?;
+            let damping = |state: LoState| {
+                let items: Vec<Pole> = miller
+                    .poles
+                    .iter()
+                    .filter(|pole| pole.corner == name && pole.state == state)
+                    .cloned()
+                    .collect();
+                least_damped(&items).map_or(f64::NAN, Pole::damping)
+            };
+            let noise = noise::penalty(
+                table.gamma,
+                side.main.gm,
+                core.mirror_fingers as f64 / core.diode_fingers as f64,
+                load,
+            )
+            .map_err(sizing_error(name))?;
+            let study = &network.study;
+            let point = |scheme: &str| {
+                study
+                    .iter()
+                    .find(|point| point.scheme == scheme && point.corner == name)
+                    .cloned()
+                    .ok_or_else(|| SizingError(format!("{name}: the bias study has no {scheme} point")))
+            };
+            let kept = point(&network.kept)?;
             corners.push(CornerRecord {
                 name: fits.corner.name.clone(),
                 vdd: fits.corner.vdd,
                 temp: fits.corner.temp,
                 switch_current: side.switch_current(),
-                supply_current: 2.0 * (core.main_current + core.auxiliary_current),
+                supply_current: kept.supply,
                 transconductance,
                 signal_ratio: side.signal_ratio(),
                 gain_db: gain_db(transconductance, load),
                 division_db: 20.0 * division.log10(),
                 iip3_dbm: iip3_dbm(transconductance, side.cubic()),
-                bandwidth: pole(load, fits.capacitor * capacitor_units as f64),
+                bandwidth: pole(load, fits.capacitor * operating.capacitor_units as f64),
                 load,
                 ratio_eq19: side.ratio_eq19(&core),
                 im2_suppression_db: side.im2_suppression_db(),
@@ -698,6 +1090,25 @@ impl Sizer<'_> {
                     / side.ratio_eq19(&core)
                     - 1.0,
                 fault_im2_suppression_db: fault.im2_suppression_db(),
+                radio_transconductance: radio,
+                radio_gain_db: gain_db(radio, load),
+                miller_gain_re: gain.re,
+                miller_gain_im: gain.im,
+                node_c_capacitance: half.node_c_capacitance(),
+                miller_share: miller.capacitance * (gain.re - 1.0) / half.node_c_capacitance(),
+                ratio_offset: self.offset_ratio(fits, &core, &refinement)?,
+                offset_suppression_db: 20.0 * residual.abs().log10(),
+                balanced_damping: damping(LoState::Balanced),
+                steered_damping: damping(LoState::Steered),
+                lo_bias: table.lo_bias,
+                gamma: table.gamma,
+                noise_stage: noise.stage,
+                noise_mixer: noise.mixer,
+                bias_main_current: kept.main_current,
+                bias_auxiliary_current: kept.auxiliary_current,
+                bias_gain_db: kept.gain_db,
+                spread_supply: network.spread_supply[number],
+                spread_gain_db: network.spread_gain[number],
             });
         }
         let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
@@ -708,11 +1119,11 @@ impl Sizer<'_> {
         };
         check_supply(&by_corner(|corner| corner.supply_current), self.limits.supply_current)?;
         check_gain(&by_corner(|corner| corner.gain_db), self.limits.gain_db)?;
+        check_gain(&by_corner(|corner| corner.bias_gain_db), self.limits.gain_db)?;
         check_iip3(&by_corner(|corner| corner.iip3_dbm), self.limits.iip3_dbm)?;
         check_bandwidth(&by_corner(|corner| corner.bandwidth), self.limits.bandwidth)?;
 
         // RECORD
-        let design_bias = design_side;
         let finger = |finger: &Finger, fingers| DeviceSize {
             fingers,
             width: finger.width,
@@ -722,12 +1133,8 @@ impl Sizer<'_> {
         let auxiliary = finger(&AUXILIARY_FINGER, core.auxiliary_fingers);
         let mirror = finger(&MIRROR_FINGER, core.mirror_fingers);
         let diode_size = finger(&MIRROR_FINGER, core.diode_fingers);
-        let switch = finger(&MAIN_FINGER, switch_fingers);
-        let pair = pairs[self
-            .fits
-            .iter()
-            .position(|fits| fits.corner.name == DESIGN_CORNER)
-            .unwrap()];
+        let switch = finger(&MAIN_FINGER, operating.switch_fingers);
+        let pair = operating.switches[index];
         let device = |name: &str, kind, size, bias: &Bias| Device {
             name: name.to_string(),
             kind,
@@ -737,26 +1144,28 @@ impl Sizer<'_> {
             id: bias.id,
         };
         let devices = vec![
-            device("M1", Kind::Nfet, main, &design_bias.main),
-            device("M2", Kind::Nfet, main, &design_bias.main),
-            device("M1a", Kind::Nfet, auxiliary, &design_bias.auxiliary),
-            device("M2a", Kind::Nfet, auxiliary, &design_bias.auxiliary),
-            device("M3a", Kind::Pfet, mirror, &design_bias.mirror),
-            device("M4a", Kind::Pfet, mirror, &design_bias.mirror),
-            device("M5a", Kind::Pfet, diode_size, &design_bias.diode),
-            device("M6a", Kind::Pfet, diode_size, &design_bias.diode),
+            device("M1", Kind::Nfet, main, &design_side.main),
+            device("M2", Kind::Nfet, main, &design_side.main),
+            device("M1a", Kind::Nfet, auxiliary, &design_side.auxiliary),
+            device("M2a", Kind::Nfet, auxiliary, &design_side.auxiliary),
+            device("M3a", Kind::Pfet, mirror, &design_side.mirror),
+            device("M4a", Kind::Pfet, mirror, &design_side.mirror),
+            device("M5a", Kind::Pfet, diode_size, &design_side.diode),
+            device("M6a", Kind::Pfet, diode_size, &design_side.diode),
             device("M3", Kind::Nfet, switch, &pair),
             device("M4", Kind::Nfet, switch, &pair),
             device("M5", Kind::Nfet, switch, &pair),
             device("M6", Kind::Nfet, switch, &pair),
         ];
         let mut overridden = Vec::new();
-        for (name, value) in [
-            ("--n", overrides.ratio),
-            ("--i1", overrides.main_current),
-            ("--i2a", overrides.auxiliary_current),
+        for (name, given) in [
+            ("--n", overrides.ratio.is_some()),
+            ("--i1", overrides.main_current.is_some()),
+            ("--i2a", overrides.auxiliary_current.is_some()),
+            ("--cn", overrides.miller_units.is_some()),
+            ("--replica", overrides.replica_fingers.is_some()),
         ] {
-            if value.is_some() {
+            if given {
                 overridden.push(name.to_string());
             }
         }
@@ -767,29 +1176,45 @@ impl Sizer<'_> {
                 main_current: core.main_current,
                 auxiliary_current: core.auxiliary_current,
                 ratio: core.mirror_fingers as f64 / core.diode_fingers as f64,
-                ratio_eq9: design_bias.ratio_eq9(),
-                ratio_eq19: design_bias.ratio_eq19(&core),
-                ratio_eq7: summed_drain_ratio(design_bias.main.gm2, design_bias.auxiliary.gm2),
-                rho: (design_bias.main.gm2 / design_bias.main.id)
-                    / (design_bias.auxiliary.gm2 / design_bias.auxiliary.id),
+                ratio_eq9: design_side.ratio_eq9(),
+                ratio_eq19: design_side.ratio_eq19(&core),
+                ratio_eq7: summed_drain_ratio(design_side.main.gm2, design_side.auxiliary.gm2),
+                rho: (design_side.main.gm2 / design_side.main.id)
+                    / (design_side.auxiliary.gm2 / design_side.auxiliary.id),
                 main_density: core.main_current / (core.main_fingers as f64 * MAIN_FINGER.width * 1e-6),
                 auxiliary_density: core.auxiliary_current
                     / (core.auxiliary_fingers as f64 * AUXILIARY_FINGER.width * 1e-6),
-                mirror_current: design_bias.mirror.id,
-                switch_current: design_bias.switch_current(),
+                mirror_current: design_side.mirror.id,
+                switch_current: design_side.switch_current(),
                 node_a: core.node_a,
-                node_c: design_bias.node_c,
+                node_c: design_side.node_c,
+                ratio_offset: self.offset_ratio(design, &core, &final_refinement)?,
+                first_ratio: first_core.mirror_fingers as f64 / first_core.diode_fingers as f64,
+                refined,
             },
             devices,
             load: Load {
-                series,
-                parallel,
+                series: operating.series,
+                parallel: operating.parallel,
                 resistor_unit: design.resistor,
-                resistor_cold: unit_cold * segments,
-                capacitor_units,
+                resistor_cold: operating.unit_cold * operating.segments,
+                capacitor_units: operating.capacitor_units,
                 capacitor_unit: design.capacitor,
             },
-            headroom,
+            miller: Miller {
+                units: miller.units,
+                unit: design.capacitor,
+                gain_re: miller.gain.re,
+                gain_im: miller.gain.im,
+                node_c_capacitance: miller.node_c,
+                share: miller.share,
+                pole_check,
+            },
+            stability: stability_rows(&miller.poles),
+            bias: network.record,
+            gates: network.gates,
+            study: network.study,
+            headroom: operating.headroom,
             corners,
         };
         let sizing = record.sizing()?;
@@ -834,6 +1259,313 @@ impl Sizer<'_> {
     }
 }
 
+/// The least damped pole of each corner, LO state and mode.
+fn stability_rows(poles: &[Pole]) -> Vec<Stability> {
+    let mut rows: Vec<Stability> = Vec::new();
+    for pole in poles {
+        let known = rows
+            .iter_mut()
+            .find(|row| row.corner == pole.corner && row.state == pole.state.name() && row.mode == pole.mode.name());
+        let row = Stability {
+            corner: pole.corner.clone(),
+            state: pole.state.name().to_string(),
+            mode: pole.mode.name().to_string(),
+            damping: pole.damping(),
+            real_hz: pole.pole.re / (2.0 * PI),
+            imaginary_hz: pole.pole.im.abs() / (2.0 * PI),
+        };
+        match known {
+            Some(known) if row.damping < known.damping || row.damping.is_nan() => *known = row,
+            Some(_) => {}
+            None => rows.push(row),
+        }
+    }
+    rows
+}
+
+pub const MIRRORED: &str = "mirrored IREF";
+pub const CONSTANT_GM: &str = "constant-gm reference";
+
+/// The bias network as sized and its study, for the record.
+struct BiasOutcome {
+    record: BiasRecord,
+    gates: Vec<BiasTime>,
+    study: Vec<SchemePoint>,
+    kept: String,
+    spread_supply: Vec<f64>,
+    spread_gain: Vec<f64>,
+}
+
+impl Sizer<'_> {
+    /// The mirrored IREF network with its replica sized for mismatch, the gate
+    /// couplings and resistors, and the study against a constant-gm reference.
+    fn bias(
+        &self,
+        core: &Core,
+        operating: &Operating,
+        tables: &[SmallSignal],
+        miller: &MillerChoice,
+        given: Option<u32>,
+    ) -> Result<BiasOutcome, SizingError> {
+        let design = self.design()?;
+        let index = self.design_index();
+        let side = &operating.sides[index].1;
+        let table = &tables[index];
+        let switch_finger = side.switch_current() / 2.0 / operating.switch_fingers as f64;
+        let failed = |what: &'static str| move |error: String| SizingError(format!("{what}: {error}"));
+        let mismatch = ThresholdMismatch::read(&self.bench.pdk_root).map_err(failed("mismatch"))?;
+        let library = self.bench.specification.library().map_err(SizingError)?;
+
+        // NOMINAL CHAIN
+        // The long mirrors run at the same current whatever the replica, so one nominal
+        // run gives their gm/Id. Two samples is the least that the run takes.
+        let trial = bias::design(design, core, side, switch_finger, 1)?;
+        let nominal = mismatch::monte_carlo(
+            &trial.chain(core.main_fingers, design.corner.vdd, core.node_a),
+            &library,
+            2,
+            &self.bench.simulator,
+            &self.bench.folder.join("bias_chain"),
+        )
+        .map_err(failed("bias chain"))?;
+        let ratios = [
+            nominal.gm_over_id[0],
+            nominal.gm_over_id[1],
+            side.main.gm / side.main.id,
+        ];
+
+        let scheme = |network: &bias::Network, name: &str, scales: &[(f64, f64)]| {
+            self.fits
+                .iter()
+                .zip(scales)
+                .map(|(fits, &(scale, extra))| {
+                    let corner = fits.corner.name.as_str();
+                    let (main, auxiliary) =
+                        bias::realised(fits, core, network, fits.corner.vdd, scale).map_err(sizing_error(corner))?;
+                    let load = operating.load(fits, &self.body);
+                    Ok(SchemePoint {
+                        scheme: name.to_string(),
+                        corner: corner.to_string(),
+                        main_current: main,
+                        auxiliary_current: auxiliary,
+                        supply: 2.0 * (main + auxiliary) + network.supply() * scale + extra,
+                        gain_db: bias::shifted_gain(fits, core, main, auxiliary, 0.0, load)
+                            .map_err(sizing_error(corner))?,
+                    })
+                })
+                .collect::<Result<Vec<SchemePoint>, SizingError>>()
+        };
+        let unscaled: Vec<(f64, f64)> = self.fits.iter().map(|_| (1.0, 0.0)).collect();
+
+        // REPLICA
+        let counts: Vec<u32> = match given {
+            Some(fingers) => vec![fingers],
+            None => (1..=MOST_REPLICA_FINGERS).collect(),
+        };
+        // A point whose supply is over the limit before any mismatch is refused for that
+        let least = bias::design(design, core, side, switch_finger, counts[0])?;
+        let nominal_supply: Vec<(String, f64)> = scheme(&least, MIRRORED, &unscaled)?
+            .into_iter()
+            .map(|point| (point.corner, point.supply))
+            .collect();
+        check_supply(&nominal_supply, self.limits.supply_current)?;
+
+        let mut chosen = None;
+        let mut refusal = None;
+        for fingers in counts {
+            let network = bias::design(design, core, side, switch_finger, fingers)?;
+            let chain = network.chain(core.main_fingers, design.corner.vdd, core.node_a);
+            let spread = bias::spread(&chain, &mismatch, &ratios).map_err(failed("mismatch"))?;
+            let points = scheme(&network, MIRRORED, &unscaled)?;
+            let mut supplies = Vec::new();
+            let mut gains = Vec::new();
+            for (fits, point) in self.fits.iter().zip(&points) {
+                let rise = SPREAD_SIGMAS * spread.pair() * point.main_current;
+                supplies.push((point.corner.clone(), point.supply + rise));
+                let load = operating.load(fits, &self.body);
+                let shift = -SPREAD_SIGMAS * spread.side();
+                let gain = bias::shifted_gain(fits, core, point.main_current, point.auxiliary_current, shift, load)
+                    .map_err(sizing_error(&point.corner))?;
+                gains.push((point.corner.clone(), gain));
+            }
+            let verdict = check_supply(&supplies, self.limits.supply_current)
+                .and_then(|()| check_gain(&gains, self.limits.gain_db));
+            match verdict {
+                Ok(()) => {
+                    chosen = Some((network, spread, points, supplies, gains));
+                    break;
+                }
+                Err(error) => {
+                    refusal = Some(SizingError(format!(
+                        "replica: with {fingers} fingers, M1's current {SPREAD_SIGMAS} sigma off breaks the {error}"
+                    )))
+                }
+            }
+        }
+        let Some((network, spread, mirrored, supplies, gains)) = chosen else {
+            return Err(refusal.unwrap());
+        };
+
+        // GATES
+        let half = Half::new(side, table, 1.0, LoState::Balanced, miller.capacitance);
+        let voltages = half.first_order(FIRST_TONE).map_err(sizing_error(DESIGN_CORNER))?;
+        let finger_gate = table.main.cgg / core.main_fingers as f64;
+        let inputs = [
+            (
+                "M1 gate",
+                bias::input_capacitance(table.main.cgg, table.main.cgd, voltages[0].abs()),
+            ),
+            (
+                "M1a gate",
+                bias::input_capacitance(table.auxiliary.cgg, table.auxiliary.cgd, voltages[2].abs()),
+            ),
+            // The table holds no switch gate, so each LO node counts two switches of M1's finger.
+            ("LO gate", 2.0 * operating.switch_fingers as f64 * finger_gate),
+        ];
+        let mut gates = Vec::new();
+        for (name, input) in inputs {
+            gates.push(bias::gate(name, input, design.capacitor, operating.unit_cold)?);
+        }
+
+        // NODES
+        let replica =
+            diode(&design.main, network.main.replica_fingers, network.main.current()).map_err(failed("M1 replica"))?;
+        let auxiliary_replica = diode(
+            &design.auxiliary,
+            network.auxiliary.replica_fingers,
+            network.auxiliary.current(),
+        )
+        .map_err(failed("M1a replica"))?;
+        let stack = at_current(&design.main, 1, network.switch.current(), table.lo_bias - core.node_a)
+            .map_err(failed("switch replica"))?;
+        let load = |gate: &bias::Gate| 2.0 * (gate.coupling + gate.input);
+        let sources = SOURCE_FINGERS
+            + network.main.source_fingers
+            + network.auxiliary.source_fingers
+            + network.switch.source_fingers;
+        let nodes = [
+            BiasNode {
+                name: "MR1 gate".into(),
+                conductance: replica.gm + replica.gds,
+                capacitance: load(&gates[0]) + finger_gate * (network.main.replica_fingers + 1) as f64,
+            },
+            BiasNode {
+                name: "MR2 gate".into(),
+                conductance: auxiliary_replica.gm + auxiliary_replica.gds,
+                capacitance: load(&gates[1]) + table.auxiliary.cgg,
+            },
+            BiasNode {
+                name: "MRS gate".into(),
+                conductance: stack.gm + stack.gds,
+                capacitance: load(&gates[2]) + finger_gate,
+            },
+            BiasNode {
+                name: "MB0 gate".into(),
+                conductance: ratios[0] * bias::REFERENCE,
+                capacitance: bias::gate_capacitance(SINK_WIDTH, SINK_LENGTH, 2 * SINK_FINGERS),
+            },
+            BiasNode {
+                name: "MP0 gate".into(),
+                conductance: ratios[1] * bias::REFERENCE,
+                capacitance: bias::gate_capacitance(SOURCE_WIDTH, SOURCE_LENGTH, sources),
+            },
+        ];
+        let mut times: Vec<BiasTime> = gates
+            .iter()
+            .map(|gate| BiasTime {
+                name: gate.name.clone(),
+                coupling_units: gate.coupling_units,
+                resistor_units: gate.resistor_units,
+                capacitance: gate.coupling + gate.input,
+                resistance: gate.resistor_cold,
+                time_constant: gate.time_constant(),
+                divider_db: gate.divider_db(),
+            })
+            .collect();
+        times.extend(nodes.iter().map(|node| BiasTime {
+            name: node.name.clone(),
+            coupling_units: 0,
+            resistor_units: 0,
+            capacitance: node.capacitance,
+            resistance: 1.0 / node.conductance,
+            time_constant: node.time_constant(),
+            divider_db: 0.0,
+        }));
+        let items: Vec<(String, f64)> = times
+            .iter()
+            .map(|time| (time.name.clone(), time.time_constant))
+            .collect();
+        check_time_constants(&items)?;
+
+        // STUDY
+        let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
+        let runs = reference::simulate(
+            &reference::design(),
+            self.bench.specification,
+            &corners,
+            &self.bench.pdk_root,
+            &self.bench.simulator,
+            &self.bench.folder.join("constant_gm"),
+        )
+        .map_err(failed("constant-gm reference"))?;
+        let started = reference::check_start_up(&runs).is_ok();
+        let scales = self
+            .fits
+            .iter()
+            .map(|fits| {
+                runs.iter()
+                    .find(|run| run.corner == fits.corner.name)
+                    .map(|run| (run.output / bias::REFERENCE, run.supply))
+                    .ok_or_else(|| SizingError(format!("constant-gm reference: no run at {}", fits.corner.name)))
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        let constant = scheme(&network, CONSTANT_GM, &scales)?;
+        let mirrored_margins = bias::margins(&mirrored, self.limits.gain_db, self.limits.supply_current);
+        let constant_margins = bias::margins(&constant, self.limits.gain_db, self.limits.supply_current);
+        let kept = if started {
+            bias::kept((MIRRORED, mirrored_margins), (CONSTANT_GM, constant_margins))
+        } else {
+            MIRRORED
+        };
+        let design_run = &runs[runs.iter().position(|run| run.corner == DESIGN_CORNER).unwrap_or(0)];
+
+        let record = BiasRecord {
+            kept: kept.to_string(),
+            reference: bias::REFERENCE,
+            replica_fingers: network.main.replica_fingers,
+            main_source_fingers: network.main.source_fingers,
+            auxiliary_source_fingers: network.auxiliary.source_fingers,
+            auxiliary_replica_fingers: network.auxiliary.replica_fingers,
+            switch_source_fingers: network.switch.source_fingers,
+            main_replica_width: network.main.replica_width,
+            auxiliary_replica_width: network.auxiliary.replica_width,
+            switch_replica_width: network.switch.replica_width,
+            network_supply: network.supply(),
+            spread_side: spread.side(),
+            spread_pair: spread.pair(),
+            spread_shared: spread.shared,
+            spread_own: spread.own,
+            gm_over_id: ratios,
+            mirrored_gain_margin: mirrored_margins.0,
+            mirrored_supply_margin: mirrored_margins.1,
+            constant_gain_margin: constant_margins.0,
+            constant_supply_margin: constant_margins.1,
+            constant_started: started,
+            constant_supply: design_run.supply,
+        };
+        let mut study = mirrored;
+        study.extend(constant);
+        Ok(BiasOutcome {
+            record,
+            gates: times,
+            study,
+            kept: kept.to_string(),
+            spread_supply: supplies.into_iter().map(|(_, value)| value).collect(),
+            spread_gain: gains.into_iter().map(|(_, value)| value).collect(),
+        })
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -853,6 +1585,32 @@ mod tests {
         let garbled = corners(&[("tt", 1.0), ("fs", f64::NAN)]);
         assert_eq!(least(&garbled).0, "fs");
         assert_eq!(greatest(&garbled).0, "fs");
+    }
+
+    #[test]
+    fn least_damped_row_of_each_group_in_both_orders() {
+        let pole = |corner: &str, mode, re: f64, im: f64| Pole {
+            corner: corner.into(),
+            state: LoState::Balanced,
+            mode,
+            pole: Complex::new(re, im),
+        };
+        let weak = pole("tt", Mode::Differential, -1e8, 3e8);
+        let strong = pole("tt", Mode::Differential, -1e9, 0.0);
+        let other = pole("tt", Mode::Common, -2e9, 0.0);
+        for poles in [
+            vec![weak.clone(), strong.clone(), other.clone()],
+            vec![other.clone(), strong.clone(), weak.clone()],
+        ] {
+            let rows = stability_rows(&poles);
+            assert_eq!(rows.len(), 2);
+            let differential = rows.iter().find(|row| row.mode == "differential").unwrap();
+            assert!((differential.damping - weak.damping()).abs() < 1e-12, "{rows:?}");
+            assert!((differential.imaginary_hz - 3e8 / (2.0 * PI)).abs() < 1e-3);
+        }
+        let undecided = pole("tt", Mode::Common, 0.0, 0.0);
+        let rows = stability_rows(&[other, undecided]);
+        assert!(rows[0].damping.is_nan());
     }
 
     #[test]

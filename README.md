@@ -13,13 +13,13 @@ doc/cells.rst describes them and doc/design_review.rst keeps the review of the p
 
 The sizer starts from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the sizer's finger library of nfet_01v8 and pfet_01v8 at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
 
-`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L, refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
+`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, sizes C_N inside the pole rule of the C_N loop, refines N with the 4 MHz terms of the cancellation, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
 
 ## Set-up
 
 ```sh
 make        # sweeps into build/characterisation, the sizing record into build/sizing, then GDS and LVS netlists
-make test   # cargo test, the fit checks, then signoff run signoff/mixer.toml
+make test   # cargo test, the fit checks, the bias and replica checks in ngspice, then signoff run signoff/mixer.toml
 make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
 ```
 
