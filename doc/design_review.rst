@@ -155,6 +155,9 @@ Findings
        corner and started from a VDD ramp, also at ss, -40 C, 1.62 V. The
        Bias study table of doc/sizing.rst gives both, and
        ``kept_scheme_in_both_orders`` in src/sizing/bias.rs tests the choice.
+       The committed record keeps the mirrored IREF. The constant-gm
+       reference gains 2.5 dB of worst-corner gain margin but draws 3.97 mA
+       at ss_hot.
        Not built yet: the crossings run; see case 2 below.
 
 Second review
@@ -227,6 +230,8 @@ Second review
        fixed-seed samples of the bias chain at tt and holds the predicted
        sigma within 20% of theirs, and
        ``replica_one_step_too_small_refused`` in tests/sizing.rs refuses a
-       replica one finger too small. The gain and supply check of the
+       replica one finger too small. In the CI run of that check the
+       prediction was 11.8% and the samples gave 10.8%, with one replica
+       finger of 2.07 um. The gain and supply check of the
        two-tone mismatch runs is not built yet, listed in signoff/pending
        under release1:mc200.

@@ -1,11 +1,10 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 use std::time::Instant;
 
 use crate::sizing::{Kind, CAPACITOR_UNIT, RESISTOR_UNIT};
-use crate::spice::{Simulator, Table, SEED};
+use crate::spice::{in_parallel, Simulator, Table, SEED};
 use crate::taylor::{Coefficients, Curve, ORDER, WINDOW};
 
 // SWEEP GRID
@@ -533,39 +532,24 @@ pub fn characterise(
 
     let start = Instant::now();
     let jobs = jobs.clamp(1, specification.corners.len());
-    let next = AtomicUsize::new(0);
     let finished = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<CornerRun, String>>>> = Mutex::new(vec![None; specification.corners.len()]);
-
-    std::thread::scope(|scope| {
-        for _ in 0..jobs {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(corner) = specification.corners.get(index) else {
-                    break;
-                };
-                let result = run_corner(corner, &library, &fingers, &output.join(&corner.name), simulator);
-                let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                let total = specification.corners.len();
-                match &result {
-                    Ok(run) => progress(&format!(
-                        "characterise: {} done in {:.1} s, {:.1} s of it parsing the models ({count} of {total})",
-                        corner.name, run.seconds, run.parse_seconds
-                    )),
-                    Err(error) => progress(&format!(
-                        "characterise: {} failed ({count} of {total}): {error}",
-                        corner.name
-                    )),
-                }
-                results.lock().unwrap()[index] = Some(result);
-            });
+    let results = in_parallel(&specification.corners, jobs, |corner| {
+        let result = run_corner(corner, &library, &fingers, &output.join(&corner.name), simulator);
+        let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
+        let total = specification.corners.len();
+        match &result {
+            Ok(run) => progress(&format!(
+                "characterise: {} done in {:.1} s, {:.1} s of it parsing the models ({count} of {total})",
+                corner.name, run.seconds, run.parse_seconds
+            )),
+            Err(error) => progress(&format!(
+                "characterise: {} failed ({count} of {total}): {error}",
+                corner.name
+            )),
         }
+        result
     });
-
-    let mut corners = Vec::new();
-    for result in results.into_inner().unwrap() {
-        corners.push(result.expect("every corner ran")?);
-    }
+    let corners = results.into_iter().collect::<Result<Vec<CornerRun>, String>>()?;
     let summary = Summary {
         kit: specification.kit,
         jobs,

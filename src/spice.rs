@@ -1,6 +1,8 @@
 use std::fmt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -122,6 +124,31 @@ impl Simulator {
     }
 }
 
+/// Runs job on every item, at most `jobs` at a time in threads of their own, and gives
+/// the results in the items' order.
+pub fn in_parallel<I: Sync, T: Send>(items: &[I], jobs: usize, job: impl Fn(&I) -> T + Sync) -> Vec<T> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<T>>> = Mutex::new((0..items.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.clamp(1, items.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(index) else {
+                    break;
+                };
+                let result = job(item);
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .map(|result| result.expect("every item ran"))
+        .collect()
+}
+
 /// The first line of a log that voids the run.
 pub fn failure(log: &str) -> Option<&str> {
     log.split(['\n', '\r']).map(str::trim).find(|line| {
@@ -223,6 +250,19 @@ mod tests {
         let error = Table::parse("a b\n1.0 nan\n").unwrap_err();
         assert!(error.contains("line 2 is garbled"), "{error}");
         assert!(Table::parse("a b\n1.0 2.0 3.0\n").is_err());
+    }
+
+    #[test]
+    fn parallel_results_keep_their_order() {
+        let items: Vec<u64> = (1..=7).collect();
+        for jobs in [0, 1, 3, 20] {
+            let found = in_parallel(&items, jobs, |item| {
+                std::thread::sleep(Duration::from_millis(8 - item));
+                item * item
+            });
+            assert_eq!(found, [1, 4, 9, 16, 25, 36, 49], "{jobs} jobs");
+        }
+        assert!(in_parallel(&[] as &[u64], 2, |item| *item).is_empty());
     }
 
     #[test]

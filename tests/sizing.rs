@@ -58,7 +58,10 @@ fn copy_folder(from: &Path, to: &Path) {
 
 /// `size` on the shared fits, with a stale record planted first.
 fn size(name: &str, sweeps: &Path, extra: &[&str]) -> (bool, String, PathBuf) {
-    let (limits, _) = fixture();
+    size_within(&fixture().0, name, sweeps, extra)
+}
+
+fn size_within(limits: &Path, name: &str, sweeps: &Path, extra: &[&str]) -> (bool, String, PathBuf) {
     let output = scratch(name).join("mixer.toml");
     std::fs::write(&output, "stale").unwrap();
     let mut arguments = vec![
@@ -236,21 +239,7 @@ fn replica_one_step_too_small_refused() {
     let text = std::fs::read_to_string(limits).unwrap();
     let tight = folder.join("limits.toml");
     std::fs::write(&tight, text.replace("max = 2.5", "max = 2.4")).unwrap();
-    let run = |name: &str, extra: &[&str]| {
-        let output = scratch(name).join("mixer.toml");
-        let mut arguments = vec![
-            "size",
-            "--limits",
-            tight.to_str().unwrap(),
-            "--sweeps",
-            sweeps.to_str().unwrap(),
-            "--output",
-            output.to_str().unwrap(),
-        ];
-        arguments.extend_from_slice(extra);
-        let (success, stderr) = tool(&arguments);
-        (success, stderr, output)
-    };
+    let run = |name: &str, extra: &[&str]| size_within(&tight, name, sweeps, extra);
     let (success, stderr, output) = run("replica-sized", &[]);
     assert!(success, "{stderr}");
     let fingers = Record::read(&output).unwrap().bias.replica_fingers;

@@ -1,13 +1,11 @@
 use std::fmt::Write;
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use super::kit::ResistorTemperature;
 use super::solve::{greatest, least};
 use super::{DeviceSize, Kind, RESISTOR_UNIT};
 use crate::characterise::{Corner, Specification};
-use crate::spice::{Simulator, Table, SEED};
+use crate::spice::{in_parallel, Simulator, Table, SEED};
 
 // DESIGN
 
@@ -411,26 +409,11 @@ pub fn start_up_corner() -> Corner {
 
 /// One job a corner, JOBS at a time, the results in the corners' order.
 fn run_each<T: Send>(corners: &[Corner], job: impl Fn(&Corner) -> Result<T, String> + Sync) -> Result<Vec<T>, String> {
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<T, String>>>> = Mutex::new((0..corners.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..JOBS.min(corners.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(corner) = corners.get(index) else {
-                    break;
-                };
-                let result = job(corner).map_err(|error| format!("{}: {error}", corner.name));
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
-    });
-    results
-        .into_inner()
-        .unwrap()
-        .into_iter()
-        .map(|result| result.expect("every corner ran"))
-        .collect()
+    in_parallel(corners, JOBS, |corner| {
+        job(corner).map_err(|error| format!("{}: {error}", corner.name))
+    })
+    .into_iter()
+    .collect()
 }
 
 /// The corners given and ss_cold_low, unless it is among them.
@@ -576,7 +559,7 @@ mod tests {
     use super::*;
 
     // Tests that run ngspice take turns, so that no more than JOBS runs share the machine.
-    static SIMULATIONS: Mutex<()> = Mutex::new(());
+    static SIMULATIONS: std::sync::Mutex<()> = std::sync::Mutex::new(());
 
     fn specification() -> Specification {
         Specification::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/mixer.limits.toml")).unwrap()

@@ -1,13 +1,11 @@
 use std::f64::consts::PI;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use super::record::Record;
 use super::Kind;
 use crate::characterise::{Corner, Specification};
-use crate::spice::{Simulator, Table, SEED};
+use crate::spice::{in_parallel, Simulator, Table, SEED};
 
 /// LO amplitude per side, V peak, as the plan drives the switches.
 pub const LO_PEAK: f64 = 0.6;
@@ -702,29 +700,15 @@ pub fn measure(
     }
     let library = specification.library()?;
 
-    let jobs = std::thread::available_parallelism()
-        .map(|count| count.get())
-        .unwrap_or(1)
-        .min(biases.len());
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<SmallSignal, String>>>> = Mutex::new(vec![None; biases.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..jobs {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(bias) = biases.get(index) else {
-                    break;
-                };
-                let result = run_corner(bias, &library, simulator, &folder.join(&bias.corner.name));
-                results.lock().unwrap()[index] = Some(result);
-            });
-        }
+    let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
+    let results = in_parallel(biases, jobs, |bias| {
+        run_corner(bias, &library, simulator, &folder.join(&bias.corner.name))
     });
 
     let mut measured = Vec::new();
     let mut failures = Vec::new();
-    for (bias, result) in biases.iter().zip(results.into_inner().unwrap()) {
-        match result.expect("every corner ran") {
+    for (bias, result) in biases.iter().zip(results) {
+        match result {
             Ok(table) => measured.push(table),
             Err(error) => failures.push(format!("corner {}: {error}", bias.corner.name)),
         }
@@ -776,7 +760,7 @@ mod tests {
 
     // Every test that runs ngspice takes this lock, so that no more than the two
     // corners of one measure call run at a time.
-    static NGSPICE: Mutex<()> = Mutex::new(());
+    static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
 
     fn lock() -> std::sync::MutexGuard<'static, ()> {
         NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
