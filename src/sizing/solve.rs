@@ -526,14 +526,21 @@ fn bisect(
 ) -> Result<f64, SizingError> {
     let low_residual = residual(low)?;
     let high_residual = residual(high)?;
-    if !(low_residual.signum() != high_residual.signum()) {
+    let decided = low_residual.is_finite() && high_residual.is_finite();
+    if !(decided && low_residual.signum() != high_residual.signum()) {
         return Err(SizingError(format!(
             "cancellation: no {what} from {low:.4e} to {high:.4e} cancels the IM2"
         )));
     }
     for _ in 0..60 {
         let middle = 0.5 * (low + high);
-        if residual(middle)?.signum() == low_residual.signum() {
+        let found = residual(middle)?;
+        if !found.is_finite() {
+            return Err(SizingError(format!(
+                "cancellation: the IM2 at a {what} of {middle:.4e} is {found}"
+            )));
+        }
+        if found.signum() == low_residual.signum() {
             low = middle;
         } else {
             high = middle;
@@ -1585,6 +1592,18 @@ mod tests {
         let garbled = corners(&[("tt", 1.0), ("fs", f64::NAN)]);
         assert_eq!(least(&garbled).0, "fs");
         assert_eq!(greatest(&garbled).0, "fs");
+    }
+
+    #[test]
+    fn bisection_refuses_a_residual_it_cannot_decide() {
+        let root = bisect(0.0, 4.0, |x| Ok(x - 1.5), "x").unwrap();
+        assert!((root - 1.5).abs() < 1e-12);
+        let falling = bisect(0.0, 4.0, |x| Ok(1.5 - x), "x").unwrap();
+        assert!((falling - 1.5).abs() < 1e-12);
+        assert!(bisect(2.0, 4.0, |x| Ok(x - 1.5), "x").is_err());
+        assert!(bisect(0.0, 4.0, |_| Ok(f64::NAN), "x").is_err());
+        assert!(bisect(0.0, 4.0, |x| Ok(if x > 3.0 { f64::NAN } else { x - 1.5 }), "x").is_err());
+        assert!(bisect(0.0, 4.0, |x| Ok(if x == 2.0 { f64::NAN } else { x - 1.5 }), "x").is_err());
     }
 
     #[test]
