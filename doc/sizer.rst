@@ -159,6 +159,13 @@ The symmetry of the tile splits the model into a differential mode (B = -A,
 D = -C) and a common mode (B = A, D = C) of two nodes each. Every run checks
 that the four-node network's poles are the union of the two modes'.
 
+The second simulation of the poles hands each mode's two-node network to
+ngspice .pz. On the four-node network of the sized tile ngspice's pole search
+gave up in a run of tests/sizing.rs on tt and ss_hot (pole-zero iteration
+limit after 235 trials, two of the four poles found at tt), because the two
+modes' poles lie close together. The four-node netlist itself is checked
+against .pz in the tests of src/sizing/network.rs.
+
 C_N and the pole rule
 ---------------------
 
