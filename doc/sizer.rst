@@ -407,7 +407,8 @@ Predicted figures
        the bias network's branches
    * - G_m and gain at 2.4 GHz
      - the switches' conductance times node A's RF voltage from the four-node
-       model, and (2 / pi) G_m R_L with it, beside the low-frequency gain
+       model, and (2 / pi) G_m R_L with it, with and without C_N, beside the
+       low-frequency gain
    * - IM2 at 4 MHz
      - the ratio of node A's IM2 voltage to M1's alone, The 4 MHz terms
    * - Noise penalty
@@ -541,10 +542,14 @@ the CI run rebuilt on 2 cores.
   0.43 dB. The low-frequency gain keeps its 1.5 dB margin (15.18 dB). The gain
   prediction study (release1:gain_prediction) will show which figure the
   conversion bench follows.
-- One unit of C_N (0.206 pF) cancels 95% of C_P2 at tt, and every pole of the
-  loop is real at every corner and LO state. Node A's conductance, 6.6 mS or
-  more with the switches, stays well above M3a's g_m of 1.4 mS, so the
-  differential s-term of Eq. (A.16) never nears zero.
+- One unit of C_N (0.206 pF) cancels 95% of C_P2 at tt and raises the gain at
+  2.4 GHz by 1.2 dB at every corner. Without it the ss_hot figure would be
+  11.75 dB, under the limit. Every pole of the loop is real at every corner and
+  LO state. Steering the LO takes 30% off the switch pair's conductance at
+  node A, to 3.9 mS at ss_hot, but the steered pair alone keeps three times
+  M3a's g_m or more at every corner, so the differential s-term of Eq. (A.16)
+  never nears zero. The small-signal runs behind the committed record give
+  these conductances.
 - MR1 runs at its own Vgs as Vds, where the short-channel threshold is lower
   than at M1's V_A, so it carries about half as much again a finger as M1.
   The realised I1 moves from 0.718 mA at ff_cold to 0.870 mA at ss_hot, and

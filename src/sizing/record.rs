@@ -165,6 +165,8 @@ pub struct Corner {
     pub fault_im2_suppression_db: f64,
     pub radio_transconductance: f64,
     pub radio_gain_db: f64,
+    /// The same without C_N.
+    pub bare_gain_db: f64,
     pub miller_gain_re: f64,
     pub miller_gain_im: f64,
     pub node_c_capacitance: f64,
@@ -629,6 +631,7 @@ impl Record {
                 fault_im2_suppression_db: figure("im2_suppression_two_m3a_fingers_dropped_db")?,
                 radio_transconductance: figure("gm_2g4")?,
                 radio_gain_db: figure("gain_2g4_db")?,
+                bare_gain_db: figure("gain_2g4_without_cn_db")?,
                 miller_gain_re: figure("k_re")?,
                 miller_gain_im: figure("k_im")?,
                 node_c_capacitance: figure("cp2_f")?,
@@ -751,7 +754,7 @@ fn count(table: &toml::Table, place: &str, key: &str) -> Result<u32, String> {
 }
 
 impl Corner {
-    fn figures(&self) -> [(&'static str, f64); 33] {
+    fn figures(&self) -> [(&'static str, f64); 34] {
         [
             ("i_sw", self.switch_current),
             ("idd", self.supply_current),
@@ -772,6 +775,7 @@ impl Corner {
             ),
             ("gm_2g4", self.radio_transconductance),
             ("gain_2g4_db", self.radio_gain_db),
+            ("gain_2g4_without_cn_db", self.bare_gain_db),
             ("k_re", self.miller_gain_re),
             ("k_im", self.miller_gain_im),
             ("cp2_f", self.node_c_capacitance),

@@ -333,6 +333,7 @@ pub fn sizing(record: &Record, path: &Path) -> String {
                 format!("{:.0}", corner.miller_share * 100.0),
                 format!("{:.2}", corner.radio_transconductance * 1e3),
                 format!("{:.2}", corner.radio_gain_db),
+                format!("{:.2}", corner.bare_gain_db),
                 format!("{:.2}", corner.balanced_damping),
                 format!("{:.2}", corner.steered_damping),
             ]
@@ -348,6 +349,7 @@ pub fn sizing(record: &Record, path: &Path) -> String {
             "Share (%)",
             "G_m at 2.4 GHz (mS)",
             "Gain at 2.4 GHz (dB)",
+            "Same without C_N (dB)",
             "Least damping, balanced",
             "Least damping, steered",
         ],

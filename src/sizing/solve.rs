@@ -1050,6 +1050,9 @@ impl Sizer<'_> {
             let half = refinement.half(side, core.mirror_fingers as f64);
             let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(name))?;
             let radio = half.transconductance(FIRST_TONE).map_err(sizing_error(name))?;
+            let bare = Half { miller: 0.0, ..half }
+                .transconductance(FIRST_TONE)
+                .map_err(sizing_error(name))?;
             let residual = half.im2_residual().map_err(sizing_error(name))?;
             let damping = |state: LoState| {
                 let items: Vec<Pole> = miller
@@ -1099,6 +1102,7 @@ impl Sizer<'_> {
                 fault_im2_suppression_db: fault.im2_suppression_db(),
                 radio_transconductance: radio,
                 radio_gain_db: gain_db(radio, load),
+                bare_gain_db: gain_db(bare, load),
                 miller_gain_re: gain.re,
                 miller_gain_im: gain.im,
                 node_c_capacitance: half.node_c_capacitance(),

@@ -544,6 +544,7 @@ n_error_two_m3a_fingers_dropped = -1.379115e-1
 im2_suppression_two_m3a_fingers_dropped_db = -1.720799e1
 gm_2g4 = 8.684534e-3
 gain_2g4_db = 1.699174e1
+gain_2g4_without_cn_db = 1.581986e1
 k_re = 1.107386e0
 k_im = 4.415765e-2
 cp2_f = 2.317739e-14
@@ -582,6 +583,7 @@ n_error_two_m3a_fingers_dropped = -1.350165e-1
 im2_suppression_two_m3a_fingers_dropped_db = -1.739226e1
 gm_2g4 = 1.017703e-2
 gain_2g4_db = 1.977930e1
+gain_2g4_without_cn_db = 1.865185e1
 k_re = 1.104856e0
 k_im = 4.605932e-2
 cp2_f = 2.329632e-14
@@ -620,6 +622,7 @@ n_error_two_m3a_fingers_dropped = -4.993819e-2
 im2_suppression_two_m3a_fingers_dropped_db = -2.603134e1
 gm_2g4 = 7.009420e-3
 gain_2g4_db = 1.294792e1
+gain_2g4_without_cn_db = 1.174965e1
 k_re = 1.108143e0
 k_im = 4.401034e-2
 cp2_f = 2.294810e-14
@@ -658,6 +661,7 @@ n_error_two_m3a_fingers_dropped = -1.730873e-1
 im2_suppression_two_m3a_fingers_dropped_db = -1.523470e1
 gm_2g4 = 8.723615e-3
 gain_2g4_db = 1.703074e1
+gain_2g4_without_cn_db = 1.588599e1
 k_re = 1.106906e0
 k_im = 4.266311e-2
 cp2_f = 2.282615e-14
@@ -696,6 +700,7 @@ n_error_two_m3a_fingers_dropped = -1.018789e-1
 im2_suppression_two_m3a_fingers_dropped_db = -1.983831e1
 gm_2g4 = 8.619714e-3
 gain_2g4_db = 1.692667e1
+gain_2g4_without_cn_db = 1.574096e1
 k_re = 1.107711e0
 k_im = 4.625773e-2
 cp2_f = 2.348887e-14
