@@ -389,17 +389,9 @@ impl Measured {
         let op_path = folder.join("op.dat");
         let operating = Table::read(&op_path).map_err(|error| error.to_string())?;
         let value = |table: &Table, path: &Path, name: &str| -> Result<f64, String> {
-            let column = table
-                .column(name)
-                .map_err(|error| format!("{}: {error}", path.display()))?;
-            match column[..] {
-                [value] => Ok(value),
-                _ => Err(format!(
-                    "{}: {} rows of {name} where one was expected",
-                    path.display(),
-                    column.len()
-                )),
-            }
+            table
+                .single(name)
+                .map_err(|error| format!("{}: {error}", path.display()))
         };
         let mut gm = Vec::new();
         let mut id = Vec::new();

@@ -215,6 +215,15 @@ impl Table {
         Ok(Table { names, rows })
     }
 
+    /// The one value of a column that holds a single row.
+    pub fn single(&self, name: &str) -> Result<f64, String> {
+        let column = self.column(name)?;
+        match column[..] {
+            [value] => Ok(value),
+            _ => Err(format!("{} rows of {name} where one was expected", column.len())),
+        }
+    }
+
     pub fn column(&self, name: &str) -> Result<Vec<f64>, String> {
         let index = self
             .names
@@ -238,6 +247,10 @@ mod tests {
         assert_eq!(table.names, ["v-sweep", "v(d)", "i(vsn1)"]);
         assert_eq!(table.column("i(vsn1)").unwrap(), [2.1e-14, 2.2e-14]);
         assert!(table.column("i(vsp1)").is_err());
+        assert!(table.single("v(d)").unwrap_err().contains("2 rows of v(d)"));
+        let one = Table::parse("a b\n1.0 2.0\n").unwrap();
+        assert_eq!(one.single("b").unwrap(), 2.0);
+        assert!(one.single("c").is_err());
     }
 
     #[test]

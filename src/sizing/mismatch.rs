@@ -875,14 +875,6 @@ pub fn deck(chain: &BiasChain, library: &Path, samples: usize) -> String {
     text
 }
 
-fn single(table: &Table, name: &str) -> Result<f64, String> {
-    let column = table.column(name)?;
-    match column[..] {
-        [value] => Ok(value),
-        _ => Err(format!("{} rows of {name} where one was expected", column.len())),
-    }
-}
-
 /// The statistics of the two wrdata tables of one run.
 fn gather(samples: &Table, nominal: &Table, count: usize, stages: usize) -> Result<MonteCarlo, String> {
     if count < 2 {
@@ -890,13 +882,15 @@ fn gather(samples: &Table, nominal: &Table, count: usize, stages: usize) -> Resu
     }
     let mut currents = Vec::new();
     for sample in 0..count {
-        let current = single(samples, &format!("current{sample}")).map_err(|error| format!("samples.dat: {error}"))?;
+        let current = samples
+            .single(&format!("current{sample}"))
+            .map_err(|error| format!("samples.dat: {error}"))?;
         if !(current > 0.0) {
             return Err(format!("samples.dat: sample {sample} gives M1 {current} A"));
         }
         currents.push(current);
     }
-    let value = |name: &str| single(nominal, name).map_err(|error| format!("nominal.dat: {error}"));
+    let value = |name: &str| nominal.single(name).map_err(|error| format!("nominal.dat: {error}"));
     let current = value("nominal")?;
     if !(current > 0.0) {
         return Err(format!("nominal.dat: the nominal copy gives M1 {current} A"));

@@ -116,16 +116,9 @@ pub fn compare(
     let table = Table::read(&path).map_err(|error| error.to_string())?;
     let mut comparisons = Vec::new();
     for (number, name) in CHECKED.iter().enumerate() {
-        let column = table
-            .column(&format!("id{}", number + 1))
+        let simulated = table
+            .single(&format!("id{}", number + 1))
             .map_err(|error| format!("{}: {error}", path.display()))?;
-        let [simulated] = column[..] else {
-            return Err(format!(
-                "{}: {} rows where one was expected",
-                path.display(),
-                column.len()
-            ));
-        };
         let recorded = record
             .devices
             .iter()

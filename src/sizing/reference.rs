@@ -349,17 +349,9 @@ pub fn settle_time(time: &[f64], output: &[f64], target: f64) -> Result<Option<f
 }
 
 fn single(table: &Table, path: &Path, name: &str) -> Result<f64, String> {
-    let column = table
-        .column(name)
-        .map_err(|error| format!("{}: {error}", path.display()))?;
-    match column[..] {
-        [value] => Ok(value),
-        _ => Err(format!(
-            "{}: {} rows of {name} where one was expected",
-            path.display(),
-            column.len()
-        )),
-    }
+    table
+        .single(name)
+        .map_err(|error| format!("{}: {error}", path.display()))
 }
 
 /// The op.dat and tran.dat that one corner's deck left in folder.

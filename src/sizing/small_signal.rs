@@ -559,17 +559,9 @@ pub const OUTPUTS: [&str; 4] = ["sweep.dat", "op.dat", "ac.dat", "noise.dat"];
 
 /// The one value of a column that holds a single row.
 pub fn single(table: &Table, path: &Path, name: &str) -> Result<f64, String> {
-    let column = table
-        .column(name)
-        .map_err(|error| format!("{}: {error}", path.display()))?;
-    match column[..] {
-        [value] => Ok(value),
-        _ => Err(format!(
-            "{}: {} rows of {name} where one was expected",
-            path.display(),
-            column.len()
-        )),
-    }
+    table
+        .single(name)
+        .map_err(|error| format!("{}: {error}", path.display()))
 }
 
 fn read_table(folder: &Path, name: &str) -> Result<(Table, PathBuf), String> {
