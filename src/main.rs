@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use mirror_sizer::characterise::{self, Bias, GmComparison, Specification};
 use mirror_sizer::layout::{array, cells, gds};
-use mirror_sizer::netlist;
+use mirror_sizer::netlist::{self, Tile};
 use mirror_sizer::sizing::bias::MONTE_CARLO_SAMPLES;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
@@ -17,6 +17,7 @@ use mirror_sizer::spice::Simulator;
 
 const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
+  diode-mirror-sizer netlist mixer|conventional [--sizing FILE] OUTPUT
   diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--cn UNITS] [--replica FINGERS] [--limits FILE] [--sweeps DIR]
                           [--output FILE]
   diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
@@ -104,9 +105,13 @@ fn view(view: &str, arguments: &[String]) -> Result<(), String> {
         return Err(USAGE.into());
     };
     let output = Path::new(output);
-    let sizing = Record::read(&options.path("--sizing", RECORD))?
-        .sizing()
-        .map_err(|error| error.to_string())?;
+    let record = Record::read(&options.path("--sizing", RECORD))?;
+    if view == "netlist" && (cell == "mixer" || cell == "conventional") {
+        let tile = if cell == "mixer" { Tile::Mixer } else { Tile::Conventional };
+        let text = netlist::tile(&record, tile)?;
+        return std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()));
+    }
+    let sizing = record.sizing().map_err(|error| error.to_string())?;
     let (spec, text) = match cell.as_str() {
         "mirror_array" => (cells::mirror(&sizing), netlist::mirror_array(&sizing)),
         "switching_quad" => (cells::quad(&sizing), netlist::switching_quad(&sizing)),

@@ -1,7 +1,9 @@
 use std::fmt::Write;
 
 use crate::layout::cells::{mirror_devices, quad_devices, Device, MIRROR_PORTS, QUAD_PORTS};
-use crate::sizing::{Sizing, SizingError};
+use crate::sizing::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH};
+use crate::sizing::record::{BiasTime, Record};
+use crate::sizing::{DeviceSize, Kind, Sizing, SizingError, CAPACITOR_UNIT, MAIN_FINGER, RESISTOR_UNIT};
 
 /// The LVS netlist of one cell: one kit device line for every finger, since
 /// ngspice can drop m= and netgen merges the parallel fingers again.
@@ -38,4 +40,260 @@ pub fn mirror_array(sizing: &Sizing) -> Result<String, SizingError> {
 pub fn switching_quad(sizing: &Sizing) -> Result<String, SizingError> {
     sizing.check()?;
     Ok(subcircuit("switching_quad", &QUAD_PORTS, &quad_devices(sizing)))
+}
+
+// MIXER
+
+/// Which tile the writer draws: the mixer, or the conventional tile with the
+/// auxiliary transconductors, their mirrors, C_N and M1a's bias branch left out.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Tile {
+    Mixer,
+    Conventional,
+}
+
+impl Tile {
+    pub fn name(self) -> &'static str {
+        match self {
+            Tile::Mixer => "mixer",
+            Tile::Conventional => "conventional",
+        }
+    }
+}
+
+pub const MIXER_PORTS: [&str; 9] = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IREF", "OUTP", "OUTN"];
+
+/// Lines of one subcircuit body, kit devices only.
+struct Body {
+    text: String,
+}
+
+/// A length in um on the 1 nm grid, without trailing zeros.
+fn microns(value: f64) -> String {
+    let text = format!("{:.3}", value);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+impl Body {
+    /// One kit transistor with all its fingers, nf of them in the total width w.
+    fn transistor(&mut self, name: &str, kind: Kind, size: DeviceSize, terminals: [&str; 3]) {
+        let body = match kind {
+            Kind::Nfet => "VSS",
+            Kind::Pfet => "VDD",
+        };
+        let [drain, gate, source] = terminals;
+        writeln!(
+            self.text,
+            "X{name} {drain} {gate} {source} {body} {} w={} l={} nf={}",
+            kind.model(),
+            microns(size.width * size.fingers as f64),
+            microns(size.length),
+            size.fingers
+        )
+        .unwrap();
+    }
+
+    /// Unit MiM plates in parallel, the top plate on the first node.
+    fn capacitor(&mut self, name: &str, units: u32, top: &str, bottom: &str) {
+        for unit in 1..=units {
+            writeln!(
+                self.text,
+                "X{name}_{unit} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={} l={}",
+                microns(CAPACITOR_UNIT.width),
+                microns(CAPACITOR_UNIT.length)
+            )
+            .unwrap();
+        }
+    }
+
+    /// `parallel` res_xhigh_po segments side by side, each as long as `series` units.
+    fn resistor(&mut self, name: &str, series: u32, parallel: u32, from: &str, to: &str) {
+        for segment in 1..=parallel {
+            let instance = if parallel == 1 {
+                name.to_string()
+            } else {
+                format!("{name}_{segment}")
+            };
+            writeln!(
+                self.text,
+                "X{instance} {from} {to} VSS {} l={}",
+                RESISTOR_UNIT.resistor_model(),
+                microns(RESISTOR_UNIT.length * series as f64)
+            )
+            .unwrap();
+        }
+    }
+
+    fn section(&mut self, title: &str) {
+        writeln!(self.text, "\n* {title}").unwrap();
+    }
+}
+
+fn gate(record: &Record, name: &str) -> Result<BiasTime, String> {
+    let time = record
+        .gates
+        .iter()
+        .find(|time| time.name == name)
+        .cloned()
+        .ok_or_else(|| format!("the sizing record has no bias RC {name}"))?;
+    if time.coupling_units == 0 || time.resistor_units == 0 {
+        return Err(format!(
+            "the sizing record's {name} needs a coupling capacitor and a gate resistor"
+        ));
+    }
+    Ok(time)
+}
+
+fn record_device(record: &Record, name: &str) -> Result<DeviceSize, String> {
+    let size = record.device(name).map_err(|error| error.to_string())?;
+    size.check(name).map_err(|error| error.to_string())?;
+    Ok(size)
+}
+
+/// The whole tile from the sizing record, with the mirror array and the
+/// switching quad as subcircuits of their own.
+pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
+    let sizing = record.sizing().map_err(|error| error.to_string())?;
+    sizing.check().map_err(|error| error.to_string())?;
+    let main = record_device(record, "M1")?;
+    let other_main = record_device(record, "M2")?;
+    let auxiliary = record_device(record, "M1a")?;
+    let other_auxiliary = record_device(record, "M2a")?;
+    let main_gate = gate(record, "M1 gate")?;
+    let auxiliary_gate = gate(record, "M1a gate")?;
+    let lo_gate = gate(record, "LO gate")?;
+    let bias = &record.bias;
+    if bias.kept != "mirrored IREF" {
+        return Err(format!(
+            "the sizing record keeps the {} scheme, and the netlister draws the mirrored IREF network only",
+            bias.kept
+        ));
+    }
+    let load = &record.load;
+    if load.series == 0 || load.parallel == 0 || load.capacitor_units == 0 {
+        return Err("the sizing record's load has no R_L or C_L".into());
+    }
+    let replica = |width: f64, fingers: u32, name: &str| {
+        let size = DeviceSize {
+            fingers,
+            width,
+            length: MAIN_FINGER.length,
+        };
+        size.check(name).map(|_| size).map_err(|error| error.to_string())
+    };
+    let main_replica = replica(bias.main_replica_width, bias.replica_fingers, "MR1")?;
+    let auxiliary_replica = replica(bias.auxiliary_replica_width, bias.auxiliary_replica_fingers, "MR2")?;
+    let switch_replica = replica(bias.switch_replica_width, 1, "MRS")?;
+    let sink = |fingers| DeviceSize {
+        fingers,
+        width: SINK_WIDTH,
+        length: SINK_LENGTH,
+    };
+    let source = |fingers, name: &str| -> Result<DeviceSize, String> {
+        if fingers == 0 {
+            return Err(format!("the sizing record gives {name} no fingers"));
+        }
+        Ok(DeviceSize {
+            fingers,
+            width: SOURCE_WIDTH,
+            length: SOURCE_LENGTH,
+        })
+    };
+    let mixer = tile == Tile::Mixer;
+
+    let mut body = Body {
+        text: format!(".subckt {} {}\n", tile.name(), MIXER_PORTS.join(" ")),
+    };
+
+    body.section("TRANSCONDUCTORS");
+    body.transistor("M1", Kind::Nfet, main, ["A", "main_gate_p", "VSS"]);
+    body.transistor("M2", Kind::Nfet, other_main, ["B", "main_gate_n", "VSS"]);
+    if mixer {
+        body.transistor("M1a", Kind::Nfet, auxiliary, ["C", "auxiliary_gate_p", "VSS"]);
+        body.transistor("M2a", Kind::Nfet, other_auxiliary, ["D", "auxiliary_gate_n", "VSS"]);
+        for device in mirror_devices(&sizing) {
+            body.transistor(device.name, device.kind, device.size, [device.drain, device.gate, device.source]);
+        }
+
+        body.section("MILLER CAPACITORS");
+        body.capacitor("CN1", record.miller.units, "C", "A");
+        body.capacitor("CN2", record.miller.units, "D", "B");
+    }
+
+    body.section("SWITCHING QUAD");
+    for device in quad_devices(&sizing) {
+        let lo = |port| match port {
+            "LOP" => "lo_gate_p",
+            "LON" => "lo_gate_n",
+            other => other,
+        };
+        body.transistor(device.name, device.kind, device.size, [device.drain, lo(device.gate), device.source]);
+    }
+
+    body.section("LOAD");
+    body.resistor("RLP", load.series, load.parallel, "VDD", "OUTP");
+    body.resistor("RLN", load.series, load.parallel, "VDD", "OUTN");
+    body.capacitor("CLP", load.capacitor_units, "OUTP", "VSS");
+    body.capacitor("CLN", load.capacitor_units, "OUTN", "VSS");
+
+    body.section("INPUT COUPLING");
+    body.capacitor("CG1", main_gate.coupling_units, "main_gate_p", "RFP");
+    body.capacitor("CG2", main_gate.coupling_units, "main_gate_n", "RFN");
+    body.resistor("RG1", main_gate.resistor_units, 1, "main_bias", "main_gate_p");
+    body.resistor("RG2", main_gate.resistor_units, 1, "main_bias", "main_gate_n");
+    if mixer {
+        body.capacitor("CG1a", auxiliary_gate.coupling_units, "auxiliary_gate_p", "RFP");
+        body.capacitor("CG2a", auxiliary_gate.coupling_units, "auxiliary_gate_n", "RFN");
+        body.resistor("RG1a", auxiliary_gate.resistor_units, 1, "auxiliary_bias", "auxiliary_gate_p");
+        body.resistor("RG2a", auxiliary_gate.resistor_units, 1, "auxiliary_bias", "auxiliary_gate_n");
+    }
+    body.capacitor("CLOP", lo_gate.coupling_units, "lo_gate_p", "LOP");
+    body.capacitor("CLON", lo_gate.coupling_units, "lo_gate_n", "LON");
+    body.resistor("RLOP", lo_gate.resistor_units, 1, "switch_bias", "lo_gate_p");
+    body.resistor("RLON", lo_gate.resistor_units, 1, "switch_bias", "lo_gate_n");
+
+    body.section("BIAS NETWORK");
+    body.transistor("MB0", Kind::Nfet, sink(SINK_FINGERS), ["IREF", "IREF", "VSS"]);
+    body.transistor("MB1", Kind::Nfet, sink(SINK_FINGERS), ["bias_source", "IREF", "VSS"]);
+    body.transistor(
+        "MP0",
+        Kind::Pfet,
+        source(SOURCE_FINGERS, "MP0")?,
+        ["bias_source", "bias_source", "VDD"],
+    );
+    body.transistor(
+        "MP1",
+        Kind::Pfet,
+        source(bias.main_source_fingers, "MP1")?,
+        ["main_bias", "bias_source", "VDD"],
+    );
+    body.transistor("MR1", Kind::Nfet, main_replica, ["main_bias", "main_bias", "VSS"]);
+    if mixer {
+        body.transistor(
+            "MP2",
+            Kind::Pfet,
+            source(bias.auxiliary_source_fingers, "MP2")?,
+            ["auxiliary_bias", "bias_source", "VDD"],
+        );
+        body.transistor("MR2", Kind::Nfet, auxiliary_replica, ["auxiliary_bias", "auxiliary_bias", "VSS"]);
+    }
+    body.transistor(
+        "MP3",
+        Kind::Pfet,
+        source(bias.switch_source_fingers, "MP3")?,
+        ["switch_bias", "bias_source", "VDD"],
+    );
+    body.transistor("MRS", Kind::Nfet, switch_replica, ["switch_bias", "switch_bias", "switch_stack"]);
+    body.transistor(
+        "MRX",
+        Kind::Nfet,
+        DeviceSize {
+            fingers: 1,
+            width: MAIN_FINGER.width,
+            length: MAIN_FINGER.length,
+        },
+        ["switch_stack", "main_bias", "VSS"],
+    );
+    writeln!(body.text, ".ends {}", tile.name()).unwrap();
+    Ok(body.text)
 }
