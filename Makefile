@@ -5,12 +5,15 @@ CELLS := mirror_array switching_quad
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 LIMITS := signoff/mixer.limits.toml
 
-VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+TILES := mixer conventional
+VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(TILES:%=build/netlist/%.spice)
 CHARACTERISATION := build/characterisation/summary.toml
 SIZING := build/sizing/mixer.toml
 SIZING_REPORT := build/sizing/sizing.rst
 
-.PHONY: all views doc test clean
+SIGNOFF_SPEC := build/signoff/mixer/spec
+
+.PHONY: all views doc results test clean
 
 all: views $(SIZING_REPORT)
 
@@ -53,6 +56,12 @@ test: all
 	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
 	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
 	signoff run signoff/mixer.toml
+	$(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
+	$(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv build/results/schematic_results.rst
+	diff -u doc/schematic_results.rst build/results/schematic_results.rst
+
+results:
+	$(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv doc/schematic_results.rst
 
 clean:
 	rm -rf build

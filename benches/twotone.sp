@@ -8,8 +8,9 @@ Vrfn2 rfn_2 0 sin(0 -5m 2.406g)
 .include drive.inc
 
 * RUN
-* The step stays at one sixteenth of the LO period. After 100 ns, five of the
-* slowest bias RCs, the run records exactly 500 ns.
+* Samples fall every sixteenth of the LO period and steps every thirty-second,
+* where no time point is rejected, so the step stays fixed. After 100 ns, five
+* of the slowest bias RCs, the run records exactly 500 ns.
 .options reltol=1e-4
 .control
 save v(outp) v(outn) i(vdd)

@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep the review of our plan here as a short table of our own. The first
-table holds the twelve findings of the design review of the plan. The second
-section holds the cases of a second review of the plan. Each row names the
+table holds the twelve findings of the design review of the plan, and the
+second the later findings 13 to 17. The last section holds the cases of a
+second review of the plan. Each row names the
 test or run that covers it. Most of these tests and runs are not built yet,
 and each such row says so.
 
@@ -26,9 +27,14 @@ Findings
      - high
      - We read each tone with a single-bin DFT over exactly 19,200 samples,
        dropping the last point, which repeats the first.
-     - Not built yet. Planned: unit test of the single-bin DFT on a synthetic
-       record (2 and 6 MHz at 40 mV, 4 MHz at 4 uV), each amplitude within
-       0.1 dB and the IM2 ratio within 0.5 dB.
+     - benches/tones.inc reads every tone of the benches this way.
+       ``synthetic_record_reads_each_tone`` in tests/benches.rs runs a
+       synthetic record of 2 and 6 MHz at 40 mV with 4 MHz at 4 uV through
+       tones.inc with the two-tone bench's transient line, and reads each
+       amplitude within 0.1 dB and the IM2 ratio within 0.5 dB.
+       ``record_one_sample_long_or_short_fails`` and
+       ``tone_off_the_grid_fails`` fail the run on a record of 19,202 or
+       19,200 points and on a tone at 3 MHz.
    * - 2
      - Halving R_L in the layout takes about 6 dB off the gain. If the
        worst-corner gain is 18 dB or more, spec:gain still passes, and LVS
@@ -116,9 +122,13 @@ Findings
      - The sizer sizes every gate resistor and coupling capacitor of the bias
        network so that its RC stays at 20 ns or less with the resistor cold,
        and refuses a network whose gate or mirror node settles slower
-       (``time_constants_just_past`` in src/sizing/bias.rs). Not built yet:
-       CI time on 2 cores recorded with each change to the benches, and one
-       extracted two-tone run timed in the first extraction issue.
+       (``time_constants_just_past`` in src/sizing/bias.rs). The benches
+       start from the operating point, settle for 100 ns and save only the
+       outputs and the supply current. One two-tone run on the schematic
+       takes 37 s on one core, almost twice the budget's 20 s, and the kit's
+       res_xhigh_po segments take about 90% of it (doc/benches.rst). The CI
+       time on 2 cores is recorded with the landing of the benches. Not built
+       yet: one extracted two-tone run, timed in the first extraction issue.
    * - 9
      - In one 500 ns trnoise window the 2 MHz bin scatters by 5.6 dB and reads
        2.5 dB low, and trnoise does not repeat.
@@ -160,10 +170,73 @@ Findings
        at ss_hot.
        Not built yet: the crossings run; see case 2 below.
 
+Later findings
+--------------
+
+.. list-table:: Table 2. Later findings, after the sizer
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - At tt the sizer set N = 8 from Eq. (19), but a probe of the half
+       transconductor (node A held, no C_N, tones at 100 and 104 MHz) found
+       the least IM2 far from 16 fingers of M3a, and the second-order voltage
+       at node C about half the sizer's.
+     - high
+     - Model node C with the diode along its own I(V) and M1a as a function
+       of gate and drain voltage, evaluate a longer mirror length, and size
+       the tile again at the swept N.
+     - Not built yet. Planned: the N sweep in its low-offset form at every
+       corner, listed in signoff/pending under release1:n_sweep.
+   * - 14
+     - An N sweep with A and B held at DC turns C_N into a grounded
+       capacitor at node C, so it measures another circuit at 2.4 GHz.
+     - medium
+     - Load A and B with the quad in its balanced state and read the
+       common-mode 4 MHz current into the quad.
+     - Not built yet, under release1:n_sweep.
+   * - 15
+     - With the LO switching, node A swings 140 mV at 4.8 GHz, C_N carries
+       most of it into node C, and the transconductor cancels only about
+       10 dB of IM2.
+     - high
+     - The binding N sweep runs with the LO switching, and C_N is decided on
+       that deck.
+     - Not built yet, under release1:n_sweep and release1:miller_k.
+   * - 16
+     - The forms of the N sweep disagree by many fingers, so a proof that
+       picks its form after the run cannot fail.
+     - high
+     - One binding form named before the run, the range fixed before it, and
+       the optimum from the zero crossing of the complex reading.
+     - Not built yet, under release1:n_sweep.
+   * - 17
+     - At a step of T_LO / 16 and reltol 1e-5 the LO-on 4 MHz reading came
+       out 27 to 31 dB high, and on the specification's grid each tone alone
+       also puts a product into the 4 MHz bin.
+     - high
+     - Every distortion bench repeats one run at half the step with reltol
+       1e-6, vntol 1e-9 and chgtol 1e-18 and must agree within 0.5 dB, and
+       the two-tone bench reports each tone alone.
+     - The two-tone bench's own settings failed that check at T_LO / 16 and
+       reltol 1e-4 (IM2 16.3 dB high), so it steps at T_LO / 32, where no
+       time point is rejected (doc/benches.rst, Convergence). In every
+       ``signoff run`` the bench twotone_fine repeats the nominal tt run at
+       T_LO / 64 with the tight tolerances, and the goals convergence_im2_db
+       and convergence_im3_db hold both readings within 0.5 dB. tone_first
+       and tone_second run each tone alone at tt, and
+       doc/schematic_results.rst gives their 4 MHz outputs beside the
+       two-tone IM2. The N sweep's own convergence run is not built yet.
+
 Second review
 -------------
 
-.. list-table:: Table 2. Cases of the second review of the plan
+.. list-table:: Table 3. Cases of the second review of the plan
    :header-rows: 1
    :widths: 4 26 16 8 28 18
 
@@ -232,6 +305,7 @@ Second review
        ``replica_one_step_too_small_refused`` in tests/sizing.rs refuses a
        replica one finger too small. In the CI run of that check the
        prediction was 11.8% and the samples gave 10.8%, with one replica
-       finger of 2.07 um. The gain and supply check of the
-       two-tone mismatch runs is not built yet, listed in signoff/pending
-       under release1:mc200.
+       finger of 2.07 um. Every two-tone run, each mismatch sample
+       included, prints its own gain and supply current as gain_twotone_db
+       and idd_twotone_ma. The check of every sample against the limits is
+       not built yet, listed in signoff/pending under release1:mc200.

@@ -612,8 +612,11 @@ Not covered
 - The asymmetry of the gate-drain transcapacitances, which the model keeps in
   the RF drive only, and the switch gate capacitance, which the LO coupling
   takes from M1's finger.
-- The replica stack's node voltages, which need the stack in ngspice. The
-  record gives the LO bias it must set.
+- The replica stack's node voltages in the sizer. The record gives the LO
+  bias the stack must set. The mixer benches run the whole stack, and its
+  middle node, nominally 0.284 V at tt, moves from 0.14 V to 0.64 V over the
+  tt mismatch samples, since MRX sits in saturation (Mixer netlist and
+  benches, Findings).
 - Mismatch away from tt. The replica rule applies the tt sigma at every
   corner.
 - The body effect in the headroom and in V_A, which still follow the fits.

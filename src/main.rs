@@ -2,8 +2,10 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use mirror_sizer::characterise::{self, Bias, GmComparison, Specification};
+use mirror_sizer::comparisons::{self, BenchComparison};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist::{self, Tile};
+use mirror_sizer::results;
 use mirror_sizer::sizing::bias::MONTE_CARLO_SAMPLES;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
@@ -23,6 +25,8 @@ const USAGE: &str = "usage:
   diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
   diode-mirror-sizer compare-bias [--limits FILE] [--sizing FILE] [--folder DIR]
   diode-mirror-sizer compare-replica [--limits FILE] [--sizing FILE] [--folder DIR]
+  diode-mirror-sizer compare-benches [--limits FILE] [--sizing FILE] [--netlist FILE] [--values FILE] [--folder DIR]
+  diode-mirror-sizer schematic-report [--table FILE] [--values FILE] OUTPUT
   diode-mirror-sizer characterise [-j N] [--limits FILE] [--output DIR]
   diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
                             [--limits FILE] [--sweeps DIR]
@@ -34,6 +38,10 @@ const SWEEPS: &str = "build/characterisation";
 const RECORD: &str = "build/sizing/mixer.toml";
 const BIAS_RUN: &str = "build/sizing/bias";
 const REPLICA_RUN: &str = "build/sizing/replica";
+const MIXER_NETLIST: &str = "build/netlist/mixer.spice";
+const VALUES: &str = "build/signoff/mixer/spec/values.csv";
+const BENCH_RUN: &str = "build/comparisons";
+const TABLE: &str = "build/signoff/mixer/spec/table.md";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -107,7 +115,11 @@ fn view(view: &str, arguments: &[String]) -> Result<(), String> {
     let output = Path::new(output);
     let record = Record::read(&options.path("--sizing", RECORD))?;
     if view == "netlist" && (cell == "mixer" || cell == "conventional") {
-        let tile = if cell == "mixer" { Tile::Mixer } else { Tile::Conventional };
+        let tile = if cell == "mixer" {
+            Tile::Mixer
+        } else {
+            Tile::Conventional
+        };
         let text = netlist::tile(&record, tile)?;
         return std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()));
     }
@@ -392,6 +404,55 @@ fn compare_replica(arguments: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn compare_benches(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(
+        arguments,
+        &["--limits", "--sizing", "--netlist", "--values", "--folder"],
+    )?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    let record = Record::read(&options.path("--sizing", RECORD))?;
+    let values = comparisons::read_values(&options.path("--values", VALUES))?;
+    let netlist = std::fs::canonicalize(options.path("--netlist", MIXER_NETLIST))
+        .map_err(|error| format!("reading the mixer netlist: {error}"))?;
+    let comparisons = comparisons::compare(
+        &values,
+        &record,
+        &specification,
+        &netlist,
+        &Simulator::default(),
+        &options.path("--folder", BENCH_RUN),
+    )?;
+    let failures = print_judged(&comparisons, BenchComparison::judge);
+    if failures > 0 {
+        return Err(format!(
+            "{failures} of the conversion bench's figures at tt are outside the tolerance of their second calculation"
+        ));
+    }
+    println!("bench check: pass");
+    Ok(())
+}
+
+fn schematic_report(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--table", "--values"])?;
+    let [output] = &options.words[..] else {
+        return Err(USAGE.into());
+    };
+    let read =
+        |path: PathBuf| std::fs::read_to_string(&path).map_err(|error| format!("reading {}: {error}", path.display()));
+    let text = results::report(
+        &read(options.path("--table", TABLE))?,
+        &read(options.path("--values", VALUES))?,
+    )?;
+    let output = Path::new(output);
+    if let Some(folder) = output.parent() {
+        std::fs::create_dir_all(folder).map_err(|error| format!("creating {}: {error}", folder.display()))?;
+    }
+    std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()))
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
@@ -402,6 +463,8 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "sizing-report" => sizing_report(rest),
         [command, rest @ ..] if command == "compare-bias" => compare_bias(rest),
         [command, rest @ ..] if command == "compare-replica" => compare_replica(rest),
+        [command, rest @ ..] if command == "compare-benches" => compare_benches(rest),
+        [command, rest @ ..] if command == "schematic-report" => schematic_report(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }

@@ -212,7 +212,12 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
         body.transistor("M1a", Kind::Nfet, auxiliary, ["C", "auxiliary_gate_p", "VSS"]);
         body.transistor("M2a", Kind::Nfet, other_auxiliary, ["D", "auxiliary_gate_n", "VSS"]);
         for device in mirror_devices(&sizing) {
-            body.transistor(device.name, device.kind, device.size, [device.drain, device.gate, device.source]);
+            body.transistor(
+                device.name,
+                device.kind,
+                device.size,
+                [device.drain, device.gate, device.source],
+            );
         }
 
         body.section("MILLER CAPACITORS");
@@ -227,7 +232,12 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
             "LON" => "lo_gate_n",
             other => other,
         };
-        body.transistor(device.name, device.kind, device.size, [device.drain, lo(device.gate), device.source]);
+        body.transistor(
+            device.name,
+            device.kind,
+            device.size,
+            [device.drain, lo(device.gate), device.source],
+        );
     }
 
     body.section("LOAD");
@@ -244,8 +254,20 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
     if mixer {
         body.capacitor("CG1a", auxiliary_gate.coupling_units, "auxiliary_gate_p", "RFP");
         body.capacitor("CG2a", auxiliary_gate.coupling_units, "auxiliary_gate_n", "RFN");
-        body.resistor("RG1a", auxiliary_gate.resistor_units, 1, "auxiliary_bias", "auxiliary_gate_p");
-        body.resistor("RG2a", auxiliary_gate.resistor_units, 1, "auxiliary_bias", "auxiliary_gate_n");
+        body.resistor(
+            "RG1a",
+            auxiliary_gate.resistor_units,
+            1,
+            "auxiliary_bias",
+            "auxiliary_gate_p",
+        );
+        body.resistor(
+            "RG2a",
+            auxiliary_gate.resistor_units,
+            1,
+            "auxiliary_bias",
+            "auxiliary_gate_n",
+        );
     }
     body.capacitor("CLOP", lo_gate.coupling_units, "lo_gate_p", "LOP");
     body.capacitor("CLON", lo_gate.coupling_units, "lo_gate_n", "LON");
@@ -261,29 +283,39 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
         source(SOURCE_FINGERS, "MP0")?,
         ["bias_source", "bias_source", "VDD"],
     );
-    body.transistor(
-        "MP1",
-        Kind::Pfet,
-        source(bias.main_source_fingers, "MP1")?,
-        ["main_bias", "bias_source", "VDD"],
-    );
-    body.transistor("MR1", Kind::Nfet, main_replica, ["main_bias", "main_bias", "VSS"]);
-    if mixer {
-        body.transistor(
+    // Each pfet output of MP0 with the diode replica it feeds
+    let branches = [
+        (
+            "MP1",
+            bias.main_source_fingers,
+            "main_bias",
+            Some(("MR1", main_replica)),
+            true,
+        ),
+        (
             "MP2",
-            Kind::Pfet,
-            source(bias.auxiliary_source_fingers, "MP2")?,
-            ["auxiliary_bias", "bias_source", "VDD"],
-        );
-        body.transistor("MR2", Kind::Nfet, auxiliary_replica, ["auxiliary_bias", "auxiliary_bias", "VSS"]);
+            bias.auxiliary_source_fingers,
+            "auxiliary_bias",
+            Some(("MR2", auxiliary_replica)),
+            mixer,
+        ),
+        ("MP3", bias.switch_source_fingers, "switch_bias", None, true),
+    ];
+    for (name, fingers, node, replica, drawn) in branches {
+        if !drawn {
+            continue;
+        }
+        body.transistor(name, Kind::Pfet, source(fingers, name)?, [node, "bias_source", "VDD"]);
+        if let Some((replica_name, size)) = replica {
+            body.transistor(replica_name, Kind::Nfet, size, [node, node, "VSS"]);
+        }
     }
     body.transistor(
-        "MP3",
-        Kind::Pfet,
-        source(bias.switch_source_fingers, "MP3")?,
-        ["switch_bias", "bias_source", "VDD"],
+        "MRS",
+        Kind::Nfet,
+        switch_replica,
+        ["switch_bias", "switch_bias", "switch_stack"],
     );
-    body.transistor("MRS", Kind::Nfet, switch_replica, ["switch_bias", "switch_bias", "switch_stack"]);
     body.transistor(
         "MRX",
         Kind::Nfet,

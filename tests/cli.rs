@@ -47,3 +47,37 @@ fn unknown_cell_or_view_fails() {
     let output = tool().arg("gds").output().unwrap();
     assert!(!output.status.success());
 }
+
+#[test]
+fn garbled_record_writes_no_mixer_netlist() {
+    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-cli-tile-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let record = std::fs::read_to_string(CASE).unwrap();
+    let garbled = folder.join("garbled.toml");
+    std::fs::write(&garbled, record.replace("cl_units = 17", "cl_units = seventeen")).unwrap();
+    for cell in ["mixer", "conventional"] {
+        let spice = folder.join(format!("{cell}.spice"));
+        let output = tool()
+            .args([
+                "netlist",
+                cell,
+                "--sizing",
+                garbled.to_str().unwrap(),
+                spice.to_str().unwrap(),
+            ])
+            .output()
+            .unwrap();
+        assert!(!output.status.success(), "{cell}");
+        assert!(String::from_utf8_lossy(&output.stderr).contains("garbled.toml"));
+        assert!(!spice.exists(), "{cell}");
+        assert!(tool()
+            .args(["netlist", cell, "--sizing", CASE, spice.to_str().unwrap()])
+            .status()
+            .unwrap()
+            .success());
+        assert!(std::fs::read_to_string(&spice)
+            .unwrap()
+            .starts_with(&format!(".subckt {cell} VDD VSS ")));
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use mirror_sizer::netlist;
+use mirror_sizer::netlist::{self, Tile};
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::Sizing;
 
@@ -96,4 +96,107 @@ fn refused_record_writes_nothing() {
     let mut sizing = recorded();
     sizing.m4.width = -2.0;
     assert!(netlist::switching_quad(&sizing).is_err());
+}
+
+// TILES
+
+fn tile(kind: Tile) -> String {
+    let record = Record::read(std::path::Path::new("tests/cases/sizing.toml")).unwrap();
+    netlist::tile(&record, kind).unwrap()
+}
+
+/// The element lines of a written tile, each with its instance name first.
+fn elements(text: &str) -> Vec<Vec<&str>> {
+    text.lines()
+        .filter(|line| !line.is_empty() && !line.starts_with('*') && !line.starts_with('.'))
+        .map(|line| line.split_whitespace().collect())
+        .collect()
+}
+
+#[test]
+fn mixer_has_its_ports_and_kit_devices_only() {
+    let text = tile(Tile::Mixer);
+    assert!(
+        text.starts_with(".subckt mixer VDD VSS RFP RFN LOP LON IREF OUTP OUTN\n"),
+        "{text}"
+    );
+    assert!(text.ends_with(".ends mixer\n"));
+    assert_eq!(text.matches(".subckt").count(), 1);
+    for element in elements(&text) {
+        assert!(element[0].starts_with('X'), "not a kit instance: {element:?}");
+        let model = element.iter().find(|word| word.starts_with("sky130_fd_pr__"));
+        assert!(model.is_some(), "no kit device: {element:?}");
+        assert!(!element.iter().any(|word| word.starts_with("m=")), "{element:?}");
+    }
+}
+
+#[test]
+fn mixer_devices_follow_the_record() {
+    let text = tile(Tile::Mixer);
+    for line in [
+        "XM1 A main_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20",
+        "XM2a D auxiliary_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10",
+        "XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16",
+        "XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2",
+        "XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6",
+        "XCN1_1 C A sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "XRLP_7 VDD OUTP VSS sky130_fd_pr__res_xhigh_po_1p41 l=6",
+        "XCLN_17 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "XRG1a auxiliary_bias auxiliary_gate_p VSS sky130_fd_pr__res_xhigh_po_1p41 l=26",
+        "XMR1 main_bias main_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.07 l=0.15 nf=1",
+        "XMRS switch_bias switch_bias switch_stack VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1",
+    ] {
+        assert!(text.lines().any(|candidate| candidate == line), "no line {line}");
+    }
+    let count = |prefix: &str| {
+        elements(&text)
+            .iter()
+            .filter(|element| element[0].starts_with(prefix))
+            .count()
+    };
+    assert_eq!(count("XRLP_"), 7);
+    assert_eq!(count("XCLP_"), 17);
+    assert_eq!(count("XCG1_"), 6);
+    assert_eq!(count("XCLOP_"), 3);
+}
+
+#[test]
+fn conventional_tile_leaves_out_the_auxiliary_path() {
+    let text = tile(Tile::Conventional);
+    assert!(text.starts_with(".subckt conventional VDD VSS RFP RFN LOP LON IREF OUTP OUTN\n"));
+    let names: Vec<&str> = elements(&text).iter().map(|element| element[0]).collect();
+    for gone in [
+        "XM1a", "XM2a", "XM3a", "XM4a", "XM5a", "XM6a", "XCN1_1", "XMR2", "XMP2", "XRG1a",
+    ] {
+        assert!(!names.contains(&gone), "{gone} is in the conventional tile");
+    }
+    for kept in [
+        "XM1", "XM2", "XM3", "XM6", "XRLP_1", "XCLN_17", "XMR1", "XMRS", "XMRX", "XRLOP",
+    ] {
+        assert!(names.contains(&kept), "{kept} is missing");
+    }
+    assert!(
+        !text.contains(" C ") && !text.contains(" D "),
+        "nodes C and D left behind"
+    );
+}
+
+#[test]
+fn garbled_or_missing_record_field_writes_no_tile() {
+    let text = std::fs::read_to_string("tests/cases/sizing.toml").unwrap();
+    let missing = text.replace("cn_units = 1\n", "");
+    assert!(Record::parse(&missing).unwrap_err().contains("cn_units"));
+    let garbled = text.replace("rl_series = 3", "rl_series = \"three\"");
+    assert!(Record::parse(&garbled).is_err());
+
+    let mut record = Record::parse(&text).unwrap();
+    record.gates.retain(|time| time.name != "LO gate");
+    let error = netlist::tile(&record, Tile::Mixer).unwrap_err();
+    assert!(error.contains("LO gate"), "{error}");
+    let mut record = Record::parse(&text).unwrap();
+    record.bias.kept = "constant-gm reference".into();
+    assert!(netlist::tile(&record, Tile::Mixer).is_err());
+    let mut record = Record::parse(&text).unwrap();
+    record.bias.switch_replica_width = 0.3;
+    assert!(netlist::tile(&record, Tile::Mixer).unwrap_err().contains("MRS"));
 }

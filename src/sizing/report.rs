@@ -5,7 +5,7 @@ use super::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_
 use super::record::Record;
 use super::solve::{CONSTANT_GM, MIRRORED};
 
-fn table(text: &mut String, caption: &str, header: &[&str], rows: &[Vec<String>]) {
+pub fn table(text: &mut String, caption: &str, header: &[&str], rows: &[Vec<String>]) {
     writeln!(text, ".. list-table:: {caption}\n   :header-rows: 1\n").unwrap();
     for row in
         std::iter::once(header.iter().map(|cell| cell.to_string()).collect::<Vec<_>>()).chain(rows.iter().cloned())
@@ -27,7 +27,7 @@ fn suppression(decibels: f64) -> String {
     }
 }
 
-fn section(text: &mut String, title: &str) {
+pub fn section(text: &mut String, title: &str) {
     writeln!(text, "{title}\n{}\n", "-".repeat(title.len())).unwrap();
 }
 

@@ -1,0 +1,108 @@
+use std::path::{Path, PathBuf};
+
+use mirror_sizer::characterise::Specification;
+use mirror_sizer::comparisons::{self, Figure, HEADER};
+use mirror_sizer::netlist::{tile, Tile};
+use mirror_sizer::sizing::record::Record;
+use mirror_sizer::spice::Simulator;
+
+mod common;
+use common::{limits, root, scratch};
+
+fn committed() -> Record {
+    Record::read(&root().join("tests/cases/sizing.toml")).unwrap()
+}
+
+/// The mixer netlist of the committed record, with `garble` applied to its text.
+fn netlist(folder: &Path, garble: impl Fn(String) -> String) -> PathBuf {
+    let path = folder.join("mixer.spice");
+    std::fs::write(&path, garble(tile(&committed(), Tile::Mixer).unwrap())).unwrap();
+    path
+}
+
+#[test]
+fn estimates_meet_themselves_at_tt() {
+    let folder = scratch("comparisons-tt");
+    let specification = Specification::read(&limits()).unwrap();
+    let netlist = netlist(&folder, |text| text);
+    let estimates = comparisons::estimate(
+        &committed(),
+        &specification,
+        &netlist,
+        &Simulator::default(),
+        &folder.join("op"),
+    )
+    .unwrap();
+
+    // Bench values fabricated from the estimates
+    let mut text = format!("{HEADER}\n");
+    for estimate in &estimates {
+        let figure = estimate.figure;
+        text += &format!("{},tt,{},{},schematic\n", figure.row(), estimate.value, figure.unit());
+        text += &format!(
+            "{},ss_hot,{},{},schematic\n",
+            figure.row(),
+            estimate.value * 3.0,
+            figure.unit()
+        );
+    }
+    let path = folder.join("values.csv");
+    std::fs::write(&path, text).unwrap();
+    let values = comparisons::read_values(&path).unwrap();
+
+    let figures: Vec<Figure> = estimates.iter().map(|estimate| estimate.figure).collect();
+    assert_eq!(figures, Figure::ALL);
+    for estimate in &estimates {
+        let comparison = estimate.against(values.figure(estimate.figure).unwrap());
+        println!("{comparison}");
+        comparison.judge().unwrap();
+    }
+
+    // The supply current and the load as the op of the committed record gives them
+    let supply = &estimates[1];
+    assert!((1.0..3.0).contains(&supply.value), "{}", supply.value);
+    assert!(
+        (supply.value / supply.vdd_current.unwrap() - 1.0).abs() < 1e-4,
+        "{supply:?}"
+    );
+    let bandwidth = &estimates[2];
+    assert!((20.0..60.0).contains(&bandwidth.value), "{}", bandwidth.value);
+    assert!(
+        bandwidth.working.contains("R_L poly to substrate"),
+        "{}",
+        bandwidth.working
+    );
+}
+
+#[test]
+fn failed_run_names_its_folder() {
+    let folder = scratch("comparisons-garbled");
+    let specification = Specification::read(&limits()).unwrap();
+    let netlist = netlist(&folder, |text| text.replacen("XM3 OUTP", "XM3 OUTP garbled", 1));
+    let values = comparisons::Values::parse(&format!(
+        "{HEADER}\ngain,tt,16.26,dB,schematic\nsupply_current,tt,1.964,mA,schematic\nbandwidth,tt,38.0,MHz,schematic\n"
+    ))
+    .unwrap();
+    let run = folder.join("op");
+    let error = comparisons::compare(
+        &values,
+        &committed(),
+        &specification,
+        &netlist,
+        &Simulator::default(),
+        &run,
+    )
+    .unwrap_err();
+    assert!(error.contains(&run.display().to_string()), "{error}");
+
+    let error = comparisons::compare(
+        &values,
+        &committed(),
+        &specification,
+        &folder.join("absent.spice"),
+        &Simulator::default(),
+        &run,
+    )
+    .unwrap_err();
+    assert!(error.contains("absent.spice"), "{error}");
+}

@@ -15,19 +15,23 @@ The sizer starts from the Taylor coefficients of real devices. `diode-mirror-siz
 
 `diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, sizes C_N inside the pole rule of the C_N loop, refines N with the 4 MHz terms of the cancellation, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
 
+`diode-mirror-sizer netlist mixer` writes the whole tile from the same record, with the ports VDD, VSS, RFP, RFN, LOP, LON, IREF, OUTP and OUTN, and `netlist conventional` the tile without its auxiliary path. signoff runs the benches in benches/ on the tile's schematic at every corner: conv for the gain, bandwidth and supply current, twotone for IIP2 and IIP3, and a convergence run and two single-tone runs at tt. `diode-mirror-sizer compare-benches` checks the conversion bench at tt against a second calculation. doc/benches.rst gives the benches and their checks, and the generated doc/schematic_results.rst the figures.
+
 ## Set-up
 
 ```sh
 make        # sweeps into build/characterisation, the sizing record into build/sizing, then GDS and LVS netlists
-make test   # cargo test, the fit checks, the bias and replica checks in ngspice, then signoff run signoff/mixer.toml
+make test   # cargo test, the fit checks, the bias and replica checks in ngspice, signoff run signoff/mixer.toml,
+            # the second calculations of the conversion bench, and the schematic results against the committed ones
 make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
+make results  # doc/schematic_results.rst from the last signoff run
 ```
 
 The project needs:
 
 - Rust with cargo, and GNU make.
 - `signoff`, the machine's sign-off command, which runs KLayout, Magic and netgen on the sky130A kit under `$PDK_ROOT`.
-- ngspice, for the characterisation and the probes in benches/probes.
+- ngspice, for the characterisation, the sizer's runs, the second calculations and the probes in benches/probes. signoff runs the benches with the same ngspice.
 - python3 with numpy, for the independent check of the fits. `make PYTHON=...` picks another interpreter.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `.ci/run` runs `make test` with an empty HOME, prints that list and fails on SIGNOFF FAIL or ERROR.
