@@ -273,9 +273,11 @@ the plan gives an extracted run, and the kit's resistor segments take about
 90% of it (Mixer netlist). A whole ``signoff run signoff/mixer.toml`` on the
 8 cores of this machine made 113 runs in 12 min 20 s, with 72 min of CPU
 time. twotone takes 105 of them, the nominal run at five corners and 20
-mismatch samples at each, and twotone_fine alone takes about 220 s. On the 2
-cores of every machine kind the benches therefore need about 37 min of a CI
-run.
+mismatch samples at each, and twotone_fine alone takes about 220 s. In a run
+of .ci/run on a clean clone pinned to 2 cores, signoff's spec check took
+39 min and the whole run 49 min, of the 60 min that CI may take. The next
+benches need the faster R_L of the Mixer netlist section, or they will not
+fit.
 
 Findings
 --------
@@ -293,9 +295,15 @@ the node voltages from the operating points in its run logs.
   the 20 tt samples node A lies between 0.14 V and 0.58 V against 0.28 V
   nominal. Under 0.24 V M1 leaves saturation, and over about 0.45 V the
   switches run short of headroom, where sample 12 (node A at 0.52 V) gives
-  23.9 dBm and sample 6 (0.58 V) an IIP3 of -8.3 dBm. Samples whose node A
-  stays near 0.28 V still give 45 to 50 dBm, so the stack is not the only
-  cause.
+  23.9 dBm and sample 6 (0.58 V) an IIP3 of -8.3 dBm.
+- The stack is not the only cause. In a probe (benches/probes, Switch gate
+  bias) we ran the 20 tt samples of that run again with an ideal source holding the switch gates at their
+  nominal 1.163 V in place of MP3, MRS and MRX. Node A then stayed between
+  0.24 V and 0.32 V, and the worst IIP3 rose to -0.7 dBm, but the worst IIP2
+  only rose from 23.9 dBm to 39.4 dBm (sample 5), with a median of 48.4 dBm
+  and 13 of the 20 samples still under 50 dBm. The rest of the tile's
+  mismatch, in the switches, the mirrors and R_L, turns enough IM2 into the
+  differential output to miss the row on its own.
 - The IIP3 row holds the nominal runs only, and its worst is 1.4 dBm at
   ff_cold. Over the tt samples IIP3 falls as low as -8.3 dBm, which the
   specification's rows do not judge.
