@@ -101,8 +101,13 @@ Findings
      - Each equation belongs to its own stage: Eq. (9) with Eq. (19) for the
        tile, Eq. (7) for the summed-drain stage. The proof fails when a
        sweep's optimum lies nearer the other equation's prediction.
-     - Not built yet. Planned: both N sweeps, each judged against its own
-       prediction.
+     - ``diode-mirror-sizer n-sweep`` holds each binding form against its own
+       stage's prediction and fails an optimum that lies nearer the other
+       stage's (the proof tests of src/nsweep, both orders). Without C_N every
+       corner of both stages lies nearer its own prediction, the tile 0.05 to
+       0.82 fingers from it and 5.3 to 8.9 fingers from the summed-drain
+       stage's (doc/n_sweep_study.rst). The committed tile with C_N has no
+       crossing, so release1:n_sweep stays open.
    * - 7
      - A matched tile turns no IM2 into a differential output, so an N sweep
        on the outputs reads zero at every N.
@@ -110,7 +115,10 @@ Findings
      - We read the transconductor's 4 MHz common-mode current into A and B
        with those nodes held, and confirm on the full tile with one fixed
        mismatch sample kept across alterparam.
-     - Not built yet. Planned: the N-sweep study and its report.
+     - The N sweep reads the transconductor's common-mode IM2 current into
+       the quad, with the single-bin DFT, in every form (doc/n_sweep_study.rst).
+       The full tile's half, one mismatch sample kept across alterparam, is
+       not built yet; it comes with the conventional reference.
    * - 8
      - The CI plan counted about 130 runs, but the fault entries bring it to
        about 240. At 45 s an extracted run, that is 91 minutes on the 2 cores
@@ -191,15 +199,21 @@ Later findings
      - Model node C with the diode along its own I(V) and M1a as a function
        of gate and drain voltage, evaluate a longer mirror length, and size
        the tile again at the swept N.
-     - Not built yet. Planned: the N sweep in its low-offset form at every
-       corner, listed in signoff/pending under release1:n_sweep.
+     - The sizer's cancellation runs now take every device with its gate and
+       drain terms and the diode along its own I(V). The low-offset sweep lies
+       within 0.02 fingers of that prediction at every corner (24.08 against
+       24.07 at tt, where the old model gave 16.2). A longer mirror was not
+       evaluated. The tile was not sized again at the swept N, because the
+       swept LO-on N without C_N (15.6 at tt) rounds to the drawn 16.
    * - 14
      - An N sweep with A and B held at DC turns C_N into a grounded
        capacitor at node C, so it measures another circuit at 2.4 GHz.
      - medium
      - Load A and B with the quad in its balanced state and read the
        common-mode 4 MHz current into the quad.
-     - Not built yet, under release1:n_sweep.
+     - The LO-at-DC form loads A and B with the quad in its balanced state and
+       reads the common-mode current into the quad at 2.404 and 2.410 GHz.
+       With C_N it cancels at 17.2 fingers at tt.
    * - 15
      - With the LO switching, node A swings 140 mV at 4.8 GHz, C_N carries
        most of it into node C, and the transconductor cancels only about
@@ -207,14 +221,22 @@ Later findings
      - high
      - The binding N sweep runs with the LO switching, and C_N is decided on
        that deck.
-     - Not built yet, under release1:n_sweep and release1:miller_k.
+     - The binding sweep runs with the LO switching. With one unit of C_N it
+       has no crossing at any corner (about 6 dB deep at best), and without
+       C_N the null is 23 to 42 dB deep and within one finger of the
+       prediction. Without C_N the conversion bench gave 11.87 dB at ss_hot,
+       under the limit, so the tile keeps the unit for now
+       (doc/n_sweep_study.rst, C_N). release1:miller_k stays open.
    * - 16
      - The forms of the N sweep disagree by many fingers, so a proof that
        picks its form after the run cannot fail.
      - high
      - One binding form named before the run, the range fixed before it, and
        the optimum from the zero crossing of the complex reading.
-     - Not built yet, under release1:n_sweep.
+     - The binding form of each stage is named in the study before any run,
+       the range is the prediction plus or minus six fingers, and the optimum
+       is the interpolated zero of Re z, compared without rounding (the range
+       and crossing tests of src/nsweep).
    * - 17
      - At a step of T_LO / 16 and reltol 1e-5 the LO-on 4 MHz reading came
        out 27 to 31 dB high, and on the specification's grid each tone alone
@@ -231,7 +253,10 @@ Later findings
        and convergence_im3_db hold both readings within 0.5 dB. tone_first
        and tone_second run each tone alone at tt, and
        doc/schematic_results.rst gives their 4 MHz outputs beside the
-       two-tone IM2. The N sweep's own convergence run is not built yet.
+       two-tone IM2. Every N sweep repeats its rounded prediction at half the
+       step. The bench's own settings failed there, so the sweep runs with the
+       tight tolerances at T_LO / 32. Three of twenty sweeps still miss 0.5 dB
+       (doc/n_sweep_study.rst, Settings).
 
 Second review
 -------------

@@ -42,15 +42,19 @@ The sizer works at tt, the design corner, and then checks every corner.
    at 30 MHz or more at the corner with the largest R_L C_L.
 8. ngspice measures the small-signal table of the sized devices at every
    corner (Small-signal model, below).
-9. C_N is the smallest count of unit MiM capacitors whose Miller capacitance
-   cancels three quarters of C_P2 at tt and whose four-node model keeps every
-   pole inside the pole rule at every corner.
+9. C_N is one unit MiM capacitor, or the count that ``--cn`` gives, and must
+   keep every pole of the four-node model inside the pole rule at every corner
+   (C_N and the pole rule, below).
 10. A second pass sets N and I2a again from the IM2 at the 4 MHz offset, with
     C_N, the capacitances and the RF kernels, and steps 2 to 9 run again at the
     new point. A designer's ``--n`` or ``--i2a`` skips this pass.
-11. The bias network is sized from IREF, its replica for mismatch, and the
+11. The cancellation runs (Cancellation, below) predict the M3a fingers that
+    cancel the IM2 in every form of the N sweep at every corner. Without C_N,
+    where the sizer set N itself, it refuses a point whose drawn M3a count is
+    not the LO-on prediction at tt rounded to a whole finger.
+12. The bias network is sized from IREF, its replica for mismatch, and the
     bias study compares the two schemes.
-12. The figures are predicted at every corner from the fits at that corner, at
+13. The figures are predicted at every corner from the fits at that corner, at
     its own supply and temperature, and the constraints below are applied.
 
 Every device is read from the sweeps at its own Vds: M1 at V_A, M1a at V_C,
@@ -61,35 +65,58 @@ voltage, plus 50 mV.
 Cancellation
 ------------
 
-In common mode the nodes A and B move together, and so do C and D. We write the
-nodal equations of node C with M1a, the diode M6a and the conductance
-G2 = g_ds1a + g_ds6a, and let M3a copy the gate voltage of its diode with its
-own g_m and g'_m. Per volt squared of input, the IM2 current that M3a returns
-to node A is
+The IM2 current that the quad takes from node A at the tones' offset is a
+second-order Volterra kernel of the transconductor. We take it in common mode,
+where A and B move together and so do C and D, with every device as a current
+into its drain node that depends on both its gate and its drain voltage:
 
 .. code-block:: text
 
-   s1 = g_m1a / (g_m6a + G2)
-   s2 = (g'_m1a - g'_m6a s1^2) / (g_m6a + G2)
-   I2 = g_m3a s2 + g'_m3a s1^2
+   i = g_g v_g + g_d v_d + a_gg v_g^2 + a_gd v_g v_d + a_dd v_d^2
 
-and the cancellation holds when I2 equals g'_m1. With G2 = 0 and an ideal
-mirror, I2 is N g'_m2a and the condition is Eq. (9), N = g'_m1 / g'_m2a. With
-G2 and the diode's own g'_m it is the part of Eq. (19) that holds at a low
-offset. The terms of Eq. (19) that grow with the 4 MHz offset all scale with
-C_N or with the capacitances, and The 4 MHz terms below adds them.
+Per tone pair, a product x y at the offset is (X1 Y2* + Y1 X2*) / 2 of the two
+tones' first-order kernels X and Y. The sizer then solves node C and node A at
+the offset, where only conductances count.
 
-- Our nodal equations give the diode's term in s2 with a minus sign, where
-  Eq. (A.17) of Asghari and Yavari (Appendix A) has a plus sign. The sign
-  follows from the current that the diode sends into node C, which Eq. (A.16)
-  treats as a positive conductance. We keep our sign, and the N sweep is the
-  study that will judge it.
+- Node C carries M2a (gate at RFN, drain at D) and the diode M5a along its own
+  I(V), gate on drain, so its conductance is g_g + g_d and its second-order term
+  a_gg + a_gd + a_dd. M2a's drain terms act on node D's RF swing, which is about
+  twice the input. Our earlier model had only the diode's a_gg and none of M2a's
+  drain terms, and so read about half the second-order voltage at node C.
+- Node A carries M1 with its drain terms on node A's RF swing, M3a with its gate
+  on D and its drain on A, and the switch pair as a current of V_A with its own
+  second-order term.
+- The figure is the current from the quad into A, the figure that the N sweep
+  reads. With node A held it is the current from the holding source.
+
+The terms and kernels come from ngspice, one run for each M3a finger count at
+every corner, with the gate voltages of the record and the quad's drains at the
+outputs' DC voltage. Each run holds a probe of every device at its node
+voltages and fits the series above over a 5 by 5 grid of 4 mV steps, and runs
+AC at both tones for the kernels of A, C and D. The LO enters as a quasi-static
+state of the quad. The LO at DC is one state, and the LO on is the mean of eight
+states over a quarter cycle, the gates held at the bias plus and minus
+0.6 V sin theta. Within each state the RF kernels see the capacitances at 2.4 GHz.
+
+The sizer steps M3a by whole fingers until the real part of the IM2 against the
+IM2 without M3a changes sign between two adjacent counts, and interpolates. It
+does this for the LO on, the LO at DC and the low-offset form (tones at 100 and
+104 MHz, node A held), for the summed-drain stage with the LO on, and for the
+tile with the LO on and the diode's second-order term of the other sign. The
+record's ``[[n_prediction]]`` tables give them all.
+
+- With the diode's term of Eq. (A.17) of Asghari and Yavari (Appendix A), of
+  the other sign, the LO-on prediction at tt is 12.3 fingers against 16.0
+  with ours. The N sweep decides between them (N sweep study, below).
 - Eq. (7), N = g'_m1 / (2 g'_m1a), belongs to the summed-drain stage of
-  Figure 2, which has both auxiliary drains on one diode. The record gives it
-  for the same devices, for the N-sweep study of that stage.
+  Figure 2, which has both auxiliary drains on one diode. Its first guess
+  seeds the search of that stage, and the model above gives its prediction.
+- With node A held, no drain terms and a linear diode the model reduces to
+  Eq. (9), which a unit test holds.
 
-The record also gives, at every corner, the N that would cancel there and the
-IM2 left at node A against M1 alone.
+The first pass of the sizer still sets N from the low-offset nodal form with
+the diode's a_gg alone, and the second pass from the 4 MHz terms below. The
+cancellation runs then check the drawn count against the LO-on prediction.
 
 Currents
 --------
@@ -169,18 +196,21 @@ against .pz in the tests of src/sizing/network.rs.
 C_N and the pole rule
 ---------------------
 
-K = v(A) / v(C) comes from the differential model at 2.402 GHz, and the Miller
-capacitance at node C is C_N (1 - K). C_N is the smallest count of unit
-capacitors up to eight for which C_N (Re K - 1) cancels at least 75% of C_P2,
-the capacitance at node C without C_N. A count that puts any pole in the right
-half plane or under a damping ratio of 0.3, in either mode and either LO state
-at any corner, is passed over. ``--cn`` gives the count, which must pass the
-same pole rule. A later issue replaces the model's K with K from an AC run
-(release1:miller_k).
+C_N is one unit (0.206 pF) from A to C and from B to D. The N sweep found
+that with it the LO-on transconductor has no M3a count that cancels the IM2,
+while without it the prediction holds at every corner (N-sweep study). The
+unit stays all the same, because without it the conversion bench gave
+11.87 dB at ss_hot, under the 12 dB limit. ``size --cn 0`` sizes the tile
+without it, and the N sweep runs on that record. With C_N the LO-on search of
+the cancellation runs finds no count at some corners, and the record then
+holds no prediction for that form.
 
-C_N (Re K - 1) does not reach C_P2 here. K falls towards 1 as C_N grows, so the
-product levels off near 90% of C_P2, and a larger C_N only adds a slow pole
-near the baseband. One unit already cancels more than 90%.
+``--cn`` gives a count. It must keep every pole in the left half plane with a
+damping ratio of 0.3 or more, in either mode and either LO state at every
+corner. K = v(A) / v(C) comes from the differential model at 2.402 GHz, and the
+Miller capacitance at node C is C_N (1 - K). The record gives K and the share
+of C_P2 that C_N cancels, 95% at tt. A later issue replaces the model's K with
+K from an AC run (release1:miller_k).
 
 The 4 MHz terms
 ---------------
@@ -319,10 +349,14 @@ Design choices
    * - Pole target
      - 30 MHz
      - the plan's rule for C_L, above the 20 MHz limit
-   * - C_N rule
-     - 75% of C_P2, up to 8 units
-     - the product C_N (Re K - 1) levels off near 90% of C_P2, and a larger
-       C_N only slows the loop
+   * - C_N
+     - one unit
+     - cancels 95% of C_P2 and keeps the gain row, though the LO-on
+       transconductor then has no cancelling N
+   * - Cancellation probes
+     - 5 by 5 points, 4 mV steps, eight LO states over a quarter cycle
+     - a cubic fit over the grid, so that the second-order terms are free of
+       the third
    * - Smallest G1 of the LO cycle
      - one switch at I_sw, the other 1.2 V lower, node A held
      - the LO's peak at 600 mV per side steers the pair fully
@@ -461,6 +495,14 @@ Checks
    * - Each constraint just past its limit and just inside it, the worst
        corner picked with unequal values in both orders, and a NaN refused
      - the unit tests of src/sizing/solve.rs
+   * - The cancellation model's fit of the probe grid against a known
+       polynomial, a short grid refused, the model reduced to Eq. (9) with
+       node A held, and the finger search interpolating in both orders,
+       stepping by the secant and refusing a flat or runaway reading
+     - the unit tests of src/sizing/cancellation.rs
+   * - The cancellation model's M3a counts against the N sweep at every
+       corner, within one finger for the binding form
+     - ``diode-mirror-sizer n-sweep`` (doc/n_sweep_study.rst)
    * - N = 12 with I2a = 0.1 mA and I1 = 0.8 mA refused for its switch
        current (design review, finding 4)
      - ``finding_4_point_refused_for_its_switch_current`` in tests/sizing.rs
@@ -543,9 +585,9 @@ the CI run rebuilt on 2 cores.
   prediction study (release1:gain_prediction) will show which figure the
   conversion bench follows.
 - One unit of C_N (0.206 pF) cancels 95% of C_P2 at tt and raises the gain at
-  2.4 GHz by 1.2 dB at every corner. Without it the ss_hot figure would be
-  11.75 dB, under the limit. Every pole of the loop is real at every corner and
-  LO state. Steering the LO takes 30% off the switch pair's conductance at
+  2.4 GHz by 1.2 dB at every corner. Without it the ss_hot figure is 11.74 dB
+  in the model, and the conversion bench gave 11.87 dB (N-sweep study). Every
+  pole of the loop is real at every corner and LO state. Steering the LO takes 30% off the switch pair's conductance at
   node A, to 3.9 mS at ss_hot, but the steered pair alone keeps three times
   M3a's g_m or more at every corner, so the differential s-term of Eq. (A.16)
   never nears zero. The small-signal runs behind the committed record give

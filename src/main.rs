@@ -5,6 +5,7 @@ use mirror_sizer::characterise::{self, Bias, GmComparison, Specification};
 use mirror_sizer::comparisons::{self, BenchComparison};
 use mirror_sizer::layout::{array, cells, gds};
 use mirror_sizer::netlist::{self, Tile};
+use mirror_sizer::nsweep::{self, Form, Selection, Stage, Study};
 use mirror_sizer::results;
 use mirror_sizer::sizing::bias::MONTE_CARLO_SAMPLES;
 use mirror_sizer::sizing::kit::ResistorTemperature;
@@ -31,7 +32,10 @@ const USAGE: &str = "usage:
   diode-mirror-sizer taylor --corner C --device nfet_01v8|pfet_01v8 --width W --length L --vds V (--vgs V | --id A)
                             [--limits FILE] [--sweeps DIR]
   diode-mirror-sizer compare-gm [--limits FILE] [--sweeps DIR]
-  diode-mirror-sizer report [--limits FILE] [--sweeps DIR] OUTPUT";
+  diode-mirror-sizer report [--limits FILE] [--sweeps DIR] OUTPUT
+  diode-mirror-sizer n-sweep [--sizing FILE] [--limits FILE] [--folder DIR] [--corners C,...] [--stages S,...]
+                             [--forms F,...] [-j N] [--misses FILE] [--results FILE]
+  diode-mirror-sizer n-sweep-report [--results FILE] OUTPUT";
 
 const LIMITS: &str = "signoff/mixer.limits.toml";
 const SWEEPS: &str = "build/characterisation";
@@ -42,6 +46,8 @@ const MIXER_NETLIST: &str = "build/netlist/mixer.spice";
 const VALUES: &str = "build/signoff/mixer/spec/values.csv";
 const BENCH_RUN: &str = "build/comparisons";
 const TABLE: &str = "build/signoff/mixer/spec/table.md";
+const N_SWEEP_RUN: &str = "build/n_sweep";
+const N_SWEEP_RESULTS: &str = "build/n_sweep/results.toml";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -105,6 +111,28 @@ impl Options {
     fn required(&self, name: &str) -> Result<f64, String> {
         self.number(name)?.ok_or(format!("{name} is required\n{USAGE}"))
     }
+
+    /// The names of a comma-separated list.
+    fn list(&self, name: &str) -> Option<Vec<String>> {
+        self.get(name)
+            .map(|text| text.split(',').map(|item| item.trim().to_string()).collect())
+    }
+
+    /// -j, one job a core by default.
+    fn jobs(&self) -> Result<usize, String> {
+        match self.get("-j") {
+            Some(text) => text
+                .parse::<usize>()
+                .ok()
+                .filter(|&count| count > 0)
+                .ok_or(format!("-j {text} is not a positive count")),
+            None => Ok(cores()),
+        }
+    }
+}
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map_or(1, |count| count.get())
 }
 
 fn view(view: &str, arguments: &[String]) -> Result<(), String> {
@@ -147,15 +175,8 @@ fn characterise(arguments: &[String]) -> Result<(), String> {
     if !options.words.is_empty() {
         return Err(USAGE.into());
     }
-    let cores = std::thread::available_parallelism().map_or(1, |count| count.get());
-    let jobs = match options.get("-j") {
-        Some(text) => text
-            .parse::<usize>()
-            .ok()
-            .filter(|&count| count > 0)
-            .ok_or(format!("-j {text} is not a positive count"))?,
-        None => cores,
-    };
+    let cores = cores();
+    let jobs = options.jobs()?;
     let output = options.path("--output", SWEEPS);
     let report = |line: &str| eprintln!("{line}");
     let summary = characterise::characterise(
@@ -453,6 +474,112 @@ fn schematic_report(arguments: &[String]) -> Result<(), String> {
     std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()))
 }
 
+fn n_sweep(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(
+        arguments,
+        &[
+            "--sizing",
+            "--limits",
+            "--folder",
+            "--corners",
+            "--stages",
+            "--forms",
+            "-j",
+            "--misses",
+            "--results",
+        ],
+    )?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    let library = specification.library()?;
+    let selection = Selection {
+        corners: options
+            .list("--corners")
+            .unwrap_or_else(|| specification.corners.iter().map(|corner| corner.name.clone()).collect()),
+        stages: match options.list("--stages") {
+            Some(names) => names.iter().map(|name| Stage::parse(name)).collect::<Result<_, _>>()?,
+            None => Stage::ALL.to_vec(),
+        },
+        forms: match options.list("--forms") {
+            Some(names) => names.iter().map(|name| Form::parse(name)).collect::<Result<_, _>>()?,
+            None => Form::ALL.to_vec(),
+        },
+    };
+    let misses = match options.get("--misses") {
+        Some(path) => nsweep::read_misses(Path::new(path))?,
+        None => Vec::new(),
+    };
+    let jobs = options.jobs()?;
+    selection.check(&specification)?;
+    let record = Record::read(&options.path("--sizing", RECORD))?;
+    let sweeps = nsweep::plan(&record, &specification, &selection, &misses)?;
+
+    // Drop the old results first, so that a study that stops on an error leaves none to report.
+    let results = options.path("--results", N_SWEEP_RESULTS);
+    if results.exists() {
+        std::fs::remove_file(&results).map_err(|error| format!("removing {}: {error}", results.display()))?;
+    }
+
+    let command = std::iter::once("diode-mirror-sizer n-sweep")
+        .chain(arguments.iter().map(String::as_str))
+        .collect::<Vec<_>>()
+        .join(" ");
+    let report = |line: &str| eprintln!("{line}");
+    let study = nsweep::run(
+        &sweeps,
+        &library,
+        &options.path("--folder", N_SWEEP_RUN),
+        jobs,
+        &Simulator::default(),
+        &command,
+        &report,
+    )?;
+    study.write(&results)?;
+    print!("{}", study.table()?);
+    println!(
+        "n-sweep: {} transient runs in {:.1} s on {} jobs, readings in {}",
+        study.runs,
+        study.wall_seconds,
+        study.jobs,
+        results.display()
+    );
+    let failures = study.failures()?;
+    if !failures.is_empty() {
+        return Err(format!(
+            "{} of {} sweeps fail:\n  {}",
+            failures.len(),
+            study.sweeps.len(),
+            failures.join("\n  ")
+        ));
+    }
+    println!("n-sweep: pass");
+    Ok(())
+}
+
+fn n_sweep_report(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--results"])?;
+    let [output] = &options.words[..] else {
+        return Err(USAGE.into());
+    };
+    let output = Path::new(output);
+    let results = options.path("--results", N_SWEEP_RESULTS);
+    let study = Study::read(&results)?;
+    let document = nsweep::report::document(&study, &results, output)?;
+    let folder = output.parent().unwrap_or(Path::new(""));
+    if !folder.as_os_str().is_empty() {
+        std::fs::create_dir_all(folder).map_err(|error| format!("creating {}: {error}", folder.display()))?;
+    }
+    let write = |path: &Path, text: &str| {
+        std::fs::write(path, text).map_err(|error| format!("writing {}: {error}", path.display()))
+    };
+    for (name, svg) in &document.plots {
+        write(&folder.join(name), svg)?;
+    }
+    write(output, &document.text)
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
@@ -465,6 +592,8 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "compare-replica" => compare_replica(rest),
         [command, rest @ ..] if command == "compare-benches" => compare_benches(rest),
         [command, rest @ ..] if command == "schematic-report" => schematic_report(rest),
+        [command, rest @ ..] if command == "n-sweep" => n_sweep(rest),
+        [command, rest @ ..] if command == "n-sweep-report" => n_sweep_report(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }

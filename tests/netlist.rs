@@ -158,6 +158,16 @@ fn mixer_devices_follow_the_record() {
     assert_eq!(count("XCLP_"), 17);
     assert_eq!(count("XCG1_"), 6);
     assert_eq!(count("XCLOP_"), 3);
+    assert_eq!(count("XCN"), 2);
+}
+
+#[test]
+fn record_without_miller_units_writes_no_c_n() {
+    let mut record = Record::read(std::path::Path::new("tests/cases/sizing.toml")).unwrap();
+    record.miller.units = 0;
+    let text = netlist::tile(&record, Tile::Mixer).unwrap();
+    assert!(!text.contains("XCN"), "{text}");
+    assert!(text.contains("XM3a A D VDD VDD"));
 }
 
 #[test]

@@ -5,8 +5,9 @@ use mirror_sizer::characterise;
 use mirror_sizer::sizing::bias::BIAS_TIME_CONSTANT;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
-use mirror_sizer::sizing::model::{CANCELLED_SHARE, LEAST_DAMPING};
+use mirror_sizer::sizing::model::LEAST_DAMPING;
 use mirror_sizer::sizing::record::Record;
+use mirror_sizer::sizing::solve::MILLER_UNITS;
 use mirror_sizer::sizing::solve::{CONSTANT_GM, MIRRORED, SWITCH_SHARE};
 use mirror_sizer::spice::Simulator;
 
@@ -122,7 +123,7 @@ fn sizes_the_tile_from_the_fits() {
 
     // C_N, the pole rule and its second simulation
     let miller = &record.miller;
-    assert!(miller.units >= 1 && miller.share >= CANCELLED_SHARE, "{miller:?}");
+    assert_eq!(miller.units, MILLER_UNITS, "{miller:?}");
     assert!(miller.pole_check <= 0.01, "{miller:?}");
     assert_eq!(record.stability.len(), 2 * 2 * 2);
     assert!(
@@ -215,14 +216,13 @@ fn overrides_pass_the_same_constraints() {
 }
 
 #[test]
-fn miller_override_passes_the_pole_rule() {
+fn miller_count_given_is_recorded() {
     let (_, sweeps) = fixture();
-    let (success, stderr, output) = size("miller", sweeps, &["--cn", "3"]);
+    let (success, stderr, output) = size("miller", sweeps, &["--cn", "0"]);
     assert!(success, "{stderr}");
     let record = Record::read(&output).unwrap();
-    assert_eq!(record.miller.units, 3);
+    assert_eq!(record.miller.units, 0);
     assert_eq!(record.point.overrides, ["--cn"]);
-    refused("no-miller", sweeps, &["--cn", "0"], "--cn 0 is not a count of units");
     refused(
         "word-miller",
         sweeps,
@@ -441,8 +441,8 @@ fn garbled_record_refused_by_the_views() {
         ("[miller]", "[millers]", "no [miller] table"),
         (
             "cn_units = 1",
-            "cn_units = 0",
-            "miller: cn_units is not a positive whole number",
+            "cn_units = -1",
+            "miller: cn_units is not a whole number",
         ),
         (
             "kept = \"mirrored IREF\"",

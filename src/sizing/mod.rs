@@ -3,6 +3,7 @@ use std::fmt;
 use crate::characterise::{Finger, FINGERS};
 
 pub mod bias;
+pub mod cancellation;
 pub mod kit;
 pub mod limits;
 pub mod mismatch;

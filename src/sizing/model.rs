@@ -11,11 +11,6 @@ pub const SECOND_TONE: f64 = 2.406e9;
 /// Least damping ratio of any pole of the C_N loop (design review, finding 5).
 pub const LEAST_DAMPING: f64 = 0.3;
 
-/// C_N is the smallest count of unit capacitors whose Miller capacitance cancels this share of C_P2.
-pub const CANCELLED_SHARE: f64 = 0.75;
-
-pub const MOST_MILLER_UNITS: u32 = 8;
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum LoState {
     Balanced,

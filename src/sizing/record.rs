@@ -184,6 +184,23 @@ pub struct Corner {
     pub bias_gain_db: f64,
     pub spread_supply: f64,
     pub spread_gain_db: f64,
+    /// Gate voltages of M1 and M1a that give the record's currents at this corner, from the fits.
+    pub main_vgs: f64,
+    pub auxiliary_vgs: f64,
+    /// The outputs' DC voltage, VDD less R_L times the switch current.
+    pub quad_drain: f64,
+    /// M1's g'_m from the fits, and its IM2 current per volt squared with node A held, from the cancellation runs.
+    pub main_gm2: f64,
+    pub main_im2: f64,
+}
+
+/// The M3a finger count, not rounded, that the model predicts for one stage and form of the N sweep.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub corner: String,
+    pub stage: String,
+    pub form: String,
+    pub fingers: f64,
 }
 
 /// One device of the tile with its bias at the design corner, pfet values in magnitudes.
@@ -210,6 +227,7 @@ pub struct Record {
     pub study: Vec<SchemePoint>,
     pub headroom: Vec<Headroom>,
     pub corners: Vec<Corner>,
+    pub predictions: Vec<Prediction>,
 }
 
 const DEVICES: [&str; 12] = [
@@ -375,6 +393,13 @@ impl Record {
                 writeln!(text, "{key} = {value:.6e}").unwrap();
             }
         }
+        for prediction in &self.predictions {
+            writeln!(text, "\n[[n_prediction]]").unwrap();
+            writeln!(text, "corner = \"{}\"", prediction.corner).unwrap();
+            writeln!(text, "stage = \"{}\"", prediction.stage).unwrap();
+            writeln!(text, "form = \"{}\"", prediction.form).unwrap();
+            writeln!(text, "m3a_fingers = {:.6e}", prediction.fingers).unwrap();
+        }
         text
     }
 
@@ -499,7 +524,12 @@ impl Record {
 
         let entry = section("miller")?;
         let miller = Miller {
-            units: count(entry, "miller", "cn_units")?,
+            units: entry
+                .get("cn_units")
+                .and_then(|value| value.as_integer())
+                .filter(|&count| (0..=u32::MAX as i64).contains(&count))
+                .map(|count| count as u32)
+                .ok_or("miller: cn_units is not a whole number")?,
             unit: positive(entry, "miller", "cn_unit_f")?,
             gain_re: real(entry, "miller", "k_re")?,
             gain_im: real(entry, "miller", "k_im")?,
@@ -649,7 +679,23 @@ impl Record {
                 bias_gain_db: figure("bias_gain_db")?,
                 spread_supply: figure("idd_spread")?,
                 spread_gain_db: figure("gain_spread_db")?,
+                main_vgs: positive(entry, &place, "vgs_m1")?,
+                auxiliary_vgs: positive(entry, &place, "vgs_m1a")?,
+                quad_drain: positive(entry, &place, "v_out")?,
+                main_gm2: positive(entry, &place, "gm2_m1")?,
+                main_im2: positive(entry, &place, "im2_m1_held")?,
                 name,
+            });
+        }
+
+        let mut predictions = Vec::new();
+        for entry in list("n_prediction")? {
+            let entry = entry.as_table().ok_or("a [[n_prediction]] entry is not a table")?;
+            predictions.push(Prediction {
+                corner: text_of(entry, "n_prediction", "corner")?,
+                stage: text_of(entry, "n_prediction", "stage")?,
+                form: text_of(entry, "n_prediction", "form")?,
+                fingers: positive(entry, "n_prediction", "m3a_fingers")?,
             });
         }
         Ok(Record {
@@ -663,6 +709,7 @@ impl Record {
             study,
             headroom,
             corners,
+            predictions,
         })
     }
 }
@@ -754,7 +801,7 @@ fn count(table: &toml::Table, place: &str, key: &str) -> Result<u32, String> {
 }
 
 impl Corner {
-    fn figures(&self) -> [(&'static str, f64); 34] {
+    fn figures(&self) -> [(&'static str, f64); 39] {
         [
             ("i_sw", self.switch_current),
             ("idd", self.supply_current),
@@ -793,6 +840,11 @@ impl Corner {
             ("bias_gain_db", self.bias_gain_db),
             ("idd_spread", self.spread_supply),
             ("gain_spread_db", self.spread_gain_db),
+            ("vgs_m1", self.main_vgs),
+            ("vgs_m1a", self.auxiliary_vgs),
+            ("v_out", self.quad_drain),
+            ("gm2_m1", self.main_gm2),
+            ("im2_m1_held", self.main_im2),
         ]
     }
 }

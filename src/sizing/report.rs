@@ -290,6 +290,41 @@ pub fn sizing(record: &Record, path: &Path) -> String {
         &["Corner", "N that cancels", "IM2 left (dB)"],
         &rows,
     );
+    let fingers = |corner: &str, stage: &str, form: &str| {
+        record
+            .predictions
+            .iter()
+            .find(|prediction| prediction.corner == corner && prediction.stage == stage && prediction.form == form)
+            .map_or("none".to_string(), |prediction| format!("{:.2}", prediction.fingers))
+    };
+    let rows: Vec<Vec<String>> = record
+        .corners
+        .iter()
+        .map(|corner| {
+            let name = corner.name.as_str();
+            vec![
+                corner.name.clone(),
+                fingers(name, "tile", "lo_on"),
+                fingers(name, "tile", "lo_dc"),
+                fingers(name, "tile", "low_offset"),
+                fingers(name, "summed_drain", "lo_on"),
+                fingers(name, "tile", "lo_on_paper_sign"),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        "M3a fingers that cancel the IM2 in each form of the N sweep, from the cancellation runs",
+        &[
+            "Corner",
+            "LO on",
+            "LO at DC",
+            "Low offset, node A held",
+            "Summed drain, LO on",
+            "LO on, diode term of Eq. (A.17)",
+        ],
+        &rows,
+    );
 
     // MILLER CAPACITOR
     section(&mut text, "C_N and the pole rule");

@@ -5,16 +5,16 @@ use super::bias::{
     self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
     SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS,
 };
+use super::cancellation::{self, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
 use super::mismatch::{self, ThresholdMismatch};
-use super::model::{
-    check_poles, least_damped, poles, Half, LoState, Mode, Pole, CANCELLED_SHARE, FIRST_TONE, MOST_MILLER_UNITS,
-};
+use super::model::{check_poles, least_damped, poles, Half, LoState, Mode, Pole, FIRST_TONE};
 use super::network::{compare_poles, Complex};
 use super::noise;
 use super::record::{
-    BiasRecord, BiasTime, Corner as CornerRecord, Device, Headroom, Load, Miller, OperatingPoint, Record, Stability,
+    BiasRecord, BiasTime, Corner as CornerRecord, Device, Headroom, Load, Miller, OperatingPoint, Prediction, Record,
+    Stability,
 };
 use super::reference;
 use super::small_signal::{self, CornerBias, FingerBias, SmallSignal, SwitchBias};
@@ -59,6 +59,11 @@ pub const MOST_SEGMENTS: u32 = 8;
 
 /// The planted fault of Release 2 leaves out one pair of M3a fingers.
 pub const DROPPED_FINGERS: u32 = 2;
+
+/// One unit of C_N unless a count is given. Without it the LO-on N sweep holds the
+/// prediction at every corner, but the conversion bench's gain at ss_hot falls under
+/// the limit, so the tile keeps the unit until it is sized again for the gain.
+pub const MILLER_UNITS: u32 = 1;
 
 const SOURCE_RESISTANCE: f64 = 50.0;
 
@@ -686,13 +691,8 @@ impl Sizer<'_> {
                 }
             }
         }
-        for (name, value) in [
-            ("--cn", overrides.miller_units),
-            ("--replica", overrides.replica_fingers),
-        ] {
-            if value == Some(0) {
-                return Err(SizingError(format!("{name} 0 is not a count of units")));
-            }
+        if overrides.replica_fingers == Some(0) {
+            return Err(SizingError("--replica 0 is not a count of units".into()));
         }
         let main_fingers = count(main_current, per_finger(MAIN_DENSITY, &MAIN_FINGER));
         let node_a = self.node_a(main_current, main_fingers)?;
@@ -898,9 +898,7 @@ impl Sizer<'_> {
         .map_err(|error| SizingError(format!("small-signal table: {error}")))
     }
 
-    /// C_N: the given count, or the smallest count whose Miller capacitance cancels
-    /// CANCELLED_SHARE of C_P2 at the design corner. Either passes the pole rule at
-    /// every corner in both LO states.
+    /// C_N: the given count, or none. Either passes the pole rule at every corner in both LO states.
     fn miller(
         &self,
         operating: &Operating,
@@ -909,57 +907,32 @@ impl Sizer<'_> {
     ) -> Result<MillerChoice, SizingError> {
         let design = self.design()?;
         let index = self.design_index();
-        let counts: Vec<u32> = match given {
-            Some(units) => vec![units],
-            None => (1..=MOST_MILLER_UNITS).collect(),
-        };
-        let mut best: Option<(u32, f64)> = None;
-        let mut refusal = None;
-        for units in counts {
-            let capacitance = units as f64 * design.capacitor;
-            let mut found = Vec::new();
-            for ((corner, side), table) in operating.sides.iter().zip(tables) {
-                for state in [LoState::Balanced, LoState::Steered] {
-                    let half = Half::new(side, table, 1.0, state, capacitance);
-                    found.extend(poles(&half, corner, state).map_err(SizingError)?);
-                }
-            }
-            let half = Half::new(
-                &operating.sides[index].1,
-                &tables[index],
-                1.0,
-                LoState::Balanced,
-                capacitance,
-            );
-            let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(DESIGN_CORNER))?;
-            let node_c = half.node_c_capacitance();
-            let share = capacitance * (gain.re - 1.0) / node_c;
-            if let Err(error) = check_poles(&found) {
-                refusal = Some(SizingError(format!("{error}, with C_N of {units} units")));
-                continue;
-            }
-            if best.is_none_or(|(_, known)| share > known) {
-                best = Some((units, share));
-            }
-            if given.is_some() || share >= CANCELLED_SHARE {
-                return Ok(MillerChoice {
-                    units,
-                    capacitance,
-                    gain,
-                    share,
-                    node_c,
-                    poles: found,
-                });
+        let units = given.unwrap_or(MILLER_UNITS);
+        let capacitance = units as f64 * design.capacitor;
+        let mut found = Vec::new();
+        for ((corner, side), table) in operating.sides.iter().zip(tables) {
+            for state in [LoState::Balanced, LoState::Steered] {
+                let half = Half::new(side, table, 1.0, state, capacitance);
+                found.extend(poles(&half, corner, state).map_err(SizingError)?);
             }
         }
-        Err(match (best, refusal) {
-            (Some((units, share)), _) => SizingError(format!(
-                "C_N: no count of unit capacitors up to {MOST_MILLER_UNITS} cancels {:.0}% of C_P2 at {DESIGN_CORNER}; the most is {:.0}% with {units} units",
-                CANCELLED_SHARE * 100.0,
-                share * 100.0
-            )),
-            (None, Some(refusal)) => refusal,
-            (None, None) => SizingError("C_N: no count of unit capacitors to try".into()),
+        check_poles(&found).map_err(|error| SizingError(format!("{error}, with C_N of {units} units")))?;
+        let half = Half::new(
+            &operating.sides[index].1,
+            &tables[index],
+            1.0,
+            LoState::Balanced,
+            capacitance,
+        );
+        let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(DESIGN_CORNER))?;
+        let node_c = half.node_c_capacitance();
+        Ok(MillerChoice {
+            units,
+            capacitance,
+            gain,
+            share: capacitance * (gain.re - 1.0) / node_c + 0.0,
+            node_c,
+            poles: found,
         })
     }
 
@@ -1033,6 +1006,15 @@ impl Sizer<'_> {
             ..core
         };
         let mut corners = Vec::new();
+        let mut guesses = Vec::new();
+        let mut stages = Vec::new();
+        let library = self
+            .bench
+            .specification
+            .library()
+            .map_err(SizingError)?
+            .display()
+            .to_string();
         for (number, (fits, (_, side))) in self.fits.iter().zip(&operating.sides).enumerate() {
             let name = fits.corner.name.as_str();
             let load = operating.load(fits, &self.body);
@@ -1120,8 +1102,82 @@ impl Sizer<'_> {
                 bias_gain_db: kept.gain_db,
                 spread_supply: network.spread_supply[number],
                 spread_gain_db: network.spread_gain[number],
+                main_vgs: side.main.vgs,
+                auxiliary_vgs: side.auxiliary.vgs,
+                quad_drain: fits.corner.vdd - load * side.switch_current(),
+                main_gm2: side.main.gm2,
+                main_im2: 0.0,
+            });
+            let diode = core.diode_fingers as f64;
+            guesses.push((
+                self.offset_ratio(fits, &core, &refinement)? * diode,
+                summed_drain_ratio(side.main.gm2, side.auxiliary.gm2) * diode,
+            ));
+            stages.push(Stage {
+                corner: fits.corner.clone(),
+                library: library.clone(),
+                main: cancellation_device(&MAIN_FINGER, core.main_fingers),
+                auxiliary: cancellation_device(&AUXILIARY_FINGER, core.auxiliary_fingers),
+                diode: cancellation_device(&MIRROR_FINGER, core.diode_fingers),
+                mirror: cancellation_device(&MIRROR_FINGER, core.mirror_fingers),
+                switch: cancellation_device(&MAIN_FINGER, operating.switch_fingers),
+                main_vgs: side.main.vgs,
+                auxiliary_vgs: side.auxiliary.vgs,
+                lo_bias: table.lo_bias,
+                quad_drain: fits.corner.vdd - load * side.switch_current(),
+                node_a: core.node_a,
+                miller_units: miller.units,
             });
         }
+        let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
+        let cancelling = cancellation::predict(
+            &stages,
+            &guesses,
+            &self.bench.simulator,
+            &self.bench.folder.join("cancellation"),
+            jobs,
+        )
+        .map_err(SizingError)?;
+        let mut predictions = Vec::new();
+        for found in &cancelling {
+            let prediction = |stage: &str, form: &str, fingers: Option<f64>| {
+                fingers.map(|fingers| Prediction {
+                    corner: found.corner.clone(),
+                    stage: stage.to_string(),
+                    form: form.to_string(),
+                    fingers,
+                })
+            };
+            predictions.extend(
+                [
+                    prediction("tile", "lo_on", found.lo_on),
+                    prediction("tile", "lo_dc", found.lo_dc),
+                    prediction("tile", "low_offset", found.low_offset),
+                    prediction("tile", "lo_on_paper_sign", found.paper_sign),
+                    prediction("summed_drain", "lo_on", found.summed_drain),
+                ]
+                .into_iter()
+                .flatten(),
+            );
+        }
+        for (corner, found) in corners.iter_mut().zip(&cancelling) {
+            corner.main_im2 = found.main_im2;
+        }
+        // With C_N the LO-on sweep found no cancelling count at all, so the drawn count is
+        // held to the model only without it.
+        if refined && miller.units == 0 {
+            let predicted = cancelling[index]
+                .lo_on
+                .ok_or_else(|| SizingError(format!("the LO-on cancellation at {DESIGN_CORNER} finds no M3a count")))?;
+            if predicted.round() != core.mirror_fingers as f64 {
+                return Err(SizingError(format!(
+                    "the LO-on cancellation at {DESIGN_CORNER} puts M3a at {predicted:.2} fingers where {} are drawn; size again with --n {}",
+                    core.mirror_fingers,
+                    predicted.round() / core.diode_fingers as f64
+                )));
+            }
+        }
+
         let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
             corners
                 .iter()
@@ -1227,6 +1283,7 @@ impl Sizer<'_> {
             study: network.study,
             headroom: operating.headroom,
             corners,
+            predictions,
         };
         let sizing = record.sizing()?;
         cells::mirror(&sizing)?;
@@ -1792,5 +1849,14 @@ mod tests {
         ] {
             assert!(check_iip3(&items, -5.0).unwrap_err().0.starts_with("IIP3: at ff_cold"));
         }
+    }
+}
+
+fn cancellation_device(finger: &Finger, fingers: u32) -> cancellation::Device {
+    cancellation::Device {
+        model: finger.kind.model(),
+        fingers,
+        width: finger.width,
+        length: finger.length,
     }
 }

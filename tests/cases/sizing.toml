@@ -562,6 +562,11 @@ bias_i2a = 1.958135e-5
 bias_gain_db = 1.915856e1
 idd_spread = 2.235401e-3
 gain_spread_db = 1.789207e1
+vgs_m1 = 8.610269e-1
+vgs_m1a = 6.798722e-1
+v_out = 1.097569e0
+gm2_m1 = 2.271603e-2
+im2_m1_held = 2.286447e-2
 
 [[corner]]
 name = "ff_cold"
@@ -601,6 +606,11 @@ bias_i2a = 2.254965e-5
 bias_gain_db = 2.198418e1
 idd_spread = 2.029131e-3
 gain_spread_db = 2.070846e1
+vgs_m1 = 8.513482e-1
+vgs_m1a = 6.774714e-1
+v_out = 1.277054e0
+gm2_m1 = 3.300934e-2
+im2_m1_held = 3.365244e-2
 
 [[corner]]
 name = "ss_hot"
@@ -640,6 +650,11 @@ bias_i2a = 1.816642e-5
 bias_gain_db = 1.533841e1
 idd_spread = 2.414133e-3
 gain_spread_db = 1.414546e1
+vgs_m1 = 8.621166e-1
+vgs_m1a = 6.610529e-1
+v_out = 1.031815e0
+gm2_m1 = 1.425866e-2
+im2_m1_held = 1.403351e-2
 
 [[corner]]
 name = "sf"
@@ -679,6 +694,11 @@ bias_i2a = 1.937938e-5
 bias_gain_db = 1.919629e1
 idd_spread = 2.290962e-3
 gain_spread_db = 1.791867e1
+vgs_m1 = 8.110730e-1
+vgs_m1a = 6.199396e-1
+v_out = 1.085546e0
+gm2_m1 = 2.300344e-2
+im2_m1_held = 2.397025e-2
 
 [[corner]]
 name = "fs"
@@ -718,3 +738,128 @@ bias_i2a = 1.972281e-5
 bias_gain_db = 1.910137e1
 idd_spread = 2.181883e-3
 gain_spread_db = 1.784454e1
+vgs_m1 = 9.111958e-1
+vgs_m1a = 7.403821e-1
+v_out = 1.107367e0
+gm2_m1 = 2.238457e-2
+im2_m1_held = 2.151450e-2
+
+[[n_prediction]]
+corner = "tt"
+stage = "tile"
+form = "lo_dc"
+m3a_fingers = 1.695569e1
+
+[[n_prediction]]
+corner = "tt"
+stage = "tile"
+form = "low_offset"
+m3a_fingers = 2.397331e1
+
+[[n_prediction]]
+corner = "tt"
+stage = "tile"
+form = "lo_on_paper_sign"
+m3a_fingers = 1.054136e1
+
+[[n_prediction]]
+corner = "tt"
+stage = "summed_drain"
+form = "lo_on"
+m3a_fingers = 8.793218e0
+
+[[n_prediction]]
+corner = "ff_cold"
+stage = "tile"
+form = "low_offset"
+m3a_fingers = 2.809094e1
+
+[[n_prediction]]
+corner = "ff_cold"
+stage = "tile"
+form = "lo_on_paper_sign"
+m3a_fingers = 1.161748e1
+
+[[n_prediction]]
+corner = "ff_cold"
+stage = "summed_drain"
+form = "lo_on"
+m3a_fingers = 9.645204e0
+
+[[n_prediction]]
+corner = "ss_hot"
+stage = "tile"
+form = "lo_on"
+m3a_fingers = 1.562424e1
+
+[[n_prediction]]
+corner = "ss_hot"
+stage = "tile"
+form = "lo_dc"
+m3a_fingers = 7.684003e0
+
+[[n_prediction]]
+corner = "ss_hot"
+stage = "tile"
+form = "low_offset"
+m3a_fingers = 1.865117e1
+
+[[n_prediction]]
+corner = "ss_hot"
+stage = "tile"
+form = "lo_on_paper_sign"
+m3a_fingers = 8.091150e0
+
+[[n_prediction]]
+corner = "ss_hot"
+stage = "summed_drain"
+form = "lo_on"
+m3a_fingers = 6.739635e0
+
+[[n_prediction]]
+corner = "sf"
+stage = "tile"
+form = "low_offset"
+m3a_fingers = 3.065144e1
+
+[[n_prediction]]
+corner = "sf"
+stage = "tile"
+form = "lo_on_paper_sign"
+m3a_fingers = 1.234162e1
+
+[[n_prediction]]
+corner = "sf"
+stage = "summed_drain"
+form = "lo_on"
+m3a_fingers = 1.161347e1
+
+[[n_prediction]]
+corner = "fs"
+stage = "tile"
+form = "lo_on"
+m3a_fingers = 1.592128e1
+
+[[n_prediction]]
+corner = "fs"
+stage = "tile"
+form = "lo_dc"
+m3a_fingers = 1.148829e1
+
+[[n_prediction]]
+corner = "fs"
+stage = "tile"
+form = "low_offset"
+m3a_fingers = 1.905662e1
+
+[[n_prediction]]
+corner = "fs"
+stage = "tile"
+form = "lo_on_paper_sign"
+m3a_fingers = 8.751167e0
+
+[[n_prediction]]
+corner = "fs"
+stage = "summed_drain"
+form = "lo_on"
+m3a_fingers = 6.680860e0

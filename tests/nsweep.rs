@@ -1,0 +1,184 @@
+use std::f64::consts::PI;
+use std::time::Instant;
+
+use mirror_sizer::characterise::Specification;
+use mirror_sizer::nsweep::{self, Circuit, Form, Phasor, Reading, Setting, Stage, Study, Swept};
+use mirror_sizer::sizing::record::Record;
+use mirror_sizer::spice::{in_parallel, Simulator};
+
+mod common;
+use common::{limits, root, scratch, tool};
+
+/// M1's own IM2 current at tt, g'_m1 (5 mV)^2, with g'_m1 = 0.0229 A/V^2 from the fits for
+/// its 20 fingers at 0.8 mA.
+const HAND_IM2: f64 = 0.0229 * 5e-3 * 5e-3;
+
+/// The sizing record that `make` leaves, which the study reads.
+fn record() -> Record {
+    let path = root().join("build/sizing/mixer.toml");
+    Record::read(&path).unwrap_or_else(|error| panic!("{error}; the N-sweep test needs the record that `make` writes"))
+}
+
+#[test]
+fn one_tile_run_reads_the_main_im2() {
+    let folder = scratch("nsweep-lo-dc");
+    let specification = Specification::read(&limits()).unwrap();
+    let library = specification.library().unwrap();
+    let circuit = Circuit::from_record(&record(), &specification, "tt", Stage::Tile, Form::LoDc).unwrap();
+    let start = Instant::now();
+    let readings = in_parallel(&[0, 16], 2, |&fingers| {
+        nsweep::measure(
+            &circuit,
+            &library,
+            fingers,
+            Setting::Sweep,
+            &folder.join(format!("m3a_{fingers}")),
+            &Simulator::default(),
+        )
+    });
+    let [reference, mirrored] = [&readings[0], &readings[1]].map(|reading| reading.clone().unwrap());
+    println!(
+        "reference {:?}, 16 fingers {:?}, in {:.1} s",
+        reference,
+        mirrored,
+        start.elapsed().as_secs_f64()
+    );
+
+    // With no M3a the reading is M1's own IM2, and with g'_m1 > 0 it is a cosine at 6 MHz
+    // from t = 0, which the record starts 100 ns into.
+    let magnitude = reference.current.magnitude();
+    assert!(
+        (HAND_IM2 / 2.0..HAND_IM2 * 2.0).contains(&magnitude),
+        "|reading| {magnitude:e} A against g'_m1 (5 mV)^2 = {HAND_IM2:e} A"
+    );
+    let angle = 2.0 * PI * 6e6 * 100e-9;
+    let turned = reference.current.over(Phasor {
+        re: angle.cos(),
+        im: angle.sin(),
+    });
+    let phase = turned.im.atan2(turned.re).to_degrees();
+    assert!(phase.abs() < 20.0, "the reading lies {phase:.1} degrees from M1's IM2");
+    assert!((0.2..0.4).contains(&reference.node_a_mean), "{reference:?}");
+
+    // M3a near its predicted count cancels most of it
+    let z = mirrored.current.over(reference.current).magnitude();
+    assert!(z < 0.5, "|z| = {z} at 16 fingers");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+/// The second calculation of the study: with node A held and no M3a the reading is M1's
+/// IM2 alone, g'_m1 from the fits times the product of the two 5 mV tones, within 1 dB.
+#[test]
+fn held_main_im2_against_the_fits() {
+    let folder = scratch("nsweep-low-offset");
+    let specification = Specification::read(&limits()).unwrap();
+    let record = record();
+    let circuit = Circuit::from_record(&record, &specification, "tt", Stage::Tile, Form::LowOffset).unwrap();
+    let reading = nsweep::measure(
+        &circuit,
+        &specification.library().unwrap(),
+        0,
+        Setting::Sweep,
+        &folder.join("m3a_0"),
+        &Simulator::default(),
+    )
+    .unwrap();
+    let tt = record.corners.iter().find(|corner| corner.name == "tt").unwrap();
+    let expected = tt.main_gm2 * 5e-3 * 5e-3;
+    let difference = 20.0 * (reading.current.magnitude() / expected).log10();
+    println!(
+        "held M1 IM2 {:e} A against {expected:e} A, {difference:+.2} dB",
+        reading.current.magnitude()
+    );
+    assert!(difference.abs() < 1.0, "{difference:+.2} dB");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+fn reading(fingers: u32, re: f64) -> Reading {
+    Reading {
+        fingers,
+        current: Phasor { re, im: 1e-9 },
+        node_a_mean: 0.3,
+    }
+}
+
+#[test]
+fn report_written_from_a_results_file() {
+    let folder = scratch("nsweep-report");
+    let readings: Vec<Reading> = (10..=22)
+        .map(|fingers| reading(fingers, (16.3 - fingers as f64) * 2e-8))
+        .collect();
+    let study = Study {
+        sweeps: vec![Swept {
+            stage: Stage::Tile,
+            form: Form::LoOn,
+            corner: "tt".into(),
+            prediction: 15.99873,
+            other_prediction: Some(8.259082),
+            listed: None,
+            reference: reading(0, 3.8e-7),
+            convergence: readings[6],
+            readings,
+        }],
+        runs: 15,
+        jobs: 2,
+        wall_seconds: 61.0,
+        command: "diode-mirror-sizer n-sweep --corners tt --stages tile --forms lo_on".into(),
+    };
+    let results = folder.join("results.toml");
+    study.write(&results).unwrap();
+    let output = folder.join("doc/n_sweep.rst");
+    let (success, _, error) = tool(&[
+        "n-sweep-report",
+        "--results",
+        results.to_str().unwrap(),
+        output.to_str().unwrap(),
+    ]);
+    assert!(success, "{error}");
+    let text = std::fs::read_to_string(&output).unwrap();
+    assert!(text.starts_with(".. Generated by `diode-mirror-sizer n-sweep-report"));
+    assert!(text.contains(".. image:: n_sweep_tt.svg"));
+    assert!(text.contains("     - 16.300\n     - +0.301\n"), "{text}");
+    assert!(text.contains("     - pass\n"));
+    let svg = std::fs::read_to_string(folder.join("doc/n_sweep_tt.svg")).unwrap();
+    assert!(svg.contains("<polyline"));
+
+    // A results file without its reference reading is refused
+    let text = std::fs::read_to_string(&results).unwrap();
+    std::fs::write(&results, text.replacen("fingers = 0\n", "fingers = 23\n", 1)).unwrap();
+    let (success, _, error) = tool(&["n-sweep-report", "--results", results.to_str().unwrap(), "out.rst"]);
+    assert!(!success);
+    assert!(error.contains("no reading without M3a"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn selection_refused_before_any_run() {
+    let folder = scratch("nsweep-refused");
+    let run = folder.join("runs");
+    let misses = folder.join("misses.toml");
+    std::fs::write(
+        &misses,
+        "[[miss]]\nstage = \"tile\"\nform = \"lo_on\"\ncorner = \"tt\"\n",
+    )
+    .unwrap();
+    for (arguments, expected) in [
+        (
+            vec!["--stages", "summed_drain", "--forms", "lo_dc"],
+            "summed_drain runs lo_on only",
+        ),
+        (vec!["--stages", "stacked"], "no stage stacked"),
+        (vec!["--corners", "tt,ff_hot"], "unknown corner ff_hot"),
+        (vec!["-j", "0"], "-j 0 is not a positive count"),
+        (vec!["--corners", "tt,tt"], "corner tt is given twice"),
+        (vec!["--misses", misses.to_str().unwrap()], "why is missing"),
+    ] {
+        let mut command = vec!["n-sweep", "--folder", run.to_str().unwrap()];
+        command.extend(&arguments);
+        let (success, _, error) = tool(&command);
+        assert!(!success, "{arguments:?}");
+        assert!(error.contains(expected), "{arguments:?}: {error}");
+        assert!(!run.exists(), "{arguments:?}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}

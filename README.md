@@ -13,18 +13,22 @@ doc/cells.rst describes them and doc/design_review.rst keeps the review of the p
 
 The sizer starts from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the sizer's finger library of nfet_01v8 and pfet_01v8 at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
 
-`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, sizes C_N inside the pole rule of the C_N loop, refines N with the 4 MHz terms of the cancellation, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
+`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, checks any given C_N against the pole rule of the C_N loop, refines N with the 4 MHz terms of the cancellation, predicts the cancelling M3a count of every form of the N sweep from the transconductor's second-order terms in ngspice, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
 
 `diode-mirror-sizer netlist mixer` writes the whole tile from the same record, with the ports VDD, VSS, RFP, RFN, LOP, LON, IREF, OUTP and OUTN, and `netlist conventional` the tile without its auxiliary path. signoff runs the benches in benches/ on the tile's schematic at every corner: conv for the gain, bandwidth and supply current, twotone for IIP2 and IIP3, and a convergence run and two single-tone runs at tt. `diode-mirror-sizer compare-benches` checks the conversion bench at tt against a second calculation. doc/benches.rst gives the benches and their checks, and the generated doc/schematic_results.rst the figures.
+
+`diode-mirror-sizer n-sweep` steps M3a one finger at a time around each predicted count, reads the transconductor's common-mode IM2 current into the quad in ngspice, and holds the swept optimum within one finger of the prediction. doc/n_sweep_study.rst gives the study and its findings, and the generated doc/n_sweep.rst the figures.
 
 ## Set-up
 
 ```sh
 make        # sweeps into build/characterisation, the sizing record into build/sizing, then GDS and LVS netlists
-make test   # cargo test, the fit checks, the bias and replica checks in ngspice, signoff run signoff/mixer.toml,
+make test   # cargo test, the fit checks, the bias and replica checks in ngspice, the LO-on N sweep at tt,
+            # signoff run signoff/mixer.toml,
             # the second calculations of the conversion bench, and the schematic results against the committed ones
 make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
 make results  # doc/schematic_results.rst from the last signoff run
+make n-sweep  # the whole N sweep at every corner, and doc/n_sweep.rst
 ```
 
 The project needs:
