@@ -206,10 +206,10 @@ fn least_squares(rows: &[([f64; 10], f64)]) -> Result<[f64; 10], String> {
 
 // ONE STATE OF THE LO
 
-/// The terms and kernels of one copy of the transconductor at one LO state. Node `a` is
+/// The terms and kernels of one section of the run, a copy of the transconductor, at one LO state. Node `a` is
 /// the main drain, `c` the auxiliary drain that feeds M3a's gate.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
-pub struct Copy {
+pub struct Section {
     pub main: Terms,
     pub auxiliary: Terms,
     pub diode: Terms,
@@ -219,7 +219,7 @@ pub struct Copy {
     pub c: [Complex; 2],
 }
 
-impl Copy {
+impl Section {
     /// The common-mode IM2 current that flows into node A from the quad, or from the
     /// source that holds node A, per volt squared of the tones at each gate.
     ///
@@ -257,14 +257,14 @@ impl Copy {
 /// summed-drain stage with the quad at every state, the first with the LO at DC.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Readings {
-    pub low: Copy,
-    pub tile: Vec<Copy>,
-    pub summed: Vec<Copy>,
+    pub low: Section,
+    pub tile: Vec<Section>,
+    pub summed: Vec<Section>,
 }
 
 impl Readings {
     fn form(&self, form: Form) -> Complex {
-        let mean = |copies: &[Copy], summed: bool, sign: f64| {
+        let mean = |copies: &[Section], summed: bool, sign: f64| {
             let total = copies
                 .iter()
                 .fold(Complex::real(0.0), |sum, copy| sum + copy.reading(summed, sign));
@@ -598,7 +598,7 @@ pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
         let terms = |copy: &str, device: &str| -> Result<Terms, String> {
             Terms::fit(&probes.column(&format!("p_{copy}_{device}"))?, PROBE_STEP)
         };
-        let build = |copy: &str, a: [Complex; 2], c: [Complex; 2]| -> Result<Copy, String> {
+        let build = |copy: &str, a: [Complex; 2], c: [Complex; 2]| -> Result<Section, String> {
             let mirror = if mirror_fingers > 0 {
                 terms(copy, "mirror")?
             } else {
@@ -611,7 +611,7 @@ pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
             };
             // Each probe's ammeter sits between the device's node and its holding source, so
             // it reads the current that the device sends into the node.
-            Ok(Copy {
+            Ok(Section {
                 main: terms(copy, "main")?,
                 auxiliary: terms(copy, "auxiliary")?,
                 diode: terms(copy, "diode")?,
@@ -816,7 +816,7 @@ mod tests {
             ..Terms::default()
         };
         let (main_gm2, auxiliary_gm, auxiliary_gm2, diode_g, mirror_g) = (0.023, 3e-4, 2e-3, 1.5e-4, 1.2e-3);
-        let copy = Copy {
+        let copy = Section {
             main: gate(1e-2, -main_gm2),
             auxiliary: gate(-auxiliary_gm, -auxiliary_gm2),
             diode: Terms {

@@ -898,7 +898,7 @@ impl Sizer<'_> {
         .map_err(|error| SizingError(format!("small-signal table: {error}")))
     }
 
-    /// C_N: the given count, or none. Either passes the pole rule at every corner in both LO states.
+    /// C_N: the given count, or MILLER_UNITS. Either passes the pole rule at every corner in both LO states.
     fn miller(
         &self,
         operating: &Operating,
@@ -1018,6 +1018,7 @@ impl Sizer<'_> {
         for (number, (fits, (_, side))) in self.fits.iter().zip(&operating.sides).enumerate() {
             let name = fits.corner.name.as_str();
             let load = operating.load(fits, &self.body);
+            let quad_drain = fits.corner.vdd - load * side.switch_current();
             let fault = Transconductor::evaluate(fits, &faulted, fits.corner.vdd).map_err(sizing_error(name))?;
             let transconductance = side.transconductance();
             let pair = operating.switches[number];
@@ -1104,7 +1105,7 @@ impl Sizer<'_> {
                 spread_gain_db: network.spread_gain[number],
                 main_vgs: side.main.vgs,
                 auxiliary_vgs: side.auxiliary.vgs,
-                quad_drain: fits.corner.vdd - load * side.switch_current(),
+                quad_drain,
                 main_gm2: side.main.gm2,
                 main_im2: 0.0,
             });
@@ -1124,7 +1125,7 @@ impl Sizer<'_> {
                 main_vgs: side.main.vgs,
                 auxiliary_vgs: side.auxiliary.vgs,
                 lo_bias: table.lo_bias,
-                quad_drain: fits.corner.vdd - load * side.switch_current(),
+                quad_drain,
                 node_a: core.node_a,
                 miller_units: miller.units,
             });
