@@ -19,7 +19,7 @@ Forms
      - Deck
      - Role
    * - tile, LO on
-     - the transconductor of the record with its C_N and the quad, the LO at
+     - the transconductor of the record, with its C_N where it has one, and the quad, the LO at
        600 mV on the switch gates, tones at 2.404 and 2.410 GHz, IM2 at 6 MHz
      - binding
    * - summed drain, LO on
@@ -67,15 +67,11 @@ degrees and 3.6 dB off.
 Results
 -------
 
-The full study ran on the tile sized without C_N, 300 transient runs in
-31 min on 5 jobs beside a signoff run. It read build/sizing/mixer.toml while
-the sizer's default was still no C_N, as the generated doc/n_sweep.rst says.
-That record has the sizes and predictions that ``make`` now writes into
-build/sizing/bare/mixer.toml with ``size --cn 0``, and the tt sweeps on the
-latter gave the same optimum to the last digit. Every optimum lies within
-one finger of its own prediction.
+The full study ran on the committed tile, which has no C_N, with
+``diode-mirror-sizer n-sweep ... -j 4`` beside a signoff run, 300 transient
+runs in 36 min. doc/n_sweep.rst gives every reading.
 
-.. list-table:: M3a fingers, predicted and swept, without C_N
+.. list-table:: M3a fingers, predicted and swept, on the committed tile
    :header-rows: 1
 
    * - Corner
@@ -84,74 +80,119 @@ one finger of its own prediction.
      - Tile, LO at DC
      - Tile, low offset
    * - tt
-     - 16.02 / 15.62
-     - 8.83 / 8.41
-     - 14.35 / 14.37
+     - 16.94 / 17.30
+     - 9.39 / 9.43
+     - 15.02 / 15.04
      - 24.07 / 24.08
    * - ff_cold
-     - 17.23 / 17.75
-     - 9.69 / 9.75
-     - 17.38 / 17.45
+     - 18.16 / 20.25
+     - 10.26 / 10.81
+     - 17.85 / 17.93
      - 28.22 / 28.24
    * - ss_hot
-     - 12.48 / 12.10
-     - 6.77 / 6.52
-     - 7.91 / 7.92
+     - 13.70 / 13.27
+     - 7.50 / 7.25
+     - 9.42 / 9.43
      - 18.73 / 18.74
    * - sf
-     - 20.09 / 20.56
-     - 11.67 / 11.72
-     - 17.98 / 18.01
+     - 21.09 / 22.07
+     - 12.29 / 12.89
+     - 18.55 / 18.59
      - 30.79 / 30.81
    * - fs
-     - 12.82 / 12.01
-     - 6.70 / 6.35
-     - 11.25 / 11.26
+     - 13.71 / 13.55
+     - 7.23 / 7.00
+     - 12.08 / 12.09
      - 19.12 / 19.12
 
-- The binding forms lie 0.05 to 0.82 fingers from their predictions, and
-  every one lies nearer its own stage's prediction than the other's.
+- Nine of the ten binding sweeps lie within 0.98 fingers of their own
+  prediction and nearer it than the other stage's.
+- The tile at ff_cold fails the proof. Its optimum lies 2.09 fingers above
+  the prediction. The sweep with the plan's 20 uA/um switches had it 0.52
+  fingers away, so the larger switches of the committed tile move node A's
+  LO-rate swing past what the quasi-static LO states of the model describe.
 - The diagnostic forms, with the LO held, lie within 0.08 fingers. The LO-on
   forms carry the error of the quasi-static LO states.
-- The nulls are 23 to 42 dB deep against no M3a.
-- Three convergence checks miss 0.5 dB at the null: the tile at ss_hot
-  (-1.10 dB), and the summed-drain stage at ff_cold (+0.80 dB) and sf
-  (+1.22 dB). The study therefore fails at those three, and the settings are
-  not yet tightened further.
+- The nulls are 29 to 46 dB deep against no M3a.
+- The summed-drain sweep at tt misses the convergence check by +0.61 dB at its
+  null. At 9 fingers the reading's magnitude is 1.62e-8 A at T_LO / 32,
+  1.74e-8 A at T_LO / 64 and 1.40e-8 A at T_LO / 128 with the same tolerances,
+  so a finer step does not settle it. The reading there lies about 29 dB
+  under the reference without M3a. ``make test`` runs it as a listed miss
+  (tests/cases/n_sweep_misses.toml).
 - With the diode's second-order term of the sign of Eq. (A.17), the tile's
-  LO-on prediction at tt is 12.28 fingers, 3.3 fingers from the swept 15.62.
+  LO-on prediction at tt is 13.24 fingers, 4.06 fingers from the swept 17.30.
   The sweep supports our sign at every corner.
-- The low-offset reference at tt reads 5.72e-7 A of M1's own IM2, against
-  g'_m1 (5 mV)^2 = 5.68e-7 A from the fits. ``held_main_im2_against_the_fits``
-  in tests/nsweep.rs holds this within 1 dB.
+- The low-offset reference at tt reads M1's own IM2 within 1 dB of
+  g'_m1 (5 mV)^2 from the fits (``held_main_im2_against_the_fits`` in
+  tests/nsweep.rs).
+
+The earlier study on the tile with 20 uA/um switches and no C_N had every
+binding optimum within 0.82 fingers of its prediction and three convergence
+misses at the null (the tile at ss_hot, the summed drain at ff_cold and sf).
 
 C_N
 ---
 
-With one unit of C_N the tile's LO-on reading never crosses zero. In the
-first full study (T_LO / 64 at reltol 1e-4, the tile of the committed record)
-Re z stayed between about 0.3 and 0.7 at every corner, about 6 dB deep at
-best, and a probe at tt with the tight settings gave the same from 0 to 24
-fingers. The LO-at-DC deck with C_N still cancels (17.2 fingers at tt), so it
-is node A's swing at twice the LO, carried into node C by C_N, that spoils
-the cancellation (design review, finding 15). The quasi-static LO states of
-the model do not see it, and with C_N the sizer's LO-on search finds no
-cancelling count at some corners.
+We decided C_N on the LO-on deck. ``benches/probes/miller_size.sh`` puts one
+square MiM plate from A to C and one from B to D into the committed tile. It
+reads the conversion bench at ss_hot, and the tile's LO-on sweep at tt over
+the committed range (11 to 23 fingers) with the same plate. The unit plate is
+10 um.
 
-Without C_N the schematic misses the gain row. A signoff run on that netlist
-gave 11.87 dB at ss_hot against the 12 dB limit, and the two-tone bench's IM3
-convergence goal gave 0.74 dB against 0.5 dB. The committed tile therefore
-keeps its unit of C_N, and release1:n_sweep stays open in signoff/pending
-until the tile is sized again for the gain without C_N. Meeting the gain costs
-current or R_L. R_L is already the largest that the headroom at 1.62 V
-allows, and an I1 of 0.9 mA was refused for the supply current of its replica
-spread (2.78 mA at ss_hot).
+.. list-table:: C_N against the gain at ss_hot and the least IM2 of the LO-on sweep at tt
+   :header-rows: 1
+
+   * - Plate side (um)
+     - Gain at ss_hot (dB)
+     - Least IM2 against no M3a (dB)
+     - Crossing
+   * - none
+     - 12.42
+     - -34.0
+     - 17.30 fingers
+   * - 3
+     - 13.69
+     - -22.1, at 23 fingers
+     - none in the range
+   * - 5
+     - 14.20
+     - -9.3, at 23 fingers
+     - none in the range
+   * - 7
+     - 14.40
+     - -6.6, at 23 fingers
+     - none in the range
+   * - 10
+     - 14.52
+     - -5.1, at 19 fingers
+     - none in the range
+
+- With C_N the IM2 floor hardly moves with M3a, so C_N brings an IM2 that the
+  mirror's path cannot cancel. It is node A's swing at twice the LO, carried
+  into node C by C_N (design review, finding 15).
+- C_N buys up to 2.1 dB of gain at ss_hot. Without it the gain row holds with
+  0.42 dB to spare.
+- The IIP2 is the mixer's purpose, so the tile has no C_N.
+- The 3 um plate keeps 1.3 dB of the gain, and its IM2 still falls at the
+  range's end. Whether it cancels further out was not swept.
+
+To hold the gain row without C_N the sizer runs the switches at 16 uA/um
+where the plan had 20, and halves the coupling capacitors' divider loss to
+0.25 dB (Operating point sizer, Design choices). A signoff run on the tile with
+20 uA/um switches and no C_N gave 11.87 dB at ss_hot, and with the smaller
+coupling loss alone 12.08 dB. At 12 uA/um and below, the headroom rule takes
+R_L from 3 by 7 to 1 by 2 segments. The conversion bench at ss_hot then reads
+11.85 dB, because with the LO on the output sits at 0.53 V and node A at a mean
+of 0.35 V, and the switches leave saturation (Operating point sizer, Headroom
+with the LO on).
 
 CI and time
 -----------
 
-``make test`` sizes the tile without C_N as well and runs the binding forms
-at tt, 30 transient runs with the references and convergence runs. The whole
-study is ``make n-sweep``. The sizer's cancellation runs, one ngspice run for
-each M3a count tried at every corner, took the sizing from 47 s to 72 s on 8
-cores. None of these was timed on 2 cores.
+``make test`` runs the binding forms at tt on the committed record, 30
+transient runs with the references and convergence runs. The whole study is
+``make n-sweep``. The sizer's cancellation runs, one ngspice run for each M3a
+count tried at every corner, took the sizing from 47 s to 72 s on 8 cores.
+Since the committed tile has no C_N, ``make`` no longer sizes a second record
+for the sweep. None of these was timed on 2 cores.

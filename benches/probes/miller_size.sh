@@ -1,0 +1,93 @@
+#!/bin/sh
+# Weighs C_N's gain at 2.4 GHz against the IM2 it leaves. Each side is a square
+# cap_mim_m3_1 plate in um, one from A to C and one from B to D.
+set -eu
+sides=${*:-3 5 7 10}
+probe=build/probes/miller_size
+tool=target/release/diode-mirror-sizer
+record=build/sizing/mixer.toml
+netlist=build/netlist/mixer.spice
+for file in "$tool" "$record" "$netlist"; do
+  [ -f "$file" ] || { echo "miller_size: no $file; run make all first" >&2; exit 1; }
+done
+rm -rf "$probe"
+mkdir -p "$probe"
+
+# LO-ON SWEEP WITH THE UNIT PLATE
+# n-sweep writes and runs the decks. It fails the sweep when Re z does not cross zero,
+# which is the finding with C_N, so its status is not the probe's.
+sed 's/^cn_units = 0$/cn_units = 1/' "$record" > "$probe/mixer.toml"
+grep -q '^cn_units = 1$' "$probe/mixer.toml" || { echo "miller_size: $record holds C_N already" >&2; exit 1; }
+$tool n-sweep --sizing "$probe/mixer.toml" --corners tt --stages tile --forms lo_on \
+  --folder "$probe/sweep" --results "$probe/sweep.toml" -j "$(nproc)" > "$probe/sweep.log" 2>&1 || true
+runs="$probe/sweep/tile/lo_on/tt"
+[ -f "$runs/m3a_0/ngspice.log" ] || { echo "miller_size: n-sweep wrote no runs, see $probe/sweep.log" >&2; exit 1; }
+
+# THE SAME DECKS WITH OTHER PLATES
+for side in $sides; do
+  for run in "$runs"/m3a_*; do
+    folder="$probe/plate_$side/$(basename "$run")"
+    mkdir -p "$folder"
+    cp "$run/.spiceinit" "$folder/"
+    sed "/^XCN[12]_1 /s/w=10 l=10/w=$side l=$side/" "$run/deck.sp" > "$folder/deck.sp"
+    grep -q "^XCN1_1 .* w=$side l=$side\$" "$folder/deck.sp" || { echo "miller_size: no C_N in $run/deck.sp" >&2; exit 1; }
+  done
+done
+
+# CONVERSION BENCH AT SS_HOT
+# Each plate gets a copy of the configuration whose schematic is its own netlist.
+for side in 0 $sides; do
+  folder="$probe/conv_$side"
+  mkdir -p "$folder"
+  sed "s|^schematic = \"build/netlist/{cell}.spice\"\$|schematic = \"$folder/{cell}.spice\"|" \
+    signoff/mixer.toml > "$probe/conv_$side.toml"
+  grep -q "^schematic = \"$folder/" "$probe/conv_$side.toml" || { echo "miller_size: no schematic in signoff/mixer.toml" >&2; exit 1; }
+  if [ "$side" = 0 ]; then
+    cp "$netlist" "$folder/mixer.spice"
+  else
+    awk -v side="$side" '$1 == ".ends" {
+        printf "XCN1_1 C A sky130_fd_pr__cap_mim_m3_1 w=%s l=%s\n", side, side
+        printf "XCN2_1 D B sky130_fd_pr__cap_mim_m3_1 w=%s l=%s\n", side, side }
+      { print }' "$netlist" > "$folder/mixer.spice"
+  fi
+done
+
+# ONE RUN A CORE
+{
+  for side in $sides; do
+    for run in "$probe/plate_$side"/m3a_*; do
+      echo "cd $run && SPICE_USERINIT_DIR=. ngspice -b deck.sp > ngspice.log 2>&1"
+    done
+  done
+  for side in 0 $sides; do
+    echo "signoff sim $probe/conv_$side.toml conv --corner ss_hot --schematic --samples 0 > $probe/conv_$side/conv.log 2>&1"
+  done
+} > "$probe/jobs"
+tr '\n' '\0' < "$probe/jobs" | xargs -0 -P "$(nproc)" -I{} sh -c {}
+
+# READINGS
+for side in 0 $sides; do
+  log="$probe/conv_$side/conv.log"
+  gain=$(sed -n 's/^conv ss_hot: gain_db=\([-0-9.e]*\),.*/\1/p' "$log")
+  [ -n "$gain" ] || { echo "miller_size: no gain in $log" >&2; exit 1; }
+  if [ "$side" = 0 ]; then
+    echo "side 0 gain_ss_hot_db = $gain"
+    continue
+  fi
+  for log in "$probe/plate_$side"/m3a_*/ngspice.log; do
+    grep -q '^im2_re = ' "$log" || { echo "miller_size: no reading in $log" >&2; exit 1; }
+  done
+  awk -v side="$side" -v gain="$gain" '
+    FNR == 1 { fingers = FILENAME; sub(/.*m3a_/, "", fingers); sub(/\/.*/, "", fingers) }
+    $1 == "im2_re" { re[fingers] = $3 }
+    $1 == "im2_im" { im[fingers] = $3 }
+    END {
+      reference = sqrt(re[0]^2 + im[0]^2)
+      best = ""
+      for (count in re) if (count != 0) {
+        depth = 20 * log(sqrt(re[count]^2 + im[count]^2) / reference) / log(10)
+        if (best == "" || depth < least) { best = count; least = depth }
+      }
+      printf "side %s gain_ss_hot_db = %s least_im2_db = %.1f at %s fingers\n", side, gain, least, best
+    }' "$probe/plate_$side"/m3a_*/ngspice.log
+done
