@@ -108,16 +108,17 @@ runs in 36 min. doc/n_sweep.rst gives every reading.
 - Nine of the ten binding sweeps lie within 0.98 fingers of their own
   prediction and nearer it than the other stage's.
 - The tile at ff_cold fails the proof. Its optimum lies 2.09 fingers above
-  the prediction. The sweep with the plan's 20 uA/um switches had it 0.52
-  fingers away, so the larger switches of the committed tile move node A's
-  LO-rate swing past what the quasi-static LO states of the model describe.
+  the prediction. The study on the earlier tile with the plan's 20 uA/um
+  switches had it 0.52 fingers away. The larger switches are the change
+  between the two, and we have not found why the LO-on model misses there.
 - The diagnostic forms, with the LO held, lie within 0.08 fingers. The LO-on
   forms carry the error of the quasi-static LO states.
 - The nulls are 29 to 46 dB deep against no M3a.
 - The summed-drain sweep at tt misses the convergence check by +0.61 dB at its
-  null. At 9 fingers the reading's magnitude is 1.62e-8 A at T_LO / 32,
-  1.74e-8 A at T_LO / 64 and 1.40e-8 A at T_LO / 128 with the same tolerances,
-  so a finer step does not settle it. The reading there lies about 29 dB
+  null. At 9 fingers the reading's magnitude is 1.62e-8 A at T_LO / 32 and
+  1.74e-8 A at T_LO / 64 in the study, and 1.40e-8 A at T_LO / 128 with the
+  same tolerances in a run of the study's deck by hand, so a finer step does
+  not settle it. The reading there lies about 29 dB
   under the reference without M3a. ``make test`` runs it as a listed miss
   (tests/cases/n_sweep_misses.toml).
 - With the diode's second-order term of the sign of Eq. (A.17), the tile's
