@@ -38,7 +38,7 @@ pub const MAIN_DENSITY: f64 = 20.0;
 pub const AUXILIARY_DENSITY: f64 = 2.0;
 pub const MIRROR_DENSITY: f64 = 10.0;
 
-/// The switches run below the plan's 20 uA/um, so that their lower saturation voltage
+/// The switches run at 16 rather than 20 uA/um, so that their lower saturation voltage
 /// gives back gain at ss_hot without C_N. At 12 uA/um and below the headroom rule takes
 /// a larger R_L, which the conversion bench at ss_hot puts in triode with the LO on,
 /// because the rule holds node A and the switch current at their DC values.
