@@ -10,11 +10,13 @@ VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(TILES:%=b
 CHARACTERISATION := build/characterisation/summary.toml
 SIZING := build/sizing/mixer.toml
 SIZING_REPORT := build/sizing/sizing.rst
+# The N sweep's candidate, the same tile sized without C_N
+BARE := build/sizing/bare/mixer.toml
 
 SIGNOFF_SPEC := build/signoff/mixer/spec
 N_SWEEP_RUN := build/n_sweep
 N_SWEEP := $(N_SWEEP_RUN)/results.toml
-N_SWEEP_MISSES ?= tests/cases/n_sweep_misses.toml
+N_SWEEP_MISSES ?=
 
 .PHONY: all views doc results test clean n-sweep
 
@@ -40,6 +42,9 @@ $(CHARACTERISATION): $(TOOL) $(LIMITS)
 $(SIZING): $(TOOL) $(LIMITS) $(CHARACTERISATION)
 	$(TOOL) size --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
 
+$(BARE): $(TOOL) $(LIMITS) $(CHARACTERISATION)
+	$(TOOL) size --cn 0 --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
+
 $(SIZING_REPORT): $(SIZING)
 	$(TOOL) sizing-report --sizing $< $@
 
@@ -51,14 +56,14 @@ doc/sizing.rst: $(SIZING_REPORT)
 doc/characterisation_tables.rst: $(CHARACTERISATION)
 	$(TOOL) report --limits $(LIMITS) --sweeps $(<D) $@
 
-test: all
+test: all $(BARE)
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
 	$(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
 	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
-	$(TOOL) n-sweep --sizing $(SIZING) --limits $(LIMITS) --corners tt --forms lo_on --folder build/n_sweep_ci \
+	$(TOOL) n-sweep --sizing $(BARE) --limits $(LIMITS) --corners tt --forms lo_on --folder build/n_sweep_ci \
 		--results build/n_sweep_ci/results.toml $(if $(N_SWEEP_MISSES),--misses $(N_SWEEP_MISSES))
 	signoff run signoff/mixer.toml
 	$(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
@@ -70,9 +75,9 @@ results:
 
 # The report is written even when a sweep fails, so that the doc shows the failure. n-sweep
 # drops the old results first, so a study that stopped on an error leaves nothing to report.
-n-sweep: $(TOOL) $(SIZING)
+n-sweep: $(TOOL) $(BARE)
 	status=0; \
-	$(TOOL) n-sweep --sizing $(SIZING) --limits $(LIMITS) --folder $(N_SWEEP_RUN) --results $(N_SWEEP) \
+	$(TOOL) n-sweep --sizing $(BARE) --limits $(LIMITS) --folder $(N_SWEEP_RUN) --results $(N_SWEEP) \
 		$(if $(N_SWEEP_MISSES),--misses $(N_SWEEP_MISSES)) || status=$$?; \
 	$(TOOL) n-sweep-report --results $(N_SWEEP) doc/n_sweep.rst && exit $$status
 

@@ -40,8 +40,8 @@ the switching quad. ``make`` writes it with the cells' views.
 Every element of the tile is a kit device: nfet_01v8 and pfet_01v8 for the
 transistors, res_xhigh_po_1p41 for R_L and the gate resistors, and
 cap_mim_m3_1 for C_N, C_L and the coupling capacitors. The tile holds M1, M2,
-M1a, M2a, the mirrors M3a to M6a, C_N from A to C and from B to D where the
-record holds it (the committed tile has none), the switching quad, R_L and C_L on each output, the coupling capacitors with
+M1a, M2a, the mirrors M3a to M6a, C_N from A to C and from B to D, the
+switching quad, R_L and C_L on each output, the coupling capacitors with
 their gate resistors, and the mirrored IREF network with its three replicas
 (Operating point sizer, Bias network).
 
@@ -204,59 +204,6 @@ its IM2 and IM3 readings within 0.5 dB of the bench's nominal tt run
 (convergence_im2_db and convergence_im3_db in signoff/mixer.toml). The rows
 im2_tt, im3_tt, im2_fine_tt and im3_fine_tt carry the readings to the goals.
 They are rows of ours, stretch rows at tt only, and gate nothing themselves.
-
-On the committed tile, which has no C_N, the IM2 goal fails. The nominal tt
-run reads -120.89 dBV of IM2 and the convergence run -126.43 dBV, 5.54 dB
-apart, while the IM3 readings lie 0.12 dB apart (the signoff run of this
-change). With C_N the IM2 was -133.2 dBV, and the single-tone products of
-each tone at 4 MHz held it, so the bench's error was small beside them. We
-reran the nominal tt deck of that run with other settings, each on one core
-beside other runs.
-
-.. list-table:: IM2 at tt against the convergence run's -126.43 dBV
-   :header-rows: 1
-
-   * - Setting
-     - IM2 (dBV)
-     - Difference (dB)
-     - Run time (s)
-   * - the bench, T_LO / 32, reltol 1e-4
-     - -120.89
-     - 5.54
-     - 55
-   * - reltol 1e-5
-     - -125.02
-     - 1.41
-     - 111
-   * - vntol 1e-9
-     - -122.92
-     - 3.51
-     - 57
-   * - vntol 1e-9 and chgtol 1e-18
-     - -119.82
-     - 6.61
-     - 70
-   * - T_LO / 64
-     - -125.75
-     - 0.68
-     - 99
-   * - T_LO / 64, reltol 1e-5
-     - -127.43
-     - 1.00
-     - 152
-   * - T_LO / 128
-     - -125.99
-     - 0.44
-     - 219
-   * - T_LO / 32 with the convergence run's tolerances
-     - -126.66
-     - 0.23
-     - 339
-
-Only T_LO / 128 and the tight tolerances meet 0.5 dB, at four and six times
-the bench's run time. Over the 105 two-tone runs of signoff that would take CI
-past its 60 minutes, so the bench keeps its setting and the goal stays open
-in signoff/pending with these attempts.
 
 Single tones
 ------------

@@ -103,11 +103,11 @@ Findings
        sweep's optimum lies nearer the other equation's prediction.
      - ``diode-mirror-sizer n-sweep`` holds each binding form against its own
        stage's prediction and fails an optimum that lies nearer the other
-       stage's (the proof tests of src/nsweep, both orders). On the committed
-       tile, which has no C_N, every binding optimum lies nearer its own
-       prediction than the other stage's. Nine lie within one finger of it,
-       and the tile at ff_cold lies 2.09 fingers away, so release1:n_sweep
-       stays open (doc/n_sweep_study.rst).
+       stage's (the proof tests of src/nsweep, both orders). Without C_N every
+       corner of both stages lies nearer its own prediction, the tile 0.05 to
+       0.82 fingers from it and 5.3 to 8.9 fingers from the summed-drain
+       stage's (doc/n_sweep_study.rst). The committed tile with C_N has no
+       crossing, so release1:n_sweep stays open.
    * - 7
      - A matched tile turns no IM2 into a differential output, so an N sweep
        on the outputs reads zero at every N.
@@ -202,10 +202,9 @@ Later findings
      - The sizer's cancellation runs now take every device with its gate and
        drain terms and the diode along its own I(V). The low-offset sweep lies
        within 0.02 fingers of that prediction at every corner (24.08 against
-       24.07 at tt, where the old model gave 16.2). The sizer now draws M3a
-       at the LO-on prediction, and the committed tile's 16 fingers lie 0.94
-       fingers from it at tt and 1.30 from the swept 17.30. A longer mirror
-       was not evaluated.
+       24.07 at tt, where the old model gave 16.2). A longer mirror was not
+       evaluated. The tile was not sized again at the swept N, because the
+       swept LO-on N without C_N (15.6 at tt) rounds to the drawn 16.
    * - 14
      - An N sweep with A and B held at DC turns C_N into a grounded
        capacitor at node C, so it measures another circuit at 2.4 GHz.
@@ -222,12 +221,17 @@ Later findings
      - high
      - The binding N sweep runs with the LO switching, and C_N is decided on
        that deck.
-     - The binding sweep runs with the LO switching. With C_N it has no
-       crossing, even with a plate of a quarter of the unit (9 dB deep at
-       best), and without it the null is 29 to 46 dB deep. The tile has no
-       C_N, and its switch density and coupling capacitors keep the gain row
-       at 12.42 dB at ss_hot (doc/n_sweep_study.rst, C_N, from
-       benches/probes/miller_size.sh). release1:miller_k stays open.
+     - The binding sweep runs with the LO switching. With one unit of C_N it
+       has no crossing at any corner (about 6 dB deep at best), and without
+       C_N the null is 23 to 42 dB deep and within one finger of the
+       prediction. Without C_N the conversion bench gave 11.87 dB at ss_hot,
+       under the limit, so the tile keeps the unit for now
+       (doc/n_sweep_study.rst, C_N). A plate of a quarter of the unit has no
+       crossing either, 9 dB deep at best. A tile sized again without C_N
+       held the gain row but failed the two-tone IM2 convergence goal at
+       every setting within CI's budget (doc/n_sweep_study.rst, Sizing
+       without C_N, from benches/probes/miller_size.sh and probe runs).
+       release1:miller_k stays open.
    * - 16
      - The forms of the N sweep disagree by many fingers, so a proof that
        picks its form after the run cannot fail.

@@ -19,7 +19,7 @@ Forms
      - Deck
      - Role
    * - tile, LO on
-     - the transconductor of the record, with its C_N where it has one, and the quad, the LO at
+     - the transconductor of the record with its C_N and the quad, the LO at
        600 mV on the switch gates, tones at 2.404 and 2.410 GHz, IM2 at 6 MHz
      - binding
    * - summed drain, LO on
@@ -67,11 +67,15 @@ degrees and 3.6 dB off.
 Results
 -------
 
-The full study ran on the committed tile, which has no C_N, with
-``diode-mirror-sizer n-sweep ... -j 4`` beside a signoff run, 300 transient
-runs in 36 min. doc/n_sweep.rst gives every reading.
+The full study ran on the tile sized without C_N, 300 transient runs in
+31 min on 5 jobs beside a signoff run. It read build/sizing/mixer.toml while
+the sizer's default was still no C_N, as the generated doc/n_sweep.rst says.
+That record has the sizes and predictions that ``make`` now writes into
+build/sizing/bare/mixer.toml with ``size --cn 0``, and the tt sweeps on the
+latter gave the same optimum to the last digit. Every optimum lies within
+one finger of its own prediction.
 
-.. list-table:: M3a fingers, predicted and swept, on the committed tile
+.. list-table:: M3a fingers, predicted and swept, without C_N
    :header-rows: 1
 
    * - Corner
@@ -80,66 +84,83 @@ runs in 36 min. doc/n_sweep.rst gives every reading.
      - Tile, LO at DC
      - Tile, low offset
    * - tt
-     - 16.94 / 17.30
-     - 9.39 / 9.43
-     - 15.02 / 15.04
+     - 16.02 / 15.62
+     - 8.83 / 8.41
+     - 14.35 / 14.37
      - 24.07 / 24.08
    * - ff_cold
-     - 18.16 / 20.25
-     - 10.26 / 10.81
-     - 17.85 / 17.93
+     - 17.23 / 17.75
+     - 9.69 / 9.75
+     - 17.38 / 17.45
      - 28.22 / 28.24
    * - ss_hot
-     - 13.70 / 13.27
-     - 7.50 / 7.25
-     - 9.42 / 9.43
+     - 12.48 / 12.10
+     - 6.77 / 6.52
+     - 7.91 / 7.92
      - 18.73 / 18.74
    * - sf
-     - 21.09 / 22.07
-     - 12.29 / 12.89
-     - 18.55 / 18.59
+     - 20.09 / 20.56
+     - 11.67 / 11.72
+     - 17.98 / 18.01
      - 30.79 / 30.81
    * - fs
-     - 13.71 / 13.55
-     - 7.23 / 7.00
-     - 12.08 / 12.09
+     - 12.82 / 12.01
+     - 6.70 / 6.35
+     - 11.25 / 11.26
      - 19.12 / 19.12
 
-- Nine of the ten binding sweeps lie within 0.98 fingers of their own
-  prediction and nearer it than the other stage's.
-- The tile at ff_cold fails the proof. Its optimum lies 2.09 fingers above
-  the prediction. The study on the earlier tile with the plan's 20 uA/um
-  switches had it 0.52 fingers away. The larger switches are the change
-  between the two, and we have not found why the LO-on model misses there.
+- The binding forms lie 0.05 to 0.82 fingers from their predictions, and
+  every one lies nearer its own stage's prediction than the other's.
 - The diagnostic forms, with the LO held, lie within 0.08 fingers. The LO-on
   forms carry the error of the quasi-static LO states.
-- The nulls are 29 to 46 dB deep against no M3a.
-- The summed-drain sweep at tt misses the convergence check by +0.61 dB at its
-  null. At 9 fingers the reading's magnitude is 1.62e-8 A at T_LO / 32 and
-  1.74e-8 A at T_LO / 64 in the study, and 1.40e-8 A at T_LO / 128 with the
-  same tolerances in a run of the study's deck by hand, so a finer step does
-  not settle it. The reading there lies about 29 dB
-  under the reference without M3a. ``make test`` runs it as a listed miss
-  (tests/cases/n_sweep_misses.toml).
+- The nulls are 23 to 42 dB deep against no M3a.
+- Three convergence checks miss 0.5 dB at the null: the tile at ss_hot
+  (-1.10 dB), and the summed-drain stage at ff_cold (+0.80 dB) and sf
+  (+1.22 dB). The study therefore fails at those three, and the settings are
+  not yet tightened further.
 - With the diode's second-order term of the sign of Eq. (A.17), the tile's
-  LO-on prediction at tt is 13.24 fingers, 4.06 fingers from the swept 17.30.
+  LO-on prediction at tt is 12.28 fingers, 3.3 fingers from the swept 15.62.
   The sweep supports our sign at every corner.
-- The low-offset reference at tt reads M1's own IM2 within 1 dB of
-  g'_m1 (5 mV)^2 from the fits (``held_main_im2_against_the_fits`` in
-  tests/nsweep.rs).
-
-The earlier study on the tile with 20 uA/um switches and no C_N had every
-binding optimum within 0.82 fingers of its prediction and three convergence
-misses at the null (the tile at ss_hot, the summed drain at ff_cold and sf).
+- The low-offset reference at tt reads 5.72e-7 A of M1's own IM2, against
+  g'_m1 (5 mV)^2 = 5.68e-7 A from the fits. ``held_main_im2_against_the_fits``
+  in tests/nsweep.rs holds this within 1 dB.
 
 C_N
 ---
 
-We decided C_N on the LO-on deck. ``benches/probes/miller_size.sh`` puts one
-square MiM plate from A to C and one from B to D into the committed tile. It
-reads the conversion bench at ss_hot, and the tile's LO-on sweep at tt over
-the committed range (11 to 23 fingers) with the same plate. The unit plate is
-10 um.
+With one unit of C_N the tile's LO-on reading never crosses zero. In the
+first full study (T_LO / 64 at reltol 1e-4, the tile of the committed record)
+Re z stayed between about 0.3 and 0.7 at every corner, about 6 dB deep at
+best, and a probe at tt with the tight settings gave the same from 0 to 24
+fingers. The LO-at-DC deck with C_N still cancels (17.2 fingers at tt), so it
+is node A's swing at twice the LO, carried into node C by C_N, that spoils
+the cancellation (design review, finding 15). The quasi-static LO states of
+the model do not see it, and with C_N the sizer's LO-on search finds no
+cancelling count at some corners.
+
+Without C_N the schematic misses the gain row. A signoff run on that netlist
+gave 11.87 dB at ss_hot against the 12 dB limit, and the two-tone bench's IM3
+convergence goal gave 0.74 dB against 0.5 dB. The committed tile therefore
+keeps its unit of C_N, and release1:n_sweep stays open in signoff/pending
+until the tile is sized again for the gain without C_N. Meeting the gain costs
+current or R_L. R_L is already the largest that the headroom at 1.62 V
+allows, and an I1 of 0.9 mA was refused for the supply current of its replica
+spread (2.78 mA at ss_hot).
+
+Sizing without C_N
+------------------
+
+We sized the tile again without C_N in a work tree, to meet the gain row
+there, and weighed C_N on the LO-on deck of that tile. The tile ran its
+switches at 16 uA/um instead of 20 and its coupling capacitors at a divider
+loss of 0.25 dB instead of 0.5 dB, with N = 8, R_L of 3 by 7 segments and no
+C_N. It did not land, and the committed tile is still the one above with one
+unit of C_N, for the reason at the end of this section.
+
+``benches/probes/miller_size.sh`` on that tile's record put one square MiM
+plate from A to C and one from B to D into it, ran the conversion bench at
+ss_hot, and ran the tile's LO-on sweep at tt from 11 to 23 fingers with the
+same plate.
 
 .. list-table:: C_N against the gain at ss_hot and the least IM2 of the LO-on sweep at tt
    :header-rows: 1
@@ -164,36 +185,95 @@ the committed range (11 to 23 fingers) with the same plate. The unit plate is
      - 14.40
      - -6.6, at 23 fingers
      - none in the range
-   * - 10
+   * - 10, the unit
      - 14.52
      - -5.1, at 19 fingers
      - none in the range
 
 - With C_N the IM2 floor hardly moves with M3a, so C_N brings an IM2 that the
-  mirror's path cannot cancel. It is node A's swing at twice the LO, carried
-  into node C by C_N (design review, finding 15).
-- C_N buys up to 2.1 dB of gain at ss_hot. Without it the gain row holds with
-  0.42 dB to spare.
-- The IIP2 is the mixer's purpose, so the tile has no C_N.
+  mirror's path does not cancel, even with a quarter of the unit.
+- Without C_N the gain row held at 12.42 dB at ss_hot in a signoff run of that
+  tile, and the other rows as well. The worst IIP2 sample rose from 21.57 dBm
+  to 29.43 dBm, with 58 of 100 samples under 50 dBm against 66.
 - The 3 um plate keeps 1.3 dB of the gain, and its IM2 still falls at the
   range's end. Whether it cancels further out was not swept.
+- The full N sweep of that tile held nine of the ten binding forms within
+  0.98 fingers of their predictions. The tile at ff_cold missed by 2.09
+  fingers (prediction 18.16, swept 20.25), and the summed-drain sweep at tt
+  missed the convergence check by +0.61 dB at its null.
 
-To hold the gain row without C_N the sizer runs the switches at 16 uA/um
-where the plan had 20, and halves the coupling capacitors' divider loss to
-0.25 dB (Operating point sizer, Design choices). A signoff run on the tile with
-20 uA/um switches and no C_N gave 11.87 dB at ss_hot, and with the smaller
-coupling loss alone 12.08 dB. At 12 uA/um and below, the headroom rule takes
-R_L from 3 by 7 to 1 by 2 segments. The conversion bench at ss_hot then reads
-11.85 dB, because with the LO on the output sits at 0.53 V and node A at a mean
-of 0.35 V, and the switches leave saturation (Operating point sizer, Headroom
-with the LO on).
+The gain came from the switches and the dividers. Probe runs of the
+conversion bench at ss_hot, with ``signoff sim`` on netlists written by
+work-tree builds and edited by hand, gave 11.89 dB for the tile with 20 uA/um
+switches and no C_N, and 12.08 dB with the smaller divider loss. At 10 and
+12 uA/um the sizer's headroom rule took R_L to 1 by 2 segments, and the bench
+read 11.85 dB at 10 uA/um. With the LO on, R_L's current rose from 0.59 mA at
+the DC operating point to 0.73 mA and node A's mean from 0.19 V to 0.35 V, so
+the output sat at 0.53 V and the switches left saturation. The headroom rule
+holds node A and the switch current at their DC values, which is optimistic.
+The same tile with R_L of 3 by 7 segments written in by hand read 12.46 dB.
+
+The tile without C_N failed the two-tone bench's IM2 convergence goal. Its
+nominal tt run read -120.89 dBV of IM2 against -126.43 dBV in the convergence
+run, 5.54 dB apart, where the committed tile's readings lie 0.18 dB apart.
+Reruns of that tt deck, each on one core beside other runs, gave these
+differences.
+
+.. list-table:: IM2 at tt of the tile without C_N against the convergence run's -126.43 dBV
+   :header-rows: 1
+
+   * - Setting
+     - Difference (dB)
+     - Run time (s)
+   * - the bench, T_LO / 32, reltol 1e-4
+     - 5.54
+     - 55
+   * - reltol 1e-5
+     - 1.41
+     - 111
+   * - vntol 1e-9
+     - 3.51
+     - 57
+   * - vntol 1e-9 and chgtol 1e-18
+     - 6.61
+     - 70
+   * - abstol 1e-15
+     - 3.27
+     - 103
+   * - trtol 1
+     - 1.91
+     - 169
+   * - method gear
+     - 0.64
+     - 136
+   * - T_LO / 64
+     - 0.68
+     - 99
+   * - T_LO / 64, reltol 1e-5
+     - 1.00
+     - 152
+   * - T_LO / 64, method gear
+     - 0.47
+     - 167
+   * - T_LO / 128
+     - 0.44
+     - 219
+   * - T_LO / 32 with the convergence run's tolerances
+     - 0.23
+     - 339
+
+Only settings of three times the bench's run time or more meet 0.5 dB. Over
+the 105 two-tone runs of signoff that takes CI past its 60 minutes, and the
+goal cannot be listed as open, since it was met before. So the tile without C_N
+stays out until the bench reaches convergence within the budget, for example
+with fewer or wider R_L segments, which take most of a run's time (Benches,
+Mixer netlist).
 
 CI and time
 -----------
 
-``make test`` runs the binding forms at tt on the committed record, 30
-transient runs with the references and convergence runs. The whole study is
-``make n-sweep``. The sizer's cancellation runs, one ngspice run for each M3a
-count tried at every corner, took the sizing from 47 s to 72 s on 8 cores.
-Since the committed tile has no C_N, ``make`` no longer sizes a second record
-for the sweep. None of these was timed on 2 cores.
+``make test`` sizes the tile without C_N as well and runs the binding forms
+at tt, 30 transient runs with the references and convergence runs. The whole
+study is ``make n-sweep``. The sizer's cancellation runs, one ngspice run for
+each M3a count tried at every corner, took the sizing from 47 s to 72 s on 8
+cores. None of these was timed on 2 cores.

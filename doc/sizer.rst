@@ -33,7 +33,7 @@ The sizer works at tt, the design corner, and then checks every corner.
 4. N is the finger ratio that cancels the common-mode IM2 at node A (below),
    rounded to a whole number. With the fingers fixed, I2a is solved again at tt
    so that the drawn N cancels exactly there.
-5. Each switch takes an even count of 2 um fingers at 16 uA/um in the
+5. Each switch takes an even count of 2 um fingers at 20 uA/um in the
    balanced state, from the switch current at tt.
 6. R_L is the largest ratio of unit segments, up to 8 in series by 8 in
    parallel, that leaves every device of the stack in saturation at the lowest
@@ -42,18 +42,16 @@ The sizer works at tt, the design corner, and then checks every corner.
    at 30 MHz or more at the corner with the largest R_L C_L.
 8. ngspice measures the small-signal table of the sized devices at every
    corner (Small-signal model, below).
-9. The tile has no C_N unless ``--cn`` gives a count of unit MiM capacitors,
-   which must keep every pole of the four-node model inside the pole rule at
-   every corner (C_N and the pole rule, below).
+9. C_N is one unit MiM capacitor, or the count that ``--cn`` gives, and must
+   keep every pole of the four-node model inside the pole rule at every corner
+   (C_N and the pole rule, below).
 10. A second pass sets N and I2a again from the IM2 at the 4 MHz offset, with
     C_N, the capacitances and the RF kernels, and steps 2 to 9 run again at the
     new point. A designer's ``--n`` or ``--i2a`` skips this pass.
 11. The cancellation runs (Cancellation, below) predict the M3a fingers that
     cancel the IM2 in every form of the N sweep at every corner. Without C_N,
-    where the sizer set N itself, a third pass moves M3a to the even count
-    nearest the LO-on prediction at tt, keeps I2a, and runs steps 5 to 9 and
-    the cancellation runs again. The sizer refuses a point whose drawn count
-    then lies more than one finger from the LO-on prediction.
+    where the sizer set N itself, it refuses a point whose drawn M3a count is
+    not the LO-on prediction at tt rounded to a whole finger.
 12. The bias network is sized from IREF, its replica for mismatch, and the
     bias study compares the two schemes.
 13. The figures are predicted at every corner from the fits at that corner, at
@@ -118,10 +116,7 @@ record's ``[[n_prediction]]`` tables give them all.
 
 The first pass of the sizer still sets N from the low-offset nodal form with
 the diode's a_gg alone, and the second pass from the 4 MHz terms below. The
-LO-on prediction has the last word through the third pass. It keeps I2a,
-because solving I2a again with the 4 MHz terms would move the prediction by as
-much as the count. The committed tile needs no third pass, since its LO-on
-prediction at tt lies within one finger of the 16 fingers of the second pass.
+cancellation runs then check the drawn count against the LO-on prediction.
 
 Currents
 --------
@@ -150,27 +145,6 @@ on gain.
 - Each corner's gain and pole take the unit at that corner's temperature.
 - The benches of signoff see the unit at its tnom value, so at ss_hot they
   will read the gain about 2 dB above the prediction here.
-
-Headroom with the LO on
------------------------
-
-The headroom rule holds node A at V_A and the switches at the DC switch
-current. With the LO on, node A rises and M1, whose drain then sits higher,
-carries more current. We found this in probe runs of the conversion bench at
-ss_hot on tiles sized with 10 and 12 uA/um switches, with ``signoff sim`` on
-netlists written by work-tree builds of the sizer, which are not committed.
-
-- At 10 uA/um the rule took R_L as 1 by 2 segments. The LO raised R_L's
-  current from 0.59 mA at the DC operating point to 0.73 mA and node A's mean
-  from 0.19 V to 0.35 V, the output's mean fell to 0.53 V, and the gain read
-  11.85 dB.
-- The same tile with R_L of 3 by 7 segments, written into its netlist by
-  hand, read 12.46 dB, and 12.75 dB with the M1 coupling capacitors doubled.
-
-So the rule is optimistic, and the committed 16 uA/um switches are the
-lowest density at which it keeps R_L at 3 by 7 segments in our runs. The rule
-should take the LO-on mean of node A and of the switch current. Until it
-does, a change that moves R_L up needs the conversion bench at ss_hot.
 
 Small-signal model
 ------------------
@@ -222,18 +196,20 @@ against .pz in the tests of src/sizing/network.rs.
 C_N and the pole rule
 ---------------------
 
-The tile has no C_N. The N sweep found that with C_N the LO-on
-transconductor has no M3a count that cancels the IM2, even with a plate of a
-quarter of the unit, while without it the prediction holds at every corner
-(N-sweep study). C_N gave about 2 dB of gain at ss_hot, and the switch density
-and the coupling capacitors give some of it back. ``size --cn 1`` sizes the
-tile with one unit for such studies.
+C_N is one unit (0.206 pF) from A to C and from B to D. The N sweep found
+that with it the LO-on transconductor has no M3a count that cancels the IM2,
+while without it the prediction holds at every corner (N-sweep study). The
+unit stays all the same, because without it the conversion bench gave
+11.87 dB at ss_hot, under the 12 dB limit. ``size --cn 0`` sizes the tile
+without it, and the N sweep runs on that record. With C_N the LO-on search of
+the cancellation runs finds no count at some corners, and the record then
+holds no prediction for that form.
 
 ``--cn`` gives a count. It must keep every pole in the left half plane with a
 damping ratio of 0.3 or more, in either mode and either LO state at every
 corner. K = v(A) / v(C) comes from the differential model at 2.402 GHz, and the
 Miller capacitance at node C is C_N (1 - K). The record gives K and the share
-of C_P2 that C_N cancels, none in the committed tile. A later issue replaces the model's K with
+of C_P2 that C_N cancels, 95% at tt. A later issue replaces the model's K with
 K from an AC run (release1:miller_k).
 
 The 4 MHz terms
@@ -283,7 +259,7 @@ over the corners.
 Each replica's finger width is trimmed so that the whole number of IREF it gets
 gives its device's Vgs. Every gate has its own coupling capacitor and
 res_xhigh_po resistor. The capacitor is the fewest unit MiM capacitors that keep
-the divider against the gate's input capacitance within 0.25 dB. The resistor is
+the divider against the gate's input capacitance within 0.5 dB. The resistor is
 the most unit segments in series that keep the gate's RC within 20 ns with the
 resistor cold. The mirror nodes' RCs are their gate capacitance over the
 diode's g_m, with the long devices' gate taken as the whole W L C_ox. The sizer
@@ -365,9 +341,8 @@ Design choices
      - 2
      - the least that the mirror array splits evenly, so N steps by one
    * - Switch density
-     - 16 uA/um, balanced
-     - moderate inversion, below the plan's 20 uA/um so that the switches'
-       lower saturation voltage gives back gain at ss_hot without C_N
+     - 20 uA/um, balanced
+     - moderate inversion, which keeps the capacitance at node A small
    * - Saturation margin
      - 50 mV
      - above 2 I_D / g_m for every device
@@ -375,9 +350,9 @@ Design choices
      - 30 MHz
      - the plan's rule for C_L, above the 20 MHz limit
    * - C_N
-     - none
-     - any C_N, down to a plate of a quarter of the unit, leaves the LO-on
-       transconductor without a cancelling N (N-sweep study, C_N)
+     - one unit
+     - cancels 95% of C_P2 and keeps the gain row, though the LO-on
+       transconductor then has no cancelling N
    * - Cancellation probes
      - 5 by 5 points, 4 mV steps, eight LO states over a quarter cycle
      - a cubic fit over the grid, so that the second-order terms are free of
@@ -392,8 +367,8 @@ Design choices
      - 2.5 sigma, both ways
      - the second review's case 3, up on the supply and down on the gain
    * - Coupling capacitors
-     - 0.25 dB of divider at most
-     - gives back about 0.25 dB of gain at ss_hot against 0.5 dB
+     - 0.5 dB of divider at most
+     - small against the gain margin
 
 Constraints
 -----------
@@ -594,30 +569,35 @@ Findings
 The figures here and in the Currents section come from the committed record
 at the end of this note. ``make`` wrote it from the five-corner
 characterisation, and signoff's rebuilt check found it equal to the one that
-the clean-clone run of .ci/run rebuilt.
+the CI run rebuilt on 2 cores.
 
-- The 4 MHz terms leave 49.9 dB of suppression against M1 alone at tt,
-  where I2a is set so that the real part of the IM2 at node A vanishes. Over
-  the corners the N that cancels at 4 MHz runs from 7.6 at ss_hot to 8.4 at
-  sf, and 25.2 dB to 27.3 dB of suppression is left at the other corners.
-- The transconductance that reaches the switches at 2.402 GHz is 3.1 dB to
-  3.4 dB under the low-frequency G_m over the corners, with the node A split
-  of 1.1 dB to 1.3 dB in it. At ss_hot, with the load's body at 125 C, that
-  puts the gain at 2.4 GHz at 11.87 dB, and the M1 gate's coupling divider
-  takes a further 0.23 dB. The conversion bench reads 12.42 dB there with the
-  body at its tnom value (doc/schematic_results.rst). So the gain row at ss_hot
-  rests on the body's missing temperature coefficient, which the gain
-  prediction study (release1:gain_prediction) must settle. The sizer's gain
-  constraint holds the low-frequency gain (15.17 dB at ss_hot), which does not
-  see this.
-- The tile has no C_N, and every pole of the four-node model is real at every
-  corner and LO state.
+- The 4 MHz terms limit the cancellation even at tt. With I2a set so that the
+  real part of the IM2 at node A vanishes there, the imaginary part leaves
+  29.7 dB of suppression against M1 alone. Over the corners the N that cancels
+  at 4 MHz runs from 7.5 at ss_hot to 8.4 at sf, and 22.5 dB to 25.4 dB of
+  suppression is left at the other corners. The IIP2 rows over mismatch will
+  show what this costs.
+- The transconductance that reaches the switches at 2.402 GHz is 2.2 dB to
+  2.4 dB under the low-frequency G_m over the corners, with the node A split
+  of 1.3 dB to 1.5 dB in it. At ss_hot that puts the gain at 2.4 GHz at 12.95 dB, 0.95 dB
+  over the 12 dB limit, and the M1 gate's coupling divider takes a further
+  0.43 dB. The low-frequency gain keeps its 1.5 dB margin (15.18 dB). The gain
+  prediction study (release1:gain_prediction) will show which figure the
+  conversion bench follows.
+- One unit of C_N (0.206 pF) cancels 95% of C_P2 at tt and raises the gain at
+  2.4 GHz by 1.2 dB at every corner. Without it the ss_hot figure is 11.74 dB
+  in the model, and the conversion bench gave 11.87 dB (N-sweep study). Every
+  pole of the loop is real at every corner and LO state. Steering the LO takes 30% off the switch pair's conductance at
+  node A, to 3.9 mS at ss_hot, but the steered pair alone keeps three times
+  M3a's g_m or more at every corner, so the differential s-term of Eq. (A.16)
+  never nears zero. The small-signal runs behind the committed record give
+  these conductances.
 - MR1 runs at its own Vgs as Vds, where the short-channel threshold is lower
   than at M1's V_A, so it carries about half as much again a finger as M1.
   The realised I1 moves from 0.718 mA at ff_cold to 0.870 mA at ss_hot, and
   the supply current from 1.61 mA to 1.91 mA with the bias network's 0.13 mA.
 - A replica of one finger is enough. With M1 2.5 sigma up the supply reaches
-  2.41 mA at ss_hot, and 2.5 sigma down the gain is 14.13 dB there. The
+  2.41 mA at ss_hot, and 2.5 sigma down the gain is 14.15 dB there. The
   predicted sigma of one side's I1 is 11.8%, and 200 samples of the chain gave
   10.8% (compare-replica in the CI run). Their nominal I1 is 0.7785 mA against
   the fits' 0.7999 mA, since the long mirrors run at unequal drain voltages,
@@ -626,8 +606,8 @@ the clean-clone run of .ci/run rebuilt.
   corners, but its current doubles at ss_hot, where the tile draws 3.97 mA. The
   mirrored IREF is kept, with 3.3 dB of gain margin and 0.59 mA of supply
   margin against 5.9 dB and -1.47 mA.
-- The switches' body effect lifts the LO bias above the fits' V_A + Vgs, to
-  1.144 V at tt.
+- The switches' body effect lifts the LO bias from the fits' V_A + Vgs of
+  1.127 V to 1.171 V at tt.
 - gamma of M1's finger is 1.8 to 1.9, and Eq. (24) adds 64 to 97 to the noise
   factor over the corners, against 13 to 20 from Eq. (23) for the stage
   alone. Eq. (23) and (24) assume g_m1 = g_m4a and g_m1a = g_m6a, which this

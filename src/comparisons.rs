@@ -572,7 +572,7 @@ mod tests {
     #[test]
     fn gain_estimate_of_the_committed_record() {
         let gain = gain_estimate(&committed()).unwrap();
-        assert!((gain.value - (15.92783 - 0.2285950)).abs() < 1e-9, "{}", gain.value);
+        assert!((gain.value - (16.99174 - 0.4336402)).abs() < 1e-9, "{}", gain.value);
     }
 
     #[test]

@@ -138,12 +138,13 @@ fn mixer_devices_follow_the_record() {
         "XM2a D auxiliary_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10",
         "XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16",
         "XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2",
-        "XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8",
+        "XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6",
+        "XCN1_1 C A sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "XRLP_7 VDD OUTP VSS sky130_fd_pr__res_xhigh_po_1p41 l=6",
         "XCLN_17 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        "XRG1a auxiliary_bias auxiliary_gate_p VSS sky130_fd_pr__res_xhigh_po_1p41 l=18",
+        "XRG1a auxiliary_bias auxiliary_gate_p VSS sky130_fd_pr__res_xhigh_po_1p41 l=26",
         "XMR1 main_bias main_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.07 l=0.15 nf=1",
-        "XMRS switch_bias switch_bias switch_stack VSS sky130_fd_pr__nfet_01v8 w=2.325 l=0.15 nf=1",
+        "XMRS switch_bias switch_bias switch_stack VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1",
     ] {
         assert!(text.lines().any(|candidate| candidate == line), "no line {line}");
     }
@@ -155,24 +156,18 @@ fn mixer_devices_follow_the_record() {
     };
     assert_eq!(count("XRLP_"), 7);
     assert_eq!(count("XCLP_"), 17);
-    assert_eq!(count("XCG1_"), 11);
-    assert_eq!(count("XCLOP_"), 7);
-    assert_eq!(count("XCN"), 0);
+    assert_eq!(count("XCG1_"), 6);
+    assert_eq!(count("XCLOP_"), 3);
+    assert_eq!(count("XCN"), 2);
 }
 
 #[test]
-fn record_with_miller_units_writes_c_n() {
+fn record_without_miller_units_writes_no_c_n() {
     let mut record = Record::read(std::path::Path::new("tests/cases/sizing.toml")).unwrap();
-    record.miller.units = 2;
+    record.miller.units = 0;
     let text = netlist::tile(&record, Tile::Mixer).unwrap();
-    for line in [
-        "XCN1_1 C A sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        "XCN1_2 C A sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        "XCN2_2 D B sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-    ] {
-        assert!(text.lines().any(|candidate| candidate == line), "no line {line}");
-    }
-    assert_eq!(text.matches("\nXCN").count(), 4);
+    assert!(!text.contains("XCN"), "{text}");
+    assert!(text.contains("XM3a A D VDD VDD"));
 }
 
 #[test]
@@ -199,7 +194,7 @@ fn conventional_tile_leaves_out_the_auxiliary_path() {
 #[test]
 fn garbled_or_missing_record_field_writes_no_tile() {
     let text = std::fs::read_to_string("tests/cases/sizing.toml").unwrap();
-    let missing = text.replace("cn_units = 0\n", "");
+    let missing = text.replace("cn_units = 1\n", "");
     assert!(Record::parse(&missing).unwrap_err().contains("cn_units"));
     let garbled = text.replace("rl_series = 3", "rl_series = \"three\"");
     assert!(Record::parse(&garbled).is_err());

@@ -218,10 +218,10 @@ fn overrides_pass_the_same_constraints() {
 #[test]
 fn miller_count_given_is_recorded() {
     let (_, sweeps) = fixture();
-    let (success, stderr, output) = size("miller", sweeps, &["--cn", "1"]);
+    let (success, stderr, output) = size("miller", sweeps, &["--cn", "0"]);
     assert!(success, "{stderr}");
     let record = Record::read(&output).unwrap();
-    assert_eq!(record.miller.units, 1);
+    assert_eq!(record.miller.units, 0);
     assert_eq!(record.point.overrides, ["--cn"]);
     refused(
         "word-miller",
@@ -440,7 +440,7 @@ fn garbled_record_refused_by_the_views() {
         ("[load]", "[loads]", "no [load] table"),
         ("[miller]", "[millers]", "no [miller] table"),
         (
-            "cn_units = 0",
+            "cn_units = 1",
             "cn_units = -1",
             "miller: cn_units is not a whole number",
         ),
@@ -458,22 +458,6 @@ fn garbled_record_refused_by_the_views() {
             "scheme = \"mirrored IREF\"",
             "scheme = 7",
             "bias_study tt: scheme is missing or not a name",
-        ),
-        (
-            "n_second_pass = ",
-            "n_second_pass = \"eight\" #",
-            "operating_point: n_second_pass is missing or not a number",
-        ),
-        ("vgs_m1 = ", "vgs_m1 = -", "corner tt: vgs_m1 = -"),
-        (
-            "m3a_fingers = ",
-            "m3a_fingers = \"sixteen\" #",
-            "n_prediction: m3a_fingers is missing or not a number",
-        ),
-        (
-            "form = \"lo_on\"",
-            "form = 1",
-            "n_prediction: form is missing or not a name",
         ),
     ] {
         assert!(text.contains(from), "{from}");

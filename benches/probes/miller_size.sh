@@ -1,17 +1,19 @@
 #!/bin/sh
 # Weighs C_N's gain at 2.4 GHz against the IM2 it leaves. Each side is a square
-# cap_mim_m3_1 plate in um, one from A to C and one from B to D.
+# cap_mim_m3_1 plate in um, one from A to C and one from B to D, added to the tile
+# of a record without C_N.
 set -eu
 sides=${*:-3 5 7 10}
 probe=build/probes/miller_size
 tool=target/release/diode-mirror-sizer
-record=build/sizing/mixer.toml
-netlist=build/netlist/mixer.spice
-for file in "$tool" "$record" "$netlist"; do
-  [ -f "$file" ] || { echo "miller_size: no $file; run make all first" >&2; exit 1; }
+record=${RECORD:-build/sizing/bare/mixer.toml}
+for file in "$tool" "$record"; do
+  [ -f "$file" ] || { echo "miller_size: no $file; run make $record first" >&2; exit 1; }
 done
 rm -rf "$probe"
 mkdir -p "$probe"
+netlist="$probe/mixer.spice"
+$tool netlist mixer --sizing "$record" "$netlist"
 
 # LO-ON SWEEP WITH THE UNIT PLATE
 # n-sweep writes and runs the decks. It fails the sweep when Re z does not cross zero,

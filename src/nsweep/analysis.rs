@@ -197,7 +197,7 @@ pub enum Verdict {
     Diagnostic,
     Fail(String),
     Undecided(String),
-    /// The convergence run and the sweep disagree past the tolerance.
+    /// A convergence failure, which the misses list does not excuse.
     Unconverged(String),
     ListedMiss(String),
     ListedNowPasses,
@@ -214,7 +214,6 @@ impl Verdict {
             Verdict::Pass | Verdict::Diagnostic => Verdict::ListedNowPasses,
             Verdict::Fail(why) => Verdict::ListedMiss(format!("fail: {why}")),
             Verdict::Undecided(why) => Verdict::ListedMiss(format!("undecided: {why}")),
-            Verdict::Unconverged(why) => Verdict::ListedMiss(format!("fail: {why}")),
             other => other,
         }
     }
@@ -385,7 +384,7 @@ mod tests {
         assert!(!Verdict::Fail("far".into()).listed().fails());
         assert!(!Verdict::Undecided("none".into()).listed().fails());
         assert_eq!(Verdict::Pass.listed(), Verdict::ListedNowPasses);
-        assert!(!Verdict::Unconverged("0.6 dB".into()).listed().fails());
+        assert!(Verdict::Unconverged("0.6 dB".into()).listed().fails());
         assert!(Verdict::ListedNowPasses.to_string().contains("take it off the list"));
     }
 }

@@ -490,11 +490,11 @@ impl Swept {
             }
             Ok(_) => Verdict::Diagnostic,
         };
-        if let Err(why) = analysis::judge_convergence(convergence_db) {
-            verdict = Verdict::Unconverged(format!("{why} (without it: {verdict})"));
-        }
         if self.listed.is_some() {
             verdict = verdict.listed();
+        }
+        if let Err(why) = analysis::judge_convergence(convergence_db) {
+            verdict = Verdict::Unconverged(format!("{why} (without it: {verdict})"));
         }
         Ok(Outcome {
             depth_db: analysis::depth_db(&points),
@@ -809,12 +809,10 @@ mod tests {
         let unconverged = swept(15.99873, 8.259082, 1.07).outcome().unwrap();
         assert!(matches!(unconverged.verdict, Verdict::Unconverged(_)));
 
-        // A listed convergence failure is printed as a miss
+        // The misses list does not excuse a convergence failure
         listed.convergence.current.re *= 1.07;
         listed.convergence.current.im *= 1.07;
-        let verdict = listed.outcome().unwrap().verdict;
-        assert!(verdict.to_string().contains("convergence"), "{verdict}");
-        assert!(!verdict.fails());
+        assert!(listed.outcome().unwrap().verdict.fails());
     }
 
     #[test]

@@ -30,9 +30,8 @@ pub const MOST_REPLICA_FINGERS: u32 = 8;
 /// Samples of the replica's Monte Carlo, the second simulation of the predicted spread.
 pub const MONTE_CARLO_SAMPLES: usize = 200;
 
-/// Largest loss of the RF or LO divider of a coupling capacitor against its gate. Without
-/// C_N the gain at ss_hot is short, and halving the loss gives back about 0.25 dB.
-pub const COUPLING_LOSS_DB: f64 = 0.25;
+/// Largest loss of the RF or LO divider of a coupling capacitor against its gate.
+pub const COUPLING_LOSS_DB: f64 = 0.5;
 
 /// Every bias RC (design review, finding 8).
 pub const BIAS_TIME_CONSTANT: f64 = 20e-9;
@@ -382,12 +381,12 @@ mod tests {
 
     #[test]
     fn gate_by_hand() {
-        // 50 fF at the gate: 0.25 dB needs 34.2 times that, 1712 fF, so 9 units of 206 fF
+        // 50 fF at the gate: 0.5 dB needs 16.9 times that, 845 fF, so 5 units of 206 fF
         let found = gate("M1", 50e-15, 206e-15, 3.5e3).unwrap();
-        assert_eq!(found.coupling_units, 9);
+        assert_eq!(found.coupling_units, 5);
         assert!(found.divider_db() >= -COUPLING_LOSS_DB, "{}", found.divider_db());
-        // 20 ns over 3.5 kOhm and 1.904 pF is 3.001 units
-        assert_eq!(found.resistor_units, 3);
+        // 20 ns over 3.5 kOhm and 1.08 pF is 5.29 units
+        assert_eq!(found.resistor_units, 5);
         assert!(found.time_constant() <= BIAS_TIME_CONSTANT);
     }
 

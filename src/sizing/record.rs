@@ -29,7 +29,6 @@ pub struct OperatingPoint {
     pub ratio_offset: f64,
     /// The N of the first pass, from the low-offset cancellation.
     pub first_ratio: f64,
-    pub second_ratio: f64,
     /// Whether the second pass set N and I2a from the 4 MHz terms.
     pub refined: bool,
 }
@@ -312,7 +311,6 @@ impl Record {
             ("v_c", point.node_c),
             ("n_offset", point.ratio_offset),
             ("n_first_pass", point.first_ratio),
-            ("n_second_pass", point.second_ratio),
         ] {
             writeln!(text, "{key} = {value:.6e}").unwrap();
         }
@@ -467,7 +465,6 @@ impl Record {
             node_c: positive(point, "operating_point", "v_c")?,
             ratio_offset: positive(point, "operating_point", "n_offset")?,
             first_ratio: positive(point, "operating_point", "n_first_pass")?,
-            second_ratio: positive(point, "operating_point", "n_second_pass")?,
             refined: point
                 .get("refined")
                 .and_then(|value| value.as_bool())

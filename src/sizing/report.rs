@@ -96,15 +96,11 @@ pub fn sizing(record: &Record, path: &Path) -> String {
             format!("{}", point.first_ratio),
         ],
         vec![
-            "N at the 4 MHz offset, Eq. (19)".into(),
+            "N at the 4 MHz offset with C_N, Eq. (19)".into(),
             format!("{:.3}", point.ratio_offset),
         ],
         vec![
-            "N of the second pass, 4 MHz terms".into(),
-            format!("{}", point.second_ratio),
-        ],
-        vec![
-            "N and I2a set by the sizer".into(),
+            "N and I2a set by the 4 MHz terms".into(),
             if point.refined { "yes" } else { "no, given by overrides" }.into(),
         ],
     ];

@@ -1175,8 +1175,8 @@ mod tests {
         }
         assert!((table.mirror.gm - 16e-3).abs() < 1e-12);
         assert!((table.diode.conductance - 2e-3).abs() < 1e-12);
-        assert!((table.balanced.conductance - 8e-3).abs() < 1e-12);
-        assert!((table.steered.capacitance / (8.0 * farads) - 1.0).abs() < 1e-9);
+        assert!((table.balanced.conductance - 6e-3).abs() < 1e-12);
+        assert!((table.steered.capacitance / (6.0 * farads) - 1.0).abs() < 1e-9);
         assert!((table.steered_current / (2.0 * bias.switch.current) - 1.0).abs() < 1e-9);
         assert!((table.gamma - 1.0).abs() < 1e-9, "{}", table.gamma);
     }

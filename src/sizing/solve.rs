@@ -5,7 +5,7 @@ use super::bias::{
     self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
     SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS,
 };
-use super::cancellation::{self, Cancellation, Stage};
+use super::cancellation::{self, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
 use super::mismatch::{self, ThresholdMismatch};
@@ -37,12 +37,7 @@ pub const MAIN_CURRENT: f64 = 0.8e-3;
 pub const MAIN_DENSITY: f64 = 20.0;
 pub const AUXILIARY_DENSITY: f64 = 2.0;
 pub const MIRROR_DENSITY: f64 = 10.0;
-
-/// The switches run at 16 rather than 20 uA/um, so that their lower saturation voltage
-/// gives back gain at ss_hot without C_N. At 12 uA/um and below the headroom rule takes
-/// a larger R_L, which the conversion bench at ss_hot puts in triode with the LO on,
-/// because the rule holds node A and the switch current at their DC values.
-pub const SWITCH_DENSITY: f64 = 16.0;
+pub const SWITCH_DENSITY: f64 = 20.0;
 
 /// M5a and M6a each take two fingers, the least that the mirror array splits
 /// evenly, so N steps in whole numbers.
@@ -65,9 +60,10 @@ pub const MOST_SEGMENTS: u32 = 8;
 /// The planted fault of Release 2 leaves out one pair of M3a fingers.
 pub const DROPPED_FINGERS: u32 = 2;
 
-/// No C_N unless a count is given. Any C_N, down to a quarter of the unit, leaves the
-/// LO-on transconductor without a cancelling M3a count.
-pub const MILLER_UNITS: u32 = 0;
+/// One unit of C_N unless a count is given. Without it the LO-on N sweep holds the
+/// prediction at every corner, but the conversion bench's gain at ss_hot falls under
+/// the limit, so the tile keeps the unit until it is sized again for the gain.
+pub const MILLER_UNITS: u32 = 1;
 
 const SOURCE_RESISTANCE: f64 = 50.0;
 
@@ -386,28 +382,6 @@ pub fn check_gain(gains: &[(String, f64)], limit: f64) -> Result<(), SizingError
     if !(gain >= limit + GAIN_MARGIN_DB) {
         return refuse(format!(
             "gain: at {corner} the predicted gain is {gain:.2} dB, under the {limit} dB limit plus {GAIN_MARGIN_DB} dB of margin"
-        ));
-    }
-    Ok(())
-}
-
-fn lo_on_fingers(found: &Cancellation) -> Result<f64, SizingError> {
-    found
-        .lo_on
-        .ok_or_else(|| SizingError(format!("the LO-on cancellation at {} finds no M3a count", found.corner)))
-}
-
-/// The even M3a count nearest the prediction, since the mirror array splits every device
-/// between its halves.
-pub fn drawable_mirror(predicted: f64) -> u32 {
-    (2.0 * (predicted / 2.0).round()).max(2.0) as u32
-}
-
-/// The drawn M3a count lies within one finger of the LO-on prediction, the N sweep's bound.
-pub fn check_lo_on(predicted: f64, drawn: u32) -> Result<(), SizingError> {
-    if !((predicted - drawn as f64).abs() <= 1.0) {
-        return refuse(format!(
-            "the LO-on cancellation at {DESIGN_CORNER} puts M3a at {predicted:.2} fingers, more than one finger from the {drawn} drawn"
         ));
     }
     Ok(())
@@ -990,37 +964,6 @@ impl Sizer<'_> {
         } else {
             (first_core, first, first_tables.clone(), first_miller)
         };
-        let second_ratio = core.mirror_fingers as f64 / core.diode_fingers as f64;
-
-        // THIRD PASS, LO-ON CANCELLATION
-        // Without C_N the LO-on form is the one the N sweep holds, so M3a moves to its
-        // prediction. I2a stays as the second pass solved it, since solving it again with
-        // the 4 MHz terms would move the prediction by as much as the count.
-        let cancelling = self.cancellation(&core, &operating, &tables, &miller)?;
-        let aligned = refined && miller.units == 0;
-        let (core, operating, tables, miller, cancelling) = if aligned {
-            let predicted = lo_on_fingers(&cancelling[index])?;
-            let drawn = drawable_mirror(predicted);
-            if drawn == core.mirror_fingers {
-                (core, operating, tables, miller, cancelling)
-            } else {
-                let core = Core {
-                    mirror_fingers: drawn,
-                    ..core
-                };
-                let operating = self.operating(&core)?;
-                let tables = self.measure(&core, &operating, 3)?;
-                let miller = self.miller(&operating, &tables, overrides.miller_units)?;
-                let cancelling = self.cancellation(&core, &operating, &tables, &miller)?;
-                (core, operating, tables, miller, cancelling)
-            }
-        } else {
-            (core, operating, tables, miller, cancelling)
-        };
-        if aligned {
-            let predicted = lo_on_fingers(&cancelling[index])?;
-            check_lo_on(predicted, core.mirror_fingers)?;
-        }
         let design_side = operating.sides[index].1;
         let final_refinement = Refinement {
             table: &tables[index],
@@ -1063,6 +1006,15 @@ impl Sizer<'_> {
             ..core
         };
         let mut corners = Vec::new();
+        let mut guesses = Vec::new();
+        let mut stages = Vec::new();
+        let library = self
+            .bench
+            .specification
+            .library()
+            .map_err(SizingError)?
+            .display()
+            .to_string();
         for (number, (fits, (_, side))) in self.fits.iter().zip(&operating.sides).enumerate() {
             let name = fits.corner.name.as_str();
             let load = operating.load(fits, &self.body);
@@ -1157,7 +1109,36 @@ impl Sizer<'_> {
                 main_gm2: side.main.gm2,
                 main_im2: 0.0,
             });
+            let diode = core.diode_fingers as f64;
+            guesses.push((
+                self.offset_ratio(fits, &core, &refinement)? * diode,
+                summed_drain_ratio(side.main.gm2, side.auxiliary.gm2) * diode,
+            ));
+            stages.push(Stage {
+                corner: fits.corner.clone(),
+                library: library.clone(),
+                main: cancellation_device(&MAIN_FINGER, core.main_fingers),
+                auxiliary: cancellation_device(&AUXILIARY_FINGER, core.auxiliary_fingers),
+                diode: cancellation_device(&MIRROR_FINGER, core.diode_fingers),
+                mirror: cancellation_device(&MIRROR_FINGER, core.mirror_fingers),
+                switch: cancellation_device(&MAIN_FINGER, operating.switch_fingers),
+                main_vgs: side.main.vgs,
+                auxiliary_vgs: side.auxiliary.vgs,
+                lo_bias: table.lo_bias,
+                quad_drain,
+                node_a: core.node_a,
+                miller_units: miller.units,
+            });
         }
+        let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
+        let cancelling = cancellation::predict(
+            &stages,
+            &guesses,
+            &self.bench.simulator,
+            &self.bench.folder.join("cancellation"),
+            jobs,
+        )
+        .map_err(SizingError)?;
         let mut predictions = Vec::new();
         for found in &cancelling {
             let prediction = |stage: &str, form: &str, fingers: Option<f64>| {
@@ -1182,6 +1163,20 @@ impl Sizer<'_> {
         }
         for (corner, found) in corners.iter_mut().zip(&cancelling) {
             corner.main_im2 = found.main_im2;
+        }
+        // With C_N the LO-on sweep found no cancelling count at all, so the drawn count is
+        // held to the model only without it.
+        if refined && miller.units == 0 {
+            let predicted = cancelling[index]
+                .lo_on
+                .ok_or_else(|| SizingError(format!("the LO-on cancellation at {DESIGN_CORNER} finds no M3a count")))?;
+            if predicted.round() != core.mirror_fingers as f64 {
+                return Err(SizingError(format!(
+                    "the LO-on cancellation at {DESIGN_CORNER} puts M3a at {predicted:.2} fingers where {} are drawn; size again with --n {}",
+                    core.mirror_fingers,
+                    predicted.round() / core.diode_fingers as f64
+                )));
+            }
         }
 
         let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
@@ -1263,7 +1258,6 @@ impl Sizer<'_> {
                 node_c: design_side.node_c,
                 ratio_offset: self.offset_ratio(design, &core, &final_refinement)?,
                 first_ratio: first_core.mirror_fingers as f64 / first_core.diode_fingers as f64,
-                second_ratio,
                 refined,
             },
             devices,
@@ -1296,61 +1290,6 @@ impl Sizer<'_> {
         cells::mirror(&sizing)?;
         cells::quad(&sizing)?;
         Ok(record)
-    }
-
-    /// The M3a fingers that cancel the IM2 of every form at every corner, from ngspice.
-    fn cancellation(
-        &self,
-        core: &Core,
-        operating: &Operating,
-        tables: &[SmallSignal],
-        miller: &MillerChoice,
-    ) -> Result<Vec<Cancellation>, SizingError> {
-        let library = self
-            .bench
-            .specification
-            .library()
-            .map_err(SizingError)?
-            .display()
-            .to_string();
-        let mut guesses = Vec::new();
-        let mut stages = Vec::new();
-        for ((fits, (_, side)), table) in self.fits.iter().zip(&operating.sides).zip(tables) {
-            let refinement = Refinement {
-                table,
-                measured_mirror: core.mirror_fingers,
-                miller: miller.capacitance,
-            };
-            let diode = core.diode_fingers as f64;
-            guesses.push((
-                self.offset_ratio(fits, core, &refinement)? * diode,
-                summed_drain_ratio(side.main.gm2, side.auxiliary.gm2) * diode,
-            ));
-            stages.push(Stage {
-                corner: fits.corner.clone(),
-                library: library.clone(),
-                main: cancellation_device(&MAIN_FINGER, core.main_fingers),
-                auxiliary: cancellation_device(&AUXILIARY_FINGER, core.auxiliary_fingers),
-                diode: cancellation_device(&MIRROR_FINGER, core.diode_fingers),
-                mirror: cancellation_device(&MIRROR_FINGER, core.mirror_fingers),
-                switch: cancellation_device(&MAIN_FINGER, operating.switch_fingers),
-                main_vgs: side.main.vgs,
-                auxiliary_vgs: side.auxiliary.vgs,
-                lo_bias: table.lo_bias,
-                quad_drain: fits.corner.vdd - operating.load(fits, &self.body) * side.switch_current(),
-                node_a: core.node_a,
-                miller_units: miller.units,
-            });
-        }
-        let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
-        cancellation::predict(
-            &stages,
-            &guesses,
-            &self.bench.simulator,
-            &self.bench.folder.join("cancellation"),
-            jobs,
-        )
-        .map_err(SizingError)
     }
 
     /// Each device's Vds against its saturation voltage at the lowest supply with R_L cold,
@@ -1818,44 +1757,6 @@ mod tests {
             .0
             .contains("at ss_hot"));
         assert!(check_switch_current(&corners(&[("tt", f64::NAN)]), 0.8e-3).is_err());
-    }
-
-    #[test]
-    fn drawn_mirror_just_past_one_finger() {
-        assert!(check_lo_on(17.99, 17).is_ok());
-        assert!(check_lo_on(16.01, 17).is_ok());
-        let above = check_lo_on(18.01, 17).unwrap_err();
-        assert!(above.0.contains("18.01 fingers"), "{above}");
-        assert!(check_lo_on(15.99, 17).is_err());
-        assert!(check_lo_on(f64::NAN, 16).is_err());
-    }
-
-    #[test]
-    fn drawable_mirror_takes_the_nearest_even_count() {
-        assert_eq!(drawable_mirror(17.9), 18);
-        assert_eq!(drawable_mirror(16.9), 16);
-        assert_eq!(drawable_mirror(15.2), 16);
-        assert_eq!(drawable_mirror(0.4), 2);
-    }
-
-    #[test]
-    fn no_lo_on_count_is_refused() {
-        let found = Cancellation {
-            corner: "tt".into(),
-            lo_on: None,
-            lo_dc: Some(16.0),
-            low_offset: None,
-            summed_drain: None,
-            paper_sign: None,
-            main_im2: 1e-7,
-        };
-        let error = lo_on_fingers(&found).unwrap_err();
-        assert!(error.0.contains("at tt finds no M3a count"), "{error}");
-        let found = Cancellation {
-            lo_on: Some(17.3),
-            ..found
-        };
-        assert_eq!(lo_on_fingers(&found).unwrap(), 17.3);
     }
 
     fn headroom(device: &str, corner: &str, vds: f64) -> Headroom {
