@@ -202,7 +202,17 @@ same plate.
   fingers (prediction 18.16, swept 20.25), and the summed-drain sweep at tt
   missed the convergence check by +0.61 dB at its null.
 
-The gain came from the switches and the dividers. Probe runs of the
+The same probe with a 3 um plate on the committed bare record, the tile with
+the plan's 20 uA/um switches and no C_N, gave 13.17 dB at ss_hot against
+11.87 dB without the plate, and its LO-on sweep at tt crossed zero between 20
+and 21 fingers (Re z of +0.029 and -0.001 against the reading without M3a),
+34.1 dB deep at 21 fingers. So a C_N of about a tenth of the unit, some 20 fF,
+keeps most of its gain and still lets M3a cancel, at a larger N. That is the
+next candidate for the tile. It needs a C_N plate of its own in the sizer, its
+prediction, the full sweep and the two-tone convergence goal, none of which
+is built yet.
+
+The gain of the re-sized tile came from the switches and the dividers. Probe runs of the
 conversion bench at ss_hot, with ``signoff sim`` on netlists written by
 work-tree builds and edited by hand, gave 11.89 dB for the tile with 20 uA/um
 switches and no C_N, and 12.08 dB with the smaller divider loss. At 10 and

@@ -55,14 +55,17 @@ for side in 0 $sides; do
 done
 
 # ONE RUN A CORE
+# signoff sim exits non-zero when a row misses, as the gain does without C_N, so no
+# job's status stops the others. A run that failed leaves no reading, and the
+# readings below fail on that.
 {
   for side in $sides; do
     for run in "$probe/plate_$side"/m3a_*; do
-      echo "cd $run && SPICE_USERINIT_DIR=. ngspice -b deck.sp > ngspice.log 2>&1"
+      echo "cd $run && SPICE_USERINIT_DIR=. ngspice -b deck.sp > ngspice.log 2>&1; true"
     done
   done
   for side in 0 $sides; do
-    echo "signoff sim $probe/conv_$side.toml conv --corner ss_hot --schematic --samples 0 > $probe/conv_$side/conv.log 2>&1"
+    echo "signoff sim $probe/conv_$side.toml conv --corner ss_hot --schematic --samples 0 > $probe/conv_$side/conv.log 2>&1; true"
   done
 } > "$probe/jobs"
 tr '\n' '\0' < "$probe/jobs" | xargs -0 -P "$(nproc)" -I{} sh -c {}
