@@ -17,13 +17,14 @@ $tool netlist mixer --sizing "$record" "$netlist"
 
 # LO-ON SWEEP WITH THE UNIT PLATE
 # n-sweep writes and runs the decks. It fails the sweep when Re z does not cross zero,
-# which is the finding with C_N, so its status is not the probe's.
+# which is the finding with C_N, so its status is not the probe's. Its closing line
+# says that every run ended and was read, and the probe fails without it.
 sed 's/^cn_units = 0$/cn_units = 1/' "$record" > "$probe/mixer.toml"
 grep -q '^cn_units = 1$' "$probe/mixer.toml" || { echo "miller_size: $record holds C_N already" >&2; exit 1; }
 $tool n-sweep --sizing "$probe/mixer.toml" --corners tt --stages tile --forms lo_on \
   --folder "$probe/sweep" --results "$probe/sweep.toml" -j "$(nproc)" > "$probe/sweep.log" 2>&1 || true
 runs="$probe/sweep/tile/lo_on/tt"
-[ -f "$runs/m3a_0/ngspice.log" ] || { echo "miller_size: n-sweep wrote no runs, see $probe/sweep.log" >&2; exit 1; }
+grep -q "readings in $probe/sweep.toml\$" "$probe/sweep.log" || { echo "miller_size: n-sweep did not finish, see $probe/sweep.log" >&2; exit 1; }
 
 # THE SAME DECKS WITH OTHER PLATES
 for side in $sides; do
