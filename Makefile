@@ -18,11 +18,17 @@ N_SWEEP_RUN := build/n_sweep
 N_SWEEP := $(N_SWEEP_RUN)/results.toml
 N_SWEEP_MISSES ?=
 
-.PHONY: all views doc results test clean n-sweep
+.PHONY: all views redraw doc results test clean n-sweep
 
 all: views $(SIZING_REPORT)
 
 views: $(VIEWS)
+
+# A fault copy whose patch leaves the sizer alone draws its views again from the record
+# it was copied with, since sizing the tile again costs minutes of ngspice.
+redraw:
+	$(CARGO) build --release --locked
+	$(MAKE) views -o $(CHARACTERISATION) -o $(SIZING)
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked

@@ -6,7 +6,7 @@ Vrfn RFN 0 sin(0 -5m 2.402g)
 .include drive.inc
 
 * RUN
-.options reltol=1e-4
+.options reltol=1e-5 trtol=70
 .control
 save v(outp) v(outn) i(vdd)
 tran 26.041666666667p 600n 100n 13.020833333333p

@@ -38,37 +38,40 @@ the switching quad. ``make`` writes it with the cells' views.
      - baseband, DC-coupled
 
 Every element of the tile is a kit device: nfet_01v8 and pfet_01v8 for the
-transistors, res_xhigh_po_1p41 for R_L and the gate resistors, and
-cap_mim_m3_1 for C_N, C_L and the coupling capacitors. The tile holds M1, M2,
-M1a, M2a, the mirrors M3a to M6a, C_N from A to C and from B to D, the
+transistors, res_xhigh_po for R_L, res_xhigh_po_1p41 for the gate resistors,
+and cap_mim_m3_1 for C_N, C_L and the coupling capacitors. The tile holds M1,
+M2, M1a, M2a, the mirrors M3a to M6a, C_N from A to C and from B to D, the
 switching quad, R_L and C_L on each output, the coupling capacitors with
 their gate resistors, and the mirrored IREF network with its three replicas
 (Operating point sizer, Bias network).
 
-Two choices keep a two-tone run within the budget.
+The netlist writes each device in the form that keeps the kit's corner and
+mismatch models right and the two-tone run short.
 
-- Each transistor is one kit instance with nf equal to its finger count and w
-  the width of all its fingers. In ngspice that gives the current of the same
-  count of separate fingers to seven digits (probe at tt, 0.8 V on the gate),
-  and the kit draws its mismatch once over the whole area, which is what the
-  fingers give on average. The LVS netlists of the mirror array and the
-  switching quad keep one instance a finger.
-- Each series string of R_L and each gate resistor is one res_xhigh_po
-  segment as long as the units it replaces. The inner heads drop out, so a
-  string of three units reads 8889 Ohm against 8990 Ohm for three units in
-  series (1.1% low), and a gate resistor of 13 units 1.5% low, in an ngspice
-  operating point at tt with 1 V across. R_L is seven such strings a side.
-  Both errors lie to the safe side of the headroom and the bias RCs, and cost
-  0.1 dB of gain against the sizer's prediction.
+- Each transistor is one kit instance at its finger's width with nf=1, m equal
+  to its finger count and mult equal to it too, as in
+  ``XM1 A main_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20``.
+  The kit scales a device's corner shift and its threshold mismatch by factors
+  of the instance's own w, so the total width with nf set to the finger count
+  read the fingers' current only at tt (design review, finding 22). m repeats
+  the finger exactly in ngspice, and mult divides the mismatch term as that
+  many fingers would. tests/forms.rs holds M1, M3a, M5a and a switch to one
+  instance a finger at all five corners and in sigma.
+- Each side's R_L is one generic res_xhigh_po whose width is the sum of its
+  drawn 5.73 um segments and whose length is theirs, never written with m=,
+  which ngspice drops on the kit's resistor. tests/forms.rs holds it to the
+  segments in value at every corner and in sigma.
+- Each gate resistor is one res_xhigh_po_1p41 segment as long as the units it
+  replaces. The inner heads drop out, so a gate resistor of 13 units reads
+  1.5% low, to the safe side of the bias RCs.
+- The sizer refuses a tile whose netlist holds more than 10 kit resistors.
+  The mixer holds 8 and the conventional tile 6.
+- The cells' LVS netlists keep one instance a finger.
 
 The kit's res_xhigh_po body is a resistor whose value is an expression of its
-node voltages, and ngspice evaluates it at about 8 us a Newton iteration. With
-the record's 92 unit segments and one instance a finger, a two-tone run at tt
-took 110 s. In a 100 ns probe of that netlist the analysis took 17.2 s, and
-3.7 s with ideal resistors in place of the segments. With 20 segments and one
-instance a transistor the run takes 37 s. Fewer and wider R_L segments would
-roughly halve it again, which is a change to the sizer's R_L rule and not
-made here.
+node voltages, and one instance costs a two-tone run about as much as four or
+five transistors (design review, finding 21). The tile held 20 of them when
+R_L was seven strings a side.
 
 ``diode-mirror-sizer netlist conventional`` writes the conventional tile with
 the same ports. It leaves out M1a, M2a, the mirrors, C_N, M1a's coupling
@@ -144,66 +147,94 @@ sample 12 and fs sample 5), and found none in any.
 Convergence
 -----------
 
-At a largest step of one sixteenth of the LO period and reltol 1e-4, the step
-the sampling grid suggests, the tt run rejected 8,693 time points and read
-the 4 MHz IM2 16.3 dB high and the 10 MHz IM3 7.0 dB low against a run at a
-sixty-fourth of the period with reltol 1e-6, vntol 1e-9 and chgtol 1e-18.
-We tightened the bench's settings in probes at tt on the nominal tile.
-
-.. list-table:: The tt two-tone run at several settings, against the reference run
-   :header-rows: 1
-
-   * - Largest step
-     - Options
-     - Rejected points
-     - IM2 (dB)
-     - IM3 (dB)
-     - Run time (s)
-   * - T_LO / 16
-     - reltol 1e-4
-     - 8,693
-     - +16.3
-     - -7.0
-     - 33
-   * - T_LO / 16
-     - reltol 1e-5
-     - 31,060
-     - +2.6
-     - +3.1
-     - 78
-   * - T_LO / 32
-     - reltol 1e-4
-     - 0
-     - -0.2
-     - +0.2
-     - 41
-   * - T_LO / 32
-     - reltol 1e-5
-     - 21,418
-     - -4.3
-     - -0.6
-     - 77
-   * - T_LO / 64
-     - reltol 1e-6, vntol 1e-9, chgtol 1e-18
-     - 54,222
-     - reference
-     - reference
-     - 237
-
-Eight probes ran side by side on the 8 cores, so their run times are longer
-than a run alone. A tighter reltol alone makes the reading worse, because the
-rejected steps put the time points off the sampling grid, and ``linearize``
-then interpolates. The bench therefore steps at T_LO / 32 with reltol 1e-4,
-which costs about a tenth more than T_LO / 16 (153,248 Newton iterations
-against 139,702).
+The two-tone bench steps at a thirty-second of the LO period, half the sample
+interval, with reltol 1e-5 and trtol 70. With those settings no time point is
+rejected, so the simulator steps at a fixed interval on the sampling grid. The
+tone benches tone_first and tone_second run with the same settings, and the
+conversion bench, whose gain barely moves with them, keeps reltol 1e-4.
 
 The convergence run is the bench twotone_fine, the same deck at half the
 bench's largest step (T_LO / 64) with reltol 1e-6, vntol 1e-9 and chgtol
-1e-18, on the same sampling grid. signoff runs it at tt, and two goals hold
-its IM2 and IM3 readings within 0.5 dB of the bench's nominal tt run
-(convergence_im2_db and convergence_im3_db in signoff/mixer.toml). The rows
-im2_tt, im3_tt, im2_fine_tt and im3_fine_tt carry the readings to the goals.
-They are rows of ours, stretch rows at tt only, and gate nothing themselves.
+1e-18, on the same sampling grid, and with trtol 1e7, which holds its step
+fixed too. signoff runs it at tt, and two goals hold its IM2 and IM3 readings
+within 0.5 dB of the bench's nominal tt run (convergence_im2_db and
+convergence_im3_db in signoff/mixer.toml). The rows im2_tt, im3_tt,
+im2_fine_tt and im3_fine_tt carry the readings to the goals. They are rows of
+ours, stretch rows at tt only, and gate nothing themselves.
+
+We chose these settings in a study on this netlist, for the committed tile
+and for the tile sized without C_N (``size --cn 0``). Each run was a
+``signoff sim`` of one deck at tt, up to six side by side on the 8 cores
+beside other work, so the run times are longer than a run alone. The nominal
+IM2 is about 0.22 uV at tt, so 0.5 dB there is a few nV.
+
+- The convergence run as it was, with its step set by the truncation error,
+  rejected 24,000 to 74,000 points and was not converged itself. At T_LO / 64,
+  T_LO / 96 and T_LO / 128 with the tight tolerances its IM2 moved by up to
+  1.45 dB and its IM3 by up to 0.88 dB. Against it the old bench, reltol 1e-4
+  at T_LO / 32, missed the IM3 goal on the committed tile (0.77 dB) and both
+  goals on the other (0.99 and 0.82 dB).
+- Runs at a fixed step agree with each other. With the tight tolerances,
+  T_LO / 64 and T_LO / 128 read within 0.05 dB on both tiles, and every
+  fixed-step bench from T_LO / 32 to T_LO / 128, trapezoidal or gear, lies
+  within about 0.5 dB of them.
+- Resampling the raw records of two variable-step runs with a cubic in place
+  of ``linearize`` moved the readings by 0.12 dB at most, so the scatter lies
+  in the waveform, not in the resampling.
+
+.. list-table:: Two-tone runs against the fixed-step convergence run of the same tile and corner
+   :header-rows: 1
+
+   * - Tile
+     - Corner
+     - Bench settings at T_LO / 32
+     - IM2 (dB)
+     - IM3 (dB)
+     - Run time (s)
+   * - committed
+     - tt
+     - reltol 1e-4
+     - 0.21
+     - 0.15
+     - 52
+   * - committed
+     - tt
+     - reltol 1e-5, trtol 70
+     - 0.14
+     - 0.15
+     - 54
+   * - without C_N
+     - tt
+     - reltol 1e-4
+     - 0.44
+     - 0.09
+     - 50
+   * - without C_N
+     - tt
+     - reltol 1e-5, trtol 70
+     - 0.11
+     - 0.17
+     - 53
+   * - committed
+     - ss_hot
+     - reltol 1e-4
+     - 0.47
+     - 0.05
+     - 43
+   * - committed
+     - ss_hot
+     - reltol 1e-5, trtol 70
+     - 0.17
+     - 0.05
+     - 56
+
+The old bench met the goals against the fixed-step run only thinly, so the
+bench takes reltol 1e-5 with trtol 70, for about 5% more run time. The
+fixed-step convergence run costs 112 s to 153 s against 256 s to 297 s for
+the variable-step one. Only the tight tolerances at T_LO / 32 without a raised
+trtol met both goals against the old convergence run on both tiles at tt, at
+five times a bench's run time, and it missed the IM2 goal at ss_hot by
+1.50 dB, because it shared the old run's pattern of rejected steps.
 
 Single tones
 ------------
@@ -282,38 +313,76 @@ fit.
 Findings
 --------
 
-The figures here come from the same run as doc/schematic_results.rst, and
-the node voltages from the operating points in its run logs.
+The figures here come from the same run as doc/schematic_results.rst, a
+``signoff run signoff/mixer.toml --only spec,goals`` of this netlist, and the
+node voltages from the operating points in its run logs. Against the run
+before the transistors took their finger width and R_L its wide segments,
+every row moved.
+
+.. list-table:: Worst figures of the two runs
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - gain at ss_hot (dB)
+     - 14.11
+     - 14.13
+   * - gain at ff_cold (dB)
+     - 17.87
+     - 18.35
+   * - IIP3, worst corner (dBm)
+     - 1.39 at ff_cold
+     - 2.23 at ff_cold
+   * - supply current, worst corner (mA)
+     - 2.11 at fs
+     - 2.07 at ff_cold
+   * - bandwidth, worst corner (MHz)
+     - 37.26 at sf
+     - 37.11 at sf
+   * - IIP2, worst sample (dBm)
+     - 21.57, fs sample 12
+     - 29.74, ss_hot sample 9
+   * - IIP2 samples under 50 dBm
+     - 66 of 100
+     - 67 of 100
+
+The run also changed the two-tone settings and R_L's form, so the shifts are
+not the transistors' alone. The corners where the old form read M1's current
+furthest off, 7% to 16% (tests/forms.rs), moved most. The gain at sf rose by
+0.43 dB and at ff_cold by 0.48 dB, against 0.14 dB at tt, and IIP3 at ss_hot
+rose from 2.07 dBm to 4.50 dBm and at sf from 2.82 dBm to 6.19 dBm.
 
 - IIP2 misses its 50 dBm on the schematic at every corner. The worst sample
-  is sample 12 at every corner, 21.6 dBm at fs and 23.9 dBm at tt, and 66 of
-  the 100 samples lie under the limit, with medians from 41.8 dBm at ss_hot
-  to 50.7 dBm at sf. The matched tile gives 74 to 88 dBm.
+  is 32.8 dBm at tt (sample 14) and 29.7 dBm at ss_hot (sample 9), and 67 of
+  the 100 samples lie under the limit, with medians from 43.2 dBm at ss_hot
+  to 47.4 dBm at ff_cold. The matched tile gives 74.7 to 88.3 dBm.
 - Mismatch moves node A. The switch gate bias comes from the replica stack
   MRS over MRX, and MRX, an M1 finger at MR1's gate, sits in saturation, so
   its drain takes whatever voltage balances its current against MP3's. Over
   the 20 tt samples node A lies between 0.14 V and 0.58 V against 0.28 V
   nominal. Under 0.24 V M1 leaves saturation, and over about 0.45 V the
-  switches run short of headroom, where sample 12 (node A at 0.52 V) gives
-  23.9 dBm and sample 6 (0.58 V) an IIP3 of -8.3 dBm.
-- The stack is not the only cause. In a probe (benches/probes, Switch gate
-  bias) we ran the 20 tt samples of that run again with an ideal source holding the switch gates at their
-  nominal 1.163 V in place of MP3, MRS and MRX. Node A then stayed between
-  0.24 V and 0.32 V, and the worst IIP3 rose to -0.7 dBm, but the worst IIP2
-  only rose from 23.9 dBm to 39.4 dBm (sample 5), with a median of 48.4 dBm
-  and 13 of the 20 samples still under 50 dBm. The rest of the tile's
-  mismatch, in the switches, the mirrors and R_L, turns enough IM2 into the
-  differential output to miss the row on its own.
-- The IIP3 row holds the nominal runs only, and its worst is 1.4 dBm at
-  ff_cold. Over the tt samples IIP3 falls as low as -8.3 dBm, which the
-  specification's rows do not judge.
+  switches run short of headroom, where sample 14 (node A at 0.55 V) gives
+  32.8 dBm and sample 4 (0.56 V) an IIP3 of -7.9 dBm.
+- The stack is not the only cause. In a probe of the netlist before this one
+  (benches/probes, Switch gate bias) we ran the 20 tt samples again with an
+  ideal source holding the switch gates at their nominal 1.163 V in place of
+  MP3, MRS and MRX. Node A then stayed between 0.24 V and 0.32 V, and the
+  worst IIP3 rose to -0.7 dBm, but the worst IIP2 only rose from 23.9 dBm to
+  39.4 dBm, with 13 of the 20 samples still under 50 dBm. The probe was not
+  run again on this netlist.
+- The IIP3 row holds the nominal runs only, and its worst is 2.2 dBm at
+  ff_cold. Over the samples IIP3 falls as low as -9.0 dBm (ff_cold sample 4),
+  and the supply current rises to 2.40 mA (ff_cold sample 9). The
+  specification's rows judge neither, and holding every sample's gain and
+  current belongs to the 200-sample Monte Carlo.
 - The gain is 14.1 dB at ss_hot, 2.1 dB over the limit, with R_L's body at
   its tnom value, since ngspice drops the body's temperature coefficients.
   At 125 C the card puts the body about 22% lower, about 2 dB of gain.
-- The supply current is 1.82 to 2.11 mA over the corners, up to 0.38 mA
-  (at fs) over the sizer's prediction, because the LO lifts node A and with
-  it M1's current (Second calculations).
-- At tt each tone alone puts 0.29 uV and 0.30 uV into the 4 MHz bin, against
-  0.22 uV with both tones. The nominal IIP2 at tt is therefore set by each
+- The supply current is 1.91 to 2.07 mA over the corners, 0.25 mA over the
+  operating point's 1.71 mA at tt, because the LO lifts node A and with it
+  M1's current (Second calculations).
+- At tt each tone alone puts 0.30 uV and 0.32 uV into the 4 MHz bin, against
+  0.23 uV with both tones. The nominal IIP2 at tt is therefore set by each
   tone's own products, and only a mismatched tile brings the IM2 of the pair
   above them.

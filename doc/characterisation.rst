@@ -10,8 +10,8 @@ corner of the specification. We fit g_m, g'_m and g''_m in the paper's series
    Id(Vgs + v) = Id + g_m v + g'_m v^2 + g''_m v^3
 
 so g'_m is half the second derivative of Id(Vgs) and g''_m a sixth of the
-third. The same run measures one res_xhigh_po segment and one MiM plate, the
-units that R_L, the gate resistors, C_N and C_L are counted in.
+third. The same run measures the res_xhigh_po segments of R_L and of the gate
+resistors and one MiM plate, the units that C_N and C_L are counted in.
 
 Fingers and corners
 -------------------
@@ -61,8 +61,10 @@ same parser mode as signoff. The seed is fixed at 1.
   it is the terminal current that a circuit sees.
 - Before the sweep, an operating point at Vgs = 0.65 V and Vds = 0.9 V records
   ngspice's own gm of every finger for the second simulation below.
-- The unit resistor is sky130_fd_pr__res_xhigh_po_1p41 of L = 2 um, with one
-  end at VDD, 0.1 V across it and its body at ground. The unit capacitor is a
+- The unit resistor of the gate resistors is sky130_fd_pr__res_xhigh_po_1p41 of
+  L = 2 um, with one end at VDD, 0.1 V across it and its body at ground. R_L's
+  segment, sky130_fd_pr__res_xhigh_po_5p73, is read the same way at L = 2 um
+  and L = 20 um. The unit capacitor is a
   cap_mim_m3_1 plate of 10 um by 10 um, read from an AC run at 1 MHz.
 
 The corners run in parallel, one worker a core. ``-j N`` sets the count, and
@@ -183,8 +185,12 @@ the temperature. The unit in the tables below moves by under 1% from -40 C to
 for the body, from 25 C), the unit reads about 16% high at -40 C and 22% low at
 125 C, which is what the plan expects of res_xhigh_po.
 
+- Beside the 1.41 um unit of the gate resistors, the run reads one segment of
+  res_xhigh_po_5p73, the device of R_L, at 2 um and at 20 um, with the same
+  0.1 V across it from VDD. The sizer takes R_L's heads and body from the two
+  values, and its test holds both against the card by hand within 1% at tt.
 - The sizer takes R_L at its coldest and hottest from the card, not from this
-  table (Operating point sizer, R_L and temperature).
+  table (Operating point sizer, R_L).
 - signoff's benches load the same models, so at ss_hot they see R_L about 27%
   above the card's value and read the gain about 2 dB above the sizer's
   prediction.

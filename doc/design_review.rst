@@ -3,7 +3,9 @@ Design review
 
 We keep the review of our plan here as a short table of our own. The first
 table holds the twelve findings of the design review of the plan, and the
-second the later findings 13 to 17. The last section holds the cases of a
+second the later findings 13 to 17 and 21 to 23. Findings 18 to 20 and 24 to
+26 belong to the whole-tile N sweep and the mismatch budget, and go in with
+them. The last section holds the cases of a
 second review of the plan. Each row names the
 test or run that covers it. Most of these tests and runs are not built yet,
 and each such row says so.
@@ -251,17 +253,65 @@ Later findings
        1e-6, vntol 1e-9 and chgtol 1e-18 and must agree within 0.5 dB, and
        the two-tone bench reports each tone alone.
      - The two-tone bench's own settings failed that check at T_LO / 16 and
-       reltol 1e-4 (IM2 16.3 dB high), so it steps at T_LO / 32, where no
-       time point is rejected (doc/benches.rst, Convergence). In every
-       ``signoff run`` the bench twotone_fine repeats the nominal tt run at
-       T_LO / 64 with the tight tolerances, and the goals convergence_im2_db
-       and convergence_im3_db hold both readings within 0.5 dB. tone_first
+       reltol 1e-4 (IM2 16.3 dB high), so it steps at T_LO / 32 with reltol
+       1e-5 and trtol 70, where no time point is rejected (doc/benches.rst,
+       Convergence). In every ``signoff run`` the bench twotone_fine repeats
+       the nominal tt run at T_LO / 64 with the tight tolerances and its step
+       held fixed by trtol 1e7, since with rejected steps it moved by up to
+       1.45 dB itself, and the goals convergence_im2_db and
+       convergence_im3_db hold both readings within 0.5 dB. tone_first
        and tone_second run each tone alone at tt, and
        doc/schematic_results.rst gives their 4 MHz outputs beside the
        two-tone IM2. Every N sweep repeats its rounded prediction at half the
        step. The bench's own settings failed there, so the sweep runs with the
        tight tolerances at T_LO / 32. Three of twenty sweeps still miss 0.5 dB
        (doc/n_sweep_study.rst, Settings).
+
+   * - 21
+     - A kit res_xhigh_po instance costs 1.4 to 2 s of a two-tone run at the
+       bench's settings on one core, four or five transistors' worth, and
+       R_L as seven strings a side made 14 of the tile's 20. The CI run on
+       2 cores took 74.6 minutes, past its hour.
+     - high
+     - At most 10 kit resistors in a simulated netlist, R_L as one generic
+       res_xhigh_po a side, each gate resistor one segment, fault copies that
+       draw their views from the copied record, and the sizer's cancellation
+       runs batched by corner.
+     - The mixer's netlist holds 8 kit resistors and the conventional tile's
+       6 (``kit_resistors_within_the_limit`` in tests/netlist.rs), and the
+       netlister and the sizer refuse 11 (``resistor_count_just_past`` in
+       src/netlist.rs). A two-tone run at tt on one core took a median of
+       87.7 s with the old netlist and 46.9 s with the new one, three runs
+       each, alternating, beside other work on the other cores
+       (doc/benches.rst, Budget).
+   * - 22
+     - The kit scales a transistor's corner shift and mismatch by factors of
+       the instance's own w, so M1 written as w=40 nf=20 gave 9% less current
+       than 20 fingers at sf and 15% more at fs, and a switch's current sigma
+       read 5.3% against 7.0%.
+     - high
+     - Every transistor of the simulated netlists at its finger's width with
+       nf=1, m=k and mult=k, through one writer that the netlister, the
+       sizer's cancellation runs and the N sweep share.
+     - tests/forms.rs holds M1, M3a, M5a and a switch to one instance a
+       finger in operating-point current at all five corners within 0.5% and
+       in current sigma over 200 samples, and shows that the old form misses.
+       The schematic's rows were run again (doc/schematic_results.rst).
+   * - 23
+     - ngspice drops m= on the kit's resistor, and R_L's matching sets part
+       of the IIP2, so a collapsed R_L must keep the segments' value and
+       sigma.
+     - high
+     - R_L drawn as parallel res_xhigh_po_5p73 segments, the fewest whose
+       sigma stays within 0.55% a side, simulated as one generic instance of
+       their summed width, never with m=. The committed tile takes two
+       segments of 7.265 um a side, 0.503%. Sizing R_L's area for the IIP2
+       row belongs to the mismatch budget.
+     - tests/forms.rs holds the generic instance to the segments in value at
+       every corner within 1% and in sigma over 300 samples, and the sizer's
+       predicted sigma to those samples within 20%.
+       ``fewest_segments_just_past_the_budget`` in src/sizing/load.rs takes
+       the budget just past a count's sigma.
 
 Second review
 -------------

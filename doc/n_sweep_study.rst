@@ -284,6 +284,6 @@ CI and time
 
 ``make test`` sizes the tile without C_N as well and runs the binding forms
 at tt, 30 transient runs with the references and convergence runs. The whole
-study is ``make n-sweep``. The sizer's cancellation runs, one ngspice run for
-each M3a count tried at every corner, took the sizing from 47 s to 72 s on 8
-cores. None of these was timed on 2 cores.
+study is ``make n-sweep``. The sizer's cancellation runs now take one ngspice
+run a corner and search round, with every M3a count of the round in one deck
+(Operating point sizer, Cancellation).

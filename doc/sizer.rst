@@ -35,9 +35,11 @@ The sizer works at tt, the design corner, and then checks every corner.
    so that the drawn N cancels exactly there.
 5. Each switch takes an even count of 2 um fingers at 20 uA/um in the
    balanced state, from the switch current at tt.
-6. R_L is the largest ratio of unit segments, up to 8 in series by 8 in
-   parallel, that leaves every device of the stack in saturation at the lowest
-   supply with the resistor cold. A tie goes to fewer segments.
+6. R_L is drawn as parallel segments of the kit's res_xhigh_po_5p73. Each
+   side takes the fewest segments, up to 8, whose mismatch sigma stays at
+   0.55% or less, and the longest segment length on the 5 nm grid that leaves
+   every device of the stack in saturation at the lowest supply with the
+   resistor cold (R_L, below).
 7. C_L is the largest count of unit MiM capacitors that keeps the baseband pole
    at 30 MHz or more at the corner with the largest R_L C_L.
 8. ngspice measures the small-signal table of the sized devices at every
@@ -89,10 +91,14 @@ the offset, where only conductances count.
 - The figure is the current from the quad into A, the figure that the N sweep
   reads. With node A held it is the current from the holding source.
 
-The terms and kernels come from ngspice, one run for each M3a finger count at
-every corner, with the gate voltages of the record and the quad's drains at the
-outputs' DC voltage. Each run holds a probe of every device at its node
-voltages and fits the series above over a 5 by 5 grid of 4 mV steps, and runs
+The terms and kernels come from ngspice at every corner, with the gate voltages
+of the record and the quad's drains at the outputs' DC voltage. Each round of
+the search below runs all the M3a counts it tries at one corner in one deck, a
+circuit of its own for each count beside shared sources, so the kit's library
+is parsed once a corner and round. For the committed record that is 16 runs in
+place of 61, and the CPU time of ``diode-mirror-sizer size`` on the committed fits fell
+from 810 s to 410 s with the record unchanged to the last digit. Each count's circuit holds a probe of every
+device at its node voltages and fits the series above over a 5 by 5 grid of 4 mV steps, and runs
 AC at both tones for the kernels of A, C and D. The LO enters as a quasi-static
 state of the quad. The LO at DC is one state, and the LO on is the mean of eight
 states over a quarter cycle, the gates held at the bias plus and minus
@@ -128,23 +134,45 @@ times N I2a. We take I_sw as I1 minus the current of M3a read from the sweeps,
 and the record gives both figures. The signal sees a ratio close to N all the
 same, because the diode's own g_ds adds to its g_m.
 
-R_L and temperature
--------------------
+R_L
+---
 
-ngspice leaves the body of res_xhigh_po at its value at tnom (Unit device
-characterisation, Passives). The sizer reads tc1, tc2 and tnom of the body from
-the kit's card, evaluating the card's expression with the parameters of the
-process section, and scales the unit that the characterisation measured. The
-heads are about 4.5% of the unit and ngspice already moves them with
-temperature, so scaling the whole unit overstates the cold value and
-understates the hot one by about 1%. That errs to the safe side on headroom and
-on gain.
+Each side's R_L is a set of parallel segments of the kit's widest
+res_xhigh_po, 5.73 um wide, all of one length. The characterisation reads one
+segment at 2 um and at 20 um at every corner (Unit device characterisation,
+Passives), and the sizer takes the straight line through the two values as the
+segment's heads plus a body that grows with length.
 
-- The headroom takes the unit at the coldest corner's temperature and its
-  largest value over the corners.
-- Each corner's gain and pole take the unit at that corner's temperature.
-- The benches of signoff see the unit at its tnom value, so at ss_hot they
-  will read the gain about 2 dB above the prediction here.
+- The segment count comes from matching. The kit's card draws the body's
+  spread as 4.64% over sqrt(W L) and the heads' as 6.3% over sqrt(W), in um,
+  and parallel segments spread as one piece of their summed width. The sizer
+  takes the fewest segments whose spread, body and heads weighted by their
+  shares of R_L, is 0.55% a side or less. That is the spread of the seven
+  strings of 1.41 um units that R_L used to be (design review, finding 23), so
+  the wide segments match no worse.
+- The segment length is the longest on the 5 nm grid that passes the headroom
+  rule with R_L cold, found by bisection between 1 um and 100 um.
+- The record gives the count, the length, R_L at every corner, R_L cold and
+  the predicted sigma. The committed record draws two segments of 7.265 um a
+  side, 1289 Ohm at tt with a sigma of 0.503%, against 1286 Ohm and about
+  0.55% for the seven strings (doc/sizing.rst, ``make`` at the landing of
+  this note).
+- The netlists simulate each side as one generic res_xhigh_po whose width is
+  the segments' sum (Mixer netlist and benches). tests/forms.rs holds that
+  form to the segments in value and in sigma.
+
+ngspice leaves the body of res_xhigh_po at its value at tnom. The sizer reads
+tc1, tc2 and tnom of the body from the kit's card, evaluating the card's
+expression with the parameters of the process section, and applies them to the
+segment's body alone, since ngspice already moves the heads with temperature.
+The gate resistors' unit is scaled whole, which overstates its cold value by
+about 1%, to the safe side of the bias RCs.
+
+- The headroom takes R_L at the coldest corner's temperature and its largest
+  value over the corners.
+- Each corner's gain and pole take R_L at that corner's temperature.
+- The benches of signoff see the body at its tnom value, so at ss_hot they
+  read the gain about 2 dB above the prediction here.
 
 Small-signal model
 ------------------

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
-use crate::sizing::{Kind, CAPACITOR_UNIT, RESISTOR_UNIT};
+use crate::sizing::{resistor_model, Kind, CAPACITOR_UNIT, LOAD_LENGTHS, LOAD_WIDTH, RESISTOR_UNIT};
 use crate::spice::{in_parallel, Simulator, Table, SEED};
 use crate::taylor::{Coefficients, Curve, ORDER, WINDOW};
 
@@ -226,6 +226,15 @@ pub fn deck(corner: &Corner, library: &Path, fingers: &[Finger]) -> String {
         RESISTOR_UNIT.length
     )
     .unwrap();
+    for (number, length) in LOAD_LENGTHS.iter().enumerate() {
+        writeln!(text, "vload{number} load{number} 0 {}", corner.vdd).unwrap();
+        writeln!(
+            text,
+            "xload{number} load{number} bottom 0 {} l={length}",
+            resistor_model(LOAD_WIDTH)
+        )
+        .unwrap();
+    }
     writeln!(text, "vplate plate 0 dc 0 ac 1").unwrap();
     writeln!(
         text,
@@ -249,6 +258,10 @@ pub fn deck(corner: &Corner, library: &Path, fingers: &[Finger]) -> String {
     }
     writeln!(text, "let resistance = {RESISTOR_DROP} / (-i(vtop))").unwrap();
     columns.push("resistance".into());
+    for number in 0..LOAD_LENGTHS.len() {
+        writeln!(text, "let load{number} = {RESISTOR_DROP} / (-i(vload{number}))").unwrap();
+        columns.push(format!("load{number}"));
+    }
     writeln!(text, "wrdata op.dat {}", columns.join(" ")).unwrap();
 
     writeln!(text, "\n* CAPACITOR").unwrap();
@@ -381,6 +394,8 @@ pub struct Measured {
     pub gm: Vec<f64>,
     pub id: Vec<f64>,
     pub resistance: f64,
+    /// The load segment at each of LOAD_LENGTHS.
+    pub load: [f64; 2],
     pub capacitance: f64,
 }
 
@@ -407,6 +422,10 @@ impl Measured {
             gm,
             id,
             resistance: value(&operating, &op_path, "resistance")?,
+            load: [
+                value(&operating, &op_path, "load0")?,
+                value(&operating, &op_path, "load1")?,
+            ],
             capacitance: value(&capacitor, &capacitor_path, "capacitance")?,
         })
     }
@@ -420,6 +439,7 @@ pub struct CornerRun {
     pub seconds: f64,
     pub parse_seconds: f64,
     pub resistance: f64,
+    pub load: [f64; 2],
     pub capacitance: f64,
 }
 
@@ -458,6 +478,7 @@ fn run_corner(
         seconds: run.seconds.as_secs_f64(),
         parse_seconds,
         resistance: measured.resistance,
+        load: measured.load,
         capacitance: measured.capacitance,
     })
 }
@@ -571,6 +592,9 @@ impl Summary {
             writeln!(text, "seconds = {:.2}", run.seconds).unwrap();
             writeln!(text, "parse_seconds = {:.2}", run.parse_seconds).unwrap();
             writeln!(text, "resistor_ohm = {:.6e}", run.resistance).unwrap();
+            for (length, value) in LOAD_LENGTHS.iter().zip(run.load) {
+                writeln!(text, "load_{length}um_ohm = {value:.6e}").unwrap();
+            }
             writeln!(text, "capacitor_f = {:.6e}", run.capacitance).unwrap();
         }
         text
@@ -764,6 +788,8 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
             corner.name.clone(),
             format!("{}", corner.temp),
             format!("{:.1}", number(table, "resistor_ohm")?),
+            format!("{:.1}", number(table, &format!("load_{}um_ohm", LOAD_LENGTHS[0]))?),
+            format!("{:.1}", number(table, &format!("load_{}um_ohm", LOAD_LENGTHS[1]))?),
             format!("{:.2}", number(table, "capacitor_f")? * 1e15),
         ]);
         times.push(vec![
@@ -775,13 +801,21 @@ pub fn report(limits: &Path, sweeps: &Path) -> Result<String, String> {
     list_table(
         &mut text,
         &format!(
-            "Unit passives, {} of L = {} um and cap_mim_m3_1 of {} um by {} um",
+            "Unit passives, {} of L = {} um, the load segment {} at two lengths, and cap_mim_m3_1 of {} um by {} um",
             RESISTOR_UNIT.resistor_model().trim_start_matches("sky130_fd_pr__"),
             RESISTOR_UNIT.length,
+            resistor_model(LOAD_WIDTH).trim_start_matches("sky130_fd_pr__"),
             CAPACITOR_UNIT.width,
             CAPACITOR_UNIT.length
         ),
-        &["Corner", "T (C)", "R (Ohm)", "C (fF)"].map(String::from),
+        &[
+            "Corner".to_string(),
+            "T (C)".to_string(),
+            "R (Ohm)".to_string(),
+            format!("Load, L = {} um (Ohm)", LOAD_LENGTHS[0]),
+            format!("Load, L = {} um (Ohm)", LOAD_LENGTHS[1]),
+            "C (fF)".to_string(),
+        ],
         &passives,
     );
     list_table(

@@ -303,16 +303,11 @@ fn device_vector(quantity: &str, device: &str) -> String {
     format!("{quantity}_{}", device.to_lowercase())
 }
 
-/// The load segments of OUTP, named as the netlister names them.
-fn load_segments(record: &Record) -> Vec<String> {
-    match record.load.parallel {
-        1 => vec!["xrlp".into()],
-        parallel => (1..=parallel).map(|segment| format!("xrlp_{segment}")).collect(),
-    }
-}
+/// OUTP's load, as the netlister names it.
+const LOAD: &str = "xrlp";
 
 /// The mixer at tt on the conversion bench's DC drive, with LO and RF at 0 V.
-pub fn deck(record: &Record, specification: &Specification, netlist: &Path, library: &Path) -> Result<String, String> {
+pub fn deck(specification: &Specification, netlist: &Path, library: &Path) -> Result<String, String> {
     let corner = specification.corner(CORNER)?;
     let mut text = String::new();
     writeln!(
@@ -354,13 +349,8 @@ pub fn deck(record: &Record, specification: &Specification, netlist: &Path, libr
     }
 
     // The kit's res_xhigh_po puts half its poly-to-substrate capacitance at each end, as c0
-    // inside xc0 and xc1. Only xc1 counts, since it sits on r1, the OUTP end of each segment.
-    for segment in load_segments(record) {
-        vectors.push((
-            format!("poly_{segment}"),
-            format!("@c.xdut.{segment}.x0.xc1.c0[capacitance]"),
-        ));
-    }
+    // inside xc0 and xc1. Only xc1 counts, since it sits on r1, the OUTP end.
+    vectors.push(("poly".to_string(), format!("@c.xdut.{LOAD}.xc1.c0[capacitance]")));
 
     writeln!(text, "\n.control\nop").unwrap();
     for (vector, expression) in &vectors {
@@ -387,7 +377,7 @@ pub fn estimate(
         std::fs::canonicalize(netlist).map_err(|error| format!("the netlist {}: {error}", netlist.display()))?;
     let library = specification.library()?;
     simulator
-        .run(folder, &deck(record, specification, &netlist, &library)?, &[OUTPUT])
+        .run(folder, &deck(specification, &netlist, &library)?, &[OUTPUT])
         .map_err(|error| error.to_string())?;
     let path = folder.join(OUTPUT);
     let table = Table::read(&path).map_err(|error| error.to_string())?;
@@ -421,10 +411,7 @@ pub fn estimate(
             drains += read(&device_vector(quantity, device))?;
         }
     }
-    let mut poly = 0.0;
-    for segment in load_segments(record) {
-        poly += read(&format!("poly_{segment}"))?;
-    }
+    let poly = read("poly")?;
     let drop = corner.vdd - read("outp")?;
     if !(load_current > 0.0 && drop > 0.0) {
         return Err(format!(
@@ -572,7 +559,7 @@ mod tests {
     #[test]
     fn gain_estimate_of_the_committed_record() {
         let gain = gain_estimate(&committed()).unwrap();
-        assert!((gain.value - (16.99174 - 0.4336402)).abs() < 1e-9, "{}", gain.value);
+        assert!((gain.value - (17.05773 - 0.4336593)).abs() < 1e-9, "{}", gain.value);
     }
 
     #[test]
@@ -652,7 +639,6 @@ mod tests {
             }],
         };
         let deck = deck(
-            &committed(),
             &specification,
             Path::new("/build/mixer.spice"),
             Path::new("/kit/sky130.lib.spice"),
@@ -668,7 +654,7 @@ mod tests {
             "Vrfn RFN 0 0",
             "let id_xm1a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[id]",
             "let capbd_xm5 = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[capbd]",
-            "let poly_xrlp_7 = @c.xdut.xrlp_7.x0.xc1.c0[capacitance]",
+            "let poly = @c.xdut.xrlp.xc1.c0[capacitance]",
         ] {
             assert!(
                 deck.lines().any(|candidate| candidate == line),
@@ -676,6 +662,6 @@ mod tests {
             );
         }
         assert!(deck.contains(&format!(".option seed={SEED}")));
-        assert!(!deck.contains("xrlp_8"));
+        assert!(!deck.contains("xrlp_"));
     }
 }

@@ -334,16 +334,19 @@ fn size(arguments: &[String]) -> Result<(), String> {
         },
     };
     let record = sizer.size(&overrides).map_err(|error| format!("refused: {error}"))?;
+    for tile in [Tile::Mixer, Tile::Conventional] {
+        netlist::tile(&record, tile).map_err(|error| format!("refused: {} tile: {error}", tile.name()))?;
+    }
     record.write(&output)?;
     let point = &record.point;
     eprintln!(
-        "size: N = {}, I1 = {:.4} mA, I2a = {:.4} mA, I_sw = {:.4} mA, R_L = {} x {} segments, C_L = {} units, C_N = {} units, replica {} fingers, {}, into {}",
+        "size: N = {}, I1 = {:.4} mA, I2a = {:.4} mA, I_sw = {:.4} mA, R_L = {} segments of {} um, C_L = {} units, C_N = {} units, replica {} fingers, {}, into {}",
         point.ratio,
         point.main_current * 1e3,
         point.auxiliary_current * 1e3,
         point.switch_current * 1e3,
-        record.load.series,
-        record.load.parallel,
+        record.load.segments,
+        record.load.length,
         record.load.capacitor_units,
         record.miller.units,
         record.bias.replica_fingers,

@@ -2,8 +2,11 @@ use std::fmt::Write;
 
 use crate::layout::cells::{mirror_devices, quad_devices, Device, MIRROR_PORTS, QUAD_PORTS};
 use crate::sizing::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH};
-use crate::sizing::record::{BiasTime, Record};
-use crate::sizing::{DeviceSize, Kind, Sizing, SizingError, CAPACITOR_UNIT, MAIN_FINGER, RESISTOR_UNIT};
+use crate::sizing::record::{BiasTime, Load, Record};
+use crate::sizing::{
+    DeviceSize, Kind, Sizing, SizingError, CAPACITOR_UNIT, GENERIC_RESISTOR, MAIN_FINGER, RESISTOR_UNIT,
+};
+use crate::spice::{kit_transistor, microns};
 
 /// The LVS netlist of one cell: one kit device line for every finger, since
 /// ngspice can drop m= and netgen merges the parallel fingers again.
@@ -61,36 +64,64 @@ impl Tile {
     }
 }
 
+/// Each kit resistor costs a two-tone run about as much as four or five transistors, so
+/// a simulated tile holds at most this many.
+pub const MOST_KIT_RESISTORS: usize = 10;
+
+/// Refuses a netlist with more kit resistor instances than MOST_KIT_RESISTORS.
+pub fn check_resistors(text: &str) -> Result<usize, String> {
+    let count = text
+        .lines()
+        .filter(|line| !line.starts_with('*'))
+        .filter(|line| {
+            line.split_whitespace()
+                .any(|word| word.starts_with("sky130_fd_pr__res_"))
+        })
+        .count();
+    if count > MOST_KIT_RESISTORS {
+        return Err(format!(
+            "the simulated tile holds {count} kit resistor instances, more than {MOST_KIT_RESISTORS}"
+        ));
+    }
+    Ok(count)
+}
+
 pub const MIXER_PORTS: [&str; 9] = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IREF", "OUTP", "OUTN"];
+
+/// One side's R_L segments as one generic kit instance of their summed width, terminals
+/// r0, r1 and the substrate. ngspice drops m= on the kit's resistor, and each instance
+/// costs a two-tone run seconds.
+pub fn load_instance(name: &str, load: &Load, terminals: [&str; 3]) -> String {
+    let [from, to, substrate] = terminals;
+    format!(
+        "{name} {from} {to} {substrate} {GENERIC_RESISTOR} w={} l={}",
+        microns(load.shape().width()),
+        microns(load.length)
+    )
+}
 
 /// Lines of one subcircuit body, kit devices only.
 struct Body {
     text: String,
 }
 
-/// A length in um on the 1 nm grid, without trailing zeros.
-fn microns(value: f64) -> String {
-    let text = format!("{:.3}", value);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
-
 impl Body {
-    /// One kit transistor with all its fingers, nf of them in the total width w.
+    /// One kit transistor with all its fingers.
     fn transistor(&mut self, name: &str, kind: Kind, size: DeviceSize, terminals: [&str; 3]) {
         let body = match kind {
             Kind::Nfet => "VSS",
             Kind::Pfet => "VDD",
         };
         let [drain, gate, source] = terminals;
-        writeln!(
-            self.text,
-            "X{name} {drain} {gate} {source} {body} {} w={} l={} nf={}",
+        let line = kit_transistor(
+            &format!("X{name}"),
             kind.model(),
-            microns(size.width * size.fingers as f64),
-            microns(size.length),
-            size.fingers
-        )
-        .unwrap();
+            size.fingers,
+            size.width,
+            size.length,
+            [drain, gate, source, body],
+        );
+        writeln!(self.text, "{line}").unwrap();
     }
 
     /// Unit MiM plates in parallel, the top plate on the first node.
@@ -106,22 +137,25 @@ impl Body {
         }
     }
 
-    /// `parallel` res_xhigh_po segments side by side, each as long as `series` units.
-    fn resistor(&mut self, name: &str, series: u32, parallel: u32, from: &str, to: &str) {
-        for segment in 1..=parallel {
-            let instance = if parallel == 1 {
-                name.to_string()
-            } else {
-                format!("{name}_{segment}")
-            };
-            writeln!(
-                self.text,
-                "X{instance} {from} {to} VSS {} l={}",
-                RESISTOR_UNIT.resistor_model(),
-                microns(RESISTOR_UNIT.length * series as f64)
-            )
-            .unwrap();
-        }
+    /// A gate resistor of `units` unit segments in series, drawn as one segment of their
+    /// summed length.
+    fn gate_resistor(&mut self, name: &str, units: u32, from: &str, to: &str) {
+        writeln!(
+            self.text,
+            "X{name} {from} {to} VSS {} l={}",
+            RESISTOR_UNIT.resistor_model(),
+            microns(RESISTOR_UNIT.length * units as f64)
+        )
+        .unwrap();
+    }
+
+    fn load(&mut self, name: &str, load: &Load, from: &str, to: &str) {
+        writeln!(
+            self.text,
+            "{}",
+            load_instance(&format!("X{name}"), load, [from, to, "VSS"])
+        )
+        .unwrap();
     }
 
     fn section(&mut self, title: &str) {
@@ -170,7 +204,7 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
         ));
     }
     let load = &record.load;
-    if load.series == 0 || load.parallel == 0 || load.capacitor_units == 0 {
+    if load.segments == 0 || !(load.length > 0.0) || load.capacitor_units == 0 {
         return Err("the sizing record's load has no R_L or C_L".into());
     }
     let replica = |width: f64, fingers: u32, name: &str| {
@@ -241,38 +275,36 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
     }
 
     body.section("LOAD");
-    body.resistor("RLP", load.series, load.parallel, "VDD", "OUTP");
-    body.resistor("RLN", load.series, load.parallel, "VDD", "OUTN");
+    body.load("RLP", load, "VDD", "OUTP");
+    body.load("RLN", load, "VDD", "OUTN");
     body.capacitor("CLP", load.capacitor_units, "OUTP", "VSS");
     body.capacitor("CLN", load.capacitor_units, "OUTN", "VSS");
 
     body.section("INPUT COUPLING");
     body.capacitor("CG1", main_gate.coupling_units, "main_gate_p", "RFP");
     body.capacitor("CG2", main_gate.coupling_units, "main_gate_n", "RFN");
-    body.resistor("RG1", main_gate.resistor_units, 1, "main_bias", "main_gate_p");
-    body.resistor("RG2", main_gate.resistor_units, 1, "main_bias", "main_gate_n");
+    body.gate_resistor("RG1", main_gate.resistor_units, "main_bias", "main_gate_p");
+    body.gate_resistor("RG2", main_gate.resistor_units, "main_bias", "main_gate_n");
     if mixer {
         body.capacitor("CG1a", auxiliary_gate.coupling_units, "auxiliary_gate_p", "RFP");
         body.capacitor("CG2a", auxiliary_gate.coupling_units, "auxiliary_gate_n", "RFN");
-        body.resistor(
+        body.gate_resistor(
             "RG1a",
             auxiliary_gate.resistor_units,
-            1,
             "auxiliary_bias",
             "auxiliary_gate_p",
         );
-        body.resistor(
+        body.gate_resistor(
             "RG2a",
             auxiliary_gate.resistor_units,
-            1,
             "auxiliary_bias",
             "auxiliary_gate_n",
         );
     }
     body.capacitor("CLOP", lo_gate.coupling_units, "lo_gate_p", "LOP");
     body.capacitor("CLON", lo_gate.coupling_units, "lo_gate_n", "LON");
-    body.resistor("RLOP", lo_gate.resistor_units, 1, "switch_bias", "lo_gate_p");
-    body.resistor("RLON", lo_gate.resistor_units, 1, "switch_bias", "lo_gate_n");
+    body.gate_resistor("RLOP", lo_gate.resistor_units, "switch_bias", "lo_gate_p");
+    body.gate_resistor("RLON", lo_gate.resistor_units, "switch_bias", "lo_gate_n");
 
     body.section("BIAS NETWORK");
     body.transistor("MB0", Kind::Nfet, sink(SINK_FINGERS), ["IREF", "IREF", "VSS"]);
@@ -327,5 +359,31 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
         ["switch_stack", "main_bias", "VSS"],
     );
     writeln!(body.text, ".ends {}", tile.name()).unwrap();
+    check_resistors(&body.text)?;
     Ok(body.text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn resistor_count_just_past() {
+        let line = "XR1 a b VSS sky130_fd_pr__res_xhigh_po_1p41 l=2\n";
+        let text = |count: usize| {
+            format!(
+                ".subckt t a b VSS\n* one sky130_fd_pr__res_ note\n{}.ends t\n",
+                line.repeat(count)
+            )
+        };
+        assert_eq!(check_resistors(&text(10)), Ok(10));
+        let error = check_resistors(&text(11)).unwrap_err();
+        assert!(error.contains("11 kit resistor instances"), "{error}");
+        let generic = "XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po w=11.46 l=7.2\n";
+        assert!(check_resistors(&format!("{}{generic}", text(10))).is_err());
+        assert_eq!(
+            check_resistors("XM1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"),
+            Ok(0)
+        );
+    }
 }

@@ -149,6 +149,28 @@ pub fn in_parallel<I: Sync, T: Send>(items: &[I], jobs: usize, job: impl Fn(&I) 
         .collect()
 }
 
+// KIT INSTANCES
+
+/// A length in um on the 1 nm grid, without trailing zeros.
+pub fn microns(value: f64) -> String {
+    let text = format!("{value:.3}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// One kit transistor of `fingers` equal fingers, terminals drain, gate, source and body.
+///
+/// The kit scales a device's corner shift and mismatch by factors of the instance's own
+/// w, so a merged device keeps the finger's width with nf=1. m repeats the finger in
+/// ngspice and mult divides the mismatch term as that many fingers would.
+pub fn kit_transistor(name: &str, model: &str, fingers: u32, width: f64, length: f64, terminals: [&str; 4]) -> String {
+    let [drain, gate, source, body] = terminals;
+    format!(
+        "{name} {drain} {gate} {source} {body} {model} w={} l={} nf=1 m={fingers} mult={fingers}",
+        microns(width),
+        microns(length)
+    )
+}
+
 /// The first line of a log that voids the run.
 pub fn failure(log: &str) -> Option<&str> {
     log.split(['\n', '\r']).map(str::trim).find(|line| {
@@ -237,6 +259,25 @@ impl Table {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn transistor_at_its_finger_width() {
+        let line = kit_transistor(
+            "XM1",
+            "sky130_fd_pr__nfet_01v8",
+            20,
+            2.0,
+            0.15,
+            ["A", "g", "VSS", "VSS"],
+        );
+        assert_eq!(
+            line,
+            "XM1 A g VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20"
+        );
+        assert_eq!(microns(1.265), "1.265");
+        assert_eq!(microns(12.0), "12");
+        assert_eq!(microns(5.7300001), "5.73");
+    }
 
     #[test]
     fn table_reads_wrdata() {

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use mirror_sizer::characterise::{self, Finger, GmComparison, Specification, Sweeps};
-use mirror_sizer::sizing::{Kind, CAPACITOR_UNIT, RESISTOR_UNIT};
+use mirror_sizer::sizing::{Kind, CAPACITOR_UNIT, LOAD_LENGTHS, LOAD_WIDTH, RESISTOR_UNIT};
 use mirror_sizer::spice::{Simulator, Table};
 use mirror_sizer::taylor::Coefficients;
 
@@ -421,6 +421,11 @@ fn resistor_by_hand() -> f64 {
     2000.0 * (RESISTOR_UNIT.length - 0.0592) / width + 2.0 * 188.2 / (width + 1.41)
 }
 
+fn load_by_hand(length: f64) -> f64 {
+    let width = LOAD_WIDTH - 0.056;
+    2000.0 * (length - 0.0592) / width + 2.0 * 188.2 / (width + 1.41)
+}
+
 // The MiM card gives 2 fF/um2 over a plate grown by 0.15 um each way.
 fn capacitor_by_hand() -> f64 {
     2e-15 * (CAPACITOR_UNIT.width + 0.15) * (CAPACITOR_UNIT.length + 0.15)
@@ -437,6 +442,9 @@ fn typical_corner_against_hand_figures() {
         "{} Ohm",
         run.resistance
     );
+    for (length, value) in LOAD_LENGTHS.iter().zip(run.load) {
+        assert!(close(value, load_by_hand(*length), 0.01), "{length} um: {value} Ohm");
+    }
     assert!(
         close(run.capacitance, capacitor_by_hand(), 1e-3),
         "{} F",

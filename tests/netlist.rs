@@ -126,7 +126,38 @@ fn mixer_has_its_ports_and_kit_devices_only() {
         assert!(element[0].starts_with('X'), "not a kit instance: {element:?}");
         let model = element.iter().find(|word| word.starts_with("sky130_fd_pr__"));
         assert!(model.is_some(), "no kit device: {element:?}");
-        assert!(!element.iter().any(|word| word.starts_with("m=")), "{element:?}");
+        // m= only on the kit's transistors, which ngspice repeats exactly
+        let transistor = model.is_some_and(|model| model.contains("fet_01v8"));
+        let multiplied = element.iter().any(|word| word.starts_with("m="));
+        assert!(transistor || !multiplied, "{element:?}");
+    }
+}
+
+#[test]
+fn transistors_at_their_finger_width() {
+    let text = tile(Tile::Mixer);
+    for element in elements(&text).iter().filter(|element| element[5].contains("fet_01v8")) {
+        let value = |key: &str| {
+            element
+                .iter()
+                .find_map(|word| word.strip_prefix(&format!("{key}=")))
+                .unwrap_or_else(|| panic!("no {key} in {element:?}"))
+        };
+        assert_eq!(value("nf"), "1", "{element:?}");
+        assert_eq!(value("m"), value("mult"), "{element:?}");
+        let width: f64 = value("w").parse().unwrap();
+        assert!(width <= 4.0, "{element:?} is wider than a finger");
+    }
+}
+
+#[test]
+fn kit_resistors_within_the_limit() {
+    let record = Record::read(std::path::Path::new("tests/cases/sizing.toml")).unwrap();
+    for kind in [Tile::Mixer, Tile::Conventional] {
+        let text = netlist::tile(&record, kind).unwrap();
+        let count = netlist::check_resistors(&text).unwrap();
+        assert_eq!(count, if kind == Tile::Mixer { 8 } else { 6 }, "{}", kind.name());
+        assert!(count <= netlist::MOST_KIT_RESISTORS);
     }
 }
 
@@ -134,17 +165,17 @@ fn mixer_has_its_ports_and_kit_devices_only() {
 fn mixer_devices_follow_the_record() {
     let text = tile(Tile::Mixer);
     for line in [
-        "XM1 A main_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20",
-        "XM2a D auxiliary_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10",
-        "XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16",
-        "XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2",
-        "XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6",
+        "XM1 A main_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20",
+        "XM2a D auxiliary_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=10 mult=10",
+        "XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16",
+        "XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2",
+        "XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6",
         "XCN1_1 C A sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        "XRLP_7 VDD OUTP VSS sky130_fd_pr__res_xhigh_po_1p41 l=6",
+        "XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po w=11.46 l=7.265",
         "XCLN_17 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "XRG1a auxiliary_bias auxiliary_gate_p VSS sky130_fd_pr__res_xhigh_po_1p41 l=26",
-        "XMR1 main_bias main_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.07 l=0.15 nf=1",
-        "XMRS switch_bias switch_bias switch_stack VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1",
+        "XMR1 main_bias main_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.07 l=0.15 nf=1 m=1 mult=1",
+        "XMRS switch_bias switch_bias switch_stack VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 m=1 mult=1",
     ] {
         assert!(text.lines().any(|candidate| candidate == line), "no line {line}");
     }
@@ -154,7 +185,7 @@ fn mixer_devices_follow_the_record() {
             .filter(|element| element[0].starts_with(prefix))
             .count()
     };
-    assert_eq!(count("XRLP_"), 7);
+    assert_eq!(count("XRLP"), 1);
     assert_eq!(count("XCLP_"), 17);
     assert_eq!(count("XCG1_"), 6);
     assert_eq!(count("XCLOP_"), 3);
@@ -181,7 +212,7 @@ fn conventional_tile_leaves_out_the_auxiliary_path() {
         assert!(!names.contains(&gone), "{gone} is in the conventional tile");
     }
     for kept in [
-        "XM1", "XM2", "XM3", "XM6", "XRLP_1", "XCLN_17", "XMR1", "XMRS", "XMRX", "XRLOP",
+        "XM1", "XM2", "XM3", "XM6", "XRLP", "XCLN_17", "XMR1", "XMRS", "XMRX", "XRLOP",
     ] {
         assert!(names.contains(&kept), "{kept} is missing");
     }
@@ -196,7 +227,7 @@ fn garbled_or_missing_record_field_writes_no_tile() {
     let text = std::fs::read_to_string("tests/cases/sizing.toml").unwrap();
     let missing = text.replace("cn_units = 1\n", "");
     assert!(Record::parse(&missing).unwrap_err().contains("cn_units"));
-    let garbled = text.replace("rl_series = 3", "rl_series = \"three\"");
+    let garbled = text.replace("rl_segments = 2", "rl_segments = \"two\"");
     assert!(Record::parse(&garbled).is_err());
 
     let mut record = Record::parse(&text).unwrap();

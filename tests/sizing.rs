@@ -79,6 +79,12 @@ fn size_within(limits: &Path, name: &str, sweeps: &Path, extra: &[&str]) -> (boo
     (success, stderr, output)
 }
 
+/// The sizer's own point on the shared fits, sized once for every test that reads it.
+fn default_point() -> &'static (bool, String, PathBuf) {
+    static POINT: OnceLock<(bool, String, PathBuf)> = OnceLock::new();
+    POINT.get_or_init(|| size("default", &fixture().1, &[]))
+}
+
 fn refused(name: &str, sweeps: &Path, extra: &[&str], says: &str) {
     let (success, stderr, output) = size(name, sweeps, extra);
     assert!(!success, "{extra:?} was accepted");
@@ -90,8 +96,7 @@ fn refused(name: &str, sweeps: &Path, extra: &[&str], says: &str) {
 
 #[test]
 fn sizes_the_tile_from_the_fits() {
-    let (_, sweeps) = fixture();
-    let (success, stderr, output) = size("default", sweeps, &[]);
+    let (success, stderr, output) = default_point().clone();
     assert!(success, "{stderr}");
     let record = Record::read(&output).unwrap();
     let point = &record.point;
@@ -260,8 +265,8 @@ fn replica_one_step_too_small_refused() {
 
 #[test]
 fn recorded_bias_against_ngspice() {
-    let (limits, sweeps) = fixture();
-    let (success, stderr, output) = size("bias", sweeps, &[]);
+    let (limits, _) = fixture();
+    let (success, stderr, output) = default_point().clone();
     assert!(success, "{stderr}");
     let folder = output.parent().unwrap().join("run");
     let arguments = |record: &Path| {
@@ -433,10 +438,11 @@ fn garbled_record_refused_by_the_views() {
         ),
         ("name = \"M5a\"", "name = \"M7a\"", "the record needs one device M5a"),
         (
-            "rl_series = 3",
-            "rl_series = 0",
-            "load: rl_series is not a positive whole number",
+            "rl_segments = 2",
+            "rl_segments = 0",
+            "load: rl_segments is not a positive whole number",
         ),
+        ("rl_sigma = ", "rl_sigma = -", "load: rl_sigma = -"),
         ("[load]", "[loads]", "no [load] table"),
         ("[miller]", "[millers]", "no [miller] table"),
         (

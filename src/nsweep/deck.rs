@@ -5,7 +5,7 @@ use super::{Form, Stage};
 use crate::characterise::Specification;
 use crate::sizing::record::Record;
 use crate::sizing::{DeviceSize, Kind, CAPACITOR_UNIT};
-use crate::spice::SEED;
+use crate::spice::{kit_transistor, microns, SEED};
 
 // TRANSIENT
 // One LO period is 416.67 ps. The step is T_LO/16 and the record runs from 100 ns to 600 ns,
@@ -126,27 +126,21 @@ impl Circuit {
     }
 }
 
-/// A length in um on the 1 nm grid, without trailing zeros.
-fn microns(value: f64) -> String {
-    let text = format!("{value:.3}");
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
-
 fn transistor(text: &mut String, name: &str, kind: Kind, size: DeviceSize, terminals: [&str; 3]) {
     let body = match kind {
         Kind::Nfet => "VSS",
         Kind::Pfet => "VDD",
     };
     let [drain, gate, source] = terminals;
-    writeln!(
-        text,
-        "X{name} {drain} {gate} {source} {body} {} w={} l={} nf={}",
+    let line = kit_transistor(
+        &format!("X{name}"),
         kind.model(),
-        microns(size.width * size.fingers as f64),
-        microns(size.length),
-        size.fingers
-    )
-    .unwrap();
+        size.fingers,
+        size.width,
+        size.length,
+        [drain, gate, source, body],
+    );
+    writeln!(text, "{line}").unwrap();
 }
 
 /// A gate at bias plus both tones, or minus them, from series sin sources.
@@ -363,11 +357,11 @@ mod tests {
         let text = written(Stage::Tile, Form::LoOn, 13);
         assert_eq!(
             line(&text, "XM3a "),
-            Some("XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=13")
+            Some("XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=13 mult=13")
         );
         assert_eq!(
             line(&text, "XM4a "),
-            Some("XM4a B C VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=13")
+            Some("XM4a B C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=13 mult=13")
         );
         assert_eq!(line(&text, "vlop "), Some("vlop lo_p 0 sin(1.1707 0.6 2.4e9)"));
         assert_eq!(line(&text, "vlon "), Some("vlon lo_n 0 sin(1.1707 -0.6 2.4e9)"));
@@ -387,11 +381,11 @@ mod tests {
         assert!(line(&text, "XCN2_1 D B sky130_fd_pr__cap_mim_m3_1").is_some());
         assert_eq!(
             line(&text, "XM3 "),
-            Some("XM3 OUTP lo_p A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6")
+            Some("XM3 OUTP lo_p A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6")
         );
         assert_eq!(
             line(&text, "XM6 "),
-            Some("XM6 OUTN lo_p B VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6")
+            Some("XM6 OUTN lo_p B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6")
         );
     }
 
@@ -427,7 +421,7 @@ mod tests {
         assert!(line(&text, "XM5a ").is_none());
         assert_eq!(
             line(&text, "XM6a "),
-            Some("XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2")
+            Some("XM6a C C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2")
         );
         assert_eq!(
             text.lines()
@@ -437,7 +431,7 @@ mod tests {
         );
         assert_eq!(
             line(&text, "XM3a "),
-            Some("XM3a A C VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8")
+            Some("XM3a A C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8")
         );
         assert!(line(&text, "XM2a ")
             .unwrap()
@@ -470,12 +464,5 @@ mod tests {
         assert!(text.contains("sin(0 5e-3 1e8)"));
         assert!(text.contains("sin(0 5e-3 1.04e8)"));
         assert!(text.contains("2 * pi * 4e6 * t"));
-    }
-
-    #[test]
-    fn lengths_on_the_grid() {
-        assert_eq!(microns(0.42 * 3.0), "1.26");
-        assert_eq!(microns(16.0), "16");
-        assert_eq!(microns(0.15), "0.15");
     }
 }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use super::network::Complex;
 use crate::characterise::Corner;
-use crate::spice::{in_parallel, Simulator, Table, SEED};
+use crate::spice::{in_parallel, kit_transistor, Simulator, Table, SEED};
 
 // TONES AND LO
 pub const RADIO_TONES: [f64; 2] = [2.404e9, 2.410e9];
@@ -31,12 +31,13 @@ pub struct Device {
 
 impl Device {
     fn instance(&self, name: &str, drain: &str, gate: &str, source: &str, body: &str) -> String {
-        format!(
-            "{name} {drain} {gate} {source} {body} {} w={} l={} nf={}",
+        kit_transistor(
+            name,
             self.model,
-            self.width * self.fingers as f64,
+            self.fingers,
+            self.width,
             self.length,
-            self.fingers
+            [drain, gate, source, body],
         )
     }
 
@@ -253,7 +254,7 @@ impl Section {
     }
 }
 
-/// Every copy of one run: the low-offset copy at the first state, the tile and the
+/// Every copy of one M3a count: the low-offset copy at the first state, the tile and the
 /// summed-drain stage with the quad at every state, the first with the LO at DC.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Readings {
@@ -293,16 +294,53 @@ pub fn lo_offsets() -> Vec<f64> {
 
 const COPIES: [&str; 3] = ["low", "tile", "summed"];
 
-/// One run at one M3a finger count. Each state of the LO takes the operating point,
-/// holds a probe of every device at its own node voltages for a 5 by 5 grid, and runs
-/// AC at both tones.
-pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
+/// The AC kernels of each LO state, as the vector's name and the node it reads.
+const RADIO_KERNELS: [(&str, &str); 4] = [
+    ("tile_a", "tile_a"),
+    ("tile_c", "tile_d"),
+    ("summed_a", "summed_a"),
+    ("summed_c", "summed_c"),
+];
+
+/// The nodes of one copy whose operating point holds the probes, as node A and the gate of M3a.
+fn held_nodes(copy: &str) -> (&'static str, &'static str) {
+    match copy {
+        "low" => ("low_a", "low_d"),
+        "summed" => ("summed_a", "summed_c"),
+        _ => ("tile_a", "tile_d"),
+    }
+}
+
+/// The mark on every node, instance, source, vector and table name of one M3a count.
+fn prefix(fingers: u32) -> String {
+    format!("m3a_{fingers}_")
+}
+
+/// The probed devices of one copy, in the order of its probe table.
+fn probed(copy: &str, mirror_fingers: u32) -> Vec<&'static str> {
+    let mut devices = vec!["main", "auxiliary", "diode"];
+    if mirror_fingers > 0 {
+        devices.push("mirror");
+    }
+    if copy != "low" {
+        devices.push("quad");
+    }
+    devices
+}
+
+/// One run of every M3a finger count in `counts` at one corner. Each count is a circuit
+/// of its own names on the shared supply, biases, RF, LO and grid steps. Each state of
+/// the LO takes the operating point, holds a probe of every device at its own node
+/// voltages for a 5 by 5 grid, and runs AC at both tones.
+pub fn deck(stage: &Stage, counts: &[u32]) -> String {
     let mut text = String::new();
     let corner = &stage.corner;
+    let names: Vec<String> = counts.iter().map(u32::to_string).collect();
     writeln!(
         text,
-        "Cancellation terms at {}, M3a {mirror_fingers} fingers",
-        corner.name
+        "Cancellation terms at {}, M3a {} fingers",
+        corner.name,
+        names.join(", ")
     )
     .unwrap();
     writeln!(text, ".lib \"{}\" {}", stage.library, corner.process).unwrap();
@@ -316,8 +354,6 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
     writeln!(text, "Vout out 0 {}", stage.quad_drain).unwrap();
     writeln!(text, "Vlop lo_p 0 {}", stage.lo_bias).unwrap();
     writeln!(text, "Vlon lo_n 0 {}", stage.lo_bias).unwrap();
-    writeln!(text, "Vheld low_a 0 {}", stage.node_a).unwrap();
-    writeln!(text, "Vheldb low_b 0 {}", stage.node_a).unwrap();
     writeln!(text, "Vrf rfp 0 dc 0 ac 1").unwrap();
     writeln!(text, "Erf rfn 0 rfp 0 -1").unwrap();
     writeln!(text, "Emp main_p main_bias rfp 0 1").unwrap();
@@ -325,10 +361,30 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
     writeln!(text, "Eap auxiliary_p auxiliary_bias rfp 0 1").unwrap();
     writeln!(text, "Ean auxiliary_n auxiliary_bias rfn 0 1").unwrap();
 
+    writeln!(text, "\n* GRID STEPS").unwrap();
+    writeln!(text, "Vstep_gate step_gate 0 0").unwrap();
+    writeln!(text, "Vstep_drain step_drain 0 0").unwrap();
+
+    for &fingers in counts {
+        circuit(&mut text, stage, fingers);
+    }
+    control(&mut text, stage, counts);
+    writeln!(text, ".endc\n.end").unwrap();
+    text
+}
+
+/// The three copies and the probes of one M3a finger count.
+fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
+    let count = prefix(mirror_fingers);
     let mirror = stage.mirror.with(mirror_fingers);
+    writeln!(text, "\n* M3A {mirror_fingers} FINGERS").unwrap();
+    writeln!(text, "V{count}held_a {count}low_a 0 {}", stage.node_a).unwrap();
+    writeln!(text, "V{count}held_b {count}low_b 0 {}", stage.node_a).unwrap();
+
     for copy in COPIES {
-        writeln!(text, "\n* {} COPY", copy.to_uppercase()).unwrap();
-        let node = |name: &str| format!("{copy}_{name}");
+        writeln!(text, "\n* M3A {mirror_fingers} FINGERS, {} COPY", copy.to_uppercase()).unwrap();
+        let copy_name = format!("{count}{copy}");
+        let node = |name: &str| format!("{copy_name}_{name}");
         let (d, b_gate) = if copy == "summed" {
             (node("c"), node("c"))
         } else {
@@ -337,19 +393,19 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
         let lines = [
             stage
                 .main
-                .instance(&format!("X{copy}_m1"), &node("a"), "main_p", "0", "0"),
+                .instance(&format!("X{copy_name}_m1"), &node("a"), "main_p", "0", "0"),
             stage
                 .main
-                .instance(&format!("X{copy}_m2"), &node("b"), "main_n", "0", "0"),
+                .instance(&format!("X{copy_name}_m2"), &node("b"), "main_n", "0", "0"),
             stage
                 .auxiliary
-                .instance(&format!("X{copy}_m1a"), &node("c"), "auxiliary_p", "0", "0"),
+                .instance(&format!("X{copy_name}_m1a"), &node("c"), "auxiliary_p", "0", "0"),
             stage
                 .auxiliary
-                .instance(&format!("X{copy}_m2a"), &d, "auxiliary_n", "0", "0"),
+                .instance(&format!("X{copy_name}_m2a"), &d, "auxiliary_n", "0", "0"),
             stage
                 .diode
-                .instance(&format!("X{copy}_m6a"), &node("c"), &node("c"), "vdd", "vdd"),
+                .instance(&format!("X{copy_name}_m6a"), &node("c"), &node("c"), "vdd", "vdd"),
         ];
         for line in lines {
             writeln!(text, "{line}").unwrap();
@@ -358,7 +414,7 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             writeln!(
                 text,
                 "{}",
-                stage.diode.instance(&format!("X{copy}_m5a"), &d, &d, "vdd", "vdd")
+                stage.diode.instance(&format!("X{copy_name}_m5a"), &d, &d, "vdd", "vdd")
             )
             .unwrap();
         }
@@ -366,13 +422,13 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             writeln!(
                 text,
                 "{}",
-                mirror.instance(&format!("X{copy}_m3a"), &node("a"), &d, "vdd", "vdd")
+                mirror.instance(&format!("X{copy_name}_m3a"), &node("a"), &d, "vdd", "vdd")
             )
             .unwrap();
             writeln!(
                 text,
                 "{}",
-                mirror.instance(&format!("X{copy}_m4a"), &node("b"), &b_gate, "vdd", "vdd")
+                mirror.instance(&format!("X{copy_name}_m4a"), &node("b"), &b_gate, "vdd", "vdd")
             )
             .unwrap();
         }
@@ -380,14 +436,14 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             for unit in 1..=stage.miller_units {
                 writeln!(
                     text,
-                    "X{copy}_cn1_{unit} {} {} sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                    "X{copy_name}_cn1_{unit} {} {} sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
                     node("c"),
                     node("a")
                 )
                 .unwrap();
                 writeln!(
                     text,
-                    "X{copy}_cn2_{unit} {} {} sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                    "X{copy_name}_cn2_{unit} {} {} sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
                     node("d"),
                     node("b")
                 )
@@ -406,7 +462,7 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
                     "{}",
                     stage
                         .switch
-                        .instance(&format!("X{copy}_{name}"), drain, gate, &source, "0")
+                        .instance(&format!("X{copy_name}_{name}"), drain, gate, &source, "0")
                 )
                 .unwrap();
             }
@@ -415,9 +471,7 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
 
     // Each probe's gate and drain sit on bias sources that the control block moves to
     // the copy's node voltages, plus the two common grid steps.
-    writeln!(text, "\n* PROBES").unwrap();
-    writeln!(text, "Vstep_gate step_gate 0 0").unwrap();
-    writeln!(text, "Vstep_drain step_drain 0 0").unwrap();
+    writeln!(text, "\n* M3A {mirror_fingers} FINGERS, PROBES").unwrap();
     for copy in COPIES {
         let mut probes = vec![
             ("main", stage.main, false),
@@ -428,7 +482,7 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             probes.push(("mirror", mirror, true));
         }
         for (device, size, pfet) in probes {
-            let name = format!("{copy}_{device}");
+            let name = format!("{count}{copy}_{device}");
             writeln!(text, "Vg_{name} g0_{name} 0 0").unwrap();
             writeln!(text, "Vd_{name} d0_{name} 0 0").unwrap();
             writeln!(text, "Eg_{name} g_{name} g0_{name} step_gate 0 1").unwrap();
@@ -449,7 +503,7 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             .unwrap();
         }
         if copy != "low" {
-            let name = format!("{copy}_quad");
+            let name = format!("{count}{copy}_quad");
             writeln!(text, "Vs_{name} s0_{name} 0 0").unwrap();
             writeln!(text, "Es_{name} s1_{name} s0_{name} step_drain 0 1").unwrap();
             writeln!(text, "Vi_{name} s_{name} s1_{name} 0").unwrap();
@@ -471,95 +525,127 @@ pub fn deck(stage: &Stage, mirror_fingers: u32) -> String {
             .unwrap();
         }
     }
+}
 
+/// The control block, each analysis once for every count, each count's tables under its prefix.
+fn control(text: &mut String, stage: &Stage, counts: &[u32]) {
     writeln!(text, "\n.control").unwrap();
     writeln!(text, "set wr_singlescale\nset wr_vecnames\nset numdgt=15").unwrap();
+
+    // Save only the vectors that the tables read. The lets and wrdata slow down with the
+    // size of each plot, and in a deck of five counts that saved every node they took
+    // several times as long as the analyses.
+    for &fingers in counts {
+        writeln!(text, "save {}", saved(fingers).join(" ")).unwrap();
+    }
     let limit = GRID as f64 * PROBE_STEP;
     for (state, offset) in lo_offsets().iter().enumerate() {
         writeln!(text, "\n* LO STATE {state}").unwrap();
         writeln!(text, "alter vlop dc = {}", stage.lo_bias + offset).unwrap();
         writeln!(text, "alter vlon dc = {}", stage.lo_bias - offset).unwrap();
         writeln!(text, "op").unwrap();
-        for copy in COPIES {
-            let (a, c) = if copy == "low" {
-                ("low_a".to_string(), "low_d".to_string())
-            } else if copy == "summed" {
-                ("summed_a".to_string(), "summed_c".to_string())
-            } else {
-                ("tile_a".to_string(), "tile_d".to_string())
-            };
-            writeln!(text, "let {copy}_a0 = v({a})").unwrap();
-            writeln!(text, "let {copy}_c0 = v({c})").unwrap();
-            let mut probes = vec![
-                ("main", "main_bias".to_string(), format!("{copy}_a0")),
-                ("auxiliary", "auxiliary_bias".to_string(), format!("{copy}_c0")),
-                ("diode", format!("{copy}_c0"), format!("{copy}_c0")),
-            ];
-            if mirror_fingers > 0 {
-                probes.push(("mirror", format!("{copy}_c0"), format!("{copy}_a0")));
-            }
-            for (device, gate, drain) in probes {
-                let name = format!("{copy}_{device}");
-                let gate = if gate == "main_bias" {
-                    stage.main_vgs.to_string()
-                } else if gate == "auxiliary_bias" {
-                    stage.auxiliary_vgs.to_string()
-                } else {
-                    format!("$&{gate}")
-                };
-                writeln!(text, "alter vg_{name} dc = {gate}").unwrap();
-                writeln!(text, "alter vd_{name} dc = $&{drain}").unwrap();
-            }
-            if copy != "low" {
-                writeln!(text, "alter vs_{copy}_quad dc = $&{copy}_a0").unwrap();
-            }
+        for &fingers in counts {
+            hold_probes(text, stage, fingers);
         }
         writeln!(
             text,
             "dc vstep_gate -{limit} {limit} {PROBE_STEP} vstep_drain -{limit} {limit} {PROBE_STEP}"
         )
         .unwrap();
-        let mut currents = Vec::new();
-        for copy in COPIES {
-            let mut devices = vec!["main", "auxiliary", "diode"];
-            if mirror_fingers > 0 {
-                devices.push("mirror");
+        for &fingers in counts {
+            let count = prefix(fingers);
+            let mut currents = Vec::new();
+            for copy in COPIES {
+                for device in probed(copy, fingers) {
+                    writeln!(text, "let p_{count}{copy}_{device} = i(vi_{count}{copy}_{device})").unwrap();
+                    currents.push(format!("p_{count}{copy}_{device}"));
+                }
             }
-            if copy != "low" {
-                devices.push("quad");
-            }
-            for device in devices {
-                writeln!(text, "let p_{copy}_{device} = i(vi_{copy}_{device})").unwrap();
-                currents.push(format!("p_{copy}_{device}"));
-            }
+            writeln!(text, "wrdata {count}probes_{state}.dat {}", currents.join(" ")).unwrap();
         }
-        writeln!(text, "wrdata probes_{state}.dat {}", currents.join(" ")).unwrap();
 
         // One AC run a tone, since a two-point sweep may drop its last point.
         for (tone, frequency) in RADIO_TONES.iter().enumerate() {
             writeln!(text, "ac lin 1 {frequency:e} {frequency:e}").unwrap();
-            let mut kernels = Vec::new();
-            for (name, node) in [
-                ("tile_a", "tile_a"),
-                ("tile_c", "tile_d"),
-                ("summed_a", "summed_a"),
-                ("summed_c", "summed_c"),
-            ] {
-                writeln!(text, "let {name}_re = real(v({node}))\nlet {name}_im = imag(v({node}))").unwrap();
-                kernels.push(format!("{name}_re {name}_im"));
+            for &fingers in counts {
+                let count = prefix(fingers);
+                let mut kernels = Vec::new();
+                for (name, node) in RADIO_KERNELS {
+                    let name = format!("{count}{name}");
+                    writeln!(
+                        text,
+                        "let {name}_re = real(v({count}{node}))\nlet {name}_im = imag(v({count}{node}))"
+                    )
+                    .unwrap();
+                    kernels.push(format!("{name}_re {name}_im"));
+                }
+                writeln!(text, "wrdata {count}radio_{state}_{tone}.dat {}", kernels.join(" ")).unwrap();
             }
-            writeln!(text, "wrdata radio_{state}_{tone}.dat {}", kernels.join(" ")).unwrap();
         }
         if state == 0 {
             for (tone, frequency) in LOW_TONES.iter().enumerate() {
                 writeln!(text, "ac lin 1 {frequency:e} {frequency:e}").unwrap();
-                writeln!(text, "let low_c_re = real(v(low_d))\nlet low_c_im = imag(v(low_d))").unwrap();
-                writeln!(text, "wrdata low_{tone}.dat low_c_re low_c_im").unwrap();
+                for &fingers in counts {
+                    let count = prefix(fingers);
+                    writeln!(
+                        text,
+                        "let {count}low_c_re = real(v({count}low_d))\nlet {count}low_c_im = imag(v({count}low_d))"
+                    )
+                    .unwrap();
+                    writeln!(text, "wrdata {count}low_{tone}.dat {count}low_c_re {count}low_c_im").unwrap();
+                }
             }
         }
     }
-    writeln!(text, ".endc\n.end").unwrap();
-    text
+}
+
+/// The node voltages and probe currents of one count that the control block reads.
+fn saved(mirror_fingers: u32) -> Vec<String> {
+    let count = prefix(mirror_fingers);
+    let mut nodes: Vec<&str> = COPIES
+        .iter()
+        .flat_map(|copy| {
+            let (a, c) = held_nodes(copy);
+            [a, c]
+        })
+        .chain(RADIO_KERNELS.iter().map(|(_, node)| *node))
+        .chain(["low_d"])
+        .collect();
+    nodes.sort();
+    nodes.dedup();
+    let mut vectors: Vec<String> = nodes.iter().map(|node| format!("v({count}{node})")).collect();
+    for copy in COPIES {
+        for device in probed(copy, mirror_fingers) {
+            vectors.push(format!("i(vi_{count}{copy}_{device})"));
+        }
+    }
+    vectors
+}
+
+/// Reads one count's node voltages at the operating point and moves its probes there.
+fn hold_probes(text: &mut String, stage: &Stage, mirror_fingers: u32) {
+    let count = prefix(mirror_fingers);
+    for copy in COPIES {
+        let (a, c) = held_nodes(copy);
+        let copy_name = format!("{count}{copy}");
+        writeln!(text, "let {copy_name}_a0 = v({count}{a})").unwrap();
+        writeln!(text, "let {copy_name}_c0 = v({count}{c})").unwrap();
+        let mut probes = vec![
+            ("main", stage.main_vgs.to_string(), format!("{copy_name}_a0")),
+            ("auxiliary", stage.auxiliary_vgs.to_string(), format!("{copy_name}_c0")),
+            ("diode", format!("$&{copy_name}_c0"), format!("{copy_name}_c0")),
+        ];
+        if mirror_fingers > 0 {
+            probes.push(("mirror", format!("$&{copy_name}_c0"), format!("{copy_name}_a0")));
+        }
+        for (device, gate, drain) in probes {
+            writeln!(text, "alter vg_{copy_name}_{device} dc = {gate}").unwrap();
+            writeln!(text, "alter vd_{copy_name}_{device} dc = $&{drain}").unwrap();
+        }
+        if copy != "low" {
+            writeln!(text, "alter vs_{copy_name}_quad dc = $&{copy_name}_a0").unwrap();
+        }
+    }
 }
 
 // READ
@@ -588,16 +674,28 @@ fn quad_terms(currents: &[f64], step: f64) -> Result<(f64, f64), String> {
     Ok((c[1], c[2]))
 }
 
+/// The readings of one M3a finger count from the tables of a run that held it.
 pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
+    let count = prefix(mirror_fingers);
+    if !folder.join(format!("{count}probes_0.dat")).is_file() {
+        return Err(format!(
+            "M3a {mirror_fingers} fingers: the run in {} holds no tables of this count",
+            folder.display()
+        ));
+    }
+    read_count(folder, mirror_fingers, &count).map_err(|error| format!("M3a {mirror_fingers} fingers: {error}"))
+}
+
+fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Readings, String> {
     let mut tile = Vec::new();
     let mut summed = Vec::new();
     let mut low = None;
     for state in 0..=LO_PHASES {
-        let probes = Table::read(&folder.join(format!("probes_{state}.dat"))).map_err(|error| error.0)?;
-        let radio = tones(folder, &format!("radio_{state}"))?;
-        let terms = |copy: &str, device: &str| -> Result<Terms, String> {
-            Terms::fit(&probes.column(&format!("p_{copy}_{device}"))?, PROBE_STEP)
-        };
+        let probes = Table::read(&folder.join(format!("{count}probes_{state}.dat"))).map_err(|error| error.0)?;
+        let radio = tones(folder, &format!("{count}radio_{state}"))?;
+        let column = |copy: &str, device: &str| probes.column(&format!("p_{count}{copy}_{device}"));
+        let terms =
+            |copy: &str, device: &str| -> Result<Terms, String> { Terms::fit(&column(copy, device)?, PROBE_STEP) };
         let build = |copy: &str, a: [Complex; 2], c: [Complex; 2]| -> Result<Section, String> {
             let mirror = if mirror_fingers > 0 {
                 terms(copy, "mirror")?
@@ -607,7 +705,7 @@ pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
             let quad = if copy == "low" {
                 None
             } else {
-                Some(quad_terms(&probes.column(&format!("p_{copy}_quad"))?, PROBE_STEP)?)
+                Some(quad_terms(&column(copy, "quad")?, PROBE_STEP)?)
             };
             // Each probe's ammeter sits between the device's node and its holding source, so
             // it reads the current that the device sends into the node.
@@ -621,16 +719,13 @@ pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
                 c,
             })
         };
-        tile.push(build("tile", kernel(&radio, "tile_a")?, kernel(&radio, "tile_c")?)?);
-        summed.push(build(
-            "summed",
-            kernel(&radio, "summed_a")?,
-            kernel(&radio, "summed_c")?,
-        )?);
+        let radio_kernel = |name: &str| kernel(&radio, &format!("{count}{name}"));
+        tile.push(build("tile", radio_kernel("tile_a")?, radio_kernel("tile_c")?)?);
+        summed.push(build("summed", radio_kernel("summed_a")?, radio_kernel("summed_c")?)?);
         if state == 0 {
-            let table = tones(folder, "low")?;
+            let table = tones(folder, &format!("{count}low"))?;
             let zero = [Complex::real(0.0); 2];
-            low = Some(build("low", zero, kernel(&table, "low_c")?)?);
+            low = Some(build("low", zero, kernel(&table, &format!("{count}low_c"))?)?);
         }
     }
     Ok(Readings {
@@ -698,25 +793,44 @@ pub fn predict(
         .collect();
     let mut found: Vec<[Option<f64>; 5]> = vec![[None; 5]; stages.len()];
     let mut given_up: Vec<[bool; 5]> = vec![[false; 5]; stages.len()];
-    for _ in 0..SEARCH_ROUNDS {
-        let items: Vec<(usize, u32)> = wanted
+    for round in 1..=SEARCH_ROUNDS {
+        // One deck a corner
+        let batches: Vec<(usize, Vec<u32>)> = wanted
             .iter()
             .enumerate()
-            .flat_map(|(index, list)| list.iter().map(move |&fingers| (index, fingers)))
-            .filter(|(index, fingers)| !runs[*index].iter().any(|run| run.0 == *fingers))
+            .map(|(index, list)| {
+                let fresh: Vec<u32> = list
+                    .iter()
+                    .copied()
+                    .filter(|fingers| !runs[index].iter().any(|run| run.0 == *fingers))
+                    .collect();
+                (index, fresh)
+            })
+            .filter(|(_, counts)| !counts.is_empty())
             .collect();
-        let results = in_parallel(&items, jobs, |&(index, fingers)| {
-            let stage = &stages[index];
-            let run_folder = folder.join(&stage.corner.name).join(format!("m3a_{fingers}"));
-            let outputs = ["low_1.dat", "probes_0.dat", "radio_0_1.dat"];
+        let results = in_parallel(&batches, jobs, |(index, counts)| {
+            let stage = &stages[*index];
+            let run_folder = folder.join(&stage.corner.name).join(format!("round_{round}"));
+            let outputs: Vec<String> = counts
+                .iter()
+                .flat_map(|&fingers| {
+                    ["low_1.dat", "probes_0.dat", "radio_0_1.dat"].map(|table| format!("{}{table}", prefix(fingers)))
+                })
+                .collect();
+            let outputs: Vec<&str> = outputs.iter().map(String::as_str).collect();
             simulator
-                .run(&run_folder, &deck(stage, fingers), &outputs)
+                .run(&run_folder, &deck(stage, counts), &outputs)
                 .map_err(|error| error.0)
-                .and_then(|_| read(&run_folder, fingers))
+                .and_then(|_| {
+                    counts
+                        .iter()
+                        .map(|&fingers| Ok((fingers, read(&run_folder, fingers)?)))
+                        .collect::<Result<Vec<_>, String>>()
+                })
                 .map_err(|error| format!("cancellation run {}: {error}", run_folder.display()))
         });
-        for ((index, fingers), result) in items.iter().zip(results) {
-            runs[*index].push((*fingers, result?));
+        for ((index, _), result) in batches.iter().zip(results) {
+            runs[*index].extend(result?);
         }
         for (index, list) in wanted.iter_mut().enumerate() {
             list.clear();
@@ -772,7 +886,13 @@ pub fn predict(
 
 #[cfg(test)]
 mod tests {
+    use std::path::PathBuf;
+
     use super::*;
+    use crate::characterise::{Finger, Specification};
+    use crate::sizing::{AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
+
+    const AGREEMENT: f64 = 1e-6;
 
     fn grid(function: impl Fn(f64, f64) -> f64) -> Vec<f64> {
         let mut values = Vec::new();
@@ -855,5 +975,306 @@ mod tests {
     fn search_refuses_a_flat_or_runaway_reading() {
         assert!(next(&[(16, 0.2), (20, 0.2)]).is_err());
         assert!(next(&[(16, 0.2), (17, 0.1999999)]).is_err());
+    }
+
+    // DECK AND TABLES
+
+    fn device(finger: &Finger, fingers: u32) -> Device {
+        Device {
+            model: finger.kind.model(),
+            fingers,
+            width: finger.width,
+            length: finger.length,
+        }
+    }
+
+    /// The transconductor at tt near the committed record's sizes.
+    fn stage(corner: Corner, library: &str) -> Stage {
+        Stage {
+            corner,
+            library: library.to_string(),
+            main: device(&MAIN_FINGER, 20),
+            auxiliary: device(&AUXILIARY_FINGER, 10),
+            diode: device(&MIRROR_FINGER, 2),
+            mirror: device(&MIRROR_FINGER, 16),
+            switch: device(&MAIN_FINGER, 6),
+            main_vgs: 0.861,
+            auxiliary_vgs: 0.6799,
+            lo_bias: 1.171,
+            quad_drain: 1.092,
+            node_a: 0.288,
+            miller_units: 1,
+        }
+    }
+
+    fn tt() -> Corner {
+        Corner {
+            name: "tt".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 27.0,
+        }
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("diode-mirror-sizer-cancellation-{name}-{}", std::process::id()));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    /// Tables of one count under the names that the deck gives them, with made-up values.
+    fn write_tables(folder: &Path, fingers: u32) {
+        let count = prefix(fingers);
+        let side = (2 * GRID + 1) as usize;
+        let write = |file: String, names: Vec<String>, rows: usize| {
+            let mut text = format!(" scale {}\n", names.join(" "));
+            for row in 0..rows {
+                let values: Vec<String> = (0..=names.len())
+                    .map(|column| format!("{:e}", 1e-4 * (1.0 + 0.01 * row as f64 + 0.001 * column as f64)))
+                    .collect();
+                text.push_str(&format!(" {}\n", values.join(" ")));
+            }
+            std::fs::write(folder.join(file), text).unwrap();
+        };
+        let kernels = |names: &[&str]| -> Vec<String> {
+            names
+                .iter()
+                .flat_map(|name| [format!("{count}{name}_re"), format!("{count}{name}_im")])
+                .collect()
+        };
+        for state in 0..=LO_PHASES {
+            let currents = COPIES
+                .iter()
+                .flat_map(|copy| {
+                    probed(copy, fingers)
+                        .into_iter()
+                        .map(move |device| format!("p_{}{copy}_{device}", prefix(fingers)))
+                })
+                .collect();
+            write(format!("{count}probes_{state}.dat"), currents, side * side);
+            let radio: Vec<&str> = RADIO_KERNELS.iter().map(|(name, _)| *name).collect();
+            for tone in 0..2 {
+                write(format!("{count}radio_{state}_{tone}.dat"), kernels(&radio), 1);
+            }
+        }
+        for tone in 0..2 {
+            write(format!("{count}low_{tone}.dat"), kernels(&["low_c"]), 1);
+        }
+    }
+
+    #[test]
+    fn deck_of_two_counts_names_each_circuit() {
+        let text = deck(&stage(tt(), "/kit/sky130.lib.spice"), &[0, 16]);
+        assert!(text.starts_with(
+            "Cancellation terms at tt, M3a 0, 16 fingers\n.lib \"/kit/sky130.lib.spice\" tt\n.option seed=1\n.temp 27\n"
+        ));
+        let (netlist, control) = text.split_once("\n.control\n").unwrap();
+
+        // Shared sources once
+        for source in [
+            "Vdd vdd 0 1.8\n",
+            "Vmain main_bias 0 0.861\n",
+            "Vauxiliary auxiliary_bias 0 0.6799\n",
+            "Vout out 0 1.092\n",
+            "Vlop lo_p 0 1.171\n",
+            "Vlon lo_n 0 1.171\n",
+            "Vrf rfp 0 dc 0 ac 1\n",
+            "Erf rfn 0 rfp 0 -1\n",
+            "Emp main_p main_bias rfp 0 1\n",
+            "Emn main_n main_bias rfn 0 1\n",
+            "Eap auxiliary_p auxiliary_bias rfp 0 1\n",
+            "Ean auxiliary_n auxiliary_bias rfn 0 1\n",
+            "Vstep_gate step_gate 0 0\n",
+            "Vstep_drain step_drain 0 0\n",
+        ] {
+            assert_eq!(netlist.matches(&format!("\n{source}")).count(), 1, "{source}");
+        }
+
+        // Distinct element names
+        let elements: Vec<&str> = netlist
+            .lines()
+            .skip(1)
+            .filter(|line| !line.is_empty() && !line.starts_with(['*', '.']))
+            .map(|line| line.split_whitespace().next().unwrap())
+            .collect();
+        let mut names = elements.clone();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), elements.len());
+
+        // Each circuit under its own prefix
+        let sections: Vec<&str> = netlist.split("\n* M3A ").skip(1).collect();
+        assert_eq!(
+            sections
+                .iter()
+                .filter(|section| section.starts_with("0 FINGERS"))
+                .count(),
+            5
+        );
+        assert_eq!(
+            sections
+                .iter()
+                .filter(|section| section.starts_with("16 FINGERS"))
+                .count(),
+            5
+        );
+        for section in &sections {
+            let (own, other) = if section.starts_with("0 ") {
+                ("m3a_0_", "m3a_16_")
+            } else {
+                ("m3a_16_", "m3a_0_")
+            };
+            for line in section.lines().skip(1).filter(|line| !line.is_empty()) {
+                assert!(line.split_whitespace().next().unwrap().contains(own), "{line}");
+                assert!(!line.contains(other), "{line}");
+            }
+        }
+        for count in ["m3a_0_", "m3a_16_"] {
+            assert!(netlist.contains(&format!("\nV{count}held_a {count}low_a 0 0.288\n")));
+            for copy in COPIES {
+                assert!(netlist.contains(&format!(
+                    "\nX{count}{copy}_m1 {count}{copy}_a main_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20\n"
+                )));
+            }
+        }
+        assert!(netlist.contains(
+            "\nXm3a_16_tile_m3a m3a_16_tile_a m3a_16_tile_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16\n"
+        ));
+        assert!(netlist.contains("\nXm3a_16_tile_cn1_1 m3a_16_tile_c m3a_16_tile_a sky130_fd_pr__cap_mim_m3_1 "));
+        assert!(!netlist.contains("m3a_0_tile_m3a") && !netlist.contains("m3a_0_tile_mirror"));
+
+        // Each analysis once a state for both counts
+        let states = LO_PHASES + 1;
+        assert_eq!(control.lines().filter(|line| *line == "op").count(), states);
+        assert_eq!(
+            control.lines().filter(|line| line.starts_with("dc vstep_gate")).count(),
+            states
+        );
+        assert_eq!(
+            control.lines().filter(|line| line.starts_with("ac lin 1 ")).count(),
+            2 * states + 2
+        );
+        assert!(control.contains("\nlet m3a_16_tile_a0 = v(m3a_16_tile_a)\n"));
+        assert!(control.contains("\nalter vd_m3a_16_tile_mirror dc = $&m3a_16_tile_a0\n"));
+        assert!(control.contains("\nalter vs_m3a_0_summed_quad dc = $&m3a_0_summed_a0\n"));
+        let saved: Vec<&str> = control
+            .lines()
+            .filter_map(|line| line.strip_prefix("save "))
+            .flat_map(str::split_whitespace)
+            .collect();
+        assert_eq!(saved.len(), 2 * 6 + 11 + 14);
+        for line in control.lines().filter(|line| line.starts_with("let ")) {
+            let read = line.split_once(" = ").unwrap().1;
+            let vector = read
+                .trim_start_matches("real(")
+                .trim_start_matches("imag(")
+                .trim_end_matches(')');
+            assert!(saved.contains(&format!("{vector})").as_str()), "{line}");
+        }
+        for count in ["m3a_0_", "m3a_16_"] {
+            for state in 0..states {
+                assert!(control.contains(&format!("\nwrdata {count}probes_{state}.dat p_{count}low_main ")));
+                assert!(control.contains(&format!("\nwrdata {count}radio_{state}_1.dat {count}tile_a_re ")));
+            }
+            assert!(control.contains(&format!("\nwrdata {count}low_1.dat {count}low_c_re {count}low_c_im\n")));
+        }
+    }
+
+    #[test]
+    fn each_count_reads_its_own_tables() {
+        let folder = scratch("tables");
+        write_tables(&folder, 0);
+        write_tables(&folder, 16);
+        let bare = read(&folder, 0).unwrap();
+        let mirrored = read(&folder, 16).unwrap();
+        assert_eq!(bare.tile.len(), LO_PHASES + 1);
+        assert_eq!(bare.tile[3].mirror, Terms::default());
+        assert_ne!(mirrored.tile[3].mirror, Terms::default());
+        let error = read(&folder, 12).unwrap_err();
+        assert!(
+            error.starts_with("M3a 12 fingers: ") && error.contains("holds no tables"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn missing_or_garbled_table_names_its_count() {
+        let folder = scratch("missing");
+        write_tables(&folder, 0);
+        write_tables(&folder, 16);
+        std::fs::remove_file(folder.join("m3a_16_radio_3_1.dat")).unwrap();
+        let error = read(&folder, 16).unwrap_err();
+        assert!(
+            error.starts_with("M3a 16 fingers: reading ") && error.contains("m3a_16_radio_3_1.dat"),
+            "{error}"
+        );
+        read(&folder, 0).unwrap();
+
+        std::fs::write(folder.join("m3a_0_probes_5.dat"), " scale p_m3a_0_low_main\n 1.0 x\n").unwrap();
+        let error = read(&folder, 0).unwrap_err();
+        assert!(
+            error.starts_with("M3a 0 fingers: ") && error.contains("m3a_0_probes_5.dat: line 2 is garbled"),
+            "{error}"
+        );
+
+        // Another count's table under this count's name
+        let folder = scratch("crossed");
+        write_tables(&folder, 0);
+        write_tables(&folder, 16);
+        std::fs::copy(folder.join("m3a_16_low_1.dat"), folder.join("m3a_0_low_1.dat")).unwrap();
+        let error = read(&folder, 0).unwrap_err();
+        assert!(
+            error.starts_with("M3a 0 fingers: ") && error.contains("no column m3a_0_low_c_re"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn failed_run_names_its_round_folder() {
+        let folder = scratch("failure");
+        let simulator = Simulator { program: "true".into() };
+        let stages = [stage(tt(), "/kit/sky130.lib.spice")];
+        let error = predict(&stages, &[(16.0, 19.0)], &simulator, &folder, 2).unwrap_err();
+        let run = folder.join("tt").join("round_1");
+        assert!(
+            error.starts_with(&format!("cancellation run {}: ", run.display())) && error.contains("m3a_0_low_1.dat"),
+            "{error}"
+        );
+        let text = std::fs::read_to_string(run.join("deck.sp")).unwrap();
+        assert!(text.starts_with("Cancellation terms at tt, M3a 0, 16, 19, 20, 23 fingers\n"));
+    }
+
+    /// Two counts in one deck read as each does in a deck of its own.
+    #[test]
+    fn counts_in_one_deck_read_as_alone() {
+        let specification =
+            Specification::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/mixer.limits.toml")).unwrap();
+        let library = specification.library().unwrap().display().to_string();
+        let stage = stage(specification.corner("tt").unwrap().clone(), &library);
+        let folder = scratch("batched");
+        let decks = [("both", vec![0, 16]), ("bare", vec![0]), ("mirrored", vec![16])];
+        let simulator = Simulator::default();
+        let runs: Vec<PathBuf> = in_parallel(&decks, decks.len(), |(name, counts)| {
+            let run = folder.join(name);
+            simulator.run(&run, &deck(&stage, counts), &[]).map(|_| run)
+        })
+        .into_iter()
+        .collect::<Result<_, _>>()
+        .unwrap();
+        for (fingers, alone) in [(0, &runs[1]), (16, &runs[2])] {
+            let batched = read(&runs[0], fingers).unwrap();
+            let single = read(alone, fingers).unwrap();
+            for form in FORMS {
+                let (together, apart) = (batched.form(form), single.form(form));
+                assert!(
+                    (together - apart).abs() <= AGREEMENT * apart.abs(),
+                    "M3a {fingers}, {form:?}: {together} in one deck against {apart} alone"
+                );
+            }
+        }
     }
 }

@@ -7,6 +7,8 @@ use crate::spice::{Simulator, Table, SEED};
 
 pub const FET_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_fet.spice";
 pub const GLOBAL_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_global.spice";
+pub const RESISTOR_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_resistors.spice";
+const RESISTOR: &str = "sky130_fd_pr__res_xhigh_po";
 
 /// Largest difference between the predicted and the simulated spread of M1's current,
 /// as a share of the simulated spread.
@@ -629,6 +631,92 @@ impl ThresholdMismatch {
     }
 }
 
+// RESISTOR
+
+/// The relative spread of the res_xhigh_po body and of its heads, as the kit's card
+/// scales them with W and L.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResistorMismatch {
+    body: Expression,
+    head: Expression,
+    parameters: HashMap<String, Expression>,
+}
+
+impl ResistorMismatch {
+    pub fn read(pdk_root: &Path) -> Result<ResistorMismatch, String> {
+        let path = pdk_root.join(RESISTOR_MODELS);
+        let card = read_text(&path)?;
+        let global = read_text(&pdk_root.join(GLOBAL_MODELS))?;
+        ResistorMismatch::parse(&card, &global).map_err(|error| format!("{}: {error}", path.display()))
+    }
+
+    fn parse(card: &str, global: &str) -> Result<ResistorMismatch, String> {
+        let lines = subcircuit(card, RESISTOR).ok_or_else(|| format!("no subcircuit {RESISTOR}"))?;
+        let mut own = HashMap::new();
+        for line in &lines {
+            own.extend(assignments(line));
+        }
+        let expression = |name: &str| -> Result<Expression, String> {
+            let text = own
+                .get(name)
+                .ok_or_else(|| format!("{RESISTOR} sets no parameter {name}"))?;
+            Expression::parse(text).map_err(|error| format!("{RESISTOR}: {name}: {error}"))
+        };
+        let mut parameters = HashMap::new();
+        for (name, value) in global_parameters(global) {
+            if name.starts_with("sw_mm_") {
+                let parsed = Expression::parse(&value).map_err(|error| format!("{GLOBAL_MODELS}: {name}: {error}"))?;
+                parameters.insert(name, parsed);
+            }
+        }
+        Ok(ResistorMismatch {
+            body: expression("rbody")?,
+            head: expression("rhead")?,
+            parameters,
+        })
+    }
+
+    /// The change of an expression of the card for a draw of one, with its nominal part set
+    /// to one, which is the relative sigma.
+    fn spread(&self, expression: &Expression, part: &str, width: f64, length: f64) -> Result<f64, String> {
+        for (name, value) in [("width", width), ("length", length)] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("{RESISTOR}: {name} {value} um is not positive"));
+            }
+        }
+        let value = |name: &str| -> Result<f64, String> {
+            match name {
+                "w" => Ok(width),
+                "l" => Ok(length),
+                "mult" | "mc_mm_switch" | "mismatch_factor" | "rbody0" | "rhead0" | "sw_poly_head_res" => Ok(1.0),
+                _ => match self.parameters.get(name) {
+                    Some(inner) => inner.evaluate(&|_| Err(format!("{name} names another parameter")), 0.0),
+                    None => Err(format!(
+                        "the {part} reads {name}, which neither the card nor {GLOBAL_MODELS} sets"
+                    )),
+                },
+            }
+        };
+        let sigma = (expression.evaluate(&value, 1.0)? - expression.evaluate(&value, 0.0)?).abs();
+        if !(sigma > 0.0 && sigma.is_finite()) {
+            return Err(format!(
+                "{RESISTOR}: the {part} gives a sigma of {sigma} at W = {width} um and L = {length} um"
+            ));
+        }
+        Ok(sigma)
+    }
+
+    /// The relative sigma of the body of a W by L um resistor.
+    pub fn body(&self, width: f64, length: f64) -> Result<f64, String> {
+        self.spread(&self.body, "body", width, length)
+    }
+
+    /// The relative sigma of the heads of a resistor W um wide, both drawn at once.
+    pub fn head(&self, width: f64) -> Result<f64, String> {
+        self.spread(&self.head, "head", width, 1.0)
+    }
+}
+
 // BIAS CHAIN
 
 #[derive(Clone, Debug, PartialEq)]
@@ -1244,6 +1332,69 @@ mod tests {
         assert!(error.contains("models_global.spice"), "{error}");
         let error = ThresholdMismatch::read(&scratch("empty")).unwrap_err();
         assert!(error.contains("models_fet.spice"), "{error}");
+    }
+
+    // RESISTOR
+
+    #[test]
+    fn resistor_numbers_by_hand() {
+        let mismatch = ResistorMismatch::read(&pdk_root()).unwrap();
+        // sw_mm_sky130_fd_pr__res_xhigh_po / sqrt(W L) and the head's 6.3% / sqrt(W)
+        assert!(close(
+            mismatch.body(11.46, 7.2).unwrap(),
+            4.64e-2 / (11.46f64 * 7.2).sqrt()
+        ));
+        assert!(close(mismatch.body(5.73, 2.0).unwrap(), 4.64e-2 / 11.46f64.sqrt()));
+        assert!(close(mismatch.head(5.73).unwrap(), 6.3e-2 / 5.73f64.sqrt()));
+        assert!(mismatch.body(0.0, 2.0).is_err());
+        assert!(mismatch.head(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn changed_resistor_card_refused() {
+        let kit = |name: &str, edit: &dyn Fn(&str) -> String, global_edit: &dyn Fn(&str) -> String| {
+            let root = scratch(name);
+            let card = std::fs::read_to_string(pdk_root().join(RESISTOR_MODELS)).unwrap();
+            let global = std::fs::read_to_string(pdk_root().join(GLOBAL_MODELS)).unwrap();
+            std::fs::create_dir_all(root.join(RESISTOR_MODELS).parent().unwrap()).unwrap();
+            std::fs::write(root.join(RESISTOR_MODELS), edit(&card)).unwrap();
+            std::fs::write(root.join(GLOBAL_MODELS), global_edit(&global)).unwrap();
+            ResistorMismatch::read(&root)
+        };
+        let same = |text: &str| text.to_string();
+        assert!(kit("resistor-copy", &same, &same).is_ok());
+
+        let flat = kit(
+            "resistor-flat",
+            &|card| card.replace("MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult)", "0"),
+            &same,
+        )
+        .unwrap();
+        let error = flat.body(5.73, 2.0).unwrap_err();
+        assert!(error.contains("the body gives a sigma of 0"), "{error}");
+
+        let unset = kit("resistor-unset", &same, &|global| {
+            global.replace("sw_mm_sky130_fd_pr__res_xhigh_po =", "sw_mm_res_old =")
+        })
+        .unwrap();
+        let error = unset.body(5.73, 2.0).unwrap_err();
+        assert!(error.contains("reads sw_mm_sky130_fd_pr__res_xhigh_po"), "{error}");
+
+        let renamed = kit(
+            "resistor-renamed",
+            &|card| card.replace(".subckt  sky130_fd_pr__res_xhigh_po ", ".subckt  res_old "),
+            &same,
+        );
+        assert!(renamed
+            .unwrap_err()
+            .contains("no subcircuit sky130_fd_pr__res_xhigh_po"));
+        let garbled = kit(
+            "resistor-garbled",
+            &|card| card.replacen("/sqrt(w*l*mult))}", "/sqrt(w*l*mult)}", 1),
+            &same,
+        );
+        assert!(garbled.unwrap_err().contains("rbody"));
+        assert!(ResistorMismatch::read(&scratch("resistor-empty")).is_err());
     }
 
     // BIAS CHAIN

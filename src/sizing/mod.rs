@@ -6,6 +6,7 @@ pub mod bias;
 pub mod cancellation;
 pub mod kit;
 pub mod limits;
+pub mod load;
 pub mod mismatch;
 pub mod model;
 pub mod network;
@@ -57,12 +58,16 @@ pub struct Plate {
 impl Plate {
     /// The kit's fixed-width res_xhigh_po device of this width, which Magic extracts.
     pub fn resistor_model(&self) -> String {
-        format!(
-            "sky130_fd_pr__res_xhigh_po_{}",
-            format!("{:.2}", self.width).replace('.', "p")
-        )
+        resistor_model(self.width)
     }
 }
+
+pub fn resistor_model(width: f64) -> String {
+    format!("sky130_fd_pr__res_xhigh_po_{}", format!("{width:.2}").replace('.', "p"))
+}
+
+/// The kit's res_xhigh_po of any width, in which each side's R_L segments are simulated.
+pub const GENERIC_RESISTOR: &str = "sky130_fd_pr__res_xhigh_po";
 
 /// The fingers that the sizer counts, from the characterised library.
 pub const AUXILIARY_FINGER: Finger = FINGERS[0];
@@ -74,6 +79,11 @@ pub const RESISTOR_UNIT: Plate = Plate {
     width: 1.41,
     length: 2.0,
 };
+
+/// R_L is drawn as parallel segments of the kit's widest res_xhigh_po, whose value the
+/// characterisation reads at two lengths.
+pub const LOAD_WIDTH: f64 = 5.73;
+pub const LOAD_LENGTHS: [f64; 2] = [2.0, 20.0];
 
 /// One cap_mim_m3_1 plate of C_N and C_L, about 0.2 pF.
 pub const CAPACITOR_UNIT: Plate = Plate {

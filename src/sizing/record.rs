@@ -2,6 +2,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::bias::{Branch, Network, SchemePoint};
+use super::load::Shape;
 use super::mismatch::BiasChain;
 use super::{DeviceSize, Kind, Sizing, SizingError};
 use crate::characterise::number;
@@ -33,24 +34,27 @@ pub struct OperatingPoint {
     pub refined: bool,
 }
 
-/// R_L as series and parallel unit segments, C_L as unit capacitors, per output.
+/// R_L as parallel segments of the wide res_xhigh_po, C_L as unit capacitors, per output.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Load {
-    pub series: u32,
-    pub parallel: u32,
-    pub resistor_unit: f64,
+    pub segments: u32,
+    /// Each segment's drawn length, in um.
+    pub length: f64,
+    /// R_L at the design corner, with the body at the card's value there.
+    pub resistance: f64,
     pub resistor_cold: f64,
+    /// R_L's relative sigma a side, from the kit's mismatch cards.
+    pub sigma: f64,
     pub capacitor_units: u32,
     pub capacitor_unit: f64,
 }
 
 impl Load {
-    pub fn segments(&self) -> u32 {
-        self.series * self.parallel
-    }
-
-    pub fn resistance(&self) -> f64 {
-        self.resistor_unit * self.series as f64 / self.parallel as f64
+    pub fn shape(&self) -> Shape {
+        Shape {
+            segments: self.segments,
+            length: self.length,
+        }
     }
 
     pub fn capacitance(&self) -> f64 {
@@ -328,10 +332,11 @@ impl Record {
         }
         let load = &self.load;
         writeln!(text, "\n[load]").unwrap();
-        writeln!(text, "rl_series = {}", load.series).unwrap();
-        writeln!(text, "rl_parallel = {}", load.parallel).unwrap();
-        writeln!(text, "rl_unit_ohm = {:.6e}", load.resistor_unit).unwrap();
+        writeln!(text, "rl_segments = {}", load.segments).unwrap();
+        writeln!(text, "rl_length_um = {}", load.length).unwrap();
+        writeln!(text, "rl_ohm = {:.6e}", load.resistance).unwrap();
         writeln!(text, "rl_cold_ohm = {:.6e}", load.resistor_cold).unwrap();
+        writeln!(text, "rl_sigma = {:.6e}", load.sigma).unwrap();
         writeln!(text, "cl_units = {}", load.capacitor_units).unwrap();
         writeln!(text, "cl_unit_f = {:.6e}", load.capacitor_unit).unwrap();
         let miller = &self.miller;
@@ -514,10 +519,11 @@ impl Record {
                 .ok_or_else(|| format!("load: {key} is not a positive whole number"))
         };
         let load = Load {
-            series: whole("rl_series")?,
-            parallel: whole("rl_parallel")?,
-            resistor_unit: positive(load, "load", "rl_unit_ohm")?,
+            segments: whole("rl_segments")?,
+            length: positive(load, "load", "rl_length_um")?,
+            resistance: positive(load, "load", "rl_ohm")?,
             resistor_cold: positive(load, "load", "rl_cold_ohm")?,
+            sigma: positive(load, "load", "rl_sigma")?,
             capacitor_units: whole("cl_units")?,
             capacitor_unit: positive(load, "load", "cl_unit_f")?,
         };

@@ -4,6 +4,8 @@ use std::path::Path;
 use super::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS};
 use super::record::Record;
 use super::solve::{CONSTANT_GM, MIRRORED};
+use super::{resistor_model, LOAD_WIDTH};
+use crate::spice::microns;
 
 pub fn table(text: &mut String, caption: &str, header: &[&str], rows: &[Vec<String>]) {
     writeln!(text, ".. list-table:: {caption}\n   :header-rows: 1\n").unwrap();
@@ -152,19 +154,27 @@ pub fn sizing(record: &Record, path: &Path) -> String {
     let load = &record.load;
     let rows = vec![
         vec![
-            "R_L, res_xhigh_po".into(),
             format!(
-                "{} in series by {} in parallel, {} segments",
-                load.series,
-                load.parallel,
-                load.segments()
+                "R_L, {}",
+                resistor_model(LOAD_WIDTH).trim_start_matches("sky130_fd_pr__")
             ),
-            format!("{:.0} Ohm", load.resistance()),
+            format!(
+                "{} in parallel, each {} um long, simulated as one of {} um",
+                load.segments,
+                microns(load.length),
+                microns(load.shape().width())
+            ),
+            format!("{:.0} Ohm", load.resistance),
         ],
         vec![
             "R_L cold, for the headroom".into(),
             "at the coldest corner's temperature".into(),
             format!("{:.0} Ohm", load.resistor_cold),
+        ],
+        vec![
+            "R_L mismatch, one side".into(),
+            format!("{:.1} um2 of body", load.shape().area()),
+            format!("{:.3}% sigma", load.sigma * 100.0),
         ],
         vec![
             "C_L, cap_mim_m3_1".into(),

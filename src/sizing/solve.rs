@@ -8,7 +8,8 @@ use super::bias::{
 use super::cancellation::{self, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
-use super::mismatch::{self, ThresholdMismatch};
+use super::load::{fewest_segments, longest_fitting, Segment, Shape, LOAD_SIGMA};
+use super::mismatch::{self, ResistorMismatch, ThresholdMismatch};
 use super::model::{check_poles, least_damped, poles, Half, LoState, Mode, Pole, FIRST_TONE};
 use super::network::{compare_poles, Complex};
 use super::noise;
@@ -54,9 +55,6 @@ pub const GAIN_MARGIN_DB: f64 = 1.5;
 
 pub const POLE_TARGET: f64 = 30e6;
 
-/// R_L is s unit segments in series in each of p parallel strings, s and p up to this.
-pub const MOST_SEGMENTS: u32 = 8;
-
 /// The planted fault of Release 2 leaves out one pair of M3a fingers.
 pub const DROPPED_FINGERS: u32 = 2;
 
@@ -76,6 +74,7 @@ pub struct CornerFits {
     pub auxiliary: Sweeps,
     pub mirror: Sweeps,
     pub resistor: f64,
+    pub load: Segment,
     pub capacitor: f64,
 }
 
@@ -104,6 +103,7 @@ pub fn read_fits(specification: &Specification, sweeps: &Path) -> Result<Vec<Cor
             auxiliary: sweep(&folder, &AUXILIARY_FINGER)?,
             mirror: sweep(&folder, &MIRROR_FINGER)?,
             resistor: measured.resistance,
+            load: Segment::from_values(measured.load).map_err(|error| format!("{}: {error}", corner.name))?,
             capacitor: measured.capacitance,
         });
     }
@@ -433,16 +433,6 @@ fn per_finger(density: f64, finger: &Finger) -> f64 {
     density * finger.width * 1e-6
 }
 
-/// The resistor's value at temp, the kit's body coefficients applied to the
-/// whole unit as ngspice gives it at that corner.
-///
-/// The two heads are about 4.5% of the unit, and ngspice already applies their
-/// own coefficients, so this overstates the cold value and understates the hot
-/// one by about 1%, which errs to the safe side on headroom and on gain.
-pub fn resistor_at(fits: &CornerFits, body: &ResistorTemperature, temp: f64) -> f64 {
-    fits.resistor * body.factor(temp)
-}
-
 /// What the sizer runs in ngspice beside the fits, and where.
 pub struct Bench<'a> {
     pub specification: &'a Specification,
@@ -481,9 +471,10 @@ impl Refinement<'_> {
 struct Operating {
     sides: Vec<(String, Transconductor)>,
     switch_fingers: u32,
-    series: u32,
-    parallel: u32,
-    segments: f64,
+    load: Shape,
+    load_cold: f64,
+    load_sigma: f64,
+    /// The gate resistors' unit at its coldest, for the bias RCs.
     unit_cold: f64,
     headroom: Vec<Headroom>,
     capacitor_units: u32,
@@ -492,7 +483,7 @@ struct Operating {
 
 impl Operating {
     fn load(&self, fits: &CornerFits, body: &ResistorTemperature) -> f64 {
-        resistor_at(fits, body, fits.corner.temp) * self.segments
+        self.load.value(&fits.load, body.factor(fits.corner.temp))
     }
 }
 
@@ -789,39 +780,36 @@ impl Sizer<'_> {
         );
 
         // R_L
-        let cold = self.coldest();
-        let unit_cold = greatest(&self.over_corners(|fits| fits.resistor * self.body.factor(cold))).1;
-        let mut candidates: Vec<(u32, u32)> = (1..=MOST_SEGMENTS)
-            .flat_map(|series| (1..=MOST_SEGMENTS).map(move |parallel| (series, parallel)))
-            .collect();
-        candidates.sort_by(|a, b| {
-            let value = |(series, parallel): &(u32, u32)| *series as f64 / *parallel as f64;
-            value(b).total_cmp(&value(a)).then((a.0 * a.1).cmp(&(b.0 * b.1)))
-        });
-        let mut chosen = None;
-        let mut last_refusal = None;
-        for (series, parallel) in candidates {
-            let load = unit_cold * series as f64 / parallel as f64;
-            let items = self.headroom(core, &low_supply, switch_fingers, load, least_supply)?;
-            match check_headroom(&items) {
-                Ok(()) => {
-                    chosen = Some((series, parallel, items));
-                    break;
-                }
-                Err(error) => last_refusal = Some(error),
-            }
-        }
-        let (series, parallel, headroom) = match chosen {
-            Some(found) => found,
-            None => return Err(last_refusal.unwrap()),
+        // The longest segments whose drop, with the body at its coldest at the worst
+        // corner, leaves every device its headroom, in the fewest that meet the sigma budget
+        let cold = self.body.factor(self.coldest());
+        let unit_cold = greatest(&self.over_corners(|fits| fits.resistor * cold)).1;
+        let load_cold = |shape: &Shape| greatest(&self.over_corners(|fits| shape.value(&fits.load, cold))).1;
+        let headroom_at = |shape: &Shape| -> Result<Vec<Headroom>, SizingError> {
+            self.headroom(core, &low_supply, switch_fingers, load_cold(shape), least_supply)
         };
-        let segments = series as f64 / parallel as f64;
+        let mismatch =
+            ResistorMismatch::read(&self.bench.pdk_root).map_err(|error| SizingError(format!("R_L: {error}")))?;
+        let design_segment = self.design()?.load;
+        let longest = |segments: u32| {
+            longest_fitting(|length| check_headroom(&headroom_at(&Shape { segments, length })?))
+                .map(|length| Shape { segments, length })
+        };
+        let segments = fewest_segments(LOAD_SIGMA, |segments| {
+            let shape = longest(segments)?;
+            shape
+                .sigma(&design_segment, &mismatch)
+                .map_err(|error| SizingError(format!("R_L: {error}")))
+        })?;
+        let load = longest(segments)?;
+        let headroom = headroom_at(&load)?;
+        let load_sigma = load
+            .sigma(&design_segment, &mismatch)
+            .map_err(|error| SizingError(format!("R_L: {error}")))?;
+        let value = |fits: &CornerFits| load.value(&fits.load, self.body.factor(fits.corner.temp));
 
         // C_L
-        let time_constant = greatest(
-            &self.over_corners(|fits| resistor_at(fits, &self.body, fits.corner.temp) * segments * fits.capacitor),
-        )
-        .1;
+        let time_constant = greatest(&self.over_corners(|fits| value(fits) * fits.capacitor)).1;
         let capacitor_units = (1.0 / (2.0 * PI * time_constant * POLE_TARGET)).floor();
         if !(capacitor_units >= 1.0) {
             return Err(SizingError(format!(
@@ -833,7 +821,7 @@ impl Sizer<'_> {
         // SWITCH BIAS
         let mut switches = Vec::new();
         for (fits, (_, side)) in self.fits.iter().zip(&sides) {
-            let load = resistor_at(fits, &self.body, fits.corner.temp) * segments;
+            let load = value(fits);
             let current = side.switch_current();
             let output = fits.corner.vdd - load * current;
             switches.push(
@@ -844,9 +832,9 @@ impl Sizer<'_> {
         Ok(Operating {
             sides,
             switch_fingers,
-            series,
-            parallel,
-            segments,
+            load_cold: load_cold(&load),
+            load_sigma,
+            load,
             unit_cold,
             headroom,
             capacitor_units: capacitor_units as u32,
@@ -1130,6 +1118,21 @@ impl Sizer<'_> {
                 miller_units: miller.units,
             });
         }
+        let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
+            corners
+                .iter()
+                .map(|corner| (corner.name.clone(), figure(corner)))
+                .collect()
+        };
+        check_supply(&by_corner(|corner| corner.supply_current), self.limits.supply_current)?;
+        check_gain(&by_corner(|corner| corner.gain_db), self.limits.gain_db)?;
+        check_gain(&by_corner(|corner| corner.bias_gain_db), self.limits.gain_db)?;
+        check_iip3(&by_corner(|corner| corner.iip3_dbm), self.limits.iip3_dbm)?;
+        check_bandwidth(&by_corner(|corner| corner.bandwidth), self.limits.bandwidth)?;
+
+        // CANCELLATION
+        // The cancellation runs take most of the sizer's time, so a point refused on its
+        // figures above is refused before them.
         let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
         let cancelling = cancellation::predict(
             &stages,
@@ -1178,18 +1181,6 @@ impl Sizer<'_> {
                 )));
             }
         }
-
-        let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
-            corners
-                .iter()
-                .map(|corner| (corner.name.clone(), figure(corner)))
-                .collect()
-        };
-        check_supply(&by_corner(|corner| corner.supply_current), self.limits.supply_current)?;
-        check_gain(&by_corner(|corner| corner.gain_db), self.limits.gain_db)?;
-        check_gain(&by_corner(|corner| corner.bias_gain_db), self.limits.gain_db)?;
-        check_iip3(&by_corner(|corner| corner.iip3_dbm), self.limits.iip3_dbm)?;
-        check_bandwidth(&by_corner(|corner| corner.bandwidth), self.limits.bandwidth)?;
 
         // RECORD
         let finger = |finger: &Finger, fingers| DeviceSize {
@@ -1262,10 +1253,11 @@ impl Sizer<'_> {
             },
             devices,
             load: Load {
-                series: operating.series,
-                parallel: operating.parallel,
-                resistor_unit: design.resistor,
-                resistor_cold: operating.unit_cold * operating.segments,
+                segments: operating.load.segments,
+                length: operating.load.length,
+                resistance: operating.load(design, &self.body),
+                resistor_cold: operating.load_cold,
+                sigma: operating.load_sigma,
                 capacitor_units: operating.capacitor_units,
                 capacitor_unit: design.capacitor,
             },

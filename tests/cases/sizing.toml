@@ -5,19 +5,19 @@
 corner = "tt"
 overrides = []
 i1 = 8.000000e-4
-i2a = 1.960537e-5
+i2a = 1.960572e-5
 n = 8.000000e0
-n_eq9 = 8.259082e0
-n_eq19 = 8.119816e0
-n_eq7_summed_drain = 4.129541e0
-rho = 2.024029e-1
+n_eq9 = 8.258991e0
+n_eq19 = 8.119745e0
+n_eq7_summed_drain = 4.129496e0
+rho = 2.024043e-1
 m1_density_a_per_m = 2.000000e1
-m1a_density_a_per_m = 1.960537e0
-i_m3a = 2.509101e-4
-i_sw = 5.490899e-4
+m1a_density_a_per_m = 1.960572e0
+i_m3a = 2.509133e-4
+i_sw = 5.490867e-4
 v_a = 2.880000e-1
-v_c = 9.225813e-1
-n_offset = 7.999367e0
+v_c = 9.225790e-1
+n_offset = 7.999330e0
 n_first_pass = 8.000000e0
 refined = true
 
@@ -47,9 +47,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 10
 w = 1
 l = 0.15
-vgs = 6.798722e-1
-vds = 9.225813e-1
-id = 1.960537e-5
+vgs = 6.798733e-1
+vds = 9.225790e-1
+id = 1.960572e-5
 
 [[device]]
 name = "M2a"
@@ -57,9 +57,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 10
 w = 1
 l = 0.15
-vgs = 6.798722e-1
-vds = 9.225813e-1
-id = 1.960537e-5
+vgs = 6.798733e-1
+vds = 9.225790e-1
+id = 1.960572e-5
 
 [[device]]
 name = "M3a"
@@ -67,9 +67,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 16
 w = 1
 l = 0.15
-vgs = 8.774187e-1
+vgs = 8.774210e-1
 vds = 1.512000e0
-id = 2.509101e-4
+id = 2.509133e-4
 
 [[device]]
 name = "M4a"
@@ -77,9 +77,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 16
 w = 1
 l = 0.15
-vgs = 8.774187e-1
+vgs = 8.774210e-1
 vds = 1.512000e0
-id = 2.509101e-4
+id = 2.509133e-4
 
 [[device]]
 name = "M5a"
@@ -87,9 +87,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 2
 w = 1
 l = 0.15
-vgs = 8.774187e-1
-vds = 8.774180e-1
-id = 1.960537e-5
+vgs = 8.774210e-1
+vds = 8.774203e-1
+id = 1.960572e-5
 
 [[device]]
 name = "M6a"
@@ -97,9 +97,9 @@ model = "sky130_fd_pr__pfet_01v8"
 fingers = 2
 w = 1
 l = 0.15
-vgs = 8.774187e-1
-vds = 8.774180e-1
-id = 1.960537e-5
+vgs = 8.774210e-1
+vds = 8.774203e-1
+id = 1.960572e-5
 
 [[device]]
 name = "M3"
@@ -107,9 +107,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
-vgs = 8.392678e-1
-vds = 8.095688e-1
-id = 2.745449e-4
+vgs = 8.395632e-1
+vds = 8.042184e-1
+id = 2.745433e-4
 
 [[device]]
 name = "M4"
@@ -117,9 +117,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
-vgs = 8.392678e-1
-vds = 8.095688e-1
-id = 2.745449e-4
+vgs = 8.395632e-1
+vds = 8.042184e-1
+id = 2.745433e-4
 
 [[device]]
 name = "M5"
@@ -127,9 +127,9 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
-vgs = 8.392678e-1
-vds = 8.095688e-1
-id = 2.745449e-4
+vgs = 8.395632e-1
+vds = 8.042184e-1
+id = 2.745433e-4
 
 [[device]]
 name = "M6"
@@ -137,33 +137,34 @@ model = "sky130_fd_pr__nfet_01v8"
 fingers = 6
 w = 2
 l = 0.15
-vgs = 8.392678e-1
-vds = 8.095688e-1
-id = 2.745449e-4
+vgs = 8.395632e-1
+vds = 8.042184e-1
+id = 2.745433e-4
 
 [load]
-rl_series = 3
-rl_parallel = 7
-rl_unit_ohm = 2.999737e3
-rl_cold_ohm = 1.506670e3
+rl_segments = 2
+rl_length_um = 7.265
+rl_ohm = 1.289016e3
+rl_cold_ohm = 1.515301e3
+rl_sigma = 5.027459e-3
 cl_units = 17
 cl_unit_f = 2.060450e-13
 
 [miller]
 cn_units = 1
 cn_unit_f = 2.060450e-13
-k_re = 1.107386e0
-k_im = 4.415765e-2
+k_re = 1.107385e0
+k_im = 4.413701e-2
 cp2_f = 2.317739e-14
-cancelled_share = 9.546501e-1
-pz_difference = 2.307924e-15
+cancelled_share = 9.546417e-1
+pz_difference = 1.660003e-15
 
 [[stability]]
 corner = "tt"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.384240e8
+pole_re_hz = -1.384302e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -171,7 +172,7 @@ corner = "tt"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.911588e7
+pole_re_hz = -9.911391e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -179,7 +180,7 @@ corner = "tt"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.478657e8
+pole_re_hz = -1.478782e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -187,7 +188,7 @@ corner = "tt"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.382161e7
+pole_re_hz = -9.381720e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -195,7 +196,7 @@ corner = "ff_cold"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.603941e8
+pole_re_hz = -1.604073e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -203,7 +204,7 @@ corner = "ff_cold"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.109354e8
+pole_re_hz = -1.109298e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -211,7 +212,7 @@ corner = "ff_cold"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.709973e8
+pole_re_hz = -1.710158e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -219,7 +220,7 @@ corner = "ff_cold"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.054468e8
+pole_re_hz = -1.054401e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -227,7 +228,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.123187e8
+pole_re_hz = -1.123244e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -235,7 +236,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -8.325775e7
+pole_re_hz = -8.325565e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -243,7 +244,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.197363e8
+pole_re_hz = -1.197516e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -251,7 +252,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -7.872565e7
+pole_re_hz = -7.871899e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -259,7 +260,7 @@ corner = "sf"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.431918e8
+pole_re_hz = -1.431979e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -267,7 +268,7 @@ corner = "sf"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.025982e8
+pole_re_hz = -1.025964e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -275,7 +276,7 @@ corner = "sf"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.529487e8
+pole_re_hz = -1.529614e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -283,7 +284,7 @@ corner = "sf"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.708798e7
+pole_re_hz = -9.708345e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -291,7 +292,7 @@ corner = "fs"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.325465e8
+pole_re_hz = -1.325518e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -299,7 +300,7 @@ corner = "fs"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.527686e7
+pole_re_hz = -9.527541e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -307,7 +308,7 @@ corner = "fs"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.414522e8
+pole_re_hz = -1.414643e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -315,7 +316,7 @@ corner = "fs"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.025760e7
+pole_re_hz = -9.025328e7
 pole_im_hz = 0.000000e0
 
 [bias]
@@ -338,9 +339,9 @@ spread_own = 2.561339e-2
 gm_over_id_mb1 = 1.281225e1
 gm_over_id_mp1 = 7.250987e0
 gm_over_id_m1 = 1.021994e1
-mirrored_gain_margin_db = 3.338413e0
+mirrored_gain_margin_db = 3.463050e0
 mirrored_supply_margin = 5.932054e-4
-constant_gm_gain_margin_db = 5.884176e0
+constant_gm_gain_margin_db = 6.008813e0
 constant_gm_supply_margin = -1.470490e-3
 constant_gm_supply = 3.051134e-5
 
@@ -348,19 +349,19 @@ constant_gm_supply = 3.051134e-5
 name = "M1 gate"
 coupling_units = 6
 resistor_units = 4
-capacitance_f = 1.299557e-12
+capacitance_f = 1.299560e-12
 resistance_ohm = 1.406226e4
-time_constant_s = 1.827470e-8
-divider_db = -4.336402e-1
+time_constant_s = 1.827474e-8
+divider_db = -4.336593e-1
 
 [[bias_rc]]
 name = "M1a gate"
 coupling_units = 2
 resistor_units = 13
-capacitance_f = 4.259763e-13
+capacitance_f = 4.259770e-13
 resistance_ohm = 4.570233e4
-time_constant_s = 1.946811e-8
-divider_db = -2.878678e-1
+time_constant_s = 1.946814e-8
+divider_db = -2.878808e-1
 
 [[bias_rc]]
 name = "LO gate"
@@ -375,18 +376,18 @@ divider_db = -4.114559e-1
 name = "MR1 gate"
 coupling_units = 0
 resistor_units = 0
-capacitance_f = 2.604112e-12
+capacitance_f = 2.604117e-12
 resistance_ohm = 1.759920e3
-time_constant_s = 4.583028e-9
+time_constant_s = 4.583038e-9
 divider_db = 0.000000e0
 
 [[bias_rc]]
 name = "MR2 gate"
 coupling_units = 0
 resistor_units = 0
-capacitance_f = 8.629467e-13
+capacitance_f = 8.629480e-13
 resistance_ohm = 2.658450e3
-time_constant_s = 2.294101e-9
+time_constant_s = 2.294104e-9
 divider_db = 0.000000e0
 
 [[bias_rc]]
@@ -394,8 +395,8 @@ name = "MRS gate"
 coupling_units = 0
 resistor_units = 0
 capacitance_f = 1.298741e-12
-resistance_ohm = 2.206743e3
-time_constant_s = 2.865988e-9
+resistance_ohm = 2.206714e3
+time_constant_s = 2.865950e-9
 divider_db = 0.000000e0
 
 [[bias_rc]]
@@ -422,7 +423,7 @@ corner = "tt"
 i1 = 7.999396e-4
 i2a = 1.958135e-5
 idd = 1.769042e-3
-gain_db = 1.915856e1
+gain_db = 1.922452e1
 
 [[bias_study]]
 scheme = "mirrored IREF"
@@ -430,7 +431,7 @@ corner = "ff_cold"
 i1 = 7.177844e-4
 i2a = 2.254965e-5
 idd = 1.610668e-3
-gain_db = 2.198418e1
+gain_db = 2.204009e1
 
 [[bias_study]]
 scheme = "mirrored IREF"
@@ -438,7 +439,7 @@ corner = "ss_hot"
 i1 = 8.702309e-4
 i2a = 1.816642e-5
 idd = 1.906795e-3
-gain_db = 1.533841e1
+gain_db = 1.546305e1
 
 [[bias_study]]
 scheme = "mirrored IREF"
@@ -446,7 +447,7 @@ corner = "sf"
 i1 = 8.216065e-4
 i2a = 1.937938e-5
 idd = 1.811972e-3
-gain_db = 1.919629e1
+gain_db = 1.926226e1
 
 [[bias_study]]
 scheme = "mirrored IREF"
@@ -454,7 +455,7 @@ corner = "fs"
 i1 = 7.791109e-4
 i2a = 1.972281e-5
 idd = 1.727667e-3
-gain_db = 1.910137e1
+gain_db = 1.916733e1
 
 [[bias_study]]
 scheme = "constant-gm reference"
@@ -462,7 +463,7 @@ corner = "tt"
 i1 = 7.970562e-4
 i2a = 1.952483e-5
 idd = 1.793232e-3
-gain_db = 1.914191e1
+gain_db = 1.920788e1
 
 [[bias_study]]
 scheme = "constant-gm reference"
@@ -470,7 +471,7 @@ corner = "ff_cold"
 i1 = 4.125082e-4
 i2a = 1.456055e-5
 idd = 9.512995e-4
-gain_db = 1.917099e1
+gain_db = 1.922689e1
 
 [[bias_study]]
 scheme = "constant-gm reference"
@@ -478,7 +479,7 @@ corner = "ss_hot"
 i1 = 1.786726e-3
 i2a = 3.343323e-5
 idd = 3.970490e-3
-gain_db = 1.788418e1
+gain_db = 1.800881e1
 
 [[bias_study]]
 scheme = "constant-gm reference"
@@ -486,7 +487,7 @@ corner = "sf"
 i1 = 8.218948e-4
 i2a = 1.938484e-5
 idd = 1.843184e-3
-gain_db = 1.919790e1
+gain_db = 1.926387e1
 
 [[bias_study]]
 scheme = "constant-gm reference"
@@ -494,7 +495,7 @@ corner = "fs"
 i1 = 7.736562e-4
 i2a = 1.961272e-5
 idd = 1.746152e-3
-gain_db = 1.906887e1
+gain_db = 1.913483e1
 
 [[headroom]]
 device = "M1"
@@ -507,64 +508,64 @@ saturation = 2.374658e-1
 device = "M1a"
 corner = "sf"
 vdd = 1.62
-vds = 6.554114e-1
-saturation = 1.118143e-1
+vds = 6.554091e-1
+saturation = 1.118146e-1
 
 [[headroom]]
 device = "M3a"
 corner = "ss_hot"
 vdd = 1.62
 vds = 1.332000e0
-saturation = 3.791791e-1
+saturation = 3.791815e-1
 
 [[headroom]]
 device = "M3"
 corner = "ss_hot"
 vdd = 1.62
-vds = 4.413679e-1
-saturation = 3.851872e-1
+vds = 4.362705e-1
+saturation = 3.857783e-1
 
 [[corner]]
 name = "tt"
 vdd = 1.8
 temp = 27
-i_sw = 5.490899e-4
+i_sw = 5.490867e-4
 idd = 1.769042e-3
-gm_total = 1.114777e-2
-n_signal = 8.329067e0
-gain_db = 1.916057e1
-node_a_division_db = -1.271121e0
-iip3_dbm = 1.003990e1
-bw_hz = 3.551803e7
-rl_ohm = 1.279264e3
-n_eq19 = 8.119816e0
-im2_suppression_db = -3.662062e1
-gain_half_rl_db = 1.313997e1
-n_error_two_m3a_fingers_dropped = -1.379115e-1
-im2_suppression_two_m3a_fingers_dropped_db = -1.720799e1
-gm_2g4 = 8.684534e-3
-gain_2g4_db = 1.699174e1
-gain_2g4_without_cn_db = 1.581986e1
-k_re = 1.107386e0
-k_im = 4.415765e-2
+gm_total = 1.114780e-2
+n_signal = 8.329034e0
+gain_db = 1.922655e1
+node_a_division_db = -1.271378e0
+iip3_dbm = 1.003991e1
+bw_hz = 3.524932e7
+rl_ohm = 1.289016e3
+n_eq19 = 8.119745e0
+im2_suppression_db = -3.662572e1
+gain_half_rl_db = 1.320595e1
+n_error_two_m3a_fingers_dropped = -1.379039e-1
+im2_suppression_two_m3a_fingers_dropped_db = -1.720847e1
+gm_2g4 = 8.684561e-3
+gain_2g4_db = 1.705773e1
+gain_2g4_without_cn_db = 1.588560e1
+k_re = 1.107385e0
+k_im = 4.413701e-2
 cp2_f = 2.317739e-14
-cancelled_share = 9.546501e-1
-n_offset = 7.999367e0
-im2_suppression_offset_db = -2.965208e1
+cancelled_share = 9.546417e-1
+n_offset = 7.999330e0
+im2_suppression_offset_db = -2.965267e1
 damping_balanced = 1.000000e0
 damping_steered = 1.000000e0
-lo_bias = 1.170740e0
+lo_bias = 1.171060e0
 gamma = 1.836958e0
 noise_eq23 = 1.572746e1
-noise_eq24 = 7.674630e1
+noise_eq24 = 7.675285e1
 bias_i1 = 7.999396e-4
 bias_i2a = 1.958135e-5
-bias_gain_db = 1.915856e1
+bias_gain_db = 1.922452e1
 idd_spread = 2.235401e-3
-gain_spread_db = 1.789207e1
+gain_spread_db = 1.795803e1
 vgs_m1 = 8.610269e-1
-vgs_m1a = 6.798722e-1
-v_out = 1.097569e0
+vgs_m1a = 6.798733e-1
+v_out = 1.092218e0
 gm2_m1 = 2.271603e-2
 im2_m1_held = 2.286447e-2
 
@@ -572,294 +573,300 @@ im2_m1_held = 2.286447e-2
 name = "ff_cold"
 vdd = 1.98
 temp = -40
-i_sw = 4.671520e-4
+i_sw = 4.671485e-4
 idd = 1.610668e-3
-gm_total = 1.339678e-2
-n_signal = 8.886403e0
-gain_db = 2.216689e1
-node_a_division_db = -1.476915e0
-iip3_dbm = 7.371828e0
-bw_hz = 3.019572e7
-rl_ohm = 1.504748e3
-n_eq19 = 8.092640e0
-im2_suppression_db = -3.882584e1
-gain_half_rl_db = 1.614629e1
-n_error_two_m3a_fingers_dropped = -1.350165e-1
-im2_suppression_two_m3a_fingers_dropped_db = -1.739226e1
-gm_2g4 = 1.017703e-2
-gain_2g4_db = 1.977930e1
-gain_2g4_without_cn_db = 1.865185e1
-k_re = 1.104856e0
-k_im = 4.605932e-2
+gm_total = 1.339682e-2
+n_signal = 8.886359e0
+gain_db = 2.222282e1
+node_a_division_db = -1.477497e0
+iip3_dbm = 7.371848e0
+bw_hz = 3.000198e7
+rl_ohm = 1.514465e3
+n_eq19 = 8.092573e0
+im2_suppression_db = -3.883203e1
+gain_half_rl_db = 1.620222e1
+n_error_two_m3a_fingers_dropped = -1.350094e-1
+im2_suppression_two_m3a_fingers_dropped_db = -1.739272e1
+gm_2g4 = 1.017710e-2
+gain_2g4_db = 1.983527e1
+gain_2g4_without_cn_db = 1.870725e1
+k_re = 1.104857e0
+k_im = 4.601510e-2
 cp2_f = 2.329632e-14
-cancelled_share = 9.274006e-1
-n_offset = 7.646454e0
-im2_suppression_offset_db = -2.511176e1
+cancelled_share = 9.274089e-1
+n_offset = 7.646577e0
+im2_suppression_offset_db = -2.511430e1
 damping_balanced = 1.000000e0
 damping_steered = 1.000000e0
-lo_bias = 1.125340e0
+lo_bias = 1.125600e0
 gamma = 1.788305e0
 noise_eq23 = 1.306495e1
-noise_eq24 = 6.393711e1
+noise_eq24 = 6.394055e1
 bias_i1 = 7.177844e-4
 bias_i2a = 2.254965e-5
-bias_gain_db = 2.198418e1
+bias_gain_db = 2.204009e1
 idd_spread = 2.029131e-3
-gain_spread_db = 2.070846e1
+gain_spread_db = 2.076437e1
 vgs_m1 = 8.513482e-1
-vgs_m1a = 6.774714e-1
-v_out = 1.277054e0
+vgs_m1a = 6.774722e-1
+v_out = 1.272520e0
 gm2_m1 = 3.300934e-2
-im2_m1_held = 3.365244e-2
+im2_m1_held = 3.310618e-2
 
 [[corner]]
 name = "ss_hot"
 vdd = 1.62
 temp = 125
-i_sw = 5.911261e-4
+i_sw = 5.911231e-4
 idd = 1.906795e-3
-gm_total = 9.065501e-3
-n_signal = 7.870100e0
-gain_db = 1.518212e1
-node_a_division_db = -1.271551e0
+gm_total = 9.065530e-3
+n_signal = 7.870076e0
+gain_db = 1.530678e1
+node_a_division_db = -1.271885e0
 iip3_dbm = 1.279913e1
-bw_hz = 4.566413e7
-rl_ohm = 9.950248e2
-n_eq19 = 7.367942e0
-im2_suppression_db = -2.133178e1
-gain_half_rl_db = 9.161517e0
-n_error_two_m3a_fingers_dropped = -4.993819e-2
-im2_suppression_two_m3a_fingers_dropped_db = -2.603134e1
-gm_2g4 = 7.009420e-3
-gain_2g4_db = 1.294792e1
-gain_2g4_without_cn_db = 1.174965e1
-k_re = 1.108143e0
-k_im = 4.401034e-2
-cp2_f = 2.294810e-14
-cancelled_share = 9.709876e-1
-n_offset = 7.533815e0
-im2_suppression_offset_db = -2.249064e1
+bw_hz = 4.501356e7
+rl_ohm = 1.009406e3
+n_eq19 = 7.367870e0
+im2_suppression_db = -2.133070e1
+gain_half_rl_db = 9.286181e0
+n_error_two_m3a_fingers_dropped = -4.992889e-2
+im2_suppression_two_m3a_fingers_dropped_db = -2.603296e1
+gm_2g4 = 7.009395e-3
+gain_2g4_db = 1.307253e1
+gain_2g4_without_cn_db = 1.187398e1
+k_re = 1.108141e0
+k_im = 4.398644e-2
+cp2_f = 2.294811e-14
+cancelled_share = 9.709695e-1
+n_offset = 7.533717e0
+im2_suppression_offset_db = -2.248952e1
 damping_balanced = 1.000000e0
 damping_steered = 1.000000e0
-lo_bias = 1.194370e0
+lo_bias = 1.194840e0
 gamma = 1.920441e0
 noise_eq23 = 1.995170e1
-noise_eq24 = 9.681904e1
+noise_eq24 = 9.684238e1
 bias_i1 = 8.702309e-4
 bias_i2a = 1.816642e-5
-bias_gain_db = 1.533841e1
+bias_gain_db = 1.546305e1
 idd_spread = 2.414133e-3
-gain_spread_db = 1.414546e1
+gain_spread_db = 1.427010e1
 vgs_m1 = 8.621166e-1
-vgs_m1a = 6.610529e-1
-v_out = 1.031815e0
+vgs_m1a = 6.610542e-1
+v_out = 1.023317e0
 gm2_m1 = 1.425866e-2
-im2_m1_held = 1.403351e-2
+im2_m1_held = 1.447395e-2
 
 [[corner]]
 name = "sf"
 vdd = 1.8
 temp = 27
-i_sw = 5.584884e-4
+i_sw = 5.584853e-4
 idd = 1.811972e-3
-gm_total = 1.109465e-2
-n_signal = 8.131139e0
-gain_db = 1.911908e1
-node_a_division_db = -1.265554e0
-iip3_dbm = 1.021374e1
-bw_hz = 3.551803e7
-rl_ohm = 1.279264e3
-n_eq19 = 8.465222e0
-im2_suppression_db = -2.519956e1
-gain_half_rl_db = 1.309848e1
-n_error_two_m3a_fingers_dropped = -1.730873e-1
-im2_suppression_two_m3a_fingers_dropped_db = -1.523470e1
-gm_2g4 = 8.723615e-3
-gain_2g4_db = 1.703074e1
-gain_2g4_without_cn_db = 1.588599e1
-k_re = 1.106906e0
-k_im = 4.266311e-2
-cp2_f = 2.282615e-14
-cancelled_share = 9.650109e-1
-n_offset = 8.370463e0
-im2_suppression_offset_db = -2.542225e1
+gm_total = 1.109468e-2
+n_signal = 8.131107e0
+gain_db = 1.918507e1
+node_a_division_db = -1.265832e0
+iip3_dbm = 1.021375e1
+bw_hz = 3.524932e7
+rl_ohm = 1.289016e3
+n_eq19 = 8.465148e0
+im2_suppression_db = -2.520087e1
+gain_half_rl_db = 1.316447e1
+n_error_two_m3a_fingers_dropped = -1.730800e-1
+im2_suppression_two_m3a_fingers_dropped_db = -1.523506e1
+gm_2g4 = 8.723645e-3
+gain_2g4_db = 1.709673e1
+gain_2g4_without_cn_db = 1.595175e1
+k_re = 1.106905e0
+k_im = 4.264404e-2
+cp2_f = 2.282616e-14
+cancelled_share = 9.650017e-1
+n_offset = 8.370419e0
+im2_suppression_offset_db = -2.542311e1
 damping_balanced = 1.000000e0
 damping_steered = 1.000000e0
-lo_bias = 1.123060e0
+lo_bias = 1.123390e0
 gamma = 1.835309e0
 noise_eq23 = 1.565166e1
-noise_eq24 = 7.637904e1
+noise_eq24 = 7.638554e1
 bias_i1 = 8.216065e-4
 bias_i2a = 1.937938e-5
-bias_gain_db = 1.919629e1
+bias_gain_db = 1.926226e1
 idd_spread = 2.290962e-3
-gain_spread_db = 1.791867e1
+gain_spread_db = 1.798464e1
 vgs_m1 = 8.110730e-1
-vgs_m1a = 6.199396e-1
-v_out = 1.085546e0
+vgs_m1a = 6.199407e-1
+v_out = 1.080103e0
 gm2_m1 = 2.300344e-2
-im2_m1_held = 2.397025e-2
+im2_m1_held = 2.315115e-2
 
 [[corner]]
 name = "fs"
 vdd = 1.8
 temp = 27
-i_sw = 5.414304e-4
+i_sw = 5.414271e-4
 idd = 1.727667e-3
-gm_total = 1.117715e-2
-n_signal = 8.481802e0
-gain_db = 1.918343e1
-node_a_division_db = -1.274482e0
-iip3_dbm = 9.895435e0
-bw_hz = 3.551803e7
-rl_ohm = 1.279264e3
-n_eq19 = 7.794049e0
-im2_suppression_db = -3.156000e1
-gain_half_rl_db = 1.316283e1
-n_error_two_m3a_fingers_dropped = -1.018789e-1
-im2_suppression_two_m3a_fingers_dropped_db = -1.983831e1
-gm_2g4 = 8.619714e-3
-gain_2g4_db = 1.692667e1
-gain_2g4_without_cn_db = 1.574096e1
-k_re = 1.107711e0
-k_im = 4.625773e-2
-cp2_f = 2.348887e-14
-cancelled_share = 9.448464e-1
-n_offset = 7.670830e0
-im2_suppression_offset_db = -2.503239e1
+gm_total = 1.117718e-2
+n_signal = 8.481769e0
+gain_db = 1.924942e1
+node_a_division_db = -1.274742e0
+iip3_dbm = 9.895448e0
+bw_hz = 3.524932e7
+rl_ohm = 1.289016e3
+n_eq19 = 7.793981e0
+im2_suppression_db = -3.155703e1
+gain_half_rl_db = 1.322882e1
+n_error_two_m3a_fingers_dropped = -1.018710e-1
+im2_suppression_two_m3a_fingers_dropped_db = -1.983899e1
+gm_2g4 = 8.619730e-3
+gain_2g4_db = 1.699264e1
+gain_2g4_without_cn_db = 1.580673e1
+k_re = 1.107710e0
+k_im = 4.624028e-2
+cp2_f = 2.348888e-14
+cancelled_share = 9.448380e-1
+n_offset = 7.670791e0
+im2_suppression_offset_db = -2.503196e1
 damping_balanced = 1.000000e0
 damping_steered = 1.000000e0
-lo_bias = 1.219040e0
+lo_bias = 1.219360e0
 gamma = 1.839300e0
 noise_eq23 = 1.582160e1
-noise_eq24 = 7.720271e1
+noise_eq24 = 7.720932e1
 bias_i1 = 7.791109e-4
 bias_i2a = 1.972281e-5
-bias_gain_db = 1.910137e1
+bias_gain_db = 1.916733e1
 idd_spread = 2.181883e-3
-gain_spread_db = 1.784454e1
+gain_spread_db = 1.791050e1
 vgs_m1 = 9.111958e-1
-vgs_m1a = 7.403821e-1
-v_out = 1.107367e0
+vgs_m1a = 7.403832e-1
+v_out = 1.102092e0
 gm2_m1 = 2.238457e-2
-im2_m1_held = 2.151450e-2
+im2_m1_held = 2.253408e-2
 
 [[n_prediction]]
 corner = "tt"
 stage = "tile"
 form = "lo_dc"
-m3a_fingers = 1.695569e1
+m3a_fingers = 1.695540e1
 
 [[n_prediction]]
 corner = "tt"
 stage = "tile"
 form = "low_offset"
-m3a_fingers = 2.397331e1
+m3a_fingers = 2.397317e1
 
 [[n_prediction]]
 corner = "tt"
 stage = "tile"
 form = "lo_on_paper_sign"
-m3a_fingers = 1.054136e1
+m3a_fingers = 1.053710e1
 
 [[n_prediction]]
 corner = "tt"
 stage = "summed_drain"
 form = "lo_on"
-m3a_fingers = 8.793218e0
+m3a_fingers = 8.792029e0
 
 [[n_prediction]]
 corner = "ff_cold"
 stage = "tile"
 form = "low_offset"
-m3a_fingers = 2.809094e1
+m3a_fingers = 2.448992e1
 
 [[n_prediction]]
 corner = "ff_cold"
 stage = "tile"
 form = "lo_on_paper_sign"
-m3a_fingers = 1.161748e1
+m3a_fingers = 1.059423e1
 
 [[n_prediction]]
 corner = "ff_cold"
 stage = "summed_drain"
 form = "lo_on"
-m3a_fingers = 9.645204e0
+m3a_fingers = 8.238897e0
 
 [[n_prediction]]
 corner = "ss_hot"
 stage = "tile"
 form = "lo_on"
-m3a_fingers = 1.562424e1
+m3a_fingers = 1.900547e1
 
 [[n_prediction]]
 corner = "ss_hot"
 stage = "tile"
 form = "lo_dc"
-m3a_fingers = 7.684003e0
+m3a_fingers = 1.009342e1
 
 [[n_prediction]]
 corner = "ss_hot"
 stage = "tile"
 form = "low_offset"
-m3a_fingers = 1.865117e1
+m3a_fingers = 2.104691e1
 
 [[n_prediction]]
 corner = "ss_hot"
 stage = "tile"
 form = "lo_on_paper_sign"
-m3a_fingers = 8.091150e0
+m3a_fingers = 9.201731e0
 
 [[n_prediction]]
 corner = "ss_hot"
 stage = "summed_drain"
 form = "lo_on"
-m3a_fingers = 6.739635e0
+m3a_fingers = 7.911180e0
+
+[[n_prediction]]
+corner = "sf"
+stage = "tile"
+form = "lo_dc"
+m3a_fingers = 1.899659e1
 
 [[n_prediction]]
 corner = "sf"
 stage = "tile"
 form = "low_offset"
-m3a_fingers = 3.065144e1
+m3a_fingers = 2.516800e1
 
 [[n_prediction]]
 corner = "sf"
 stage = "tile"
 form = "lo_on_paper_sign"
-m3a_fingers = 1.234162e1
+m3a_fingers = 1.099214e1
 
 [[n_prediction]]
 corner = "sf"
 stage = "summed_drain"
 form = "lo_on"
-m3a_fingers = 1.161347e1
+m3a_fingers = 9.327888e0
 
 [[n_prediction]]
 corner = "fs"
 stage = "tile"
 form = "lo_on"
-m3a_fingers = 1.592128e1
+m3a_fingers = 2.280289e1
 
 [[n_prediction]]
 corner = "fs"
 stage = "tile"
 form = "lo_dc"
-m3a_fingers = 1.148829e1
+m3a_fingers = 1.541634e1
 
 [[n_prediction]]
 corner = "fs"
 stage = "tile"
 form = "low_offset"
-m3a_fingers = 1.905662e1
+m3a_fingers = 2.291513e1
 
 [[n_prediction]]
 corner = "fs"
 stage = "tile"
 form = "lo_on_paper_sign"
-m3a_fingers = 8.751167e0
+m3a_fingers = 1.022750e1
 
 [[n_prediction]]
 corner = "fs"
 stage = "summed_drain"
 form = "lo_on"
-m3a_fingers = 6.680860e0
+m3a_fingers = 8.335486e0
