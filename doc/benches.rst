@@ -68,6 +68,53 @@ mismatch models right and the two-tone run short.
   The mixer holds 8 and the conventional tile 6.
 - The cells' LVS netlists keep one instance a finger.
 
+tests/forms.rs runs one deck a corner with each form beside one instance a
+finger, and four Monte Carlo decks at tt_mm with 200 copies of each transistor
+form and 300 of each R_L form, seeds 1 to 4. In its run at this landing
+(``cargo test --release --test forms -- --nocapture``) the merged form gave
+the fingers' current to 0.000% at every corner, where the old total-width form
+of M1 read 7.4% low at ff_cold, 5.8% high at ss_hot, 9.6% low at sf and 16.2%
+high at fs. The collapsed R_L read 0.26% to 0.29% under its two segments.
+
+.. list-table:: Relative current sigma over the Monte Carlo decks of tests/forms.rs
+   :header-rows: 1
+
+   * - Device
+     - One instance a finger
+     - Merged
+     - Old total-width form
+   * - M1
+     - 2.491%
+     - 2.494%
+     - 1.809%
+   * - M3a
+     - 1.670%
+     - 1.739%
+     - 1.617%
+   * - M5a
+     - 6.652%
+     - 6.462%
+     - 6.846%
+   * - M3, a switch
+     - 4.552%
+     - 4.908%
+     - 4.093%
+   * - R_L, one side
+     - 0.494%, the segments
+     - 0.521%, collapsed
+     - 0.503%, the sizer's prediction
+
+The test holds the merged sigma within 15% of the fingers' and the collapsed
+R_L's within 15% of the segments', and the sizer's predicted sigma within 20%
+of the segments'. Two sigmas of 200 samples each scatter about 7% apart, so
+15% is near two of their sigmas, and about one fixed seed in eight fails one
+of the four devices. An earlier form of the test, one deck of every copy at
+seed 1, read M1's merged sigma 18.6% over the fingers' and failed. We split
+the samples over four decks because that deck took 750 s, and the split passes.
+The test catches the old form of M1 (27% low), and it does not catch the old
+form of the switch at these seeds (10% low, where the card's width factors put
+about 21%).
+
 The kit's res_xhigh_po body is a resistor whose value is an expression of its
 node voltages, and one instance costs a two-tone run about as much as four or
 five transistors (design review, finding 21). The tile held 20 of them when
@@ -297,18 +344,65 @@ run.
 Budget
 ------
 
-One two-tone run on the schematic takes 37 s on one core at tt (``signoff
-sim signoff/mixer.toml twotone --corner tt --schematic --samples 0`` pinned
-to one core, 4 s of it the kit's parse). That is almost twice the 20 s that
-the plan gives an extracted run, and the kit's resistor segments take about
-90% of it (Mixer netlist). A whole ``signoff run signoff/mixer.toml`` on the
-8 cores of this machine made 113 runs in 12 min 20 s, with 72 min of CPU
-time. twotone takes 105 of them, the nominal run at five corners and 20
-mismatch samples at each, and twotone_fine alone takes about 220 s. In a run
-of .ci/run on a clean clone pinned to 2 cores, signoff's spec check took
-39 min and the whole run 49 min, of the 60 min that CI may take. The next
-benches need the faster R_L of the Mixer netlist section, or they will not
-fit.
+A two-tone run's time goes mostly to the kit's resistors. On one core of this
+machine, each run alone at tt through ``signoff sim signoff/mixer.toml
+twotone --corner tt --schematic --samples 0``, the present netlist took 46 s,
+the netlist with seven R_L strings a side and the total-width transistors
+took 90 s, the present netlist with the six gate resistors ideal took 22 s,
+and with all eight resistors ideal 14 s. The last two are diagnostics only.
+Three runs of each of the first two, alternating on one core beside other
+work, gave medians of 46.9 s and 87.7 s. The same runs took about half as
+long on the machine behind the 44 s and 21 s of the design review's
+finding 21, so the times below are this machine's.
+
+We ran ``.ci/run`` on a clean clone of the commit that brought these netlists
+and benches, with env -i, an empty HOME and taskset to two cores, beside other
+work on the other six. It passed, SIGNOFF OPEN, in 83.8 min.
+
+.. list-table:: Where the CI run's time went, on two cores
+   :header-rows: 1
+
+   * - Step
+     - Minutes
+   * - cargo build and the characterisation
+     - 2.4
+   * - ``size`` of the committed record and of the record without C_N
+     - 6.2
+   * - ``cargo test``, of which tests/sizing.rs 8.9, the library's tests 2.9
+       and tests/forms.rs 1.8
+     - 14.5
+   * - the numpy check, compare-gm, compare-bias and compare-replica
+     - 2.6
+   * - the CI form of the N sweep, 30 runs
+     - 11.9
+   * - ``signoff run``, of which the spec 45.0 and the two fault copies 0.9
+     - 45.9
+   * - compare-benches and the schematic report
+     - 0.1
+
+The signoff spec holds 113 runs, 105 of them two-tone runs of about 46 s, so
+on two cores of this machine it takes 45 minutes by itself, and the hour is
+out of reach here. What fitting it would cost:
+
+- The six gate resistors take about half of each two-tone run. A kit resistor
+  whose body ngspice evaluates as a plain resistor, such as res_high_po, would
+  bring a run to about 22 s and the spec to about 22 minutes. That changes the
+  device of the bias network that the plan names, so it needs its own change
+  of the plan and its design review.
+- The CI form of the N sweep runs with its step set by the truncation error at
+  tight tolerances, about 47 s a run. A fixed step of T_LO / 32 took about 30%
+  of the time but missed its own convergence check by 5.8 and 8.9 dB, so the
+  sweep keeps its settings until the whole-tile sweep chooses a finer fixed
+  step.
+- tests/sizing.rs sizes the tile six times in full on its two corners. The
+  sizer's cancellation runs now take one deck a corner and search round,
+  which halved each sizing, and the default point is sized once for the two
+  tests that read it.
+- The library's Monte Carlo of the bias chain, 200 copies in one deck, takes
+  103 s alone on one core. ngspice's parse grows faster than the copies. In
+  tests/forms.rs one deck of every copy took 750 s against about a minute for
+  each of four, so splitting the chain's deck is the likely cure. We did not
+  try it here.
 
 Findings
 --------

@@ -106,9 +106,9 @@ Findings
      - ``diode-mirror-sizer n-sweep`` holds each binding form against its own
        stage's prediction and fails an optimum that lies nearer the other
        stage's (the proof tests of src/nsweep, both orders). Without C_N every
-       corner of both stages lies nearer its own prediction, the tile 0.05 to
-       0.82 fingers from it and 5.3 to 8.9 fingers from the summed-drain
-       stage's (doc/n_sweep_study.rst). The committed tile with C_N has no
+       corner of both stages lies nearer its own prediction, 0.11 to 0.60
+       fingers from it and 5.8 to 7.9 fingers from the other stage's
+       (doc/n_sweep_study.rst). The committed tile with C_N has no
        crossing, so release1:n_sweep stays open.
    * - 7
      - A matched tile turns no IM2 into a differential output, so an N sweep
@@ -205,8 +205,9 @@ Later findings
        drain terms and the diode along its own I(V). The low-offset sweep lies
        within 0.02 fingers of that prediction at every corner (24.08 against
        24.07 at tt, where the old model gave 16.2). A longer mirror was not
-       evaluated. The tile was not sized again at the swept N, because the
-       swept LO-on N without C_N (15.6 at tt) rounds to the drawn 16.
+       evaluated. The tile was not sized again at the swept N. Without C_N
+       the LO-on prediction at tt, 16.02 fingers, rounds to the drawn 16, and
+       the sweep's 15.42 lies within one finger of it.
    * - 14
      - An N sweep with A and B held at DC turns C_N into a grounded
        capacitor at node C, so it measures another circuit at 2.4 GHz.
@@ -225,7 +226,7 @@ Later findings
        that deck.
      - The binding sweep runs with the LO switching. With one unit of C_N it
        has no crossing at any corner (about 6 dB deep at best), and without
-       C_N the null is 23 to 42 dB deep and within one finger of the
+       C_N the null is 26 to 40 dB deep and within one finger of the
        prediction. Without C_N the conversion bench gave 11.87 dB at ss_hot,
        under the limit, so the tile keeps the unit for now
        (doc/n_sweep_study.rst, C_N). A plate of a quarter of the unit has no
@@ -264,8 +265,8 @@ Later findings
        doc/schematic_results.rst gives their 4 MHz outputs beside the
        two-tone IM2. Every N sweep repeats its rounded prediction at half the
        step. The bench's own settings failed there, so the sweep runs with the
-       tight tolerances at T_LO / 32. Three of twenty sweeps still miss 0.5 dB
-       (doc/n_sweep_study.rst, Settings).
+       tight tolerances at T_LO / 32. Five of twenty sweeps still miss 0.5 dB
+       (doc/n_sweep_study.rst, Results).
 
    * - 21
      - A kit res_xhigh_po instance costs 1.4 to 2 s of a two-tone run at the
@@ -282,8 +283,10 @@ Later findings
        netlister and the sizer refuse 11 (``resistor_count_just_past`` in
        src/netlist.rs). A two-tone run at tt on one core took a median of
        87.7 s with the old netlist and 46.9 s with the new one, three runs
-       each, alternating, beside other work on the other cores
-       (doc/benches.rst, Budget).
+       each, alternating, beside other work on the other cores. A clean-clone
+       CI run on two cores of the same machine passed in 83.8 minutes, 45 of
+       them signoff's spec, so the hour is out of reach on that machine until
+       the gate resistors cost less (doc/benches.rst, Budget).
    * - 22
      - The kit scales a transistor's corner shift and mismatch by factors of
        the instance's own w, so M1 written as w=40 nf=20 gave 9% less current

@@ -67,13 +67,11 @@ degrees and 3.6 dB off.
 Results
 -------
 
-The full study ran on the tile sized without C_N, 300 transient runs in
-31 min on 5 jobs beside a signoff run. It read build/sizing/mixer.toml while
-the sizer's default was still no C_N, as the generated doc/n_sweep.rst says.
-That record has the sizes and predictions that ``make`` now writes into
-build/sizing/bare/mixer.toml with ``size --cn 0``, and the tt sweeps on the
-latter gave the same optimum to the last digit. Every optimum lies within
-one finger of its own prediction.
+The full study ran on build/sizing/bare/mixer.toml, the tile sized without
+C_N by ``size --cn 0``, through ``make n-sweep``: 300 transient runs in
+37 min on 4 jobs, with every transistor at its finger width (Mixer netlist
+and benches). doc/n_sweep.rst is its generated report. Every binding optimum
+lies within one finger of its own prediction.
 
 .. list-table:: M3a fingers, predicted and swept, without C_N
    :header-rows: 1
@@ -84,43 +82,52 @@ one finger of its own prediction.
      - Tile, LO at DC
      - Tile, low offset
    * - tt
-     - 16.02 / 15.62
-     - 8.83 / 8.41
+     - 16.02 / 15.42
+     - 8.83 / 8.48
      - 14.35 / 14.37
      - 24.07 / 24.08
    * - ff_cold
-     - 17.23 / 17.75
-     - 9.69 / 9.75
-     - 17.38 / 17.45
-     - 28.22 / 28.24
+     - 15.32 / 15.67
+     - 8.27 / 8.16
+     - 15.83 / 15.89
+     - 24.58 / 24.60
    * - ss_hot
-     - 12.48 / 12.10
-     - 6.77 / 6.52
-     - 7.91 / 7.92
-     - 18.73 / 18.74
+     - 14.39 / 13.79
+     - 7.95 / 7.62
+     - 9.87 / 9.89
+     - 21.15 / 21.16
    * - sf
-     - 20.09 / 20.56
-     - 11.67 / 11.72
-     - 17.98 / 18.01
-     - 30.79 / 30.81
+     - 17.02 / 16.69
+     - 9.37 / 9.09
+     - 15.23 / 15.25
+     - 25.27 / 25.28
    * - fs
-     - 12.82 / 12.01
-     - 6.70 / 6.35
-     - 11.25 / 11.26
-     - 19.12 / 19.12
+     - 15.13 / 14.69
+     - 8.37 / 8.15
+     - 13.56 / 13.58
+     - 23.01 / 23.02
 
-- The binding forms lie 0.05 to 0.82 fingers from their predictions, and
+- The binding forms lie 0.11 to 0.60 fingers from their predictions, and
   every one lies nearer its own stage's prediction than the other's.
-- The diagnostic forms, with the LO held, lie within 0.08 fingers. The LO-on
+- The diagnostic forms, with the LO held, lie within 0.06 fingers. The LO-on
   forms carry the error of the quasi-static LO states.
-- The nulls are 23 to 42 dB deep against no M3a.
-- Three convergence checks miss 0.5 dB at the null: the tile at ss_hot
-  (-1.10 dB), and the summed-drain stage at ff_cold (+0.80 dB) and sf
-  (+1.22 dB). The study therefore fails at those three, and the settings are
-  not yet tightened further.
+- The nulls are 26 to 40 dB deep against no M3a.
+- Five convergence checks miss 0.5 dB at the null: the tile at sf (+1.13 dB)
+  and fs (+0.82 dB), and the summed-drain stage at ff_cold (+1.73 dB), sf
+  (-2.58 dB) and fs (-0.53 dB). The study therefore fails at those five. Its
+  runs take their step from the truncation error, and in the two-tone bench
+  such runs scattered by up to 1.45 dB with the step while runs at a fixed
+  step agreed within 0.05 dB (Mixer netlist and benches, Convergence). A
+  fixed step of T_LO / 32 is not the cure here, though. In a probe of the CI
+  form at tt with trtol 1e7 the convergence run differed by 8.9 dB for the
+  tile and 5.8 dB for the summed-drain stage, so the sweep needs a finer fixed
+  step, which the whole-tile sweep will choose.
+- The study before the transistors took their finger width read the corners
+  away from tt 1.1 to 5.5 fingers elsewhere (tile at sf 20.56 against 16.69
+  now), because the old form misread the kit's corner shift.
 - With the diode's second-order term of the sign of Eq. (A.17), the tile's
-  LO-on prediction at tt is 12.28 fingers, 3.3 fingers from the swept 15.62.
-  The sweep supports our sign at every corner.
+  LO-on prediction at tt is 12.28 fingers, 3.1 fingers from the swept 15.42.
+  The sweep supports our sign at every corner, by 2.4 to 4.6 fingers.
 - The low-offset reference at tt reads 5.72e-7 A of M1's own IM2, against
   g'_m1 (5 mV)^2 = 5.68e-7 A from the fits. ``held_main_im2_against_the_fits``
   in tests/nsweep.rs holds this within 1 dB.

@@ -26,6 +26,7 @@ make        # sweeps into build/characterisation, the sizing record into build/s
 make test   # cargo test, the fit checks, the bias and replica checks in ngspice, the LO-on N sweep at tt,
             # signoff run signoff/mixer.toml,
             # the second calculations of the conversion bench, and the schematic results against the committed ones
+make redraw # the GDS and netlists again from the record in build/, without sizing again, as signoff's fault copies do
 make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
 make results  # doc/schematic_results.rst from the last signoff run
 make n-sweep  # the whole N sweep at every corner, and doc/n_sweep.rst
