@@ -17,6 +17,7 @@ SIGNOFF_SPEC := build/signoff/mixer/spec
 N_SWEEP_RUN := build/n_sweep
 N_SWEEP := $(N_SWEEP_RUN)/results.toml
 N_SWEEP_MISSES ?=
+N_SWEEP_CI_MISSES := tests/cases/n_sweep_misses.toml
 
 .PHONY: all views redraw doc results test clean n-sweep
 
@@ -69,8 +70,8 @@ test: all $(BARE)
 	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
 	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
-	$(TOOL) n-sweep --sizing $(BARE) --limits $(LIMITS) --corners tt --forms lo_on --folder build/n_sweep_ci \
-		--results build/n_sweep_ci/results.toml $(if $(N_SWEEP_MISSES),--misses $(N_SWEEP_MISSES))
+	$(TOOL) n-sweep-sign --sizing $(BARE) --limits $(LIMITS) --corners tt --stages tile --forms whole \
+		--folder build/n_sweep_ci --results build/n_sweep_ci/results.toml --misses $(N_SWEEP_CI_MISSES)
 	signoff run signoff/mixer.toml
 	$(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
 	$(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv build/results/schematic_results.rst

@@ -315,6 +315,53 @@ Later findings
        predicted sigma to those samples within 20%.
        ``fewest_segments_just_past_the_budget`` in src/sizing/load.rs takes
        the budget just past a count's sigma.
+   * - 18
+     - The N sweep's binding form held the quad drains at DC, but in the
+       whole tile the load and the outputs' swing take part in the IM2 at
+       node A.
+     - high
+     - The binding form is the netlister's whole tile, driven as the
+       two-tone bench drives it, with 0 V sense sources between A and B and
+       the quad's sources. The held-drain forms are diagnostics. The sizer's
+       model still lacks the load's terms.
+     - ``whole_tile_copy_senses_the_quad`` and
+       ``whole_tile_deck_drives_the_ports`` in src/nsweep/deck.rs. At tt the
+       whole tile sized without C_N crosses zero at 5.78 fingers, 13 dB deep,
+       against the held-drain prediction of 16.02 (the sweep below). A probe
+       with an ideal 1 nF capacitor across the outputs, which removes their
+       differential swing at the IF, put the null back near 16 fingers, and
+       R_L as an ideal resistor changed the readings by under 2%, so it is
+       the outputs' differential swing that moves the null.
+   * - 19
+     - With the specification's tones the 4 MHz bin also holds the first
+       tone's 2(f1 - f_LO) product, so the null of the IM2 at f2 - f1 is not
+       the best N for the IIP2 row.
+     - high
+     - The drawn N is chosen on the differential 4 MHz IM2 under fixed
+       offsets, and the sizer predicts that N.
+     - Not built yet. The specification-tone form under fixed offsets is
+       listed open in release1:n_sweep.
+   * - 24
+     - The outputs' common mode at 4 MHz favoured 8 fingers while every
+       differential reading under offsets favoured 16.
+     - high
+     - The same as finding 19.
+     - Not built yet, as for finding 19.
+   * - 25
+     - In the whole tile the null moves by about half, near the factor
+       between the two equations, so a sizer with the wrong equation could
+       pass, and a range of six fingers either side holds no crossing.
+     - high
+     - A corner counts only where the two stages' predictions lie at least
+       3 fingers apart, and the binding range runs from 0.4 times the
+       smaller to 2.5 times the larger prediction.
+     - ``predictions_three_fingers_apart`` and
+       ``wide_range_spans_both_predictions`` in src/nsweep/analysis.rs,
+       ``corner_counts_only_with_predictions_three_fingers_apart`` and
+       ``null_at_the_other_equation_or_half_the_prediction_fails`` in
+       src/nsweep/mod.rs. The low-offset form is not yet binding against the
+       summed-drain stage, since the sizer does not predict that stage with
+       node A held.
 
 Second review
 -------------

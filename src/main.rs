@@ -35,6 +35,7 @@ const USAGE: &str = "usage:
   diode-mirror-sizer report [--limits FILE] [--sweeps DIR] OUTPUT
   diode-mirror-sizer n-sweep [--sizing FILE] [--limits FILE] [--folder DIR] [--corners C,...] [--stages S,...]
                              [--forms F,...] [-j N] [--misses FILE] [--results FILE]
+  diode-mirror-sizer n-sweep-sign (the options of n-sweep)
   diode-mirror-sizer n-sweep-report [--results FILE] OUTPUT";
 
 const LIMITS: &str = "signoff/mixer.limits.toml";
@@ -477,7 +478,7 @@ fn schematic_report(arguments: &[String]) -> Result<(), String> {
     std::fs::write(output, text).map_err(|error| format!("writing {}: {error}", output.display()))
 }
 
-fn n_sweep(arguments: &[String]) -> Result<(), String> {
+fn n_sweep(arguments: &[String], sign_check: bool) -> Result<(), String> {
     let options = Options::parse(
         arguments,
         &[
@@ -509,6 +510,7 @@ fn n_sweep(arguments: &[String]) -> Result<(), String> {
             Some(names) => names.iter().map(|name| Form::parse(name)).collect::<Result<_, _>>()?,
             None => Form::ALL.to_vec(),
         },
+        sign_check,
     };
     let misses = match options.get("--misses") {
         Some(path) => nsweep::read_misses(Path::new(path))?,
@@ -525,7 +527,12 @@ fn n_sweep(arguments: &[String]) -> Result<(), String> {
         std::fs::remove_file(&results).map_err(|error| format!("removing {}: {error}", results.display()))?;
     }
 
-    let command = std::iter::once("diode-mirror-sizer n-sweep")
+    let name = if sign_check {
+        "diode-mirror-sizer n-sweep-sign"
+    } else {
+        "diode-mirror-sizer n-sweep"
+    };
+    let command = std::iter::once(name)
         .chain(arguments.iter().map(String::as_str))
         .collect::<Vec<_>>()
         .join(" ");
@@ -595,7 +602,8 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "compare-replica" => compare_replica(rest),
         [command, rest @ ..] if command == "compare-benches" => compare_benches(rest),
         [command, rest @ ..] if command == "schematic-report" => schematic_report(rest),
-        [command, rest @ ..] if command == "n-sweep" => n_sweep(rest),
+        [command, rest @ ..] if command == "n-sweep" => n_sweep(rest, false),
+        [command, rest @ ..] if command == "n-sweep-sign" => n_sweep(rest, true),
         [command, rest @ ..] if command == "n-sweep-report" => n_sweep_report(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),

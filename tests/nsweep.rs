@@ -94,6 +94,28 @@ fn held_main_im2_against_the_fits() {
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
+/// A whole-tile run whose kit does not load fails and names its run folder.
+#[test]
+fn failed_whole_tile_run_names_its_folder() {
+    let folder = scratch("nsweep-whole-failed");
+    let specification = Specification::read(&limits()).unwrap();
+    let circuit = Circuit::from_record(&record(), &specification, "tt", Stage::Tile, Form::Whole).unwrap();
+    let run = folder.join("m3a_16");
+    let error = nsweep::measure(
+        &circuit,
+        &folder.join("nokit.lib.spice"),
+        16,
+        Setting::Sweep,
+        &run,
+        &Simulator::default(),
+    )
+    .unwrap_err();
+    assert!(error.contains(run.to_str().unwrap()), "{error}");
+    let deck = std::fs::read_to_string(run.join("deck.sp")).unwrap();
+    assert!(deck.contains("vsense_a quad_a A 0\n"));
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
 fn reading(fingers: u32, re: f64) -> Reading {
     Reading {
         fingers,
@@ -111,19 +133,19 @@ fn report_written_from_a_results_file() {
     let study = Study {
         sweeps: vec![Swept {
             stage: Stage::Tile,
-            form: Form::LoOn,
+            form: Form::Whole,
             corner: "tt".into(),
             prediction: 15.99873,
             other_prediction: Some(8.259082),
             listed: None,
             reference: reading(0, 3.8e-7),
-            convergence: readings[6],
+            convergence: Some(readings[6]),
             readings,
         }],
         runs: 15,
         jobs: 2,
         wall_seconds: 61.0,
-        command: "diode-mirror-sizer n-sweep --corners tt --stages tile --forms lo_on".into(),
+        command: "diode-mirror-sizer n-sweep --corners tt --stages tile --forms whole".into(),
     };
     let results = folder.join("results.toml");
     study.write(&results).unwrap();
@@ -165,7 +187,7 @@ fn selection_refused_before_any_run() {
     for (arguments, expected) in [
         (
             vec!["--stages", "summed_drain", "--forms", "lo_dc"],
-            "summed_drain runs lo_on only",
+            "summed_drain runs whole and lo_on only",
         ),
         (vec!["--stages", "stacked"], "no stage stacked"),
         (vec!["--corners", "tt,ff_hot"], "unknown corner ff_hot"),

@@ -6,6 +6,14 @@ use crate::spice::failure;
 /// Fingers swept either side of the rounded prediction.
 pub const SPAN: i64 = 6;
 
+/// The whole-tile range runs from this share of the smaller prediction to the larger
+/// share of the larger one.
+pub const RANGE_LOW: f64 = 0.4;
+pub const RANGE_HIGH: f64 = 2.5;
+
+/// A corner counts only where the two stages' predictions lie this many fingers apart.
+pub const SEPARATION: f64 = 3.0;
+
 /// How far the optimum may lie from its own prediction, in fingers.
 pub const PROOF_LIMIT: f64 = 1.0;
 
@@ -90,6 +98,20 @@ pub fn range(prediction: f64) -> RangeInclusive<u32> {
     bound(centre - SPAN)..=bound(centre + SPAN)
 }
 
+/// The binding range: from 0.4 times the smaller to 2.5 times the larger of the two
+/// stages' predictions, outward to whole fingers, never below one.
+pub fn wide_range(own: f64, other: f64) -> RangeInclusive<u32> {
+    let low = (RANGE_LOW * own.min(other)).floor().max(1.0) as u32;
+    let high = (RANGE_HIGH * own.max(other)).ceil().max(low as f64) as u32;
+    low..=high
+}
+
+/// The two whole finger counts either side of a prediction.
+pub fn either_side(prediction: f64) -> RangeInclusive<u32> {
+    let below = prediction.floor().max(1.0) as u32;
+    below..=below + 1
+}
+
 /// The one finger count that runs again with the convergence setting.
 pub fn convergence_fingers(prediction: f64) -> u32 {
     (prediction.round() as i64).max(1) as u32
@@ -172,6 +194,19 @@ pub fn prove(optimum: f64, own: f64, other: f64) -> Result<(), String> {
         ));
     }
     Ok(())
+}
+
+/// Refuses a corner whose two stages' predictions lie under three fingers apart, where a
+/// sizer using the wrong equation could pass (finding 25).
+pub fn counts(own: f64, other: f64) -> Result<(), String> {
+    let apart = (own - other).abs();
+    if apart + SLACK >= SEPARATION {
+        return Ok(());
+    }
+    Err(format!(
+        "finding 25: the two stages' predictions {own:.3} and {other:.3} lie {apart:.3} fingers apart, \
+         under {SEPARATION}, so the corner does not count"
+    ))
 }
 
 /// 20 log10 of the convergence run's |reading| over the sweep's at the same finger count.
@@ -377,6 +412,30 @@ mod tests {
         assert_eq!(range(3.2), 1..=9);
         assert_eq!(convergence_fingers(15.6), 16);
         assert_eq!(convergence_fingers(0.3), 1);
+    }
+
+    #[test]
+    fn wide_range_spans_both_predictions() {
+        assert_eq!(wide_range(16.02, 8.83), 3..=41);
+        assert_eq!(wide_range(8.83, 16.02), 3..=41);
+        assert_eq!(wide_range(2.0, 1.0), 1..=5);
+        assert_eq!(wide_range(10.0, 20.0), 4..=50);
+        assert_eq!(either_side(16.02), 16..=17);
+        assert_eq!(either_side(16.0), 16..=17);
+        assert_eq!(either_side(0.4), 1..=2);
+    }
+
+    #[test]
+    fn predictions_three_fingers_apart() {
+        assert_eq!(counts(16.0, 13.0), Ok(()));
+        assert_eq!(counts(13.0, 16.0), Ok(()));
+        for (own, other) in [(16.0, 13.01), (13.01, 16.0)] {
+            let error = counts(own, other).unwrap_err();
+            assert!(
+                error.contains("finding 25") && error.contains("2.990 fingers apart"),
+                "{error}"
+            );
+        }
     }
 
     #[test]

@@ -3,6 +3,7 @@ use std::path::Path;
 
 use super::{Form, Stage};
 use crate::characterise::Specification;
+use crate::netlist::{self, Tile};
 use crate::sizing::record::Record;
 use crate::sizing::{DeviceSize, Kind, CAPACITOR_UNIT};
 use crate::spice::{kit_transistor, microns, SEED};
@@ -20,6 +21,9 @@ pub const TONE_AMPLITUDE: f64 = 5e-3;
 
 pub const LO_FREQUENCY: f64 = 2.4e9;
 pub const LO_AMPLITUDE: f64 = 0.6;
+
+/// IREF as the two-tone bench sinks it.
+pub const REFERENCE_CURRENT: f64 = 10e-6;
 
 /// The transient's accuracy: the sweep's, or the convergence run's at half the step.
 /// The sweep needs the convergence run's tolerances too. At reltol 1e-4 and T_LO/64 the
@@ -69,6 +73,8 @@ pub struct Circuit {
     /// M3, M4, M5, M6.
     pub quad: [DeviceSize; 4],
     pub miller_units: u32,
+    /// The netlister's mixer, which the whole-tile form copies for every run.
+    pub tile: Option<String>,
 }
 
 impl Circuit {
@@ -113,6 +119,14 @@ impl Circuit {
             diodes: [device("M5a")?, device("M6a")?],
             quad: [device("M3")?, device("M4")?, device("M5")?, device("M6")?],
             miller_units: record.miller.units,
+            tile: match form {
+                Form::Whole => {
+                    let text = netlist::tile(record, Tile::Mixer)?;
+                    run_copy(&text, stage, 1)?;
+                    Some(text)
+                }
+                _ => None,
+            },
         })
     }
 
@@ -122,7 +136,122 @@ impl Circuit {
         match self.form {
             Form::LowOffset => ["vha", "vhb"],
             Form::LoOn | Form::LoDc => ["vop", "von"],
+            Form::Whole => ["vsense_a", "vsense_b"],
         }
+    }
+
+    /// The common-mode current into A and B from above, from the sensed sources.
+    fn reading(&self) -> String {
+        let [first, second] = self.sensed();
+        // ngspice counts a branch current into a source's plus terminal as positive. The
+        // holders of the other forms sit above A and B, the sense sources between them.
+        match self.form {
+            Form::Whole => format!("(i({first}) + i({second})) / 2"),
+            _ => format!("-(i({first}) + i({second})) / 2"),
+        }
+    }
+}
+
+// WHOLE TILE
+
+/// The run's copy of the netlister's mixer, flat, with M3a and M4a at `fingers` or left
+/// out at zero, the quad's sources on 0 V sense sources to A and B, and for the
+/// summed-drain stage both auxiliary drains on the diode M6a.
+pub fn run_copy(tile: &str, stage: Stage, fingers: u32) -> Result<String, String> {
+    let body = tile
+        .split_once(".subckt mixer ")
+        .and_then(|(_, rest)| rest.split_once(".ends mixer"))
+        .map(|(body, _)| body)
+        .ok_or("the netlister's text holds no mixer subcircuit")?;
+    let summed = stage == Stage::SummedDrain;
+    let edited = ["XM2a", "XM3a", "XM4a", "XM5a", "XM3", "XM4", "XM5", "XM6"];
+    let mut found = [0usize; 8];
+    let mut copy = String::new();
+    for line in body.lines().skip(1) {
+        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        let Some(index) = words
+            .first()
+            .and_then(|name| edited.iter().position(|edit| edit == name))
+        else {
+            writeln!(copy, "{line}").unwrap();
+            continue;
+        };
+        found[index] += 1;
+        if words.len() < 5 {
+            return Err(format!("the netlister's {} line is short: {line}", edited[index]));
+        }
+        match edited[index] {
+            "XM2a" if summed => words[1] = "C".into(),
+            "XM3a" | "XM4a" => {
+                if fingers == 0 {
+                    continue;
+                }
+                if summed && words[0] == "XM3a" {
+                    words[2] = "C".into();
+                }
+                let mut counted = 0;
+                for word in words.iter_mut() {
+                    for key in ["m=", "mult="] {
+                        if word.starts_with(key) {
+                            *word = format!("{key}{fingers}");
+                            counted += 1;
+                        }
+                    }
+                }
+                if counted != 2 {
+                    return Err(format!("the netlister's {} line has no m= and mult=: {line}", words[0]));
+                }
+            }
+            "XM5a" if summed => continue,
+            "XM3" | "XM4" | "XM5" | "XM6" => {
+                words[3] = match words[3].as_str() {
+                    "A" => "quad_a".into(),
+                    "B" => "quad_b".into(),
+                    other => return Err(format!("the netlister's {} has its source at {other}", words[0])),
+                }
+            }
+            _ => {}
+        }
+        writeln!(copy, "{}", words.join(" ")).unwrap();
+    }
+    if let Some(index) = found.iter().position(|&count| count != 1) {
+        return Err(format!(
+            "the netlister's mixer holds {} {} lines where the copy needs one",
+            found[index], edited[index]
+        ));
+    }
+    writeln!(copy, "\n* SENSE SOURCES").unwrap();
+    writeln!(copy, "vsense_a quad_a A 0").unwrap();
+    writeln!(copy, "vsense_b quad_b B 0").unwrap();
+    Ok(copy)
+}
+
+/// Supply, IREF, LO and both tones on RFP and RFN, as the two-tone bench drives the tile.
+fn bench_drive(text: &mut String, circuit: &Circuit, tones: [f64; 2]) {
+    writeln!(text, "\n* SUPPLY, REFERENCE AND LO").unwrap();
+    writeln!(text, "vdd VDD 0 {}", circuit.vdd).unwrap();
+    writeln!(text, "vss VSS 0 0").unwrap();
+    writeln!(text, "iref 0 IREF dc {REFERENCE_CURRENT:e}").unwrap();
+    writeln!(text, "vlop LOP 0 sin(0 {LO_AMPLITUDE} {LO_FREQUENCY:e})").unwrap();
+    writeln!(text, "vlon LON 0 sin(0 {} {LO_FREQUENCY:e})", -LO_AMPLITUDE).unwrap();
+
+    writeln!(text, "\n* TONES").unwrap();
+    let [first, second] = tones;
+    for (port, sign) in [("RFP", 1.0), ("RFN", -1.0)] {
+        let middle = format!("{}_tone", port.to_lowercase());
+        let amplitude = sign * TONE_AMPLITUDE;
+        writeln!(
+            text,
+            "v{}_1 {port} {middle} sin(0 {amplitude:e} {first:e})",
+            port.to_lowercase()
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "v{}_2 {middle} 0 sin(0 {amplitude:e} {second:e})",
+            port.to_lowercase()
+        )
+        .unwrap();
     }
 }
 
@@ -158,7 +287,7 @@ fn drive(text: &mut String, gate: &str, bias: &str, plus: bool, tones: [f64; 2])
 }
 
 /// The transient deck of one run, M3a and M4a at `fingers`, or left out at zero.
-pub fn deck(circuit: &Circuit, library: &Path, fingers: u32, setting: Setting) -> String {
+pub fn deck(circuit: &Circuit, library: &Path, fingers: u32, setting: Setting) -> Result<String, String> {
     let mut text = String::new();
     let form = circuit.form;
     let quad = form != Form::LowOffset;
@@ -176,12 +305,24 @@ pub fn deck(circuit: &Circuit, library: &Path, fingers: u32, setting: Setting) -
     writeln!(text, ".option seed={SEED}").unwrap();
     writeln!(text, ".options {}", setting.options()).unwrap();
 
+    let tones = form.tones();
+    if form == Form::Whole {
+        bench_drive(&mut text, circuit, tones);
+        writeln!(text, "\n* TILE").unwrap();
+        let tile = circuit
+            .tile
+            .as_deref()
+            .ok_or("the whole-tile form has no netlist of the tile")?;
+        text.push_str(&run_copy(tile, circuit.stage, fingers)?);
+        control(&mut text, circuit, setting);
+        return Ok(text);
+    }
+
     writeln!(text, "\n* SUPPLY").unwrap();
     writeln!(text, "vdd VDD 0 {}", circuit.vdd).unwrap();
     writeln!(text, "vss VSS 0 0").unwrap();
 
     writeln!(text, "\n* RF DRIVE").unwrap();
-    let tones = form.tones();
     writeln!(text, "vmain_bias main_bias 0 {}", circuit.main_vgs).unwrap();
     writeln!(text, "vauxiliary_bias auxiliary_bias 0 {}", circuit.auxiliary_vgs).unwrap();
     drive(&mut text, "main_gate_p", "main_bias", true, tones);
@@ -264,15 +405,20 @@ pub fn deck(circuit: &Circuit, library: &Path, fingers: u32, setting: Setting) -
         transistor(&mut text, "M6", Kind::Nfet, m6, ["OUTN", "lo_p", "B"]);
     }
 
-    // ngspice counts a branch current into a source's plus terminal as positive, so the
-    // current that flows into A and B from above is minus the sensed sources' currents.
+    control(&mut text, circuit, setting);
+    Ok(text)
+}
+
+/// The transient and the single-bin DFT of the reading.
+fn control(text: &mut String, circuit: &Circuit, setting: Setting) {
+    let form = circuit.form;
     let [first, second] = circuit.sensed();
     let last = POINTS - 2;
     writeln!(text, "\n.control").unwrap();
     writeln!(text, "save i({first}) i({second}) v(a)").unwrap();
     writeln!(text, "tran {STEP} {STOP} {START} {}", setting.max_step()).unwrap();
     writeln!(text, "linearize i({first}) i({second}) v(a)").unwrap();
-    writeln!(text, "let reading = -(i({first}) + i({second})) / 2").unwrap();
+    writeln!(text, "let reading = {}", circuit.reading()).unwrap();
     writeln!(text, "let points = length(reading)").unwrap();
     writeln!(text, "if points ne {POINTS}").unwrap();
     writeln!(
@@ -303,7 +449,6 @@ pub fn deck(circuit: &Circuit, library: &Path, fingers: u32, setting: Setting) -
     writeln!(text, "  set numdgt=12").unwrap();
     writeln!(text, "  print im2_re im2_im node_a_mean").unwrap();
     writeln!(text, "end\n.endc\n.end").unwrap();
-    text
 }
 
 #[cfg(test)]
@@ -336,6 +481,7 @@ mod tests {
             diodes: [size(2, 1.0), size(2, 1.0)],
             quad: [size(6, 2.0); 4],
             miller_units: 1,
+            tile: None,
         }
     }
 
@@ -346,6 +492,7 @@ mod tests {
             fingers,
             Setting::Sweep,
         )
+        .unwrap()
     }
 
     fn line<'a>(text: &'a str, start: &str) -> Option<&'a str> {
@@ -410,7 +557,8 @@ mod tests {
             Path::new("kit.lib"),
             16,
             Setting::Convergence,
-        );
+        )
+        .unwrap();
         assert!(fine.contains("tran 26.041666666667p 600n 100n 6.5104166666667p\n"));
         assert!(fine.contains(".options reltol=1e-6 vntol=1e-9 chgtol=1e-18\n"));
     }
@@ -464,5 +612,86 @@ mod tests {
         assert!(text.contains("sin(0 5e-3 1e8)"));
         assert!(text.contains("sin(0 5e-3 1.04e8)"));
         assert!(text.contains("2 * pi * 4e6 * t"));
+    }
+
+    const TILE: &str = ".subckt mixer VDD VSS RFP RFN LOP LON IREF OUTP OUTN\n\
+        XM1 A main_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20\n\
+        XM2a D auxiliary_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=10 mult=10\n\
+        XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16\n\
+        XM4a B C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16\n\
+        XM5a D D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2\n\
+        XM3 OUTP lo_gate_p A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6\n\
+        XM4 OUTN lo_gate_n A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6\n\
+        XM5 OUTP lo_gate_n B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6\n\
+        XM6 OUTN lo_gate_p B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6\n\
+        XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po w=11.46 l=7.24\n\
+        .ends mixer\n";
+
+    #[test]
+    fn whole_tile_copy_senses_the_quad() {
+        let copy = run_copy(TILE, Stage::Tile, 9).unwrap();
+        assert_eq!(
+            line(&copy, "XM3a "),
+            Some("XM3a A D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=9 mult=9")
+        );
+        assert_eq!(
+            line(&copy, "XM4a "),
+            Some("XM4a B C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=9 mult=9")
+        );
+        assert_eq!(
+            line(&copy, "XM4 "),
+            Some("XM4 OUTN lo_gate_n quad_a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 mult=6")
+        );
+        assert!(line(&copy, "XM6 ").unwrap().contains(" lo_gate_p quad_b VSS "));
+        assert!(copy.contains("vsense_a quad_a A 0\nvsense_b quad_b B 0\n"));
+        assert!(line(&copy, "XRLP ").is_some() && line(&copy, "XM1 ").is_some());
+        assert!(!copy.contains(".subckt") && !copy.contains(".ends"));
+
+        let reference = run_copy(TILE, Stage::Tile, 0).unwrap();
+        assert!(line(&reference, "XM3a ").is_none() && line(&reference, "XM4a ").is_none());
+        assert!(line(&reference, "XM5a ").is_some());
+    }
+
+    #[test]
+    fn summed_drain_copy_puts_both_drains_on_one_diode() {
+        let copy = run_copy(TILE, Stage::SummedDrain, 5).unwrap();
+        assert!(line(&copy, "XM5a ").is_none());
+        assert!(line(&copy, "XM2a ")
+            .unwrap()
+            .starts_with("XM2a C auxiliary_gate_n VSS VSS "));
+        assert!(line(&copy, "XM3a ").unwrap().starts_with("XM3a A C VDD VDD "));
+        assert!(line(&copy, "XM4a ").unwrap().starts_with("XM4a B C VDD VDD "));
+    }
+
+    #[test]
+    fn copy_refuses_a_netlist_it_cannot_edit() {
+        let error = run_copy(&TILE.replace("XM5a D D", "XM5b D D"), Stage::Tile, 9).unwrap_err();
+        assert!(error.contains("holds 0 XM5a lines"), "{error}");
+        let twice = TILE.replace(".ends", "XM3 OUTP lo_gate_p A VSS x w=2\n.ends");
+        assert!(run_copy(&twice, Stage::Tile, 9)
+            .unwrap_err()
+            .contains("holds 2 XM3 lines"));
+        let moved = TILE.replace("lo_gate_n B VSS", "lo_gate_n E VSS");
+        assert!(run_copy(&moved, Stage::Tile, 9).unwrap_err().contains("source at E"));
+        let bare = TILE.replace("w=1 l=0.15 nf=1 m=16 mult=16", "w=16 l=0.15");
+        assert!(run_copy(&bare, Stage::Tile, 9).unwrap_err().contains("no m= and mult="));
+        assert!(run_copy("XM1 A B C D x", Stage::Tile, 9).is_err());
+    }
+
+    #[test]
+    fn whole_tile_deck_drives_the_ports() {
+        let mut whole = circuit(Stage::Tile, Form::Whole);
+        assert!(deck(&whole, Path::new("kit.lib"), 9, Setting::Sweep).is_err());
+        whole.tile = Some(TILE.into());
+        let text = deck(&whole, Path::new("kit.lib"), 9, Setting::Sweep).unwrap();
+        assert_eq!(line(&text, "iref "), Some("iref 0 IREF dc 1e-5"));
+        assert_eq!(line(&text, "vlop "), Some("vlop LOP 0 sin(0 0.6 2.4e9)"));
+        assert_eq!(line(&text, "vlon "), Some("vlon LON 0 sin(0 -0.6 2.4e9)"));
+        assert!(text.contains("vrfp_1 RFP rfp_tone sin(0 5e-3 2.404e9)\nvrfp_2 rfp_tone 0 sin(0 5e-3 2.41e9)\n"));
+        assert!(text.contains("vrfn_1 RFN rfn_tone sin(0 -5e-3 2.404e9)\nvrfn_2 rfn_tone 0 sin(0 -5e-3 2.41e9)\n"));
+        assert!(text.contains("let reading = (i(vsense_a) + i(vsense_b)) / 2\n"));
+        assert!(text.contains("2 * pi * 6e6 * t"));
+        assert!(text.contains(".options reltol=1e-6 vntol=1e-9 chgtol=1e-18\n"));
+        assert!(line(&text, "vop ").is_none() && line(&text, "vmain_bias ").is_none());
     }
 }

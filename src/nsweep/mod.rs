@@ -52,23 +52,26 @@ impl Stage {
     }
 
     pub fn runs(self, form: Form) -> bool {
-        self == Stage::Tile || form == Form::LoOn
+        self == Stage::Tile || matches!(form, Form::Whole | Form::LoOn)
     }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Form {
-    /// The binding form, the switches driven by the LO.
+    /// The binding form, the netlister's whole tile driven as the two-tone bench drives it.
+    Whole,
+    /// The transconductor with its quad's drains held, the switches driven by the LO.
     LoOn,
     LoDc,
     LowOffset,
 }
 
 impl Form {
-    pub const ALL: [Form; 3] = [Form::LoOn, Form::LoDc, Form::LowOffset];
+    pub const ALL: [Form; 4] = [Form::Whole, Form::LoOn, Form::LoDc, Form::LowOffset];
 
     pub fn name(self) -> &'static str {
         match self {
+            Form::Whole => "whole",
             Form::LoOn => "lo_on",
             Form::LoDc => "lo_dc",
             Form::LowOffset => "low_offset",
@@ -79,17 +82,27 @@ impl Form {
         Form::ALL
             .into_iter()
             .find(|form| form.name() == name)
-            .ok_or_else(|| format!("no form {name}; the forms are lo_on, lo_dc and low_offset"))
+            .ok_or_else(|| format!("no form {name}; the forms are whole, lo_on, lo_dc and low_offset"))
     }
 
     pub fn binding(self) -> bool {
-        self == Form::LoOn
+        self == Form::Whole
+    }
+
+    /// The form of the sizer's prediction that the sweep is held to. The sizer's model has
+    /// no terms of the load and the outputs' swing yet, so the whole tile is held to its
+    /// prediction for the held-drain LO-on form.
+    pub fn predicted_as(self) -> Form {
+        match self {
+            Form::Whole => Form::LoOn,
+            other => other,
+        }
     }
 
     /// The two RF tones in Hz, both on the 2 MHz grid of the record.
     pub fn tones(self) -> [f64; 2] {
         match self {
-            Form::LoOn | Form::LoDc => [2.404e9, 2.410e9],
+            Form::Whole | Form::LoOn | Form::LoDc => [2.404e9, 2.410e9],
             Form::LowOffset => [100e6, 104e6],
         }
     }
@@ -111,20 +124,19 @@ pub struct Sweep {
     pub other_prediction: Option<f64>,
     /// Why the sweep is on the misses list, when it is.
     pub listed: Option<String>,
+    pub fingers: RangeInclusive<u32>,
+    /// The count that runs again at half the step, none in a sign check.
+    pub convergence: Option<u32>,
 }
 
 impl Sweep {
-    pub fn fingers(&self) -> RangeInclusive<u32> {
-        analysis::range(self.prediction)
-    }
-
-    pub fn convergence_fingers(&self) -> u32 {
-        analysis::convergence_fingers(self.prediction)
-    }
-
     /// The reference, every finger count of the range and the convergence run.
     pub fn runs(&self) -> usize {
-        self.fingers().count() + 2
+        self.fingers.clone().count() + 1 + usize::from(self.convergence.is_some())
+    }
+
+    pub fn sign_check(&self) -> bool {
+        self.convergence.is_none()
     }
 
     pub fn name(&self) -> String {
@@ -142,6 +154,7 @@ impl Sweep {
 
 /// The record's M3a fingers, not rounded, for one corner, stage and form.
 pub fn prediction(record: &Record, corner: &str, stage: Stage, form: Form) -> Result<f64, String> {
+    let form = form.predicted_as();
     let found: Vec<f64> = record
         .predictions
         .iter()
@@ -170,6 +183,8 @@ pub struct Selection {
     pub corners: Vec<String>,
     pub stages: Vec<Stage>,
     pub forms: Vec<Form>,
+    /// Only the two counts either side of the prediction, to see Re z change sign.
+    pub sign_check: bool,
 }
 
 impl Selection {
@@ -200,7 +215,7 @@ impl Selection {
 
         let runs = |stage: &Stage| self.forms.iter().any(|&form| stage.runs(form));
         if self.corners.is_empty() || !self.stages.iter().any(runs) {
-            return Err("the selection holds no sweep; summed_drain runs lo_on only".into());
+            return Err("the selection holds no sweep; summed_drain runs whole and lo_on only".into());
         }
         Ok(())
     }
@@ -219,20 +234,31 @@ pub fn plan(
         for &stage in &selection.stages {
             for &form in selection.forms.iter().filter(|&&form| stage.runs(form)) {
                 let circuit = Circuit::from_record(record, specification, corner, stage, form)?;
+                let own = prediction(record, corner, stage, form)?;
                 let other_prediction = if form.binding() {
-                    Some(prediction(record, corner, stage.other(), Form::LoOn)?)
+                    Some(prediction(record, corner, stage.other(), form)?)
                 } else {
                     None
+                };
+                let (fingers, convergence) = match (selection.sign_check, other_prediction) {
+                    (true, _) => (analysis::either_side(own), None),
+                    (false, Some(other)) => (
+                        analysis::wide_range(own, other),
+                        Some(analysis::convergence_fingers(own)),
+                    ),
+                    (false, None) => (analysis::range(own), Some(analysis::convergence_fingers(own))),
                 };
                 let listed = misses
                     .iter()
                     .find(|miss| miss.stage == stage && miss.form == form && &miss.corner == corner)
                     .map(|miss| miss.why.clone());
                 sweeps.push(Sweep {
-                    prediction: prediction(record, corner, stage, form)?,
+                    prediction: own,
                     circuit,
                     other_prediction,
                     listed,
+                    fingers,
+                    convergence,
                 });
             }
         }
@@ -279,7 +305,7 @@ pub fn parse_misses(text: &str) -> Result<Vec<Miss>, String> {
         let stage = Stage::parse(&text("stage")?).map_err(|error| format!("{place}: {error}"))?;
         let form = Form::parse(&text("form")?).map_err(|error| format!("{place}: {error}"))?;
         if !stage.runs(form) {
-            return Err(format!("{place}: summed_drain runs lo_on only"));
+            return Err(format!("{place}: summed_drain runs whole and lo_on only"));
         }
         let why = text("why")?;
         if why.trim().is_empty() {
@@ -313,7 +339,8 @@ pub fn measure(
     folder: &Path,
     simulator: &Simulator,
 ) -> Result<Reading, String> {
-    let text = deck::deck(circuit, library, fingers, setting);
+    let text = deck::deck(circuit, library, fingers, setting)
+        .map_err(|error| format!("run folder {}: {error}", folder.display()))?;
     let run = simulator.run(folder, &text, &[]).map_err(|error| error.to_string())?;
     Reading::parse(&run.log, fingers).map_err(|error| format!("run folder {}: {error}", folder.display()))
 }
@@ -340,12 +367,10 @@ pub fn run(
             setting,
             folder: root.join(name),
         };
-        queue.push(job(
-            sweep.convergence_fingers(),
-            Setting::Convergence,
-            "convergence".into(),
-        ));
-        for fingers in std::iter::once(0).chain(sweep.fingers()) {
+        if let Some(fingers) = sweep.convergence {
+            queue.push(job(fingers, Setting::Convergence, "convergence".into()));
+        }
+        for fingers in std::iter::once(0).chain(sweep.fingers.clone()) {
             queue.push(job(fingers, Setting::Sweep, format!("m3a_{fingers}")));
         }
     }
@@ -406,7 +431,10 @@ pub fn run(
                 (Setting::Sweep, _) => readings.push(*reading),
             }
         }
-        let missing = || format!("{} has no reference or convergence reading", sweep.name());
+        let missing = || format!("{} has no reference reading", sweep.name());
+        if sweep.convergence.is_some() && convergence.is_none() {
+            return Err(format!("{} has no convergence reading", sweep.name()));
+        }
         swept.push(Swept {
             stage: sweep.circuit.stage,
             form: sweep.circuit.form,
@@ -416,7 +444,7 @@ pub fn run(
             listed: sweep.listed.clone(),
             reference: reference.ok_or_else(missing)?,
             readings,
-            convergence: convergence.ok_or_else(missing)?,
+            convergence,
         });
     }
     Ok(Study {
@@ -442,7 +470,8 @@ pub struct Swept {
     /// The run without M3a and M4a.
     pub reference: Reading,
     pub readings: Vec<Reading>,
-    pub convergence: Reading,
+    /// The run at half the step, none in a sign check.
+    pub convergence: Option<Reading>,
 }
 
 /// What a sweep's readings give.
@@ -452,7 +481,7 @@ pub struct Outcome {
     pub points: Vec<(u32, Phasor)>,
     pub optimum: Result<f64, String>,
     pub depth_db: f64,
-    pub convergence_db: f64,
+    pub convergence_db: Option<f64>,
     pub verdict: Verdict,
 }
 
@@ -469,21 +498,39 @@ impl Swept {
             return Err(format!("{name}: no swept readings"));
         }
         let optimum = analysis::crossing(&points);
-        let fingers = self.convergence.fingers;
+        let Some(convergence) = &self.convergence else {
+            // A sign check asks only that Re z changes sign between its two counts.
+            let mut verdict = match &optimum {
+                Ok(_) => Verdict::Pass,
+                Err(why) => Verdict::Fail(why.clone()),
+            };
+            if self.listed.is_some() {
+                verdict = verdict.listed();
+            }
+            return Ok(Outcome {
+                depth_db: analysis::depth_db(&points),
+                points,
+                optimum,
+                convergence_db: None,
+                verdict,
+            });
+        };
+        let fingers = convergence.fingers;
         let swept = self
             .readings
             .iter()
             .find(|reading| reading.fingers == fingers)
             .ok_or_else(|| format!("{name}: no swept reading at the convergence point, {fingers} fingers"))?;
-        let convergence_db = analysis::convergence_db(swept.current, self.convergence.current);
-
+        let convergence_db = analysis::convergence_db(swept.current, convergence.current);
         let mut verdict = match &optimum {
             Err(why) => Verdict::Undecided(why.clone()),
             Ok(optimum) if self.form.binding() => {
                 let other = self
                     .other_prediction
                     .ok_or_else(|| format!("{name}: the binding form has no other stage's prediction"))?;
-                match analysis::prove(*optimum, self.prediction, other) {
+                match analysis::counts(self.prediction, other)
+                    .and_then(|()| analysis::prove(*optimum, self.prediction, other))
+                {
                     Ok(()) => Verdict::Pass,
                     Err(why) => Verdict::Fail(why),
                 }
@@ -500,7 +547,7 @@ impl Swept {
             depth_db: analysis::depth_db(&points),
             points,
             optimum,
-            convergence_db,
+            convergence_db: Some(convergence_db),
             verdict,
         })
     }
@@ -552,7 +599,10 @@ impl Study {
             if let Some(why) = &sweep.listed {
                 writeln!(text, "listed = {}", quoted(why)).unwrap();
             }
-            reading(&mut text, "convergence_", &sweep.convergence);
+            match &sweep.convergence {
+                Some(convergence) => reading(&mut text, "convergence_", convergence),
+                None => writeln!(text, "sign_check = true").unwrap(),
+            }
             for swept in std::iter::once(&sweep.reference).chain(&sweep.readings) {
                 writeln!(text, "\n[[sweep.reading]]").unwrap();
                 reading(&mut text, "", swept);
@@ -653,7 +703,12 @@ impl Study {
             let reference = readings.remove(position);
             sweeps.push(Swept {
                 prediction: real(entry, &place, "prediction")?,
-                convergence: reading(entry, &place, "convergence_")?,
+                convergence: match entry.get("sign_check").map(|value| value.as_bool()) {
+                    None => Some(reading(entry, &place, "convergence_")?),
+                    Some(Some(true)) if !entry.contains_key("convergence_fingers") => None,
+                    Some(Some(true)) => return Err(format!("{place}: a sign check holds a convergence reading")),
+                    Some(_) => return Err(format!("{place}: sign_check is not true")),
+                },
                 stage,
                 form,
                 corner,
@@ -704,7 +759,9 @@ impl Study {
                     .as_ref()
                     .map_or("-".into(), |optimum| format!("{:+.3}", optimum - sweep.prediction)),
                 format!("{:.1}", outcome.depth_db),
-                format!("{:+.2}", outcome.convergence_db),
+                outcome
+                    .convergence_db
+                    .map_or("-".into(), |difference| format!("{difference:+.2}")),
                 outcome.verdict.to_string(),
             ]);
         }
@@ -766,15 +823,25 @@ mod tests {
         let at_sixteen = readings[6].current;
         Swept {
             stage: Stage::Tile,
-            form: Form::LoOn,
+            form: Form::Whole,
             corner: "tt".into(),
             prediction,
             other_prediction: Some(other),
             listed: None,
             reference: reading(0, reference.re, reference.im),
             readings,
-            convergence: reading(16, at_sixteen.re * convergence, at_sixteen.im * convergence),
+            convergence: Some(reading(16, at_sixteen.re * convergence, at_sixteen.im * convergence)),
         }
+    }
+
+    /// The CI check of the same sweep at two counts only.
+    fn sign_check(low: u32) -> Swept {
+        let mut sweep = swept(16.02, 8.83, 1.0);
+        sweep
+            .readings
+            .retain(|reading| (low..=low + 1).contains(&reading.fingers));
+        sweep.convergence = None;
+        sweep
     }
 
     fn study(sweeps: Vec<Swept>) -> Study {
@@ -792,7 +859,7 @@ mod tests {
         let outcome = swept(15.99873, 8.259082, 1.0).outcome().unwrap();
         assert!((outcome.optimum.clone().unwrap() - 16.25).abs() < 1e-9);
         assert_eq!(outcome.verdict, Verdict::Pass);
-        assert!(outcome.convergence_db.abs() < 1e-9);
+        assert!(outcome.convergence_db.unwrap().abs() < 1e-9);
         let expected = 20.0 * 0.025f64.hypot(0.05).log10();
         assert!((outcome.depth_db - expected).abs() < 1e-9, "{}", outcome.depth_db);
 
@@ -810,9 +877,54 @@ mod tests {
         assert!(matches!(unconverged.verdict, Verdict::Unconverged(_)));
 
         // The misses list does not excuse a convergence failure
-        listed.convergence.current.re *= 1.07;
-        listed.convergence.current.im *= 1.07;
+        let convergence = listed.convergence.as_mut().unwrap();
+        convergence.current.re *= 1.07;
+        convergence.current.im *= 1.07;
         assert!(listed.outcome().unwrap().verdict.fails());
+    }
+
+    #[test]
+    fn corner_counts_only_with_predictions_three_fingers_apart() {
+        // The optimum lies on its own prediction, but the other stage's lies 2.99 away.
+        for (own, other) in [(16.25, 13.26), (16.25, 19.24)] {
+            let verdict = swept(own, other, 1.0).outcome().unwrap().verdict;
+            assert!(verdict.to_string().contains("finding 25"), "{verdict}");
+            assert!(verdict.fails());
+        }
+        for (own, other) in [(16.25, 13.25), (16.25, 19.25)] {
+            assert_eq!(swept(own, other, 1.0).outcome().unwrap().verdict, Verdict::Pass);
+        }
+    }
+
+    #[test]
+    fn null_at_the_other_equation_or_half_the_prediction_fails() {
+        // The null sits at 16.25 fingers in both sweeps.
+        let verdict = swept(32.5, 16.4, 1.0).outcome().unwrap().verdict;
+        assert!(verdict.to_string().contains("finding 6"), "{verdict}");
+        let verdict = swept(32.5, 60.0, 1.0).outcome().unwrap().verdict;
+        let text = verdict.to_string();
+        assert!(text.contains("the optimum 16.250 lies -16.250 fingers"), "{text}");
+    }
+
+    #[test]
+    fn sign_check_needs_re_z_to_change_sign() {
+        assert_eq!(sign_check(16).outcome().unwrap().verdict, Verdict::Pass);
+        for low in [14, 17] {
+            let verdict = sign_check(low).outcome().unwrap().verdict;
+            assert!(verdict.to_string().contains("does not cross zero"), "{verdict}");
+            assert!(verdict.fails());
+        }
+        let mut listed = sign_check(17);
+        listed.listed = Some("the sizer lacks the load's terms".into());
+        let verdict = listed.outcome().unwrap().verdict;
+        assert!(
+            !verdict.fails() && verdict.to_string().starts_with("listed miss"),
+            "{verdict}"
+        );
+        let mut listed = sign_check(16);
+        listed.listed = Some("the sizer lacks the load's terms".into());
+        assert_eq!(listed.outcome().unwrap().verdict, Verdict::ListedNowPasses);
+        assert_eq!(sign_check(16).outcome().unwrap().convergence_db, None);
     }
 
     #[test]
@@ -832,10 +944,23 @@ mod tests {
         let mut diagnostic = swept(16.23963, 8.0, 0.99);
         diagnostic.form = Form::LowOffset;
         diagnostic.other_prediction = None;
-        let written = study(vec![listed, diagnostic]);
+        let written = study(vec![listed, diagnostic, sign_check(16)]);
         let read = Study::parse(&written.to_toml()).unwrap();
         assert_eq!(read, written);
         assert!(read.table().unwrap().contains("low_offset"));
+    }
+
+    #[test]
+    fn sign_check_marked_in_the_results() {
+        let text = study(vec![sign_check(16)]).to_toml();
+        assert!(text.contains("sign_check = true\n"));
+        assert!(Study::parse(&text.replace("sign_check = true", "sign_check = 1")).is_err());
+        let without = text.replace("sign_check = true\n", "");
+        let error = Study::parse(&without).unwrap_err();
+        assert!(error.contains("convergence_fingers is missing"), "{error}");
+        let full = study(vec![swept(15.99873, 8.259082, 1.0)]).to_toml();
+        let both = full.replacen("convergence_fingers", "sign_check = true\nconvergence_fingers", 1);
+        assert!(Study::parse(&both).is_err());
     }
 
     #[test]
@@ -854,7 +979,7 @@ mod tests {
         let failing = study(vec![swept(15.99873, 8.259082, 1.0), swept(14.2, 8.259082, 1.0)]);
         let failures = failing.failures().unwrap();
         assert_eq!(failures.len(), 1);
-        assert!(failures[0].starts_with("tile lo_on tt: fail:"), "{}", failures[0]);
+        assert!(failures[0].starts_with("tile whole tt: fail:"), "{}", failures[0]);
     }
 
     #[test]
@@ -873,6 +998,7 @@ mod tests {
         assert!(parse_misses("").unwrap().is_empty());
         assert!(parse_misses(&text.replace("lo_on", "lo_off")).is_err());
         assert!(parse_misses(&text.replace("tile", "summed_drain").replace("lo_on", "lo_dc")).is_err());
+        assert!(parse_misses(&text.replace("tile", "summed_drain").replace("lo_on", "whole")).is_ok());
         assert!(parse_misses(&text.replace("why = \"the LO shifts node A\"\n", "")).is_err());
         assert!(parse_misses("[[misses]]\nstage = \"tile\"\n").is_err());
     }
@@ -880,6 +1006,10 @@ mod tests {
     #[test]
     fn forms_and_stages() {
         assert_eq!(Form::LoOn.im2_frequency(), 6e6);
+        assert_eq!(Form::Whole.im2_frequency(), 6e6);
+        assert!(Form::Whole.binding() && !Form::LoOn.binding());
+        assert_eq!(Form::Whole.predicted_as(), Form::LoOn);
+        assert!(Stage::SummedDrain.runs(Form::Whole));
         assert_eq!(Form::LowOffset.im2_frequency(), 4e6);
         assert!(!Stage::SummedDrain.runs(Form::LoDc));
         assert_eq!(Stage::parse("summed_drain"), Ok(Stage::SummedDrain));

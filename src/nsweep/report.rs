@@ -204,7 +204,7 @@ fn plot(corner: &str, sweeps: &[(&Swept, &Outcome)]) -> String {
     let left = WIDTH - RIGHT + 12.0;
     writeln!(
         svg,
-        "<text x=\"{left:.1}\" y=\"{row:.1}\">dashed: lo_on prediction</text>"
+        "<text x=\"{left:.1}\" y=\"{row:.1}\">dashed: binding prediction</text>"
     )
     .unwrap();
     writeln!(
@@ -251,9 +251,12 @@ pub fn document(study: &Study, results: &Path, output: &Path) -> Result<Document
     writeln!(text, "N sweep\n=======\n").unwrap();
     writeln!(
         text,
-        "Each sweep steps M3a and M4a one finger at a time around the predicted count and\n\
-         reads the common-mode IM2 current into nodes A and B in ngspice. z is that reading\n\
-         over the reading without M3a, and the optimum is where Re z crosses zero.\n"
+        "Each sweep steps M3a and M4a one finger at a time and reads the common-mode IM2\n\
+         current into nodes A and B in ngspice. z is that reading over the reading without\n\
+         M3a, and the optimum is where Re z crosses zero. The binding form, whole, is the\n\
+         netlister's tile driven as the two-tone bench drives it, swept from 0.4 times the\n\
+         smaller to 2.5 times the larger of the two stages' predictions. The other forms\n\
+         are diagnostics, each swept six fingers either side of its own prediction.\n"
     )
     .unwrap();
     writeln!(
@@ -306,7 +309,9 @@ pub fn document(study: &Study, results: &Path, output: &Path) -> Result<Document
                     format!("{:+.3}", optimum - sweep.prediction)
                 }),
                 format!("{:.1}", outcome.depth_db),
-                format!("{:+.2}", outcome.convergence_db),
+                outcome
+                    .convergence_db
+                    .map_or("-".into(), |difference| format!("{difference:+.2}")),
                 outcome.verdict.to_string(),
             ]);
         }
@@ -347,11 +352,7 @@ mod tests {
             other_prediction: form.binding().then_some(8.0),
             listed: None,
             reference: reading(0, 3e-7, 0.0),
-            convergence: readings
-                .iter()
-                .find(|reading| reading.fingers == fingers)
-                .copied()
-                .unwrap(),
+            convergence: readings.iter().find(|reading| reading.fingers == fingers).copied(),
             readings,
         }
     }
@@ -362,13 +363,13 @@ mod tests {
 
     #[test]
     fn document_has_a_plot_and_table_per_corner() {
-        let mut summed = sweep(Stage::SummedDrain, Form::LoOn, 8.26, 8.5);
+        let mut summed = sweep(Stage::SummedDrain, Form::Whole, 8.26, 8.5);
         summed.other_prediction = Some(16.0);
-        let mut other_corner = sweep(Stage::Tile, Form::LoOn, 16.0, 16.4);
+        let mut other_corner = sweep(Stage::Tile, Form::Whole, 16.0, 16.4);
         other_corner.corner = "ss_hot".into();
         let study = Study {
             sweeps: vec![
-                sweep(Stage::Tile, Form::LoOn, 16.0, 16.4),
+                sweep(Stage::Tile, Form::Whole, 16.0, 16.4),
                 sweep(Stage::Tile, Form::LoDc, 16.0, 30.0),
                 summed,
                 other_corner,
@@ -401,7 +402,7 @@ mod tests {
         assert_eq!(svg.matches("<polyline").count(), 3);
         assert_eq!(svg.matches("stroke-dasharray").count(), 2);
         assert_eq!(svg.matches("<circle").count(), 2);
-        assert!(svg.contains(">summed_drain lo_on</text>"));
+        assert!(svg.contains(">summed_drain whole</text>"));
     }
 
     #[test]
