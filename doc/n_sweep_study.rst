@@ -289,8 +289,8 @@ Mixer netlist).
 CI and time
 -----------
 
-``make test`` sizes the tile without C_N as well and runs the binding forms
-at tt, 30 transient runs with the references and convergence runs. The whole
+``make test`` sizes the tile without C_N as well and runs the whole tile's sign
+check at tt, described under Whole tile below. The whole
 study is ``make n-sweep``. The sizer's cancellation runs now take one ngspice
 run a corner and search round, with every M3a count of the round in one deck
 (Operating point sizer, Cancellation).

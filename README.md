@@ -17,7 +17,7 @@ The sizer starts from the Taylor coefficients of real devices. `diode-mirror-siz
 
 `diode-mirror-sizer netlist mixer` writes the whole tile from the same record, with the ports VDD, VSS, RFP, RFN, LOP, LON, IREF, OUTP and OUTN, and `netlist conventional` the tile without its auxiliary path. signoff runs the benches in benches/ on the tile's schematic at every corner: conv for the gain, bandwidth and supply current, twotone for IIP2 and IIP3, and a convergence run and two single-tone runs at tt. `diode-mirror-sizer compare-benches` checks the conversion bench at tt against a second calculation. doc/benches.rst gives the benches and their checks, and the generated doc/schematic_results.rst the figures.
 
-`diode-mirror-sizer n-sweep` steps M3a one finger at a time around each predicted count, reads the transconductor's common-mode IM2 current into the quad in ngspice, and holds the swept optimum within one finger of the prediction. doc/n_sweep_study.rst gives the study and its findings, and the generated doc/n_sweep.rst the figures.
+`diode-mirror-sizer n-sweep` steps M3a one finger at a time, reads the whole tile's common-mode IM2 current into the quad in ngspice, and holds the swept optimum within one finger of the prediction. `diode-mirror-sizer n-sweep-sign` runs only the two counts either side of the prediction and fails unless the reading changes sign between them. doc/n_sweep_study.rst gives the study and its findings, and the generated doc/n_sweep.rst the figures.
 
 ## Set-up
 
