@@ -135,10 +135,6 @@ impl Sweep {
         self.fingers.clone().count() + 1 + usize::from(self.convergence.is_some())
     }
 
-    pub fn sign_check(&self) -> bool {
-        self.convergence.is_none()
-    }
-
     pub fn name(&self) -> String {
         let circuit = &self.circuit;
         format!("{} {} {}", circuit.stage.name(), circuit.form.name(), circuit.corner)
