@@ -6,8 +6,7 @@ use crate::spice::failure;
 /// Fingers swept either side of the rounded prediction.
 pub const SPAN: i64 = 6;
 
-/// The whole-tile range runs from this share of the smaller prediction to the larger
-/// share of the larger one.
+/// The binding range's shares of the smaller and of the larger prediction.
 pub const RANGE_LOW: f64 = 0.4;
 pub const RANGE_HIGH: f64 = 2.5;
 
