@@ -323,11 +323,16 @@ Later findings
      - The binding form is the netlister's whole tile, driven as the
        two-tone bench drives it, with 0 V sense sources between A and B and
        the quad's sources. The held-drain forms are diagnostics. The sizer's
-       model still lacks the load's terms.
+       ``whole`` forms carry the outputs at their LO-on voltage on R_L, the
+       outputs' IF swing and the tile's bias network.
      - ``whole_tile_copy_senses_the_quad`` and
-       ``whole_tile_deck_drives_the_ports`` in src/nsweep/deck.rs. At tt the
-       whole tile sized without C_N crosses zero at 5.78 fingers, 13 dB deep,
-       against the held-drain prediction of 16.02 (the sweep below). A probe
+       ``whole_tile_deck_drives_the_ports`` in src/nsweep/deck.rs, and in
+       src/sizing/cancellation.rs ``output_meets_the_load_line``,
+       ``ideal_switches_give_the_square_waves_conversion`` and
+       ``whole_reading_with_the_outputs_held_is_the_lo_on_reading``. At tt
+       the whole tile sized without C_N crosses zero at 5.78 fingers, 13 dB
+       deep, against the held-drain prediction of 16.02 and the whole form's
+       5.97 (N-sweep study, Whole tile). A probe
        with an ideal 1 nF capacitor across the outputs, which removes their
        differential swing at the IF, put the null back near 16 fingers, and
        R_L as an ideal resistor changed the readings by under 2%, so it is

@@ -298,49 +298,176 @@ run a corner and search round, with every M3a count of the round in one deck
 Whole tile
 ----------
 
-The binding form is now the netlister's whole tile, ``whole``, driven as the
+The binding form is the netlister's whole tile, ``whole``, driven as the
 two-tone bench drives it through its coupling, with 0 V sense sources between
 A and B and the quad's sources in the run's copy of the netlist. The
 summed-drain stage is the same copy with M2a's drain on C, M5a left out and
 M3a's gate on C. The binding range runs from 0.4 times the smaller to 2.5
 times the larger of the two stages' predictions, and a corner counts only where
-those predictions lie at least 3 fingers apart.
+those predictions lie at least 3 fingers apart. Each stage is held to its own
+``whole`` prediction, which models the loaded tile (Operating point sizer,
+Cancellation).
 
-The sizer's model has no terms of the load and the outputs' swing yet, so the
-whole tile is held to the held-drain LO-on prediction. A run of
-``n-sweep --sizing build/sizing/bare/mixer.toml --corners tt -j 8`` was
-stopped after the tile's whole form had read 3 to 8 fingers, at the end of
-the session's time. Its readings, with the sweep's settings, give these
-figures.
+We ran ``n-sweep --corners tt --forms whole -j 3`` on the tile sized without
+C_N, 28 transient runs in 1925 s on three cores beside other work. Its record
+was that of step 2 below, whose sizes are those of ``size --cn 0`` now and
+whose predictions set the range. Its readings give these figures.
 
-.. list-table:: The whole tile at tt, sized without C_N
+.. list-table:: The whole tile at tt, sized without C_N, Re z against the reading without M3a
    :header-rows: 1
 
    * - M3a fingers
-     - Re z
-     - 20 log10 |z| (dB)
+     - tile
+     - summed drain
+   * - 1
+     - +0.823
+     - +0.675
+   * - 2
+     - +0.672
+     - +0.373
    * - 3
      - +0.502
-     - -5.8
+     - +0.048
+   * - 4
+     - +0.317
+     - -0.263
    * - 5
      - +0.140
-     - -12.9
+     - -0.518
    * - 6
      - -0.040
-     - -13.2
+     - -0.674
+   * - 7
+     - -0.203
+     - -0.891
    * - 8
      - -0.307
-     - -8.2
+     - -1.064
 
-- Re z crosses zero at 5.78 fingers, 10.2 fingers below the prediction of
-  16.02. The null is only 13 dB deep.
-- At 16 fingers the convergence run at T_LO / 64 read within 0.05 dB of the
-  sweep's run, so the whole tile converges at T_LO / 32 with the tight
-  tolerances, unlike the held-drain forms.
-- A whole-tile run takes 290 to 450 s on one core, so the full study of both
-  stages at five corners over the binding range is several core-hours.
+- The tile crosses zero at 5.78 fingers, 13.2 dB deep, and the summed-drain
+  stage at 3.15 fingers, 14.0 dB deep. Both convergence runs at T_LO / 64
+  read within 0.3 dB of the sweep's run.
+- Without M3a both stages read 89.7 nA, almost four times less than with the
+  quad's drains held at DC (finding 18).
+- A whole-tile run took 178 to 209 s on one core.
 
-CI runs ``n-sweep-sign`` on the tile's whole form at tt, the two counts either
-side of the prediction and the reference. It fails unless Re z changes sign
-between them, and it is a listed miss in tests/cases/n_sweep_misses.toml
-until the model carries the load.
+Mending the model
+-----------------
+
+The held-drain prediction of the tile at tt, 16.02 fingers, lay 10.2 fingers
+above the whole tile's crossing. We mended the model in three steps, each from
+the physics of the tile and none fitted to the sweep. Each figure comes from
+``size --cn 0`` on the committed fits with the model of that step. Only the
+last step's code is in the tree.
+
+.. list-table:: The ``whole`` predictions at tt against the whole tile's crossings
+   :header-rows: 1
+
+   * - Step
+     - What the model adds
+     - tile
+     - summed drain
+   * - held drains
+     - none, the quad's drains at the sized DC voltage
+     - 16.02 (+10.24)
+     - 8.83 (+5.67)
+   * - 1
+     - the outputs' IF swing on the switches' drains, the drains at the sized
+       DC voltage
+     - 14.09 (+8.31)
+     - not recorded
+   * - 2
+     - the drains at the output voltage that R_L gives with the LO on
+     - 4.49 (-1.28)
+     - 2.48 (-0.67)
+   * - 3
+     - the gates on the tile's bias network, fed by IREF
+     - 5.97 (+0.20)
+     - 3.25 (+0.09)
+
+- Step 1 moved the tile's prediction by only two fingers. With the LO on the
+  quad draws more current than at its DC operating point, so the outputs sit
+  at 0.66 to 0.93 V over 0 to 20 fingers rather than at the sized 1.09 V, and
+  step 2 takes that in.
+- Step 2 brought the prediction within 1.3 fingers of the crossing, but the
+  model's reading fell with N about 1.4 times as fast as the sweep's.
+- An operating point of the whole tile's deck at tt with 5 fingers showed
+  why. The tile's replicas put M1a's gate at 0.6706 V and M1's at 0.8583 V,
+  against the record's 0.6793 V and 0.8610 V, so M1a carried 16.8 uA rather
+  than 19.4 uA and M1 0.75 mA rather than 0.80 mA. M3a's share of the IM2
+  scales with M1a's current. A probe of the step 2 model on a stage of the
+  record's sizes gave 5.98 fingers at those two gate voltages against 4.62 at
+  the record's, which led to step 3.
+
+The held-drain forms keep the record's gate voltages, so that they stay
+comparable with the study above. The gap between the record's currents and the
+network's is a finding of its own. The sizer's realised currents come from the
+fits and give 19.4 uA for M1a at tt, and nothing yet holds the network's gate
+voltages to ngspice.
+
+Other corners
+-------------
+
+We ran the CI's sign check, ``n-sweep-sign`` at the two counts either side of
+each prediction and the reference, for both stages at ff_cold, sf and fs. Its
+18 runs took 1179 s on four cores.
+
+.. list-table:: Re z either side of the step 3 predictions
+   :header-rows: 1
+
+   * - Corner and stage
+     - Prediction
+     - Re z below
+     - Re z above
+     - Crossing
+   * - ff_cold, tile
+     - 12.52
+     - +0.112 at 12
+     - -0.043 at 13
+     - 12.72
+   * - ff_cold, summed drain
+     - 5.22
+     - +0.201 at 5
+     - -0.009 at 6
+     - 5.96
+   * - sf, tile
+     - 5.52
+     - +0.078 at 5
+     - -0.004 at 6
+     - 5.95
+   * - sf, summed drain
+     - 2.92
+     - +0.240 at 2
+     - -0.082 at 3
+     - 2.75
+   * - fs, tile
+     - 6.44
+     - +0.037 at 6
+     - -0.136 at 7
+     - 6.21
+   * - fs, summed drain
+     - 3.56
+     - +0.115 at 3
+     - -0.201 at 4
+     - 3.36
+
+- Every crossing lies within one finger of its prediction, between the two
+  counts either side of it.
+- Only ff_cold counts under finding 25. Its predictions lie 7.3 fingers apart,
+  and elsewhere 2.6 to 2.9 fingers apart.
+
+At ss_hot the model finds no cancelling count for either stage. There the part
+of the IM2 that the outputs' IF swing brings outweighs the rest and has the
+other sign. The real part of the model's reading without M3a is -192 nA at
+the bench's tones, where it is +124 nA at tt, and M3a's part keeps its sign
+and only adds to it. A diagnostic sign check agrees. It ran on a copy of the
+record with predictions of 4.5 and 2.5 fingers written in by hand, since the
+plan needs one to place the runs. The whole tile's Re z reads
++1.192 at 4 fingers and +1.232 at 5, and the summed-drain stage's +1.173 at 2
+and +1.258 at 3, so M3a raises the IM2 and no N cancels it. Its 6 runs took
+1249 s on one core. The proof fails at ss_hot with the tile as sized, and ``make
+n-sweep`` stops before any run there, since the plan finds no prediction.
+
+CI runs ``n-sweep-sign`` on the tile's whole form at tt, at 5 and 6 fingers
+and the reference. It fails unless Re z changes sign between them, and it
+passes now, so tests/cases/n_sweep_misses.toml lists no miss.

@@ -109,7 +109,43 @@ IM2 without M3a changes sign between two adjacent counts, and interpolates. It
 does this for the LO on, the LO at DC and the low-offset form (tones at 100 and
 104 MHz, node A held), for the summed-drain stage with the LO on, and for the
 tile with the LO on and the diode's second-order term of the other sign. The
-record's ``[[n_prediction]]`` tables give them all.
+search starts from the first guesses and the run without M3a, so a zero below
+the first guess is still bracketed. The record's ``[[n_prediction]]`` tables
+give them all.
+
+The N sweep's binding form is the netlister's whole tile, and the ``whole``
+predictions of both stages model it. Each count's deck holds a copy of each
+stage for it, which differs from the held-drain copies in two ways.
+
+- The quad's drains sit at the output voltage that R_L gives with the LO on.
+  A deck of its own sweeps each copy's output at every LO state, and the
+  sizer takes the voltage where the supply less R_L times the mean current
+  that the quad draws meets that output. R_L has its body at tnom, as in the
+  benches.
+- The gates hang on the tile's bias network, which the netlister's own code
+  draws into the deck as a subcircuit fed by IREF. Its replicas set gates
+  other than the record's Vgs. At tt the tile's operating point puts M1a's
+  gate 9 mV low, at 16.8 uA against the record's 19.4 uA, and M1 at 0.75 mA
+  against 0.80 mA.
+
+The reading then takes in the outputs' IF swing. Each switch is a series in
+its source and drain voltages, and each LO state is used at its four phases of
+the cycle. The differential IF output of each tone is the switched current of
+both nodes over the load's admittance at the IF plus the quad's output
+conductance. That swing reaches node A through the switches' drain terms and
+meets the RF there in every device's second-order terms. A unit test holds
+ideal switches to the square wave's conversion, 4/pi of node A's current over
+both nodes, and another holds the form with the outputs held to the LO-on
+reading. The N-sweep study gives the attempts that led here and their
+figures.
+
+The IF output is the one figure of this form that no bench reads directly, so
+we held it to the conversion bench at one point. For the tile sized without
+C_N at tt, with M3a at its 16 fingers, the model gives 11.59 V of differential
+output per volt at each main gate at the 4 MHz IF, or 15.26 dB over the
+differential gate voltage. benches/conv.sp, run with ngspice on that tile's
+netlist at tt, read 14.70 dB at 2 MHz from RFP and RFN. The record's M1 gate
+divider of 0.42 dB lies between the two, which leaves them 0.14 dB apart.
 
 - With the diode's term of Eq. (A.17) of Asghari and Yavari (Appendix A), of
   the other sign, the LO-on prediction at tt is 12.3 fingers against 16.0

@@ -2,7 +2,7 @@ use std::fmt::Write;
 
 use crate::layout::cells::{mirror_devices, quad_devices, Device, MIRROR_PORTS, QUAD_PORTS};
 use crate::sizing::bias::{SINK_FINGERS, SINK_LENGTH, SINK_WIDTH, SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH};
-use crate::sizing::record::{BiasTime, Load, Record};
+use crate::sizing::record::{BiasRecord, BiasTime, Load, Record};
 use crate::sizing::{
     DeviceSize, Kind, Sizing, SizingError, CAPACITOR_UNIT, GENERIC_RESISTOR, MAIN_FINGER, RESISTOR_UNIT,
 };
@@ -196,43 +196,10 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
     let main_gate = gate(record, "M1 gate")?;
     let auxiliary_gate = gate(record, "M1a gate")?;
     let lo_gate = gate(record, "LO gate")?;
-    let bias = &record.bias;
-    if bias.kept != "mirrored IREF" {
-        return Err(format!(
-            "the sizing record keeps the {} scheme, and the netlister draws the mirrored IREF network only",
-            bias.kept
-        ));
-    }
     let load = &record.load;
     if load.segments == 0 || !(load.length > 0.0) || load.capacitor_units == 0 {
         return Err("the sizing record's load has no R_L or C_L".into());
     }
-    let replica = |width: f64, fingers: u32, name: &str| {
-        let size = DeviceSize {
-            fingers,
-            width,
-            length: MAIN_FINGER.length,
-        };
-        size.check(name).map(|_| size).map_err(|error| error.to_string())
-    };
-    let main_replica = replica(bias.main_replica_width, bias.replica_fingers, "MR1")?;
-    let auxiliary_replica = replica(bias.auxiliary_replica_width, bias.auxiliary_replica_fingers, "MR2")?;
-    let switch_replica = replica(bias.switch_replica_width, 1, "MRS")?;
-    let sink = |fingers| DeviceSize {
-        fingers,
-        width: SINK_WIDTH,
-        length: SINK_LENGTH,
-    };
-    let source = |fingers, name: &str| -> Result<DeviceSize, String> {
-        if fingers == 0 {
-            return Err(format!("the sizing record gives {name} no fingers"));
-        }
-        Ok(DeviceSize {
-            fingers,
-            width: SOURCE_WIDTH,
-            length: SOURCE_LENGTH,
-        })
-    };
     let mixer = tile == Tile::Mixer;
 
     let mut body = Body {
@@ -307,6 +274,60 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
     body.gate_resistor("RLON", lo_gate.resistor_units, "switch_bias", "lo_gate_n");
 
     body.section("BIAS NETWORK");
+    draw_bias(&mut body, &record.bias, mixer)?;
+    writeln!(body.text, ".ends {}", tile.name()).unwrap();
+    check_resistors(&body.text)?;
+    Ok(body.text)
+}
+
+pub const BIAS_SUBCIRCUIT: &str = "tile_bias";
+pub const BIAS_PORTS: [&str; 6] = ["VDD", "VSS", "IREF", "main_bias", "auxiliary_bias", "switch_bias"];
+
+/// The mirrored IREF network of the tile as its own subcircuit, for decks that bias a
+/// circuit as the tile does.
+pub fn bias_subcircuit(bias: &BiasRecord, mixer: bool) -> Result<String, String> {
+    let mut body = Body {
+        text: format!(".subckt {BIAS_SUBCIRCUIT} {}\n", BIAS_PORTS.join(" ")),
+    };
+    draw_bias(&mut body, bias, mixer)?;
+    writeln!(body.text, ".ends {BIAS_SUBCIRCUIT}").unwrap();
+    Ok(body.text)
+}
+
+/// IREF's sinks, MP0 and its pfet outputs, each with the diode replica it feeds.
+fn draw_bias(body: &mut Body, bias: &BiasRecord, mixer: bool) -> Result<(), String> {
+    if bias.kept != "mirrored IREF" {
+        return Err(format!(
+            "the sizing record keeps the {} scheme, and the netlister draws the mirrored IREF network only",
+            bias.kept
+        ));
+    }
+    let replica = |width: f64, fingers: u32, name: &str| {
+        let size = DeviceSize {
+            fingers,
+            width,
+            length: MAIN_FINGER.length,
+        };
+        size.check(name).map(|_| size).map_err(|error| error.to_string())
+    };
+    let main_replica = replica(bias.main_replica_width, bias.replica_fingers, "MR1")?;
+    let auxiliary_replica = replica(bias.auxiliary_replica_width, bias.auxiliary_replica_fingers, "MR2")?;
+    let switch_replica = replica(bias.switch_replica_width, 1, "MRS")?;
+    let sink = |fingers| DeviceSize {
+        fingers,
+        width: SINK_WIDTH,
+        length: SINK_LENGTH,
+    };
+    let source = |fingers, name: &str| -> Result<DeviceSize, String> {
+        if fingers == 0 {
+            return Err(format!("the sizing record gives {name} no fingers"));
+        }
+        Ok(DeviceSize {
+            fingers,
+            width: SOURCE_WIDTH,
+            length: SOURCE_LENGTH,
+        })
+    };
     body.transistor("MB0", Kind::Nfet, sink(SINK_FINGERS), ["IREF", "IREF", "VSS"]);
     body.transistor("MB1", Kind::Nfet, sink(SINK_FINGERS), ["bias_source", "IREF", "VSS"]);
     body.transistor(
@@ -358,9 +379,7 @@ pub fn tile(record: &Record, tile: Tile) -> Result<String, String> {
         },
         ["switch_stack", "main_bias", "VSS"],
     );
-    writeln!(body.text, ".ends {}", tile.name()).unwrap();
-    check_resistors(&body.text)?;
-    Ok(body.text)
+    Ok(())
 }
 
 #[cfg(test)]

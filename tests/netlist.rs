@@ -241,3 +241,34 @@ fn garbled_or_missing_record_field_writes_no_tile() {
     record.bias.switch_replica_width = 0.3;
     assert!(netlist::tile(&record, Tile::Mixer).unwrap_err().contains("MRS"));
 }
+
+/// The bias subcircuit that the sizer's decks draw holds the tile's bias network, line
+/// for line, and refuses what the tile refuses.
+#[test]
+fn bias_subcircuit_is_the_tiles_network() {
+    let record = Record::read(std::path::Path::new("tests/cases/sizing.toml")).unwrap();
+    let text = netlist::bias_subcircuit(&record.bias, true).unwrap();
+    let mut lines = text.lines();
+    assert_eq!(
+        lines.next(),
+        Some(".subckt tile_bias VDD VSS IREF main_bias auxiliary_bias switch_bias")
+    );
+    let body: Vec<&str> = lines.clone().filter(|line| !line.starts_with(".ends")).collect();
+    assert_eq!(lines.last(), Some(".ends tile_bias"));
+    let tile = tile(Tile::Mixer);
+    let network = tile.split("\n* BIAS NETWORK\n").nth(1).unwrap();
+    let drawn: Vec<&str> = network.lines().filter(|line| !line.starts_with(".ends")).collect();
+    assert_eq!(body, drawn);
+    for name in ["XMB0 ", "XMP1 ", "XMR1 ", "XMP2 ", "XMR2 ", "XMP3 ", "XMRS ", "XMRX "] {
+        assert_eq!(body.iter().filter(|line| line.starts_with(name)).count(), 1, "{name}");
+    }
+
+    let mut record = record.clone();
+    record.bias.kept = "constant-gm reference".into();
+    assert!(netlist::bias_subcircuit(&record.bias, true).is_err());
+    record.bias.kept = "mirrored IREF".into();
+    record.bias.auxiliary_replica_width = 0.3;
+    assert!(netlist::bias_subcircuit(&record.bias, true)
+        .unwrap_err()
+        .contains("MR2"));
+}

@@ -89,16 +89,6 @@ impl Form {
         self == Form::Whole
     }
 
-    /// The form of the sizer's prediction that the sweep is held to. The sizer's model has
-    /// no terms of the load and the outputs' swing yet, so the whole tile is held to its
-    /// prediction for the held-drain LO-on form.
-    pub fn predicted_as(self) -> Form {
-        match self {
-            Form::Whole => Form::LoOn,
-            other => other,
-        }
-    }
-
     /// The two RF tones in Hz, both on the 2 MHz grid of the record.
     pub fn tones(self) -> [f64; 2] {
         match self {
@@ -150,7 +140,6 @@ impl Sweep {
 
 /// The record's M3a fingers, not rounded, for one corner, stage and form.
 pub fn prediction(record: &Record, corner: &str, stage: Stage, form: Form) -> Result<f64, String> {
-    let form = form.predicted_as();
     let found: Vec<f64> = record
         .predictions
         .iter()
@@ -1004,7 +993,6 @@ mod tests {
         assert_eq!(Form::LoOn.im2_frequency(), 6e6);
         assert_eq!(Form::Whole.im2_frequency(), 6e6);
         assert!(Form::Whole.binding() && !Form::LoOn.binding());
-        assert_eq!(Form::Whole.predicted_as(), Form::LoOn);
         assert!(Stage::SummedDrain.runs(Form::Whole));
         assert_eq!(Form::LowOffset.im2_frequency(), 4e6);
         assert!(!Stage::SummedDrain.runs(Form::LoDc));

@@ -1,14 +1,17 @@
 use std::fmt::Write;
 use std::path::Path;
 
+use super::bias::REFERENCE;
 use super::network::Complex;
 use crate::characterise::Corner;
+use crate::netlist::BIAS_SUBCIRCUIT;
 use crate::spice::{in_parallel, kit_transistor, Simulator, Table, SEED};
 
 // TONES AND LO
 pub const RADIO_TONES: [f64; 2] = [2.404e9, 2.410e9];
 pub const LOW_TONES: [f64; 2] = [100e6, 104e6];
 pub const LO_AMPLITUDE: f64 = 0.6;
+pub const LO_FREQUENCY: f64 = 2.4e9;
 
 /// LO phases of a quarter cycle at which the switching quad is held. The common-mode
 /// IM2 repeats every half LO cycle and is even in the LO, so a quarter cycle is the mean.
@@ -62,6 +65,26 @@ pub struct Stage {
     pub quad_drain: f64,
     pub node_a: f64,
     pub miller_units: u32,
+    pub load: OutputLoad,
+    /// The tile's bias network as a subcircuit of the netlister's ports, which biases the
+    /// loaded copies.
+    pub bias_network: String,
+}
+
+/// Each output's R_L and C_L as the benches simulate them.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OutputLoad {
+    pub resistance: f64,
+    pub capacitance: f64,
+}
+
+impl OutputLoad {
+    fn admittance(&self, frequency: f64) -> Complex {
+        Complex::new(
+            1.0 / self.resistance,
+            2.0 * std::f64::consts::PI * frequency * self.capacitance,
+        )
+    }
 }
 
 /// The M3a fingers, not rounded, that cancel the IM2 of each form at one corner, or none
@@ -73,6 +96,10 @@ pub struct Cancellation {
     pub lo_dc: Option<f64>,
     pub low_offset: Option<f64>,
     pub summed_drain: Option<f64>,
+    /// The LO-on N of each stage as the whole tile runs it, with its outputs on R_L and C_L
+    /// and its gates on the tile's bias network.
+    pub whole: Option<f64>,
+    pub whole_summed: Option<f64>,
     /// The tile's LO-on N with the diode's second-order term of the other sign, as Eq. (A.17) has it.
     pub paper_sign: Option<f64>,
     /// M1's own IM2 current with node A held, per volt squared of the two tones' product.
@@ -86,14 +113,18 @@ enum Form {
     LowOffset,
     SummedDrain,
     PaperSign,
+    Whole,
+    WholeSummed,
 }
 
-const FORMS: [Form; 5] = [
+const FORMS: [Form; 7] = [
     Form::LoOn,
     Form::LoDc,
     Form::LowOffset,
     Form::SummedDrain,
     Form::PaperSign,
+    Form::Whole,
+    Form::WholeSummed,
 ];
 
 // DEVICE TERMS
@@ -216,6 +247,10 @@ pub struct Section {
     pub diode: Terms,
     pub mirror: Terms,
     pub quad: Option<(f64, f64)>,
+    /// One switch of the quad with its gate above the LO bias and one below, in the
+    /// source and drain voltages, source as the first variable.
+    pub on: Terms,
+    pub off: Terms,
     pub a: [Complex; 2],
     pub c: [Complex; 2],
 }
@@ -228,17 +263,7 @@ impl Section {
     /// the diode's second-order current.
     pub fn reading(&self, summed: bool, diode_sign: f64) -> Complex {
         let rf = [Complex::real(1.0); 2];
-        let minus = [Complex::real(-1.0); 2];
-        let (diode_conductance, diode_second) = self.diode.diode();
-        let mut node_c = product(self.c, self.c).scale(diode_sign * diode_second);
-        let mut conductance_c = diode_conductance + self.auxiliary.drain;
-        if summed {
-            node_c = node_c + self.auxiliary.second(rf, self.c) + self.auxiliary.second(minus, self.c);
-            conductance_c += self.auxiliary.drain;
-        } else {
-            node_c = node_c + self.auxiliary.second(minus, self.c);
-        }
-        let second_c = -node_c.scale(1.0 / conductance_c);
+        let second_c = self.second_c(summed, diode_sign);
 
         let node_a =
             self.main.second(rf, self.a) + self.mirror.second(self.c, self.a) + second_c.scale(self.mirror.gate);
@@ -252,6 +277,134 @@ impl Section {
             }
         }
     }
+
+    /// The IM2 voltage at M3a's gate. The product of two tones drops the carrier, so the
+    /// kernels may carry the LO phase or not.
+    fn second_c(&self, summed: bool, diode_sign: f64) -> Complex {
+        let rf = [Complex::real(1.0); 2];
+        let minus = [Complex::real(-1.0); 2];
+        let (diode_conductance, diode_second) = self.diode.diode();
+        let mut node_c = product(self.c, self.c).scale(diode_sign * diode_second);
+        let mut conductance_c = diode_conductance + self.auxiliary.drain;
+        if summed {
+            node_c = node_c + self.auxiliary.second(rf, self.c) + self.auxiliary.second(minus, self.c);
+            conductance_c += self.auxiliary.drain;
+        } else {
+            node_c = node_c + self.auxiliary.second(minus, self.c);
+        }
+        -node_c.scale(1.0 / conductance_c)
+    }
+
+    /// The switches of node A at one LO phase, the one on OUTP first. Past half a cycle
+    /// the LO's sign turns and the other switch is on.
+    fn switches(&self, upper: bool) -> (Terms, Terms) {
+        if upper {
+            (self.on, self.off)
+        } else {
+            (self.off, self.on)
+        }
+    }
+
+    /// Node A's conductance at low frequency, as the sum of what each device sends into it.
+    fn conductance_a(&self) -> f64 {
+        self.main.drain + self.mirror.drain + self.on.gate + self.off.gate
+    }
+}
+
+// THE OUTPUTS' IF SWING
+
+/// One LO phase of the whole cycle: the section of its LO state, its carrier e^{j theta},
+/// and whether the LO sits above its bias on LOP.
+struct Phase<'a> {
+    section: &'a Section,
+    carrier: Complex,
+    upper: bool,
+}
+
+/// The held states cover a quarter cycle. The rest of the cycle reuses them, since node A
+/// sees the same quad at theta and pi - theta, and the switches trade places past pi.
+fn whole_cycle(sections: &[Section]) -> Vec<Phase<'_>> {
+    let pi = std::f64::consts::PI;
+    let mut phases = Vec::new();
+    for (k, section) in sections.iter().enumerate() {
+        let phase = (k as f64 + 0.5) * pi / (2.0 * sections.len() as f64);
+        for (theta, upper) in [
+            (phase, true),
+            (pi - phase, true),
+            (pi + phase, false),
+            (2.0 * pi - phase, false),
+        ] {
+            phases.push(Phase {
+                section,
+                carrier: Complex::new(theta.cos(), theta.sin()),
+                upper,
+            });
+        }
+    }
+    phases
+}
+
+fn mean<'a>(phases: &[Phase<'a>], value: impl Fn(&Phase<'a>) -> Complex) -> Complex {
+    let total = phases.iter().fold(Complex::real(0.0), |sum, phase| sum + value(phase));
+    total.scale(1.0 / phases.len() as f64)
+}
+
+/// Node A's IF voltage per volt of differential output, from the switches' drain terms.
+fn reflection(phase: &Phase) -> f64 {
+    let (outp, outn) = phase.section.switches(phase.upper);
+    -(outp.drain - outn.drain) / (2.0 * phase.section.conductance_a())
+}
+
+/// The differential IF output of each tone, OUTP less OUTN, per volt at each gate.
+///
+/// Each switch draws from its output what it sends into its source. Node B mirrors
+/// node A, with its RF of the other sign and its switches in the other places, so the
+/// differential current is twice node A's part of it.
+pub fn if_output(sections: &[Section], load: &OutputLoad) -> [Complex; 2] {
+    let phases = whole_cycle(sections);
+    let spread = |phase: &Phase| {
+        let (outp, outn) = phase.section.switches(phase.upper);
+        outp.gate - outn.gate
+    };
+    let output_conductance = mean(&phases, |phase| {
+        let (outp, outn) = phase.section.switches(phase.upper);
+        Complex::real(2.0 * spread(phase) * reflection(phase) + outp.drain + outn.drain)
+    });
+    let mut output = [Complex::real(0.0); 2];
+    for tone in 0..2 {
+        let drive = mean(&phases, |phase| {
+            (phase.section.a[tone] * phase.carrier).scale(2.0 * spread(phase))
+        });
+        let admittance = load.admittance(RADIO_TONES[tone] - LO_FREQUENCY);
+        output[tone] = -(drive / (admittance + output_conductance));
+    }
+    output
+}
+
+/// The common-mode IM2 current that the quad sends into node A of the whole tile, with
+/// the outputs' IF swing on the switches' drains, per volt squared of the tones.
+///
+/// The IF output moves node A through the switches' drain terms, at the LO's odd
+/// harmonics, and meets the RF there in every device's second-order terms.
+pub fn whole_reading(sections: &[Section], summed: bool, load: &OutputLoad) -> Complex {
+    let output = if_output(sections, load);
+    let phases = whole_cycle(sections);
+    mean(&phases, |phase| {
+        let section = phase.section;
+        let (outp, outn) = section.switches(phase.upper);
+        let rf = [phase.carrier; 2];
+        let a = [0, 1].map(|tone| section.a[tone] * phase.carrier + output[tone].scale(reflection(phase)));
+        let c = [0, 1].map(|tone| section.c[tone] * phase.carrier);
+        let drain_p = output.map(|value| value.scale(0.5));
+        let drain_n = output.map(|value| value.scale(-0.5));
+        let quad = outp.second(a, drain_p) + outn.second(a, drain_n);
+        let node_a = section.main.second(rf, a)
+            + section.mirror.second(c, a)
+            + section.second_c(summed, 1.0).scale(section.mirror.gate)
+            + quad;
+        let second_a = -node_a.scale(1.0 / section.conductance_a());
+        second_a.scale(outp.gate + outn.gate) + quad
+    })
 }
 
 /// Every copy of one M3a count: the low-offset copy at the first state, the tile and the
@@ -261,11 +414,13 @@ pub struct Readings {
     pub low: Section,
     pub tile: Vec<Section>,
     pub summed: Vec<Section>,
+    pub whole: Vec<Section>,
+    pub whole_summed: Vec<Section>,
 }
 
 impl Readings {
-    fn form(&self, form: Form) -> Complex {
-        let mean = |copies: &[Section], summed: bool, sign: f64| {
+    fn form(&self, form: Form, load: &OutputLoad) -> Complex {
+        let average = |copies: &[Section], summed: bool, sign: f64| {
             let total = copies
                 .iter()
                 .fold(Complex::real(0.0), |sum, copy| sum + copy.reading(summed, sign));
@@ -274,9 +429,11 @@ impl Readings {
         match form {
             Form::LowOffset => self.low.reading(false, 1.0),
             Form::LoDc => self.tile[0].reading(false, 1.0),
-            Form::LoOn => mean(&self.tile[1..], false, 1.0),
-            Form::SummedDrain => mean(&self.summed[1..], true, 1.0),
-            Form::PaperSign => mean(&self.tile[1..], false, -1.0),
+            Form::LoOn => average(&self.tile[1..], false, 1.0),
+            Form::SummedDrain => average(&self.summed[1..], true, 1.0),
+            Form::PaperSign => average(&self.tile[1..], false, -1.0),
+            Form::Whole => whole_reading(&self.whole[1..], false, load),
+            Form::WholeSummed => whole_reading(&self.whole_summed[1..], true, load),
         }
     }
 }
@@ -292,21 +449,50 @@ pub fn lo_offsets() -> Vec<f64> {
 
 // DECK
 
-const COPIES: [&str; 3] = ["low", "tile", "summed"];
+/// The low-offset copy, the two stages with the quad's drains held at the sized output
+/// voltage, and the two stages again with them at the output voltage that R_L gives with
+/// the LO on and the gates on the tile's bias network.
+const COPIES: [&str; 5] = ["low", "tile", "summed", "whole", "whole_summed"];
+
+/// The copies whose quad drains sit at their own output voltage.
+const LOADED: [&str; 2] = ["whole", "whole_summed"];
+
+/// A gate node of one copy, on the tile's bias network for a loaded copy.
+fn gate_node(copy: &str, node: &str) -> String {
+    if LOADED.contains(&copy) {
+        format!("whole_{node}")
+    } else {
+        node.to_string()
+    }
+}
 
 /// The AC kernels of each LO state, as the vector's name and the node it reads.
-const RADIO_KERNELS: [(&str, &str); 4] = [
+const RADIO_KERNELS: [(&str, &str); 8] = [
     ("tile_a", "tile_a"),
     ("tile_c", "tile_d"),
     ("summed_a", "summed_a"),
     ("summed_c", "summed_c"),
+    ("whole_a", "whole_a"),
+    ("whole_c", "whole_d"),
+    ("whole_summed_a", "whole_summed_a"),
+    ("whole_summed_c", "whole_summed_c"),
 ];
+
+/// Output voltages over which the LO-on output voltage of the loaded copies is sought.
+const OUTPUT_SWEEP: (f64, f64, f64) = (0.2, 1.8, 0.005);
+
+/// Both auxiliary drains on one diode.
+fn is_summed(copy: &str) -> bool {
+    copy.ends_with("summed")
+}
 
 /// The nodes of one copy whose operating point holds the probes, as node A and the gate of M3a.
 fn held_nodes(copy: &str) -> (&'static str, &'static str) {
     match copy {
         "low" => ("low_a", "low_d"),
         "summed" => ("summed_a", "summed_c"),
+        "whole" => ("whole_a", "whole_d"),
+        "whole_summed" => ("whole_summed_a", "whole_summed_c"),
         _ => ("tile_a", "tile_d"),
     }
 }
@@ -323,7 +509,7 @@ fn probed(copy: &str, mirror_fingers: u32) -> Vec<&'static str> {
         devices.push("mirror");
     }
     if copy != "low" {
-        devices.push("quad");
+        devices.extend(["quad", "on", "off"]);
     }
     devices
 }
@@ -332,17 +518,60 @@ fn probed(copy: &str, mirror_fingers: u32) -> Vec<&'static str> {
 /// of its own names on the shared supply, biases, RF, LO and grid steps. Each state of
 /// the LO takes the operating point, holds a probe of every device at its own node
 /// voltages for a 5 by 5 grid, and runs AC at both tones.
-pub fn deck(stage: &Stage, counts: &[u32]) -> String {
+pub fn deck(stage: &Stage, counts: &[u32], outputs: &[[f64; 2]]) -> String {
     let mut text = String::new();
+    circuits(&mut text, "Cancellation terms", stage, counts, outputs, true);
+    control(&mut text, stage, counts);
+    writeln!(text, ".endc\n.end").unwrap();
+    text
+}
+
+/// The LO-on output voltage of the loaded copies. Each LO state sweeps the output step,
+/// and the tables give the current that the quad draws at every step.
+pub fn output_deck(stage: &Stage, counts: &[u32]) -> String {
+    let mut text = String::new();
+    let zero = vec![[0.0; 2]; counts.len()];
+    circuits(&mut text, "Output voltage", stage, counts, &zero, false);
+    writeln!(text, "\n.control").unwrap();
+    writeln!(text, "set wr_singlescale\nset wr_vecnames\nset numdgt=15").unwrap();
+    let sources: Vec<String> = counts
+        .iter()
+        .flat_map(|&fingers| LOADED.map(|copy| format!("i(v{}{copy}_out)", prefix(fingers))))
+        .collect();
+    writeln!(text, "save {}", sources.join(" ")).unwrap();
+    let (low, high, step) = OUTPUT_SWEEP;
+    for (state, offset) in lo_offsets().iter().enumerate().skip(1) {
+        lo_state(&mut text, stage, state, *offset);
+        writeln!(text, "dc vstep_output {low} {high} {step}").unwrap();
+        for &fingers in counts {
+            let count = prefix(fingers);
+            let mut currents = Vec::new();
+            for copy in LOADED {
+                writeln!(text, "let o_{count}{copy} = i(v{count}{copy}_out)").unwrap();
+                currents.push(format!("o_{count}{copy}"));
+            }
+            writeln!(text, "wrdata {count}outputs_{state}.dat {}", currents.join(" ")).unwrap();
+        }
+    }
+    writeln!(text, ".endc\n.end").unwrap();
+    text
+}
+
+/// One LO state on both the record's LO bias and the tile's switch bias.
+fn lo_state(text: &mut String, stage: &Stage, state: usize, offset: f64) {
+    writeln!(text, "\n* LO STATE {state}").unwrap();
+    writeln!(text, "alter vlop dc = {}", stage.lo_bias + offset).unwrap();
+    writeln!(text, "alter vlon dc = {}", stage.lo_bias - offset).unwrap();
+    writeln!(text, "alter vwlop dc = {offset}").unwrap();
+    writeln!(text, "alter vwlon dc = {}", -offset).unwrap();
+}
+
+/// Title, kit, sources and the circuit of every count. Without `probes` only the loaded
+/// copies are drawn, which is all that the output voltage needs.
+fn circuits(text: &mut String, title: &str, stage: &Stage, counts: &[u32], outputs: &[[f64; 2]], probes: bool) {
     let corner = &stage.corner;
     let names: Vec<String> = counts.iter().map(u32::to_string).collect();
-    writeln!(
-        text,
-        "Cancellation terms at {}, M3a {} fingers",
-        corner.name,
-        names.join(", ")
-    )
-    .unwrap();
+    writeln!(text, "{title} at {}, M3a {} fingers", corner.name, names.join(", ")).unwrap();
     writeln!(text, ".lib \"{}\" {}", stage.library, corner.process).unwrap();
     writeln!(text, ".option seed={SEED}").unwrap();
     writeln!(text, ".temp {}", corner.temp).unwrap();
@@ -361,31 +590,64 @@ pub fn deck(stage: &Stage, counts: &[u32]) -> String {
     writeln!(text, "Eap auxiliary_p auxiliary_bias rfp 0 1").unwrap();
     writeln!(text, "Ean auxiliary_n auxiliary_bias rfn 0 1").unwrap();
 
+    // The loaded copies take their gates from the tile's own bias network, whose replicas
+    // set other gate voltages than the record's currents need.
+    writeln!(text, "\n* TILE BIAS").unwrap();
+    write!(text, "{}", stage.bias_network).unwrap();
+    writeln!(text, "Itile_iref 0 tile_iref {REFERENCE}").unwrap();
+    writeln!(
+        text,
+        "Xtile_bias vdd 0 tile_iref tile_main_bias tile_auxiliary_bias tile_switch_bias {BIAS_SUBCIRCUIT}"
+    )
+    .unwrap();
+    writeln!(text, "Ewmp whole_main_p tile_main_bias rfp 0 1").unwrap();
+    writeln!(text, "Ewmn whole_main_n tile_main_bias rfn 0 1").unwrap();
+    writeln!(text, "Ewap whole_auxiliary_p tile_auxiliary_bias rfp 0 1").unwrap();
+    writeln!(text, "Ewan whole_auxiliary_n tile_auxiliary_bias rfn 0 1").unwrap();
+    writeln!(text, "Vwlop whole_lo_p tile_switch_bias 0").unwrap();
+    writeln!(text, "Vwlon whole_lo_n tile_switch_bias 0").unwrap();
+
     writeln!(text, "\n* GRID STEPS").unwrap();
     writeln!(text, "Vstep_gate step_gate 0 0").unwrap();
     writeln!(text, "Vstep_drain step_drain 0 0").unwrap();
+    writeln!(text, "Vstep_output step_output 0 0").unwrap();
 
-    for &fingers in counts {
-        circuit(&mut text, stage, fingers);
+    for (&fingers, output) in counts.iter().zip(outputs) {
+        circuit(text, stage, fingers, *output, probes);
     }
-    control(&mut text, stage, counts);
-    writeln!(text, ".endc\n.end").unwrap();
-    text
 }
 
-/// The three copies and the probes of one M3a finger count.
-fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
+/// The copies and the probes of one M3a finger count, with the loaded copies' quad
+/// drains at `outputs` plus the output step.
+fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32, outputs: [f64; 2], probes: bool) {
     let count = prefix(mirror_fingers);
     let mirror = stage.mirror.with(mirror_fingers);
+    let copies: &[&str] = if probes { &COPIES } else { &LOADED };
     writeln!(text, "\n* M3A {mirror_fingers} FINGERS").unwrap();
-    writeln!(text, "V{count}held_a {count}low_a 0 {}", stage.node_a).unwrap();
-    writeln!(text, "V{count}held_b {count}low_b 0 {}", stage.node_a).unwrap();
+    if probes {
+        writeln!(text, "V{count}held_a {count}low_a 0 {}", stage.node_a).unwrap();
+        writeln!(text, "V{count}held_b {count}low_b 0 {}", stage.node_a).unwrap();
+    }
+    for (copy, output) in LOADED.iter().zip(outputs) {
+        writeln!(text, "V{count}{copy}_out {count}{copy}_held 0 {output}").unwrap();
+        writeln!(
+            text,
+            "E{count}{copy}_out {count}{copy}_out {count}{copy}_held step_output 0 1"
+        )
+        .unwrap();
+    }
 
-    for copy in COPIES {
+    for &copy in copies {
         writeln!(text, "\n* M3A {mirror_fingers} FINGERS, {} COPY", copy.to_uppercase()).unwrap();
         let copy_name = format!("{count}{copy}");
         let node = |name: &str| format!("{copy_name}_{name}");
-        let (d, b_gate) = if copy == "summed" {
+        let out = if LOADED.contains(&copy) {
+            node("out")
+        } else {
+            "out".to_string()
+        };
+        let gate = |name: &str| gate_node(copy, name);
+        let (d, b_gate) = if is_summed(copy) {
             (node("c"), node("c"))
         } else {
             (node("d"), node("c"))
@@ -393,16 +655,16 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
         let lines = [
             stage
                 .main
-                .instance(&format!("X{copy_name}_m1"), &node("a"), "main_p", "0", "0"),
+                .instance(&format!("X{copy_name}_m1"), &node("a"), &gate("main_p"), "0", "0"),
             stage
                 .main
-                .instance(&format!("X{copy_name}_m2"), &node("b"), "main_n", "0", "0"),
+                .instance(&format!("X{copy_name}_m2"), &node("b"), &gate("main_n"), "0", "0"),
             stage
                 .auxiliary
-                .instance(&format!("X{copy_name}_m1a"), &node("c"), "auxiliary_p", "0", "0"),
+                .instance(&format!("X{copy_name}_m1a"), &node("c"), &gate("auxiliary_p"), "0", "0"),
             stage
                 .auxiliary
-                .instance(&format!("X{copy_name}_m2a"), &d, "auxiliary_n", "0", "0"),
+                .instance(&format!("X{copy_name}_m2a"), &d, &gate("auxiliary_n"), "0", "0"),
             stage
                 .diode
                 .instance(&format!("X{copy_name}_m6a"), &node("c"), &node("c"), "vdd", "vdd"),
@@ -410,7 +672,7 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
         for line in lines {
             writeln!(text, "{line}").unwrap();
         }
-        if copy != "summed" {
+        if !is_summed(copy) {
             writeln!(
                 text,
                 "{}",
@@ -432,7 +694,7 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
             )
             .unwrap();
         }
-        if copy == "tile" {
+        if copy == "tile" || copy == "whole" {
             for unit in 1..=stage.miller_units {
                 writeln!(
                     text,
@@ -451,22 +713,26 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
             }
         }
         if copy != "low" {
-            for (name, drain, gate, source) in [
-                ("m3", "out", "lo_p", node("a")),
-                ("m4", "out", "lo_n", node("a")),
-                ("m5", "out", "lo_n", node("b")),
-                ("m6", "out", "lo_p", node("b")),
+            for (name, lo, source) in [
+                ("m3", "lo_p", node("a")),
+                ("m4", "lo_n", node("a")),
+                ("m5", "lo_n", node("b")),
+                ("m6", "lo_p", node("b")),
             ] {
                 writeln!(
                     text,
                     "{}",
                     stage
                         .switch
-                        .instance(&format!("X{copy_name}_{name}"), drain, gate, &source, "0")
+                        .instance(&format!("X{copy_name}_{name}"), &out, &gate(lo), &source, "0")
                 )
                 .unwrap();
             }
         }
+    }
+
+    if !probes {
+        return;
     }
 
     // Each probe's gate and drain sit on bias sources that the control block moves to
@@ -504,25 +770,54 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32) {
         }
         if copy != "low" {
             let name = format!("{count}{copy}_quad");
+            // A loaded copy's probes take a drain source of their own, so that the output
+            // deck, which leaves their sources at 0 V, reads only the quad's current.
+            let out = match LOADED.iter().position(|loaded| *loaded == copy) {
+                Some(index) => {
+                    writeln!(text, "Vd_{name} d_{name} 0 {}", outputs[index]).unwrap();
+                    format!("d_{name}")
+                }
+                None => "out".to_string(),
+            };
             writeln!(text, "Vs_{name} s0_{name} 0 0").unwrap();
             writeln!(text, "Es_{name} s1_{name} s0_{name} step_drain 0 1").unwrap();
             writeln!(text, "Vi_{name} s_{name} s1_{name} 0").unwrap();
-            writeln!(
-                text,
-                "{}",
-                stage
-                    .switch
-                    .instance(&format!("Xp_{name}_p"), "out", "lo_p", &format!("s_{name}"), "0")
-            )
-            .unwrap();
-            writeln!(
-                text,
-                "{}",
-                stage
-                    .switch
-                    .instance(&format!("Xp_{name}_n"), "out", "lo_n", &format!("s_{name}"), "0")
-            )
-            .unwrap();
+            for (side, lo) in [("p", "lo_p"), ("n", "lo_n")] {
+                let instance = stage.switch.instance(
+                    &format!("Xp_{name}_{side}"),
+                    &out,
+                    &gate_node(copy, lo),
+                    &format!("s_{name}"),
+                    "0",
+                );
+                writeln!(text, "{instance}").unwrap();
+            }
+
+            // Each switch alone, its source on the gate step and its drain on the drain step
+            for (device, gate) in [("on", "lo_p"), ("off", "lo_n")] {
+                let name = format!("{count}{copy}_{device}");
+                writeln!(text, "Vs_{name} s0_{name} 0 0").unwrap();
+                writeln!(text, "Es_{name} s1_{name} s0_{name} step_gate 0 1").unwrap();
+                writeln!(text, "Vi_{name} s_{name} s1_{name} 0").unwrap();
+                let drain = match LOADED.iter().position(|loaded| *loaded == copy) {
+                    Some(index) => outputs[index],
+                    None => stage.quad_drain,
+                };
+                writeln!(text, "Vd_{name} d0_{name} 0 {drain}").unwrap();
+                writeln!(text, "Ed_{name} d_{name} d0_{name} step_drain 0 1").unwrap();
+                writeln!(
+                    text,
+                    "{}",
+                    stage.switch.instance(
+                        &format!("Xp_{name}"),
+                        &format!("d_{name}"),
+                        &gate_node(copy, gate),
+                        &format!("s_{name}"),
+                        "0"
+                    )
+                )
+                .unwrap();
+            }
         }
     }
 }
@@ -535,15 +830,16 @@ fn control(text: &mut String, stage: &Stage, counts: &[u32]) {
     // Save only the vectors that the tables read. The lets and wrdata slow down with the
     // size of each plot, and in a deck of five counts that saved every node they took
     // several times as long as the analyses.
+    writeln!(text, "save v(tile_main_bias) v(tile_auxiliary_bias)").unwrap();
     for &fingers in counts {
         writeln!(text, "save {}", saved(fingers).join(" ")).unwrap();
     }
     let limit = GRID as f64 * PROBE_STEP;
     for (state, offset) in lo_offsets().iter().enumerate() {
-        writeln!(text, "\n* LO STATE {state}").unwrap();
-        writeln!(text, "alter vlop dc = {}", stage.lo_bias + offset).unwrap();
-        writeln!(text, "alter vlon dc = {}", stage.lo_bias - offset).unwrap();
+        lo_state(text, stage, state, *offset);
         writeln!(text, "op").unwrap();
+        writeln!(text, "let tile_main_bias0 = v(tile_main_bias)").unwrap();
+        writeln!(text, "let tile_auxiliary_bias0 = v(tile_auxiliary_bias)").unwrap();
         for &fingers in counts {
             hold_probes(text, stage, fingers);
         }
@@ -630,9 +926,14 @@ fn hold_probes(text: &mut String, stage: &Stage, mirror_fingers: u32) {
         let copy_name = format!("{count}{copy}");
         writeln!(text, "let {copy_name}_a0 = v({count}{a})").unwrap();
         writeln!(text, "let {copy_name}_c0 = v({count}{c})").unwrap();
+        let (main_gate, auxiliary_gate) = if LOADED.contains(&copy) {
+            ("$&tile_main_bias0".to_string(), "$&tile_auxiliary_bias0".to_string())
+        } else {
+            (stage.main_vgs.to_string(), stage.auxiliary_vgs.to_string())
+        };
         let mut probes = vec![
-            ("main", stage.main_vgs.to_string(), format!("{copy_name}_a0")),
-            ("auxiliary", stage.auxiliary_vgs.to_string(), format!("{copy_name}_c0")),
+            ("main", main_gate, format!("{copy_name}_a0")),
+            ("auxiliary", auxiliary_gate, format!("{copy_name}_c0")),
             ("diode", format!("$&{copy_name}_c0"), format!("{copy_name}_c0")),
         ];
         if mirror_fingers > 0 {
@@ -643,7 +944,9 @@ fn hold_probes(text: &mut String, stage: &Stage, mirror_fingers: u32) {
             writeln!(text, "alter vd_{copy_name}_{device} dc = $&{drain}").unwrap();
         }
         if copy != "low" {
-            writeln!(text, "alter vs_{copy_name}_quad dc = $&{copy_name}_a0").unwrap();
+            for device in ["quad", "on", "off"] {
+                writeln!(text, "alter vs_{copy_name}_{device} dc = $&{copy_name}_a0").unwrap();
+            }
         }
     }
 }
@@ -674,6 +977,65 @@ fn quad_terms(currents: &[f64], step: f64) -> Result<(f64, f64), String> {
     Ok((c[1], c[2]))
 }
 
+/// The output voltage of each loaded copy of every count, where R_L carries the mean
+/// current that the quad draws over the LO-on states.
+pub fn read_outputs(folder: &Path, stage: &Stage, counts: &[u32]) -> Result<Vec<[f64; 2]>, String> {
+    let mut outputs = Vec::new();
+    for &fingers in counts {
+        let count = prefix(fingers);
+        let mut voltages: Vec<f64> = Vec::new();
+        let mut drawn = [Vec::new(), Vec::new()];
+        for state in 1..=LO_PHASES {
+            let table = Table::read(&folder.join(format!("{count}outputs_{state}.dat")))
+                .map_err(|error| format!("M3a {fingers} fingers: {}", error.0))?;
+            let scale: Vec<f64> = table.rows.iter().map(|row| row[0]).collect();
+            if voltages.is_empty() {
+                voltages = scale;
+            } else if scale != voltages {
+                return Err(format!(
+                    "M3a {fingers} fingers: LO state {state} swept other output voltages than the first"
+                ));
+            }
+            for (index, copy) in LOADED.iter().enumerate() {
+                // The holding source sees the quad's current flow into it from below.
+                let column = table.column(&format!("o_{count}{copy}"))?;
+                drawn[index].push(column.iter().map(|current| -current / 2.0).collect::<Vec<f64>>());
+            }
+        }
+        let mut pair = [0.0; 2];
+        for (index, copy) in LOADED.iter().enumerate() {
+            let mean: Vec<f64> = (0..voltages.len())
+                .map(|row| drawn[index].iter().map(|state| state[row]).sum::<f64>() / LO_PHASES as f64)
+                .collect();
+            pair[index] = output_voltage(&voltages, &mean, stage.corner.vdd, stage.load.resistance)
+                .map_err(|error| format!("M3a {fingers} fingers, {copy} copy: {error}"))?;
+        }
+        outputs.push(pair);
+    }
+    Ok(outputs)
+}
+
+/// The swept output voltage at which the supply less R_L times the drawn current meets it.
+fn output_voltage(voltages: &[f64], currents: &[f64], supply: f64, resistance: f64) -> Result<f64, String> {
+    let gap: Vec<f64> = voltages
+        .iter()
+        .zip(currents)
+        .map(|(voltage, current)| voltage - (supply - resistance * current))
+        .collect();
+    for index in 1..gap.len() {
+        let (before, after) = (gap[index - 1], gap[index]);
+        if before <= 0.0 && after > 0.0 {
+            let share = before / (before - after);
+            return Ok(voltages[index - 1] + share * (voltages[index] - voltages[index - 1]));
+        }
+    }
+    Err(format!(
+        "R_L's line meets the quad's current nowhere between {} V and {} V",
+        voltages.first().copied().unwrap_or(f64::NAN),
+        voltages.last().copied().unwrap_or(f64::NAN)
+    ))
+}
+
 /// The readings of one M3a finger count from the tables of a run that held it.
 pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
     let count = prefix(mirror_fingers);
@@ -689,6 +1051,8 @@ pub fn read(folder: &Path, mirror_fingers: u32) -> Result<Readings, String> {
 fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Readings, String> {
     let mut tile = Vec::new();
     let mut summed = Vec::new();
+    let mut whole = Vec::new();
+    let mut whole_summed = Vec::new();
     let mut low = None;
     for state in 0..=LO_PHASES {
         let probes = Table::read(&folder.join(format!("{count}probes_{state}.dat"))).map_err(|error| error.0)?;
@@ -702,10 +1066,14 @@ fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Reading
             } else {
                 Terms::default()
             };
-            let quad = if copy == "low" {
-                None
+            let (quad, on, off) = if copy == "low" {
+                (None, Terms::default(), Terms::default())
             } else {
-                Some(quad_terms(&column(copy, "quad")?, PROBE_STEP)?)
+                (
+                    Some(quad_terms(&column(copy, "quad")?, PROBE_STEP)?),
+                    terms(copy, "on")?,
+                    terms(copy, "off")?,
+                )
             };
             // Each probe's ammeter sits between the device's node and its holding source, so
             // it reads the current that the device sends into the node.
@@ -715,6 +1083,8 @@ fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Reading
                 diode: terms(copy, "diode")?,
                 mirror,
                 quad,
+                on,
+                off,
                 a,
                 c,
             })
@@ -722,6 +1092,12 @@ fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Reading
         let radio_kernel = |name: &str| kernel(&radio, &format!("{count}{name}"));
         tile.push(build("tile", radio_kernel("tile_a")?, radio_kernel("tile_c")?)?);
         summed.push(build("summed", radio_kernel("summed_a")?, radio_kernel("summed_c")?)?);
+        whole.push(build("whole", radio_kernel("whole_a")?, radio_kernel("whole_c")?)?);
+        whole_summed.push(build(
+            "whole_summed",
+            radio_kernel("whole_summed_a")?,
+            radio_kernel("whole_summed_c")?,
+        )?);
         if state == 0 {
             let table = tones(folder, &format!("{count}low"))?;
             let zero = [Complex::real(0.0); 2];
@@ -732,6 +1108,8 @@ fn read_count(folder: &Path, mirror_fingers: u32, count: &str) -> Result<Reading
         low: low.ok_or("no low-offset state")?,
         tile,
         summed,
+        whole,
+        whole_summed,
     })
 }
 
@@ -791,8 +1169,8 @@ pub fn predict(
             list
         })
         .collect();
-    let mut found: Vec<[Option<f64>; 5]> = vec![[None; 5]; stages.len()];
-    let mut given_up: Vec<[bool; 5]> = vec![[false; 5]; stages.len()];
+    let mut found: Vec<[Option<f64>; FORMS.len()]> = vec![[None; FORMS.len()]; stages.len()];
+    let mut given_up: Vec<[bool; FORMS.len()]> = vec![[false; FORMS.len()]; stages.len()];
     for round in 1..=SEARCH_ROUNDS {
         // One deck a corner
         let batches: Vec<(usize, Vec<u32>)> = wanted
@@ -810,16 +1188,27 @@ pub fn predict(
             .collect();
         let results = in_parallel(&batches, jobs, |(index, counts)| {
             let stage = &stages[*index];
+            let output_folder = folder.join(&stage.corner.name).join(format!("outputs_{round}"));
+            let tables: Vec<String> = counts
+                .iter()
+                .map(|&fingers| format!("{}outputs_{LO_PHASES}.dat", prefix(fingers)))
+                .collect();
+            let tables: Vec<&str> = tables.iter().map(String::as_str).collect();
+            let outputs = simulator
+                .run(&output_folder, &output_deck(stage, counts), &tables)
+                .map_err(|error| error.0)
+                .and_then(|_| read_outputs(&output_folder, stage, counts))
+                .map_err(|error| format!("output voltage run {}: {error}", output_folder.display()))?;
             let run_folder = folder.join(&stage.corner.name).join(format!("round_{round}"));
-            let outputs: Vec<String> = counts
+            let expected: Vec<String> = counts
                 .iter()
                 .flat_map(|&fingers| {
                     ["low_1.dat", "probes_0.dat", "radio_0_1.dat"].map(|table| format!("{}{table}", prefix(fingers)))
                 })
                 .collect();
-            let outputs: Vec<&str> = outputs.iter().map(String::as_str).collect();
+            let expected: Vec<&str> = expected.iter().map(String::as_str).collect();
             simulator
-                .run(&run_folder, &deck(stage, counts), &outputs)
+                .run(&run_folder, &deck(stage, counts, &outputs), &expected)
                 .map_err(|error| error.0)
                 .and_then(|_| {
                     counts
@@ -843,11 +1232,13 @@ pub fn predict(
                 if found[index][number].is_some() || given_up[index][number] {
                     continue;
                 }
-                let base = reference.form(*form);
+                let load = &stages[index].load;
+                let base = reference.form(*form, load);
+                // The run without M3a is a point of the search too, since a form whose
+                // zero lies below the first guess is bracketed only by it.
                 let mut points: Vec<(u32, f64)> = runs[index]
                     .iter()
-                    .filter(|run| run.0 > 0)
-                    .map(|run| (run.0, share(run.1.form(*form), base)))
+                    .map(|run| (run.0, share(run.1.form(*form, load), base)))
                     .collect();
                 // The secant takes the two points nearest the zero, last.
                 points.sort_by(|a, b| b.1.abs().total_cmp(&a.1.abs()));
@@ -878,7 +1269,9 @@ pub fn predict(
             low_offset: zero(2),
             summed_drain: zero(3),
             paper_sign: zero(4),
-            main_im2: reference.form(Form::LowOffset).abs(),
+            whole: zero(5),
+            whole_summed: zero(6),
+            main_im2: reference.form(Form::LowOffset, &stage.load).abs(),
         });
     }
     Ok(predictions)
@@ -946,6 +1339,8 @@ mod tests {
             },
             mirror: gate(-mirror_g, 0.0),
             quad: None,
+            on: Terms::default(),
+            off: Terms::default(),
             a: [Complex::real(0.0); 2],
             c: one.map(|x| x.scale(auxiliary_gm / diode_g)),
         };
@@ -972,9 +1367,182 @@ mod tests {
     }
 
     #[test]
+    fn search_brackets_a_low_zero_from_the_run_without_m3a() {
+        assert_eq!(next(&[(8, -0.7), (0, 1.0), (2, 0.108)]).unwrap(), Err(3));
+        assert_eq!(
+            next(&[(8, -0.7), (0, 1.0), (2, 0.108), (3, -0.05)]).unwrap(),
+            Ok(2.0 + 0.108 / 0.158)
+        );
+    }
+
+    #[test]
     fn search_refuses_a_flat_or_runaway_reading() {
         assert!(next(&[(16, 0.2), (20, 0.2)]).is_err());
         assert!(next(&[(16, 0.2), (17, 0.1999999)]).is_err());
+    }
+
+    // OUTPUTS
+
+    fn sweep() -> Vec<f64> {
+        let (low, high, step) = OUTPUT_SWEEP;
+        let points = ((high - low) / step).round() as usize;
+        (0..=points).map(|index| low + step * index as f64).collect()
+    }
+
+    #[test]
+    fn output_meets_the_load_line() {
+        let voltages = sweep();
+        let constant = vec![0.5e-3; voltages.len()];
+        assert!((output_voltage(&voltages, &constant, 1.8, 1000.0).unwrap() - 1.3).abs() < 1e-9);
+        let rising: Vec<f64> = voltages.iter().map(|voltage| 0.4e-3 + 1e-4 * voltage).collect();
+        let expected = 1.4 / 1.1;
+        assert!((output_voltage(&voltages, &rising, 1.8, 1000.0).unwrap() - expected).abs() < 1e-9);
+    }
+
+    #[test]
+    fn output_outside_the_sweep_fails() {
+        let voltages = sweep();
+        let current = |output: f64| vec![(1.8 - output) / 1000.0; voltages.len()];
+        assert!(output_voltage(&voltages, &current(0.195), 1.8, 1000.0).is_err());
+        assert!((output_voltage(&voltages, &current(0.2025), 1.8, 1000.0).unwrap() - 0.2025).abs() < 1e-9);
+        assert!(output_voltage(&voltages, &current(1.805), 1.8, 1000.0).is_err());
+        assert!((output_voltage(&voltages, &current(1.7975), 1.8, 1000.0).unwrap() - 1.7975).abs() < 1e-9);
+        assert!(output_voltage(&[], &[], 1.8, 1000.0).is_err());
+    }
+
+    /// Output tables of one count in which each copy draws twice `current` at every step.
+    fn write_outputs(folder: &Path, fingers: u32, current: f64) {
+        let count = prefix(fingers);
+        for state in 1..=LO_PHASES {
+            let mut text = format!(" v-sweep o_{count}whole o_{count}whole_summed\n");
+            for voltage in sweep() {
+                text.push_str(&format!(" {voltage:e} {:e} {:e}\n", -2.0 * current, -2.0 * current));
+            }
+            std::fs::write(folder.join(format!("{count}outputs_{state}.dat")), text).unwrap();
+        }
+    }
+
+    #[test]
+    fn outputs_read_from_their_tables() {
+        let folder = scratch("outputs");
+        let stage = stage(tt(), "/kit/sky130.lib.spice");
+        let current = (1.8 - 1.0) / stage.load.resistance;
+        write_outputs(&folder, 0, current);
+        write_outputs(&folder, 16, current);
+        let outputs = read_outputs(&folder, &stage, &[0, 16]).unwrap();
+        for pair in outputs {
+            for output in pair {
+                assert!((output - 1.0).abs() < 1e-9, "{output}");
+            }
+        }
+    }
+
+    #[test]
+    fn missing_or_garbled_output_table_fails() {
+        let folder = scratch("outputs-broken");
+        let stage = stage(tt(), "/kit/sky130.lib.spice");
+        write_outputs(&folder, 0, 0.5e-3);
+        let last = folder.join(format!("m3a_0_outputs_{LO_PHASES}.dat"));
+        std::fs::remove_file(&last).unwrap();
+        assert!(read_outputs(&folder, &stage, &[0]).is_err());
+        std::fs::write(
+            &last,
+            " v-sweep o_m3a_0_whole o_m3a_0_whole_summed\n 0.2 1e-3 garbled\n",
+        )
+        .unwrap();
+        assert!(read_outputs(&folder, &stage, &[0]).is_err());
+        write_outputs(&folder, 0, 0.5e-3);
+        assert!(read_outputs(&folder, &stage, &[0, 16]).is_err());
+    }
+
+    /// A switch that passes its source current when on and nothing when off.
+    fn ideal_section(conductance: f64) -> Section {
+        Section {
+            main: Terms {
+                drain: 1e-4,
+                gate_gate: 2e-3,
+                ..Terms::default()
+            },
+            auxiliary: Terms::default(),
+            diode: Terms {
+                gate: 1e-3,
+                ..Terms::default()
+            },
+            mirror: Terms {
+                drain: 2e-5,
+                ..Terms::default()
+            },
+            quad: Some((conductance, 0.0)),
+            on: Terms {
+                gate: conductance,
+                ..Terms::default()
+            },
+            off: Terms::default(),
+            a: [Complex::new(0.2, -0.1), Complex::new(0.2, -0.1)],
+            c: [Complex::real(0.0); 2],
+        }
+    }
+
+    /// Ideal switches chop node A's current by a square wave, whose fundamental gives 2/pi of
+    /// it at the IF, and node B adds as much again.
+    #[test]
+    fn ideal_switches_give_the_square_waves_conversion() {
+        let conductance = 5e-3;
+        let sections = vec![ideal_section(conductance); LO_PHASES];
+        let load = OutputLoad {
+            resistance: 1000.0,
+            capacitance: 0.0,
+        };
+        let output = if_output(&sections, &load);
+        let expected = 4.0 / std::f64::consts::PI * conductance * Complex::new(0.2, -0.1).abs() * load.resistance;
+        for tone in output {
+            assert!((tone.abs() / expected - 1.0).abs() < 0.005, "{tone} against {expected}");
+        }
+    }
+
+    /// With the outputs held, the whole tile reads as the LO-on form.
+    #[test]
+    fn whole_reading_with_the_outputs_held_is_the_lo_on_reading() {
+        let mut section = ideal_section(5e-3);
+        section.on = Terms {
+            gate: 4e-3,
+            drain: 3e-4,
+            gate_gate: 6e-3,
+            gate_drain: 1e-3,
+            drain_drain: 2e-4,
+        };
+        section.off = Terms {
+            gate: 1e-3,
+            drain: 1e-4,
+            gate_gate: 2e-3,
+            gate_drain: 5e-4,
+            drain_drain: 1e-4,
+        };
+        section.quad = Some((5e-3, 8e-3));
+        section.mirror = Terms {
+            gate: 2e-3,
+            drain: 2e-5,
+            gate_gate: 1e-3,
+            ..Terms::default()
+        };
+        section.c = [Complex::new(0.1, 0.05), Complex::new(0.1, 0.04)];
+        let sections = vec![section.clone(); LO_PHASES];
+        let held = OutputLoad {
+            resistance: 1e-9,
+            capacitance: 0.0,
+        };
+        let whole = whole_reading(&sections, false, &held);
+        let lo_on = section.reading(false, 1.0);
+        assert!((whole - lo_on).abs() < 1e-9 * lo_on.abs(), "{whole} against {lo_on}");
+        let loaded = whole_reading(
+            &sections,
+            false,
+            &OutputLoad {
+                resistance: 1000.0,
+                capacitance: 0.0,
+            },
+        );
+        assert!((loaded - lo_on).abs() > 1e-6 * lo_on.abs(), "{loaded} against {lo_on}");
     }
 
     // DECK AND TABLES
@@ -1004,7 +1572,21 @@ mod tests {
             quad_drain: 1.092,
             node_a: 0.288,
             miller_units: 1,
+            load: OutputLoad {
+                resistance: 1630.0,
+                capacitance: 2.0e-12,
+            },
+            bias_network: held_network(0.858, 0.6706, 1.1628),
         }
+    }
+
+    /// A stand-in for the tile's network that holds each bias node at a fixed voltage.
+    fn held_network(main: f64, auxiliary: f64, switch: f64) -> String {
+        format!(
+            ".subckt tile_bias VDD VSS IREF main_bias auxiliary_bias switch_bias\n\
+             Vheld_main main_bias VSS {main}\nVheld_auxiliary auxiliary_bias VSS {auxiliary}\n\
+             Vheld_switch switch_bias VSS {switch}\nRheld_iref IREF VSS 1e4\n.ends tile_bias\n"
+        )
     }
 
     fn tt() -> Corner {
@@ -1068,7 +1650,11 @@ mod tests {
 
     #[test]
     fn deck_of_two_counts_names_each_circuit() {
-        let text = deck(&stage(tt(), "/kit/sky130.lib.spice"), &[0, 16]);
+        let text = deck(
+            &stage(tt(), "/kit/sky130.lib.spice"),
+            &[0, 16],
+            &[[0.66, 0.67], [0.88, 1.02]],
+        );
         assert!(text.starts_with(
             "Cancellation terms at tt, M3a 0, 16 fingers\n.lib \"/kit/sky130.lib.spice\" tt\n.option seed=1\n.temp 27\n"
         ));
@@ -1113,14 +1699,14 @@ mod tests {
                 .iter()
                 .filter(|section| section.starts_with("0 FINGERS"))
                 .count(),
-            5
+            COPIES.len() + 2
         );
         assert_eq!(
             sections
                 .iter()
                 .filter(|section| section.starts_with("16 FINGERS"))
                 .count(),
-            5
+            COPIES.len() + 2
         );
         for section in &sections {
             let (own, other) = if section.starts_with("0 ") {
@@ -1136,8 +1722,9 @@ mod tests {
         for count in ["m3a_0_", "m3a_16_"] {
             assert!(netlist.contains(&format!("\nV{count}held_a {count}low_a 0 0.288\n")));
             for copy in COPIES {
+                let gate = gate_node(copy, "main_p");
                 assert!(netlist.contains(&format!(
-                    "\nX{count}{copy}_m1 {count}{copy}_a main_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20\n"
+                    "\nX{count}{copy}_m1 {count}{copy}_a {gate} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 mult=20\n"
                 )));
             }
         }
@@ -1146,6 +1733,14 @@ mod tests {
         ));
         assert!(netlist.contains("\nXm3a_16_tile_cn1_1 m3a_16_tile_c m3a_16_tile_a sky130_fd_pr__cap_mim_m3_1 "));
         assert!(!netlist.contains("m3a_0_tile_m3a") && !netlist.contains("m3a_0_tile_mirror"));
+
+        // Loaded copies on the tile's bias
+        assert!(netlist
+            .contains("\nXtile_bias vdd 0 tile_iref tile_main_bias tile_auxiliary_bias tile_switch_bias tile_bias\n"));
+        assert!(netlist.contains("\nXm3a_16_whole_m1 m3a_16_whole_a whole_main_p 0 0 "));
+        assert!(netlist.contains("\nXm3a_16_whole_summed_m2a m3a_16_whole_summed_c whole_auxiliary_n 0 0 "));
+        assert!(netlist.contains("\nXm3a_16_whole_m3 m3a_16_whole_out whole_lo_p m3a_16_whole_a 0 "));
+        assert!(netlist.contains("\nXm3a_16_tile_m1 m3a_16_tile_a main_p 0 0 "));
 
         // Each analysis once a state for both counts
         let states = LO_PHASES + 1;
@@ -1161,12 +1756,15 @@ mod tests {
         assert!(control.contains("\nlet m3a_16_tile_a0 = v(m3a_16_tile_a)\n"));
         assert!(control.contains("\nalter vd_m3a_16_tile_mirror dc = $&m3a_16_tile_a0\n"));
         assert!(control.contains("\nalter vs_m3a_0_summed_quad dc = $&m3a_0_summed_a0\n"));
+        assert!(control.contains("\nalter vg_m3a_16_whole_main dc = $&tile_main_bias0\n"));
+        assert!(control.contains("\nalter vg_m3a_16_tile_main dc = 0.861\n"));
+        assert_eq!(control.matches("\nalter vwlop dc = ").count(), states);
         let saved: Vec<&str> = control
             .lines()
             .filter_map(|line| line.strip_prefix("save "))
             .flat_map(str::split_whitespace)
             .collect();
-        assert_eq!(saved.len(), 2 * 6 + 11 + 14);
+        assert_eq!(saved.len(), 2 + 2 * 10 + 27 + 32);
         for line in control.lines().filter(|line| line.starts_with("let ")) {
             let read = line.split_once(" = ").unwrap().1;
             let vector = read
@@ -1234,18 +1832,37 @@ mod tests {
     }
 
     #[test]
+    fn output_deck_draws_the_loaded_copies_only() {
+        let text = output_deck(&stage(tt(), "/kit/sky130.lib.spice"), &[0, 16]);
+        assert!(text.starts_with("Output voltage at tt, M3a 0, 16 fingers\n"));
+        for count in ["m3a_0_", "m3a_16_"] {
+            for copy in LOADED {
+                assert!(text.contains(&format!("\nX{count}{copy}_m1 {count}{copy}_a whole_main_p 0 0 ")));
+                assert!(text.contains(&format!("\nV{count}{copy}_out {count}{copy}_held 0 0\n")));
+            }
+            for copy in ["low", "tile", "summed"] {
+                assert!(!text.contains(&format!("{count}{copy}_")), "{copy}");
+            }
+        }
+        assert!(!text.contains("PROBES") && !text.contains("Xp_"));
+        assert_eq!(text.matches("\ndc vstep_output 0.2 1.8 0.005\n").count(), LO_PHASES);
+        assert!(text.contains("\nalter vwlop dc = 0.0588"));
+    }
+
+    #[test]
     fn failed_run_names_its_round_folder() {
         let folder = scratch("failure");
         let simulator = Simulator { program: "true".into() };
         let stages = [stage(tt(), "/kit/sky130.lib.spice")];
         let error = predict(&stages, &[(16.0, 19.0)], &simulator, &folder, 2).unwrap_err();
-        let run = folder.join("tt").join("round_1");
+        let run = folder.join("tt").join("outputs_1");
         assert!(
-            error.starts_with(&format!("cancellation run {}: ", run.display())) && error.contains("m3a_0_low_1.dat"),
+            error.starts_with(&format!("output voltage run {}: ", run.display()))
+                && error.contains(&format!("m3a_0_outputs_{LO_PHASES}.dat")),
             "{error}"
         );
         let text = std::fs::read_to_string(run.join("deck.sp")).unwrap();
-        assert!(text.starts_with("Cancellation terms at tt, M3a 0, 16, 19, 20, 23 fingers\n"));
+        assert!(text.starts_with("Output voltage at tt, M3a 0, 16, 19, 20, 23 fingers\n"));
     }
 
     /// Two counts in one deck read as each does in a deck of its own.
@@ -1260,7 +1877,8 @@ mod tests {
         let simulator = Simulator::default();
         let runs: Vec<PathBuf> = in_parallel(&decks, decks.len(), |(name, counts)| {
             let run = folder.join(name);
-            simulator.run(&run, &deck(&stage, counts), &[]).map(|_| run)
+            let outputs = vec![[0.8, 0.9]; counts.len()];
+            simulator.run(&run, &deck(&stage, counts, &outputs), &[]).map(|_| run)
         })
         .into_iter()
         .collect::<Result<_, _>>()
@@ -1269,7 +1887,7 @@ mod tests {
             let batched = read(&runs[0], fingers).unwrap();
             let single = read(alone, fingers).unwrap();
             for form in FORMS {
-                let (together, apart) = (batched.form(form), single.form(form));
+                let (together, apart) = (batched.form(form, &stage.load), single.form(form, &stage.load));
                 assert!(
                     (together - apart).abs() <= AGREEMENT * apart.abs(),
                     "M3a {fingers}, {form:?}: {together} in one deck against {apart} alone"

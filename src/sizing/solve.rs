@@ -5,7 +5,7 @@ use super::bias::{
     self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
     SOURCE_FINGERS, SOURCE_LENGTH, SOURCE_WIDTH, SPREAD_SIGMAS,
 };
-use super::cancellation::{self, Stage};
+use super::cancellation::{self, OutputLoad, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
 use super::load::{fewest_segments, longest_fitting, Segment, Shape, LOAD_SIGMA};
@@ -1003,6 +1003,7 @@ impl Sizer<'_> {
             .map_err(SizingError)?
             .display()
             .to_string();
+        let bias_network = crate::netlist::bias_subcircuit(&network.record, true).map_err(SizingError)?;
         for (number, (fits, (_, side))) in self.fits.iter().zip(&operating.sides).enumerate() {
             let name = fits.corner.name.as_str();
             let load = operating.load(fits, &self.body);
@@ -1116,6 +1117,12 @@ impl Sizer<'_> {
                 quad_drain,
                 node_a: core.node_a,
                 miller_units: miller.units,
+                // The benches hold R_L's body at its tnom value, and the model predicts them
+                load: OutputLoad {
+                    resistance: operating.load.value(&fits.load, 1.0),
+                    capacitance: fits.capacitor * operating.capacitor_units as f64,
+                },
+                bias_network: bias_network.clone(),
             });
         }
         let by_corner = |figure: fn(&CornerRecord) -> f64| -> Vec<(String, f64)> {
@@ -1159,6 +1166,8 @@ impl Sizer<'_> {
                     prediction("tile", "low_offset", found.low_offset),
                     prediction("tile", "lo_on_paper_sign", found.paper_sign),
                     prediction("summed_drain", "lo_on", found.summed_drain),
+                    prediction("tile", "whole", found.whole),
+                    prediction("summed_drain", "whole", found.whole_summed),
                 ]
                 .into_iter()
                 .flatten(),
