@@ -408,9 +408,43 @@ voltages to ngspice.
 Other corners
 -------------
 
-We ran the CI's sign check, ``n-sweep-sign`` at the two counts either side of
-each prediction and the reference, for both stages at ff_cold, sf and fs. Its
-18 runs took 1179 s on four cores.
+ff_cold is the one corner where the two stages' predictions lie 3 fingers
+apart or more, so we swept it in full, ``n-sweep --corners ff_cold --forms
+whole -j 4`` on the step 3 record. Its 66 runs took 3106 s on four cores.
+
+.. list-table:: The whole form at ff_cold, sized without C_N
+   :header-rows: 1
+
+   * - Stage
+     - Prediction
+     - Optimum
+     - Distance
+     - Depth (dB)
+     - Convergence (dB)
+     - Verdict
+   * - tile
+     - 12.523
+     - 12.722
+     - +0.198
+     - -25.4
+     - +0.32
+     - pass
+   * - summed drain
+     - 5.223
+     - 5.956
+     - +0.733
+     - -23.7
+     - -0.01
+     - pass
+
+- Both stages pass, so the proof holds at ff_cold.
+- Each stage crosses zero once over 2 to 32 fingers.
+- The tile's Re z stays near +0.70 from 2 to 7 fingers before it falls. The
+  model shows the same plateau lower, near +0.38 from 5 to 9 fingers.
+
+At the other corners we ran the CI's sign check, ``n-sweep-sign`` at the two
+counts either side of each prediction and the reference, for both stages at
+ff_cold, sf and fs. Its 18 runs took 1179 s on four cores.
 
 .. list-table:: Re z either side of the step 3 predictions
    :header-rows: 1
@@ -453,8 +487,8 @@ each prediction and the reference, for both stages at ff_cold, sf and fs. Its
 
 - Every crossing lies within one finger of its prediction, between the two
   counts either side of it.
-- Only ff_cold counts under finding 25. Its predictions lie 7.3 fingers apart,
-  and elsewhere 2.6 to 2.9 fingers apart.
+- Only ff_cold counts under finding 25, with its predictions 7.3 fingers
+  apart. At tt, sf and fs they lie 2.6 to 2.9 fingers apart.
 
 At ss_hot the model finds no cancelling count for either stage. There the part
 of the IM2 that the outputs' IF swing brings outweighs the rest and has the
@@ -470,4 +504,12 @@ n-sweep`` stops before any run there, since the plan finds no prediction.
 
 CI runs ``n-sweep-sign`` on the tile's whole form at tt, at 5 and 6 fingers
 and the reference. It fails unless Re z changes sign between them, and it
-passes now, so tests/cases/n_sweep_misses.toml lists no miss.
+passes now, so tests/cases/n_sweep_misses.toml lists no miss. In the CI run on
+a clean clone of this change, with four cores, the check's 3 runs took 196 s,
+and the whole run 33.4 minutes.
+
+The whole form of both stages at the four corners with predictions, over the
+binding ranges of the step 3 predictions, comes to about 170 runs of about
+200 s. That is about
+70 minutes on eight cores and about 4.7 hours on two. ``make n-sweep`` runs the
+held-drain diagnostics besides.

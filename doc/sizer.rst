@@ -113,6 +113,15 @@ search starts from the first guesses and the run without M3a, so a zero below
 the first guess is still bracketed. The record's ``[[n_prediction]]`` tables
 give them all.
 
+- With the diode's term of Eq. (A.17) of Asghari and Yavari (Appendix A), of
+  the other sign, the LO-on prediction at tt is 12.3 fingers against 16.0
+  with ours. The N sweep decides between them (N sweep study, below).
+- Eq. (7), N = g'_m1 / (2 g'_m1a), belongs to the summed-drain stage of
+  Figure 2, which has both auxiliary drains on one diode. Its first guess
+  seeds the search of that stage, and the model above gives its prediction.
+- With node A held, no drain terms and a linear diode the model reduces to
+  Eq. (9), which a unit test holds.
+
 The N sweep's binding form is the netlister's whole tile, and the ``whole``
 predictions of both stages model it. Each count's deck holds a copy of each
 stage for it, which differs from the held-drain copies in two ways.
@@ -146,15 +155,6 @@ output per volt at each main gate at the 4 MHz IF, or 15.26 dB over the
 differential gate voltage. benches/conv.sp, run with ngspice on that tile's
 netlist at tt, read 14.70 dB at 2 MHz from RFP and RFN. The record's M1 gate
 divider of 0.42 dB lies between the two, which leaves them 0.14 dB apart.
-
-- With the diode's term of Eq. (A.17) of Asghari and Yavari (Appendix A), of
-  the other sign, the LO-on prediction at tt is 12.3 fingers against 16.0
-  with ours. The N sweep decides between them (N sweep study, below).
-- Eq. (7), N = g'_m1 / (2 g'_m1a), belongs to the summed-drain stage of
-  Figure 2, which has both auxiliary drains on one diode. Its first guess
-  seeds the search of that stage, and the model above gives its prediction.
-- With node A held, no drain terms and a linear diode the model reduces to
-  Eq. (9), which a unit test holds.
 
 The first pass of the sizer still sets N from the low-offset nodal form with
 the diode's a_gg alone, and the second pass from the 4 MHz terms below. The
@@ -564,6 +564,14 @@ Checks
        node A held, and the finger search interpolating in both orders,
        stepping by the secant and refusing a flat or runaway reading
      - the unit tests of src/sizing/cancellation.rs
+   * - The loaded output voltage on a load line just inside and just past
+       each end of its sweep, missing or garbled output tables refused, ideal
+       switches against the square wave's 4/pi, and the whole form with its
+       outputs held against the LO-on reading
+     - the unit tests of src/sizing/cancellation.rs
+   * - The bias subcircuit of the whole forms against the netlister's tile,
+       line by line, and a scheme or replica that the tile refuses
+     - ``bias_subcircuit_is_the_tiles_network`` in tests/netlist.rs
    * - The cancellation model's M3a counts against the N sweep at every
        corner, within one finger for the binding form
      - ``diode-mirror-sizer n-sweep`` (doc/n_sweep_study.rst)
