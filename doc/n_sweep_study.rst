@@ -402,8 +402,10 @@ last step's code is in the tree.
 The held-drain forms keep the record's gate voltages, so that they stay
 comparable with the study above. The gap between the record's currents and the
 network's is a finding of its own. The sizer's realised currents come from the
-fits and give 19.4 uA for M1a at tt, and nothing yet holds the network's gate
-voltages to ngspice.
+fits and give 19.4 uA for M1a at tt. ``bias_network_gives_the_recorded_currents``
+in tests/comparisons.rs holds the committed tile's network to the record's
+currents at tt within 5%, and it is a listed miss. Its operating point gives M1
+at 0.774 mA against 0.800 mA and M1a at 17.05 uA against 19.58 uA, 12.9% low.
 
 Other corners
 -------------
@@ -501,6 +503,13 @@ plan needs one to place the runs. The whole tile's Re z reads
 and +1.258 at 3, so M3a raises the IM2 and no N cancels it. Its 6 runs took
 1249 s on one core. The proof fails at ss_hot with the tile as sized, and ``make
 n-sweep`` stops before any run there, since the plan finds no prediction.
+
+The outputs are the likely lever. With the LO on and no M3a the model puts
+them at 0.55 V at ss_hot against 0.69 V at tt, nearer the switches' triode
+edge, where their drain terms carry more of the IF swing into node A. The
+sizer's headroom rule still takes the outputs at their DC operating point. A
+rule on the LO-on output voltage, which the sizer now solves, is the next step
+and is not tried yet.
 
 CI runs ``n-sweep-sign`` on the tile's whole form at tt, at 5 and 6 fingers
 and the reference. It fails unless Re z changes sign between them, and it

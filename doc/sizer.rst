@@ -572,6 +572,9 @@ Checks
    * - The bias subcircuit of the whole forms against the netlister's tile,
        line by line, and a scheme or replica that the tile refuses
      - ``bias_subcircuit_is_the_tiles_network`` in tests/netlist.rs
+   * - The tile's bias network against the record's M1 and M1a currents at
+       tt, within 5%, a listed miss with M1a 12.9% low
+     - ``bias_network_gives_the_recorded_currents`` in tests/comparisons.rs
    * - The cancellation model's M3a counts against the N sweep at every
        corner, within one finger for the binding form
      - ``diode-mirror-sizer n-sweep`` (doc/n_sweep_study.rst)

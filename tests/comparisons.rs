@@ -4,7 +4,7 @@ use mirror_sizer::characterise::Specification;
 use mirror_sizer::comparisons::{self, Figure, HEADER};
 use mirror_sizer::netlist::{tile, Tile};
 use mirror_sizer::sizing::record::Record;
-use mirror_sizer::spice::Simulator;
+use mirror_sizer::spice::{Simulator, Table};
 
 mod common;
 use common::{limits, root, scratch};
@@ -105,4 +105,29 @@ fn failed_run_names_its_folder() {
     )
     .unwrap_err();
     assert!(error.contains("absent.spice"), "{error}");
+}
+
+/// The tile's own bias network against the currents that the record's scheme study
+/// gives at tt, within 5%. The sizer reads those currents from the fits at each
+/// replica's own drain voltage, and the drawn network runs M1a lower in ngspice.
+#[test]
+#[ignore = "listed miss: the tile's network runs M1a at 17.05 uA against the record's 19.58 uA at tt, 12.9% low"]
+fn bias_network_gives_the_recorded_currents() {
+    let folder = scratch("comparisons-bias");
+    let specification = Specification::read(&limits()).unwrap();
+    let netlist = netlist(&folder, |text| text);
+    let run = folder.join("op");
+    comparisons::estimate(&committed(), &specification, &netlist, &Simulator::default(), &run).unwrap();
+    let table = Table::read(&run.join("op.dat")).unwrap();
+    let record = committed();
+    let tt = record.corners.iter().find(|corner| corner.name == "tt").unwrap();
+    let mut misses = Vec::new();
+    for (device, recorded) in [("xm1", tt.bias_main_current), ("xm1a", tt.bias_auxiliary_current)] {
+        let simulated = table.single(&format!("id_{device}")).unwrap();
+        println!("{device}: {simulated:.4e} A against the record's {recorded:.4e} A");
+        if (simulated / recorded - 1.0).abs() > 0.05 {
+            misses.push(device);
+        }
+    }
+    assert!(misses.is_empty(), "{misses:?} off by more than 5%");
 }
