@@ -148,13 +148,20 @@ both nodes, and another holds the form with the outputs held to the LO-on
 reading. The N-sweep study gives the attempts that led here and their
 figures.
 
-The IF output is the one figure of this form that no bench reads directly, so
-we held it to the conversion bench at one point. For the tile sized without
-C_N at tt, with M3a at its 16 fingers, the model gives 11.59 V of differential
-output per volt at each main gate at the 4 MHz IF, or 15.26 dB over the
-differential gate voltage. benches/conv.sp, run with ngspice on that tile's
-netlist at tt, read 14.70 dB at 2 MHz from RFP and RFN. The record's M1 gate
-divider of 0.42 dB lies between the two, which leaves them 0.14 dB apart.
+The output voltage and the IF output are figures that no bench reads
+directly, so we held each to a second simulation at one point, the tile sized
+without C_N at tt with M3a at its 16 fingers. benches/probes/loaded_outputs.sh
+runs both.
+
+- The sizer puts the outputs at 0.885 V with the LO on. A transient of that
+  tile's netlist in ngspice, with the benches' LO drive and no RF, averaged
+  0.896 V over 340 to 400 ns, as over 140 to 200 ns, so the two lie 11 mV
+  apart.
+- The model gives 11.59 V of differential output per volt at each main gate
+  at the 4 MHz IF, or 15.26 dB over the differential gate voltage.
+  benches/conv.sp on that tile's netlist read 14.70 dB at 2 MHz from RFP and
+  RFN. The record's M1 gate divider of 0.42 dB
+  lies between the two, which leaves them 0.14 dB apart.
 
 The first pass of the sizer still sets N from the low-offset nodal form with
 the diode's a_gg alone, and the second pass from the 4 MHz terms below. The
