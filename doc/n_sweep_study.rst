@@ -489,6 +489,11 @@ ff_cold, sf and fs. Its 18 runs took 1179 s on four cores.
 
 - Every crossing lies within one finger of its prediction, between the two
   counts either side of it.
+- The full sweep of both stages at sf and fs, ``n-sweep --corners sf,fs
+  --forms whole -j 7`` on the step 3 record, 70 runs in 1995 s on seven cores,
+  gave the same crossings to the third decimal, each with one crossing over
+  its range. The tile at sf missed its convergence check by +0.53 dB at its
+  null, 12.8 dB deep. The other three convergence runs read within 0.07 dB.
 - Only ff_cold counts under finding 25, with its predictions 7.3 fingers
   apart. At tt, sf and fs they lie 2.6 to 2.9 fingers apart.
 
