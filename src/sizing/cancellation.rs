@@ -770,11 +770,16 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32, outputs: [f64;
         }
         if copy != "low" {
             let name = format!("{count}{copy}_quad");
+            let loaded = LOADED
+                .iter()
+                .position(|loaded| *loaded == copy)
+                .map(|index| outputs[index]);
+
             // A loaded copy's probes take a drain source of their own, so that the output
             // deck, which leaves their sources at 0 V, reads only the quad's current.
-            let out = match LOADED.iter().position(|loaded| *loaded == copy) {
-                Some(index) => {
-                    writeln!(text, "Vd_{name} d_{name} 0 {}", outputs[index]).unwrap();
+            let out = match loaded {
+                Some(output) => {
+                    writeln!(text, "Vd_{name} d_{name} 0 {output}").unwrap();
                     format!("d_{name}")
                 }
                 None => "out".to_string(),
@@ -799,10 +804,7 @@ fn circuit(text: &mut String, stage: &Stage, mirror_fingers: u32, outputs: [f64;
                 writeln!(text, "Vs_{name} s0_{name} 0 0").unwrap();
                 writeln!(text, "Es_{name} s1_{name} s0_{name} step_gate 0 1").unwrap();
                 writeln!(text, "Vi_{name} s_{name} s1_{name} 0").unwrap();
-                let drain = match LOADED.iter().position(|loaded| *loaded == copy) {
-                    Some(index) => outputs[index],
-                    None => stage.quad_drain,
-                };
+                let drain = loaded.unwrap_or(stage.quad_drain);
                 writeln!(text, "Vd_{name} d0_{name} 0 {drain}").unwrap();
                 writeln!(text, "Ed_{name} d_{name} d0_{name} step_drain 0 1").unwrap();
                 writeln!(
@@ -997,7 +999,8 @@ pub fn read_outputs(folder: &Path, stage: &Stage, counts: &[u32]) -> Result<Vec<
                 ));
             }
             for (index, copy) in LOADED.iter().enumerate() {
-                // The holding source sees the quad's current flow into it from below.
+                // The holding source sees the quad's current flow into it from below. One
+                // node stands for both outputs, so each R_L carries half of it.
                 let column = table.column(&format!("o_{count}{copy}"))?;
                 drawn[index].push(column.iter().map(|current| -current / 2.0).collect::<Vec<f64>>());
             }
@@ -1017,6 +1020,13 @@ pub fn read_outputs(folder: &Path, stage: &Stage, counts: &[u32]) -> Result<Vec<
 
 /// The swept output voltage at which the supply less R_L times the drawn current meets it.
 fn output_voltage(voltages: &[f64], currents: &[f64], supply: f64, resistance: f64) -> Result<f64, String> {
+    if let Some(index) = voltages
+        .iter()
+        .zip(currents)
+        .position(|(voltage, current)| !(voltage.is_finite() && current.is_finite()))
+    {
+        return Err(format!("the output sweep holds a non-finite value at step {index}"));
+    }
     let gap: Vec<f64> = voltages
         .iter()
         .zip(currents)
@@ -1408,6 +1418,9 @@ mod tests {
         assert!(output_voltage(&voltages, &current(1.805), 1.8, 1000.0).is_err());
         assert!((output_voltage(&voltages, &current(1.7975), 1.8, 1000.0).unwrap() - 1.7975).abs() < 1e-9);
         assert!(output_voltage(&[], &[], 1.8, 1000.0).is_err());
+        let mut garbled = current(1.0);
+        garbled[100] = f64::NAN;
+        assert!(output_voltage(&voltages, &garbled, 1.8, 1000.0).is_err());
     }
 
     /// Output tables of one count in which each copy draws twice `current` at every step.
