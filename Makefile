@@ -63,17 +63,51 @@ doc/sizing.rst: $(SIZING_REPORT)
 doc/characterisation_tables.rst: $(CHARACTERISATION)
 	$(TOOL) report --limits $(LIMITS) --sweeps $(<D) $@
 
-test: all $(BARE)
+# One make job a core. make test runs its steps side by side, and the sizer, the N sweep
+# and signoff each keep one ngspice thread a run.
+JOBS ?= $(shell nproc)
+
+test:
+	$(MAKE) --jobs=$(JOBS) --keep-going --output-sync=target test-steps
+
+# Listed first so that make starts it as soon as the views are drawn
+TEST_STEPS := test-signoff test-cargo test-fits test-gm test-bias test-replica test-n-sweep test-benches test-results
+
+.PHONY: test-steps test-build $(TEST_STEPS)
+
+test-steps: $(TEST_STEPS)
+
+# The test binaries compile beside the sizings.
+test-build: $(TOOL)
+	$(CARGO) test --release --locked --no-run
+
+test-cargo: test-build all $(BARE)
 	$(CARGO) test --release --locked
+
+test-fits: $(CHARACTERISATION)
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
 	$(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
+
+test-gm: $(CHARACTERISATION)
 	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
+
+test-bias: $(SIZING)
 	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
+
+test-replica: $(SIZING)
 	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
+
+test-n-sweep: $(BARE)
 	$(TOOL) n-sweep-sign --sizing $(BARE) --limits $(LIMITS) --corners tt --stages tile --forms whole \
 		--folder build/n_sweep_ci --results build/n_sweep_ci/results.toml --misses $(N_SWEEP_CI_MISSES)
+
+test-signoff: all
 	signoff run signoff/mixer.toml
+
+test-benches: test-signoff
 	$(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
+
+test-results: test-signoff
 	$(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv build/results/schematic_results.rst
 	diff -u doc/schematic_results.rst build/results/schematic_results.rst
 

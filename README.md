@@ -23,9 +23,10 @@ The sizer starts from the Taylor coefficients of real devices. `diode-mirror-siz
 
 ```sh
 make        # sweeps into build/characterisation, the sizing record into build/sizing, then GDS and LVS netlists
-make test   # cargo test, the fit checks, the bias and replica checks in ngspice, the LO-on N sweep at tt,
+make test   # cargo test, the fit checks, the bias and replica checks in ngspice, the whole tile's N sign check at tt,
             # signoff run signoff/mixer.toml,
-            # the second calculations of the conversion bench, and the schematic results against the committed ones
+            # the second calculations of the conversion bench, and the schematic results against the committed ones,
+            # side by side on one make job a core (JOBS=N sets the count)
 make redraw # the GDS and netlists again from the record in build/, without sizing again, as signoff's fault copies do
 make doc    # the generated tables of doc/characterisation.rst and doc/sizing.rst
 make results  # doc/schematic_results.rst from the last signoff run
