@@ -7,3 +7,5 @@ pub mod results;
 pub mod sizing;
 pub mod spice;
 pub mod taylor;
+#[cfg(test)]
+mod testing;

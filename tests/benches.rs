@@ -57,6 +57,7 @@ fn decibels(ratio: f64) -> f64 {
 
 // DFT METHOD
 
+// The DFT lives in the benches' ngspice control script, so ngspice runs it on a synthetic record
 #[test]
 fn synthetic_record_reads_each_tone() {
     let folder = scratch("dft");
@@ -74,6 +75,7 @@ fn synthetic_record_reads_each_tone() {
     assert!(ratio.abs() < 0.5, "IM2 ratio {ratio:+.3} dB from 80 dB");
 }
 
+// The record-length check is in the benches' ngspice control script, so ngspice runs it
 #[test]
 fn record_one_sample_long_or_short_fails() {
     let tran = bench_tran();
@@ -90,6 +92,7 @@ fn record_one_sample_long_or_short_fails() {
     }
 }
 
+// The grid check is in the benches' ngspice control script, so ngspice runs it
 #[test]
 fn tone_off_the_grid_fails() {
     let folder = scratch("dft-off-grid");
@@ -99,6 +102,7 @@ fn tone_off_the_grid_fails() {
     assert!(error.0.contains("off the 2 MHz grid"), "{error}");
 }
 
+// The missing-tones failure comes from the benches' ngspice control script, so ngspice runs it
 #[test]
 fn tones_missing_fails() {
     let folder = scratch("dft-no-tones");

@@ -1,12 +1,12 @@
 use std::path::{Path, PathBuf};
 
-use mirror_sizer::characterise::{self, Finger, GmComparison, Specification, Sweeps};
+use mirror_sizer::characterise::{self, Finger, GmComparison, Measured, Specification, Sweeps, FINGERS};
 use mirror_sizer::sizing::{Kind, CAPACITOR_UNIT, LOAD_LENGTHS, LOAD_WIDTH, RESISTOR_UNIT};
 use mirror_sizer::spice::{Simulator, Table};
 use mirror_sizer::taylor::Coefficients;
 
 mod common;
-use common::{limits, scratch, tool};
+use common::{assert_no_run, limits, made, no_ngspice, scratch, tool, tool_without_ngspice, Scratch, CHARACTERISATION};
 
 const UNIT_NFET: &str = "nfet_01v8_w1_l0.15.dat";
 
@@ -88,9 +88,11 @@ fn nokit_refused() {
     });
     let error = Specification::read(&path).unwrap().library().unwrap_err();
     assert!(error.contains("kit nokit"), "{error}");
-    let error = characterise::characterise(&path, &folder, 1, 1, &Simulator::default(), &|_| {}).unwrap_err();
+    let error = characterise::characterise(&path, &folder, 1, 1, &no_ngspice(), &|_| {}).unwrap_err();
+    assert_no_run(&error);
     assert!(error.contains("kit nokit"), "{error}");
-    let (passed, _, stderr) = taylor(&["--limits", path.to_str().unwrap(), "--vds", "0.9", "--vgs", "0.7"]);
+    let arguments = ["--limits", path.to_str().unwrap(), "--vds", "0.9", "--vgs", "0.7"];
+    let (passed, _, stderr) = taylor_with(tool_without_ngspice, &arguments);
     assert!(!passed && stderr.contains("kit nokit"), "{stderr}");
 }
 
@@ -126,7 +128,7 @@ fn missing_and_garbled_limits_refused() {
 
 // STORED SWEEPS
 
-fn synthetic_sweeps(name: &str) -> PathBuf {
+fn synthetic_sweeps(name: &str) -> Scratch {
     let folder = scratch(name);
     std::fs::create_dir_all(folder.join("tt")).unwrap();
     write_sweep(&folder.join("tt").join(UNIT_NFET), square_law);
@@ -135,6 +137,10 @@ fn synthetic_sweeps(name: &str) -> PathBuf {
 
 /// The unit nfet at tt, with the sweeps, limits and bias that the case gives.
 fn taylor(rest: &[&str]) -> (bool, String, String) {
+    taylor_with(tool, rest)
+}
+
+fn taylor_with(run: fn(&[&str]) -> (bool, String, String), rest: &[&str]) -> (bool, String, String) {
     let mut arguments = vec![
         "taylor",
         "--corner",
@@ -147,7 +153,7 @@ fn taylor(rest: &[&str]) -> (bool, String, String) {
         "0.15",
     ];
     arguments.extend_from_slice(rest);
-    tool(&arguments)
+    run(&arguments)
 }
 
 /// taylor on the stored sweeps in one folder.
@@ -317,9 +323,11 @@ fn fits_table_against_the_square_law() {
 
 // NGSPICE RUNS
 
+// Simulator::run is checked against ngspice itself, on a two-resistor divider
 #[test]
 fn run_reads_its_outputs() {
-    let folder = scratch("run").join("divider");
+    let parent = scratch("run");
+    let folder = parent.join("divider");
     let deck = "divider\nv1 top 0 1\nr1 top middle 1k\nr2 middle 0 3k\n.control\nset wr_singlescale\nset wr_vecnames\n\
                 op\nwrdata out.dat v(middle)\n.endc\n.end\n";
     let run = Simulator::default().run(&folder, deck, &["out.dat"]).unwrap();
@@ -336,9 +344,11 @@ fn run_reads_its_outputs() {
     );
 }
 
+// A deck that ngspice itself rejects is the failure under test, so one tiny run starts
 #[test]
 fn missing_or_failing_ngspice_names_its_run_folder() {
-    let folder = scratch("failing").join("run");
+    let parent = scratch("failing");
+    let folder = parent.join("run");
     let deck = "title\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
     let missing = Simulator {
         program: "/nonexistent/ngspice".into(),
@@ -431,12 +441,24 @@ fn capacitor_by_hand() -> f64 {
     2e-15 * (CAPACITOR_UNIT.width + 0.15) * (CAPACITOR_UNIT.length + 0.15)
 }
 
+/// make's characterisation of tt, which must come from the deck that the code writes today.
 #[test]
 fn typical_corner_against_hand_figures() {
-    let output = scratch("typical");
-    let path = edited_limits(&output, only_tt);
-    let summary = characterise::characterise(&path, &output, 1, 1, &Simulator::default(), &|_| {}).unwrap();
-    let run = &summary.corners[0];
+    let characterisation = made(CHARACTERISATION);
+    let folder = scratch("typical");
+    let path = edited_limits(&folder, only_tt);
+    let specification = Specification::read(&path).unwrap();
+    let tt = specification.corner("tt").unwrap();
+    let deck = characterise::deck(tt, &specification.library().unwrap(), &FINGERS);
+    let run_folder = characterisation.join("tt");
+    let made_deck = std::fs::read_to_string(run_folder.join("deck.sp")).unwrap();
+    assert!(
+        made_deck == deck,
+        "{} is not the deck that the code writes; run `make all` again",
+        run_folder.join("deck.sp").display()
+    );
+
+    let run = Measured::read(&run_folder, FINGERS.len()).unwrap();
     assert!(
         close(run.resistance, resistor_by_hand(), 0.01),
         "{} Ohm",
@@ -450,18 +472,29 @@ fn typical_corner_against_hand_figures() {
         "{} F",
         run.capacitance
     );
-    assert!(run.parse_seconds > 0.0 && run.parse_seconds < run.seconds, "{run:?}");
+    let stored = std::fs::read_to_string(characterisation.join("summary.toml")).unwrap();
+    let summary: toml::Table = stored.parse().unwrap();
+    let corner = summary["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|corner| corner["name"].as_str() == Some("tt"))
+        .unwrap_or_else(|| panic!("no tt in {stored}"));
+    let seconds = |name: &str| corner[name].as_float().unwrap_or_else(|| panic!("tt has no {name}"));
+    assert!(
+        seconds("parse_seconds") > 0.0 && seconds("parse_seconds") < seconds("seconds"),
+        "{corner:?}"
+    );
 
-    for comparison in characterise::compare_gm(&path, &output).unwrap() {
+    for comparison in characterise::compare_gm(&path, &characterisation).unwrap() {
         comparison.judge().unwrap();
     }
-    let report = characterise::report(&path, &output).unwrap();
+    let report = characterise::report(&path, &characterisation).unwrap();
     assert!(
         report.contains("g'_m/I_D (1/V^2) of the pfet_01v8 unit finger"),
         "{report}"
     );
     assert!(report.contains(&format!("{:.1}", run.resistance)), "{report}");
-    let stored = std::fs::read_to_string(output.join("summary.toml")).unwrap();
     assert!(
         stored.contains("fit_window_v = 0.02") && stored.contains("fit_order = 5"),
         "{stored}"
@@ -481,7 +514,8 @@ fn failed_run_leaves_no_summary() {
 
 #[test]
 fn drain_voltage_just_past_the_sweep_refused() {
-    let path = scratch("drain").join(UNIT_NFET);
+    let folder = scratch("drain");
+    let path = folder.join(UNIT_NFET);
     write_sweep(&path, square_law);
     let sweeps = Sweeps::read(&path).unwrap();
     for vds in [0.1, 1.8, 0.15] {

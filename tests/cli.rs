@@ -1,5 +1,8 @@
 use std::process::Command;
 
+mod common;
+use common::scratch;
+
 const CASE: &str = "tests/cases/sizing.toml";
 
 fn tool() -> Command {
@@ -8,8 +11,7 @@ fn tool() -> Command {
 
 #[test]
 fn writes_both_views() {
-    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-cli-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = scratch("cli");
     for cell in ["mirror_array", "switching_quad"] {
         let gds = folder.join(format!("{cell}.gds"));
         let spice = folder.join(format!("{cell}.spice"));
@@ -30,7 +32,6 @@ fn writes_both_views() {
             .unwrap()
             .starts_with(&format!(".subckt {cell} ")));
     }
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 #[test]
@@ -50,8 +51,7 @@ fn unknown_cell_or_view_fails() {
 
 #[test]
 fn garbled_record_writes_no_mixer_netlist() {
-    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-cli-tile-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = scratch("cli-tile");
     let record = std::fs::read_to_string(CASE).unwrap();
     let garbled = folder.join("garbled.toml");
     std::fs::write(&garbled, record.replace("cl_units = 17", "cl_units = seventeen")).unwrap();
@@ -79,5 +79,4 @@ fn garbled_record_writes_no_mixer_netlist() {
             .unwrap()
             .starts_with(&format!(".subckt {cell} VDD VSS ")));
     }
-    std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -7,7 +7,7 @@ use mirror_sizer::sizing::record::Record;
 use mirror_sizer::spice::{Simulator, Table};
 
 mod common;
-use common::{limits, root, scratch};
+use common::{assert_no_run, limits, no_ngspice, root, scratch};
 
 fn committed() -> Record {
     Record::read(&root().join("tests/cases/sizing.toml")).unwrap()
@@ -20,6 +20,7 @@ fn netlist(folder: &Path, garble: impl Fn(String) -> String) -> PathBuf {
     path
 }
 
+// The estimates read an operating point of the committed record's tile at tt, which no make target records
 #[test]
 fn estimates_meet_themselves_at_tt() {
     let folder = scratch("comparisons-tt");
@@ -74,6 +75,7 @@ fn estimates_meet_themselves_at_tt() {
     );
 }
 
+// ngspice itself rejects the garbled netlist, which is the failure under test
 #[test]
 fn failed_run_names_its_folder() {
     let folder = scratch("comparisons-garbled");
@@ -100,10 +102,11 @@ fn failed_run_names_its_folder() {
         &committed(),
         &specification,
         &folder.join("absent.spice"),
-        &Simulator::default(),
+        &no_ngspice(),
         &run,
     )
     .unwrap_err();
+    assert_no_run(&error);
     assert!(error.contains("absent.spice"), "{error}");
 }
 

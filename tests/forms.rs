@@ -381,9 +381,105 @@ fn bench() -> &'static Bench {
 /// Every circuit's currents from one run, by circuit name.
 type Currents = HashMap<String, Vec<f64>>;
 
+// READINGS
+
+/// Each deck's currents as ngspice gave them, committed so that the cases compare the
+/// forms without running the 1000-odd instances again. `FORMS_READINGS=write cargo test
+/// --release --locked --test forms` runs every deck in ngspice and writes them anew.
+const READINGS: &str = "tests/cases/forms";
+const WRITE: &str = "FORMS_READINGS";
+
+/// FNV-1a over the deck with the kit's path left out, so that a reading belongs to one deck
+/// wherever the kit is installed.
+fn fingerprint(text: &str, library: &Path) -> String {
+    let text = text.replace(&library.display().to_string(), "LIBRARY");
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in text.bytes() {
+        hash ^= byte as u64;
+        hash = hash.wrapping_mul(0x0100_0000_01b3);
+    }
+    format!("{hash:016x}")
+}
+
+fn reading_path(name: &str) -> PathBuf {
+    common::root().join(READINGS).join(format!("{name}.toml"))
+}
+
+fn write_reading(path: &Path, deck: &str, circuits: &[(Circuit, usize)], currents: &Currents) -> Result<(), String> {
+    let mut text = format!(
+        "# ngspice's currents in A for the deck of this name in tests/forms.rs, written by\n\
+         # `{WRITE}=write cargo test --release --locked --test forms`.\n\
+         deck = \"{deck}\"\n\n[currents]\n"
+    );
+    for (circuit, _) in circuits {
+        let values: Vec<String> = currents[&circuit.name]
+            .iter()
+            .map(|value| format!("{value:e}"))
+            .collect();
+        writeln!(text, "{} = [{}]", circuit.name, values.join(", ")).unwrap();
+    }
+    std::fs::write(path, text).map_err(|error| format!("writing {}: {error}", path.display()))
+}
+
+/// The committed currents of one deck, refused when the deck has changed since.
+fn read_reading(path: &Path, deck: &str, circuits: &[(Circuit, usize)]) -> Result<Currents, String> {
+    let name = path.display();
+    let rerun = format!("run `{WRITE}=write cargo test --release --locked --test forms` to write it again");
+    let text = std::fs::read_to_string(path).map_err(|error| format!("reading {name}: {error}; {rerun}"))?;
+    let table: toml::Table = text.parse().map_err(|error| format!("{name}: {error}"))?;
+    let written = table.get("deck").and_then(|value| value.as_str());
+    if written != Some(deck) {
+        return Err(format!(
+            "{name} was written for deck {} and the deck is now {deck}; {rerun}",
+            written.unwrap_or("(none)")
+        ));
+    }
+    let columns = table
+        .get("currents")
+        .and_then(|value| value.as_table())
+        .ok_or_else(|| format!("{name}: no [currents] table"))?;
+    let mut currents = Currents::new();
+    for (circuit, copies) in circuits {
+        let values = columns
+            .get(&circuit.name)
+            .and_then(|value| value.as_array())
+            .ok_or_else(|| format!("{name}: no currents for {}", circuit.name))?;
+        if values.len() != *copies {
+            return Err(format!(
+                "{name}: {} holds {} copies where the deck has {copies}",
+                circuit.name,
+                values.len()
+            ));
+        }
+        let mut list = Vec::new();
+        for (copy, value) in values.iter().enumerate() {
+            let current = value.as_float().unwrap_or(f64::NAN);
+            if !(current.is_finite() && current > 0.0) {
+                return Err(format!("{name}: {} copy {copy} carries {value}", circuit.name));
+            }
+            list.push(current);
+        }
+        currents.insert(circuit.name.clone(), list);
+    }
+    if columns.len() != circuits.len() {
+        return Err(format!(
+            "{name}: {} circuits where the deck has {}",
+            columns.len(),
+            circuits.len()
+        ));
+    }
+    Ok(currents)
+}
+
+/// One deck's currents, from its committed reading or, when asked, from ngspice.
 fn simulate(name: &str, setting: &Setting, circuits: &[(Circuit, usize)]) -> Result<Currents, String> {
     let bench = bench();
     let text = deck(setting, &bench.devices(), circuits);
+    let print = fingerprint(&text, setting.library);
+    let path = reading_path(name);
+    if std::env::var_os(WRITE).is_none() {
+        return read_reading(&path, &print, circuits);
+    }
     let folder = common::scratch(name);
     let outputs: Vec<String> = circuits
         .iter()
@@ -395,10 +491,12 @@ fn simulate(name: &str, setting: &Setting, circuits: &[(Circuit, usize)]) -> Res
         .run(&folder, &text, &outputs)
         .map_err(|error| error.to_string())?;
     println!("{name}: ngspice took {:.1} s", start.elapsed().as_secs_f64());
-    circuits
+    let currents = circuits
         .iter()
         .map(|(circuit, copies)| Ok((circuit.name.clone(), read_currents(&folder, &circuit.name, *copies)?)))
-        .collect()
+        .collect::<Result<Currents, String>>()?;
+    write_reading(&path, &print, circuits, &currents)?;
+    Ok(currents)
 }
 
 fn circuits(copies: usize, load_copies: usize, forms: &[Form]) -> Vec<(Circuit, usize)> {
@@ -680,6 +778,49 @@ fn missing_or_garbled_tables_fail() {
     }
     std::fs::write(folder.join("m1_merged.dat"), " gate_m1 m1_merged_0\n 0.861 1.2e-3\n").unwrap();
     assert_eq!(read_currents(&folder, "m1_merged", 1).unwrap(), [1.2e-3]);
+}
+
+#[test]
+fn stale_or_garbled_readings_refused() {
+    let folder = common::scratch("forms-readings");
+    let circuits = vec![(device_circuit(bench().device(MAIN), Form::Merged), 2)];
+    let currents = Currents::from([(circuits[0].0.name.clone(), vec![1.2e-3, 1.3e-3])]);
+    let path = folder.join("reading.toml");
+    write_reading(&path, "0123", &circuits, &currents).unwrap();
+    assert_eq!(read_reading(&path, "0123", &circuits).unwrap(), currents);
+    let error = read_reading(&path, "4567", &circuits).unwrap_err();
+    assert!(error.contains("the deck is now 4567"), "{error}");
+
+    let text = std::fs::read_to_string(&path).unwrap();
+    for (from, to) in [
+        ("1.3e-3", "-1.3e-3"),
+        ("1.3e-3", "\"x\""),
+        (", 1.3e-3", ""),
+        ("m1_merged", "m1_fingers"),
+        ("[currents]", "[current]"),
+    ] {
+        assert!(text.contains(from), "{from}");
+        std::fs::write(&path, text.replace(from, to)).unwrap();
+        assert!(read_reading(&path, "0123", &circuits).is_err(), "{to}");
+    }
+    let error = read_reading(&folder.join("absent.toml"), "0123", &circuits).unwrap_err();
+    assert!(error.contains(WRITE), "{error}");
+}
+
+#[test]
+fn fingerprint_leaves_out_the_kit_path() {
+    let print = |library: &str, value: u32| {
+        fingerprint(&format!(".lib \"{library}\" tt\nv1 a 0 {value}\n"), Path::new(library))
+    };
+    assert_eq!(
+        print("/opt/pdk/sky130.lib.spice", 1),
+        print("/home/kit/sky130.lib.spice", 1)
+    );
+    assert_ne!(
+        print("/opt/pdk/sky130.lib.spice", 1),
+        print("/opt/pdk/sky130.lib.spice", 2)
+    );
+    assert_eq!(print("/opt/pdk/sky130.lib.spice", 1).len(), 16);
 }
 
 #[test]

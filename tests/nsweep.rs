@@ -7,7 +7,7 @@ use mirror_sizer::sizing::record::Record;
 use mirror_sizer::spice::{in_parallel, Simulator};
 
 mod common;
-use common::{limits, root, scratch, tool};
+use common::{limits, made_record, scratch, tool, tool_without_ngspice, SIZING};
 
 /// M1's own IM2 current at tt, g'_m1 (5 mV)^2, with g'_m1 = 0.0229 A/V^2 from the fits for
 /// its 20 fingers at 0.8 mA.
@@ -15,10 +15,10 @@ const HAND_IM2: f64 = 0.0229 * 5e-3 * 5e-3;
 
 /// The sizing record that `make` leaves, which the study reads.
 fn record() -> Record {
-    let path = root().join("build/sizing/mixer.toml");
-    Record::read(&path).unwrap_or_else(|error| panic!("{error}; the N-sweep test needs the record that `make` writes"))
+    made_record(SIZING)
 }
 
+// The study's bench at tt is the thing under test, and make records no reading of it before cargo test
 #[test]
 fn one_tile_run_reads_the_main_im2() {
     let folder = scratch("nsweep-lo-dc");
@@ -63,11 +63,11 @@ fn one_tile_run_reads_the_main_im2() {
     // M3a near its predicted count cancels most of it
     let z = mirrored.current.over(reference.current).magnitude();
     assert!(z < 0.5, "|z| = {z} at 16 fingers");
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 /// The second calculation of the study: with node A held and no M3a the reading is M1's
 /// IM2 alone, g'_m1 from the fits times the product of the two 5 mV tones, within 1 dB.
+// The held bench is the second calculation itself, and make records no reading of it before cargo test
 #[test]
 fn held_main_im2_against_the_fits() {
     let folder = scratch("nsweep-low-offset");
@@ -91,10 +91,10 @@ fn held_main_im2_against_the_fits() {
         reading.current.magnitude()
     );
     assert!(difference.abs() < 1.0, "{difference:+.2} dB");
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 /// A whole-tile run whose kit does not load fails and names its run folder.
+// ngspice itself fails on the missing kit, which is the failure under test
 #[test]
 fn failed_whole_tile_run_names_its_folder() {
     let folder = scratch("nsweep-whole-failed");
@@ -113,7 +113,6 @@ fn failed_whole_tile_run_names_its_folder() {
     assert!(error.contains(run.to_str().unwrap()), "{error}");
     let deck = std::fs::read_to_string(run.join("deck.sp")).unwrap();
     assert!(deck.contains("vsense_a quad_a A 0\n"));
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 fn reading(fingers: u32, re: f64) -> Reading {
@@ -171,7 +170,6 @@ fn report_written_from_a_results_file() {
     let (success, _, error) = tool(&["n-sweep-report", "--results", results.to_str().unwrap(), "out.rst"]);
     assert!(!success);
     assert!(error.contains("no reading without M3a"), "{error}");
-    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 #[test]
@@ -197,10 +195,9 @@ fn selection_refused_before_any_run() {
     ] {
         let mut command = vec!["n-sweep", "--folder", run.to_str().unwrap()];
         command.extend(&arguments);
-        let (success, _, error) = tool(&command);
+        let (success, _, error) = tool_without_ngspice(&command);
         assert!(!success, "{arguments:?}");
         assert!(error.contains(expected), "{arguments:?}: {error}");
         assert!(!run.exists(), "{arguments:?}");
     }
-    std::fs::remove_dir_all(&folder).unwrap();
 }

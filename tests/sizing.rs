@@ -1,18 +1,16 @@
 use std::path::{Path, PathBuf};
-use std::sync::OnceLock;
 
-use mirror_sizer::characterise;
+use mirror_sizer::characterise::{self, Specification};
 use mirror_sizer::sizing::bias::BIAS_TIME_CONSTANT;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
 use mirror_sizer::sizing::model::LEAST_DAMPING;
 use mirror_sizer::sizing::record::Record;
-use mirror_sizer::sizing::solve::MILLER_UNITS;
+use mirror_sizer::sizing::solve::{self, Bench, Core, Overrides, Sizer, Transconductor, MILLER_UNITS};
 use mirror_sizer::sizing::solve::{CONSTANT_GM, MIRRORED, SWITCH_SHARE};
-use mirror_sizer::spice::Simulator;
 
 mod common;
-use common::{limits, root, scratch};
+use common::{limits, made, made_record, root, scratch, tool_without_ngspice, BARE_SIZING, CHARACTERISATION, SIZING};
 
 fn tool(arguments: &[&str]) -> (bool, String) {
     let (success, _, stderr) = common::tool(arguments);
@@ -23,82 +21,83 @@ fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is set"))
 }
 
+// LIMITS AND READINGS
+
 /// The limits file cut to tt and ss_hot, which hold the lowest supply and the hottest corner.
-fn two_corners(folder: &Path) -> PathBuf {
-    let mut table: toml::Table = std::fs::read_to_string(limits()).unwrap().parse().unwrap();
-    let corners = table["corner"].as_array_mut().unwrap();
+const TWO_CORNERS: &str = "tests/cases/limits_tt_ss_hot.toml";
+/// The same with the supply limit at 2.40 mA, where the replica needs more than one finger.
+const TIGHT_SUPPLY: &str = "tests/cases/limits_tt_ss_hot_2v4ma.toml";
+
+// Records that `diode-mirror-sizer size` wrote at the two corners from make's
+// characterisation, each with its command in its first lines.
+const RATIO_GIVEN: &str = "tests/cases/sizing_n6.toml";
+const AUXILIARY_GIVEN: &str = "tests/cases/sizing_i2a_40ua.toml";
+const TIGHT_SIZED: &str = "tests/cases/sizing_2v4ma.toml";
+const TIGHT_REPLICA_GIVEN: &str = "tests/cases/sizing_2v4ma_replica.toml";
+
+fn table(path: &Path) -> toml::Table {
+    std::fs::read_to_string(path)
+        .unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+        .parse()
+        .unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+fn committed(path: &str) -> Record {
+    Record::read(&root().join(path)).unwrap()
+}
+
+/// The committed two-corner limits still say what the signoff limits say.
+#[test]
+fn committed_limits_follow_the_signoff_limits() {
+    let mut expected = table(&limits());
+    let corners = expected["corner"].as_array_mut().unwrap();
     corners.retain(|corner| matches!(corner["name"].as_str(), Some("tt") | Some("ss_hot")));
-    let path = folder.join("limits.toml");
-    std::fs::write(&path, table.to_string()).unwrap();
-    path
+    assert_eq!(table(&root().join(TWO_CORNERS)), expected, "{TWO_CORNERS}");
+
+    let text = std::fs::read_to_string(root().join(TWO_CORNERS)).unwrap();
+    assert_eq!(text.matches("max = 2.5").count(), 1);
+    let tight: toml::Table = text.replace("max = 2.5", "max = 2.4").parse().unwrap();
+    assert_eq!(table(&root().join(TIGHT_SUPPLY)), tight, "{TIGHT_SUPPLY}");
 }
 
-/// One characterisation of both corners, shared by every test here.
-fn fixture() -> &'static (PathBuf, PathBuf) {
-    static FIXTURE: OnceLock<(PathBuf, PathBuf)> = OnceLock::new();
-    FIXTURE.get_or_init(|| {
-        let folder = scratch("sizing-fits");
-        let path = two_corners(&folder);
-        characterise::characterise(&path, &folder, 2, 2, &Simulator::default(), &|_| {}).unwrap();
-        (path, folder)
-    })
+/// The sizer's first pass on make's fits at the two corners, which runs no ngspice.
+fn first_pass(overrides: &Overrides) -> (Core, Transconductor) {
+    let limits_path = root().join(TWO_CORNERS);
+    let specification = Specification::read(&limits_path).unwrap();
+    let library = specification.library().unwrap();
+    let fits = solve::read_fits(&specification, &made(CHARACTERISATION)).unwrap();
+    let design = specification.corner(solve::DESIGN_CORNER).unwrap();
+    let sizer = Sizer {
+        fits: &fits,
+        limits: Limits::read(&limits_path).unwrap(),
+        body: ResistorTemperature::read(&pdk_root(), &library, &design.process).unwrap(),
+        bench: Bench {
+            specification: &specification,
+            simulator: common::no_ngspice(),
+            folder: PathBuf::from("/nonexistent"),
+            pdk_root: pdk_root(),
+        },
+    };
+    let core = sizer.core(overrides).unwrap_or_else(|error| panic!("{error}"));
+    let design_fits = fits
+        .iter()
+        .find(|fits| fits.corner.name == solve::DESIGN_CORNER)
+        .unwrap();
+    let side = Transconductor::evaluate(design_fits, &core, design.vdd).unwrap();
+    (core, side)
 }
 
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_folder(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), target).unwrap();
-        }
-    }
-}
-
-/// `size` on the shared fits, with a stale record planted first.
-fn size(name: &str, sweeps: &Path, extra: &[&str]) -> (bool, String, PathBuf) {
-    size_within(&fixture().0, name, sweeps, extra)
-}
-
-fn size_within(limits: &Path, name: &str, sweeps: &Path, extra: &[&str]) -> (bool, String, PathBuf) {
-    let output = scratch(name).join("mixer.toml");
-    std::fs::write(&output, "stale").unwrap();
-    let mut arguments = vec![
-        "size",
-        "--limits",
-        limits.to_str().unwrap(),
-        "--sweeps",
-        sweeps.to_str().unwrap(),
-        "--output",
-        output.to_str().unwrap(),
-    ];
-    arguments.extend_from_slice(extra);
-    let (success, stderr) = tool(&arguments);
-    (success, stderr, output)
-}
-
-/// The sizer's own point on the shared fits, sized once for every test that reads it.
-fn default_point() -> &'static (bool, String, PathBuf) {
-    static POINT: OnceLock<(bool, String, PathBuf)> = OnceLock::new();
-    POINT.get_or_init(|| size("default", &fixture().1, &[]))
-}
-
-fn refused(name: &str, sweeps: &Path, extra: &[&str], says: &str) {
-    let (success, stderr, output) = size(name, sweeps, extra);
-    assert!(!success, "{extra:?} was accepted");
-    assert!(stderr.contains(says), "{extra:?}: {stderr}");
-    assert!(!output.exists(), "{extra:?} left a record");
+/// The record keeps seven digits.
+fn same(recorded: f64, value: f64) -> bool {
+    (recorded / value - 1.0).abs() < 1e-6
 }
 
 // THE SIZED POINT
 
 #[test]
 fn sizes_the_tile_from_the_fits() {
-    let (success, stderr, output) = default_point().clone();
-    assert!(success, "{stderr}");
-    let record = Record::read(&output).unwrap();
+    let record = made_record(SIZING);
+    let corners = Specification::read(&limits()).unwrap().corners.len();
     let point = &record.point;
     assert!(point.overrides.is_empty());
     let sizing = record.sizing().unwrap();
@@ -112,7 +111,7 @@ fn sizes_the_tile_from_the_fits() {
         (point.ratio_eq7 / (point.ratio_eq9 / 2.0) - 1.0).abs() < 1e-6,
         "{point:?}"
     );
-    assert_eq!(record.corners.len(), 2);
+    assert_eq!(record.corners.len(), corners);
     for corner in &record.corners {
         assert!(corner.switch_current >= SWITCH_SHARE * point.main_current, "{corner:?}");
         assert!(corner.bandwidth >= 30e6, "{corner:?}");
@@ -130,7 +129,7 @@ fn sizes_the_tile_from_the_fits() {
     let miller = &record.miller;
     assert_eq!(miller.units, MILLER_UNITS, "{miller:?}");
     assert!(miller.pole_check <= 0.01, "{miller:?}");
-    assert_eq!(record.stability.len(), 2 * 2 * 2);
+    assert_eq!(record.stability.len(), corners * 2 * 2);
     assert!(
         record.stability.iter().all(|row| row.damping >= LEAST_DAMPING),
         "{:?}",
@@ -141,7 +140,7 @@ fn sizes_the_tile_from_the_fits() {
     let bias = &record.bias;
     assert!(bias.kept == MIRRORED || bias.kept == CONSTANT_GM, "{bias:?}");
     assert!(record.gates.iter().all(|time| time.time_constant <= BIAS_TIME_CONSTANT));
-    assert_eq!(record.study.len(), 2 * 2);
+    assert_eq!(record.study.len(), corners * 2);
     for corner in &record.corners {
         assert!(
             corner.spread_supply <= 2.5e-3 && corner.spread_gain_db >= 13.5,
@@ -150,9 +149,13 @@ fn sizes_the_tile_from_the_fits() {
         assert!(corner.supply_current > 2.0 * point.main_current, "{corner:?}");
         assert!(corner.gamma > 0.5 && corner.noise_stage > 0.0, "{corner:?}");
     }
+}
 
-    // Both cells and their netlists come from this record
-    let folder = output.parent().unwrap();
+#[test]
+fn views_and_report_come_from_the_record() {
+    let output = made(SIZING);
+    let record = made_record(SIZING);
+    let folder = scratch("sizing-views");
     for (view, cell, file) in [
         ("gds", "mirror_array", "mirror_array.gds"),
         ("netlist", "mirror_array", "mirror_array.spice"),
@@ -201,18 +204,14 @@ fn sizes_the_tile_from_the_fits() {
 
 #[test]
 fn overrides_pass_the_same_constraints() {
-    let (_, sweeps) = fixture();
-    let (success, stderr, output) = size("ratio", sweeps, &["--n", "6"]);
-    assert!(success, "{stderr}");
-    let record = Record::read(&output).unwrap();
+    let record = committed(RATIO_GIVEN);
     assert_eq!(record.point.ratio, 6.0);
     assert_eq!(record.point.overrides, ["--n"]);
     assert!((record.point.ratio_eq19 - 6.0).abs() < 1e-6);
 
-    let (success, stderr, output) = size("auxiliary", sweeps, &["--i2a", "4e-5"]);
-    assert!(success, "{stderr}");
-    let record = Record::read(&output).unwrap();
+    let record = committed(AUXILIARY_GIVEN);
     assert_eq!(record.point.auxiliary_current, 4e-5);
+    assert_eq!(record.point.overrides, ["--i2a"]);
     assert!(
         (record.point.ratio - record.point.ratio_eq19).abs() <= 0.5,
         "{:?}",
@@ -220,55 +219,81 @@ fn overrides_pass_the_same_constraints() {
     );
 }
 
+/// A given point stands as given, so the sizer's first pass today must give the
+/// committed records' currents and counts.
+#[test]
+fn overrides_readings_match_the_first_pass() {
+    let diode = |record: &Record| record.device("M5a").unwrap().fingers;
+    for (path, overrides) in [
+        (
+            RATIO_GIVEN,
+            Overrides {
+                ratio: Some(6.0),
+                ..Overrides::default()
+            },
+        ),
+        (
+            AUXILIARY_GIVEN,
+            Overrides {
+                auxiliary_current: Some(4e-5),
+                ..Overrides::default()
+            },
+        ),
+    ] {
+        let record = committed(path);
+        let (core, side) = first_pass(&overrides);
+        let point = &record.point;
+        assert!(!point.refined, "{path}");
+        assert_eq!(core.diode_fingers, diode(&record), "{path}");
+        assert_eq!(core.mirror_fingers, record.device("M3a").unwrap().fingers, "{path}");
+        assert_eq!(core.main_fingers, record.device("M1").unwrap().fingers, "{path}");
+        assert_eq!(core.auxiliary_fingers, record.device("M1a").unwrap().fingers, "{path}");
+        assert!(same(point.main_current, core.main_current), "{path}: {core:?}");
+        assert!(
+            same(point.auxiliary_current, core.auxiliary_current),
+            "{path}: {core:?}"
+        );
+        assert!(same(point.node_a, core.node_a), "{path}: {core:?}");
+        assert!(same(point.ratio_eq19, side.ratio_eq19(&core)), "{path}: {core:?}");
+    }
+}
+
 #[test]
 fn miller_count_given_is_recorded() {
-    let (_, sweeps) = fixture();
-    let (success, stderr, output) = size("miller", sweeps, &["--cn", "0"]);
-    assert!(success, "{stderr}");
-    let record = Record::read(&output).unwrap();
+    let record = made_record(BARE_SIZING);
     assert_eq!(record.miller.units, 0);
     assert_eq!(record.point.overrides, ["--cn"]);
-    refused(
-        "word-miller",
-        sweeps,
-        &["--cn", "two"],
-        "--cn two is not a whole number",
-    );
+    refused("word-miller", &["--cn", "two"], "--cn two is not a whole number");
 }
 
 /// With the supply limit at 2.40 mA the replica needs more than one finger, and one fewer is refused.
 #[test]
 fn replica_one_step_too_small_refused() {
-    let (limits, sweeps) = fixture();
-    let folder = scratch("replica-limits");
-    let text = std::fs::read_to_string(limits).unwrap();
-    let tight = folder.join("limits.toml");
-    std::fs::write(&tight, text.replace("max = 2.5", "max = 2.4")).unwrap();
-    let run = |name: &str, extra: &[&str]| size_within(&tight, name, sweeps, extra);
-    let (success, stderr, output) = run("replica-sized", &[]);
-    assert!(success, "{stderr}");
-    let fingers = Record::read(&output).unwrap().bias.replica_fingers;
+    let sized = committed(TIGHT_SIZED);
+    assert!(sized.point.overrides.is_empty());
+    let fingers = sized.bias.replica_fingers;
     assert!(fingers >= 2, "{fingers}");
+    let given = committed(TIGHT_REPLICA_GIVEN);
+    assert_eq!(given.point.overrides, ["--replica"]);
+    assert_eq!(given.bias.replica_fingers, fingers);
+
+    // The replica is refused in the bias step, after the small-signal and bias-chain runs that it needs
     let smaller = (fingers - 1).to_string();
-    let (success, stderr, output) = run("replica-small", &["--replica", &smaller]);
-    assert!(!success && !output.exists(), "{stderr}");
+    let (success, stderr, folder) = size(TIGHT_SUPPLY, "replica-small", &["--replica", &smaller]);
+    assert!(!success && !folder.join("mixer.toml").exists(), "{stderr}");
     assert!(
         stderr.contains(&format!("replica: with {smaller} fingers")) && stderr.contains("supply current"),
         "{stderr}"
     );
-    let given = fingers.to_string();
-    let (success, stderr, _) = run("replica-given", &["--replica", &given]);
-    assert!(success, "{stderr}");
 }
 
 // SECOND SIMULATION
 
 #[test]
 fn recorded_bias_against_ngspice() {
-    let (limits, _) = fixture();
-    let (success, stderr, output) = default_point().clone();
-    assert!(success, "{stderr}");
-    let folder = output.parent().unwrap().join("run");
+    let output = made(SIZING);
+    let folder = scratch("sizing-bias");
+    let limits = root().join(TWO_CORNERS);
     let arguments = |record: &Path| {
         vec![
             "compare-bias".to_string(),
@@ -277,9 +302,10 @@ fn recorded_bias_against_ngspice() {
             "--sizing".into(),
             record.display().to_string(),
             "--folder".into(),
-            folder.display().to_string(),
+            folder.join("run").display().to_string(),
         ]
     };
+    // compare-bias is the second simulation of the recorded bias, so it runs ngspice
     let run = |record: &Path| {
         let list = arguments(record);
         let list: Vec<&str> = list.iter().map(String::as_str).collect();
@@ -294,7 +320,7 @@ fn recorded_bias_against_ngspice() {
     for device in record.devices.iter_mut().filter(|device| device.name == "M3a") {
         device.id *= 2.0;
     }
-    let doubled = output.with_file_name("doubled.toml");
+    let doubled = folder.join("doubled.toml");
     record.write(&doubled).unwrap();
     let (success, stdout, stderr) = run(&doubled);
     assert!(!success, "{stdout}");
@@ -306,67 +332,129 @@ fn recorded_bias_against_ngspice() {
 
 // CONSTRAINTS
 
+/// `size` at the two corners on make's fits, with a stale record planted first.
+fn size(limits: &str, name: &str, extra: &[&str]) -> (bool, String, common::Scratch) {
+    let folder = scratch(&format!("sizing-{name}"));
+    let output = folder.join("mixer.toml");
+    std::fs::write(&output, "stale").unwrap();
+    let limits = root().join(limits);
+    let sweeps = made(CHARACTERISATION);
+    let mut arguments = vec![
+        "size",
+        "--limits",
+        limits.to_str().unwrap(),
+        "--sweeps",
+        sweeps.to_str().unwrap(),
+        "--output",
+        output.to_str().unwrap(),
+    ];
+    arguments.extend_from_slice(extra);
+    let (success, _, stderr) = common::tool(&arguments);
+    (success, stderr, folder)
+}
+
+/// A point refused before any ngspice run, leaving no record.
+fn refused_on(sweeps: &Path, name: &str, extra: &[&str], says: &str) {
+    let folder = scratch(&format!("sizing-{name}"));
+    let output = folder.join("mixer.toml");
+    std::fs::write(&output, "stale").unwrap();
+    let limits = root().join(TWO_CORNERS);
+    let mut arguments = vec![
+        "size",
+        "--limits",
+        limits.to_str().unwrap(),
+        "--sweeps",
+        sweeps.to_str().unwrap(),
+        "--output",
+        output.to_str().unwrap(),
+    ];
+    arguments.extend_from_slice(extra);
+    let (success, _, stderr) = tool_without_ngspice(&arguments);
+    assert!(!success, "{extra:?} was accepted");
+    assert!(stderr.contains(says), "{extra:?}: {stderr}");
+    assert!(!output.exists(), "{extra:?} left a record");
+}
+
+fn refused(name: &str, extra: &[&str], says: &str) {
+    refused_on(&made(CHARACTERISATION), name, extra, says);
+}
+
 #[test]
 fn finding_4_point_refused_for_its_switch_current() {
-    let (_, sweeps) = fixture();
     refused(
         "finding4",
-        sweeps,
         &["--n", "12", "--i2a", "1e-4", "--i1", "8e-4"],
         "refused: switch current: at tt",
     );
 }
 
 #[test]
-fn large_main_current_refused_for_headroom_or_supply() {
-    let (_, sweeps) = fixture();
-    refused("headroom", sweeps, &["--i1", "8e-3"], "refused: R_L headroom: at ");
-    refused(
-        "supply",
-        sweeps,
-        &["--i1", "1.3e-3"],
-        "refused: supply current: at ss_hot",
-    );
+fn large_main_current_refused_for_headroom() {
+    refused("headroom", &["--i1", "8e-3"], "refused: R_L headroom: at ");
+}
+
+#[test]
+fn large_main_current_refused_for_supply() {
+    // The supply is judged in the bias step, after the small-signal and bias-chain runs that it needs
+    let (success, stderr, folder) = size(TWO_CORNERS, "supply", &["--i1", "1.3e-3"]);
+    assert!(!success, "--i1 1.3e-3 was accepted");
+    assert!(stderr.contains("refused: supply current: at ss_hot"), "{stderr}");
+    assert!(!folder.join("mixer.toml").exists(), "--i1 1.3e-3 left a record");
 }
 
 #[test]
 fn bad_overrides_refused() {
-    let (_, sweeps) = fixture();
     refused(
         "half",
-        sweeps,
         &["--n", "7.5"],
         "--n 7.5: the mirror array draws N in whole numbers",
     );
-    refused("negative", sweeps, &["--n", "-3"], "--n -3 is not positive");
-    refused("zero", sweeps, &["--i1", "0"], "--i1 0 is not positive");
-    refused("word", sweeps, &["--i2a", "some"], "--i2a some is not a number");
+    refused("negative", &["--n", "-3"], "--n -3 is not positive");
+    refused("zero", &["--i1", "0"], "--i1 0 is not positive");
+    refused("word", &["--i2a", "some"], "--i2a some is not a number");
 }
 
 // BAD FITS
 
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), target).unwrap();
+        }
+    }
+}
+
 #[test]
 fn garbled_or_missing_fits_refused() {
-    let (_, sweeps) = fixture();
-    let garbled = scratch("garbled").join("fits");
-    copy_folder(sweeps, &garbled);
+    let folder = scratch("sizing-fits");
+    let garbled = folder.join("fits");
+    let characterisation = made(CHARACTERISATION);
+    for corner in ["tt", "ss_hot"] {
+        copy_folder(&characterisation.join(corner), &garbled.join(corner));
+    }
+    std::fs::copy(characterisation.join("summary.toml"), garbled.join("summary.toml")).unwrap();
     let sweep = garbled.join("ss_hot").join("pfet_01v8_w1_l0.15.dat");
     let text = std::fs::read_to_string(&sweep).unwrap();
     let mut lines: Vec<&str> = text.lines().collect();
     lines[500] = " 4.99e-01 nonsense 1.0e-06";
     std::fs::write(&sweep, lines.join("\n")).unwrap();
-    refused("garbled-run", &garbled, &[], "pfet_01v8_w1_l0.15.dat");
+    refused_on(&garbled, "garbled-run", &[], "pfet_01v8_w1_l0.15.dat");
 
     std::fs::remove_file(&sweep).unwrap();
-    refused("missing-run", &garbled, &[], "no sweep");
+    refused_on(&garbled, "missing-run", &[], "no sweep");
 
     std::fs::remove_file(garbled.join("summary.toml")).unwrap();
-    refused("unfinished-run", &garbled, &[], "the characterisation has not finished");
+    refused_on(&garbled, "unfinished-run", &[], "the characterisation has not finished");
 }
 
 #[test]
 fn garbled_limits_refused() {
-    let folder = scratch("limits");
+    let folder = scratch("sizing-limits");
     let text = std::fs::read_to_string(limits()).unwrap();
     let path = folder.join("limits.toml");
     std::fs::write(&path, text.replace("unit = \"mA\"", "unit = \"A\"")).unwrap();
@@ -395,7 +483,7 @@ fn kit_card_gives_the_body_coefficients() {
 
 #[test]
 fn garbled_card_refused() {
-    let fake = scratch("card");
+    let fake = scratch("sizing-card");
     let models = fake.join(mirror_sizer::sizing::kit::RESISTOR_MODELS);
     std::fs::create_dir_all(models.parent().unwrap()).unwrap();
     let library = fake.join("sky130.lib.spice");
@@ -427,7 +515,7 @@ fn garbled_card_refused() {
 
 #[test]
 fn garbled_record_refused_by_the_views() {
-    let folder = scratch("record");
+    let folder = scratch("sizing-record");
     let text = std::fs::read_to_string(root().join("tests/cases/sizing.toml")).unwrap();
     let output = folder.join("mirror_array.gds");
     for (from, to, says) in [
@@ -469,7 +557,7 @@ fn garbled_record_refused_by_the_views() {
         assert!(text.contains(from), "{from}");
         let path = folder.join("mixer.toml");
         std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
-        let (success, stderr) = tool(&[
+        let (success, _, stderr) = tool_without_ngspice(&[
             "gds",
             "mirror_array",
             "--sizing",
@@ -479,7 +567,7 @@ fn garbled_record_refused_by_the_views() {
         assert!(!success && stderr.contains(says), "{to}: {stderr}");
         assert!(!output.exists());
     }
-    let (success, stderr) = tool(&[
+    let (success, _, stderr) = tool_without_ngspice(&[
         "netlist",
         "mirror_array",
         "--sizing",

@@ -831,7 +831,7 @@ pub fn pair_poles(mut ours: Vec<Complex>, mut spice: Vec<Complex>) -> Result<Vec
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::PathBuf;
+    use crate::testing::Scratch;
 
     fn close(a: Complex, b: Complex, relative: f64) -> bool {
         (a - b).abs() <= relative * b.abs()
@@ -962,8 +962,8 @@ mod tests {
         }
     }
 
-    fn run_folder(name: &str) -> PathBuf {
-        std::env::temp_dir().join(format!("diode-mirror-sizer-poles-{name}-{}", std::process::id()))
+    fn run_folder(name: &str) -> Scratch {
+        Scratch::empty(&format!("poles-{name}"))
     }
 
     // POLES
@@ -1243,6 +1243,7 @@ mod tests {
         assert!(text.contains("pz n_a 0 n_a 0 cur pol\n"), "{text}");
     }
 
+    // ngspice's own pole search is the second calculation under test
     #[test]
     fn ngspice_agrees_on_a_complex_pair() {
         let network = gyrator(1.0 / 1.1e3, 1.3e-12, -1.0 / 3.7e3, 0.7e-12, 3.3e-3, 2.9e-3);
@@ -1251,6 +1252,7 @@ mod tests {
         assert!(comparisons[0].ours.im < 0.0 && comparisons[1].ours.im > 0.0);
     }
 
+    // ngspice's own pole search is the second calculation under test
     #[test]
     fn ngspice_agrees_on_a_single_pole() {
         // B holds no capacitance, and one pole is the plot's only vector.
@@ -1265,6 +1267,7 @@ mod tests {
         all_within_tolerance(&comparisons, 1);
     }
 
+    // ngspice's own pole search is the second calculation under test
     #[test]
     fn ngspice_agrees_on_four_nodes_with_a_negative_conductance() {
         let network = SYMMETRIC.full();

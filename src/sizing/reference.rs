@@ -546,12 +546,13 @@ pub fn check_start_up(runs: &[ReferenceRun]) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use std::path::PathBuf;
-    use std::sync::{OnceLock, PoisonError};
+    use std::sync::OnceLock;
 
     use super::*;
+    use crate::testing::{assert_no_run, no_ngspice, Scratch};
 
-    // Tests that run ngspice take turns, so that no more than JOBS runs share the machine.
-    static SIMULATIONS: std::sync::Mutex<()> = std::sync::Mutex::new(());
+    /// The constant-gm runs that make's sizing of build/sizing/mixer.toml leaves.
+    const MADE_RUNS: &str = "build/sizing/runs/constant_gm";
 
     fn specification() -> Specification {
         Specification::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/mixer.limits.toml")).unwrap()
@@ -561,34 +562,41 @@ mod tests {
         PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is set"))
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-reference-{name}-{}", std::process::id()));
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).unwrap();
-        }
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
+    fn scratch(name: &str) -> Scratch {
+        Scratch::made(&format!("reference-{name}"))
     }
 
-    /// Every corner of the limits file and ss_cold_low, run once for every test here.
+    /// make's runs of every corner of the limits file and ss_cold_low, which the sizer's
+    /// bias study made from the decks that the code writes today.
     fn runs() -> &'static [ReferenceRun] {
         static RUNS: OnceLock<Vec<ReferenceRun>> = OnceLock::new();
         RUNS.get_or_init(|| {
-            let _turn = SIMULATIONS.lock().unwrap_or_else(PoisonError::into_inner);
             let specification = specification();
-            let runs = simulate(
-                &design(),
-                &specification,
-                &specification.corners,
-                &pdk_root(),
-                &Simulator::default(),
-                &scratch("corners"),
-            )
-            .unwrap();
+            let library = specification.library().unwrap();
+            let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join(MADE_RUNS);
+            let runs: Vec<ReferenceRun> = corners_with_start_up(&specification.corners)
+                .iter()
+                .map(|corner| {
+                    let run = folder.join(&corner.name);
+                    let deck = corner_deck(&design(), corner, &library, &pdk_root()).unwrap();
+                    let made = std::fs::read_to_string(run.join("deck.sp")).unwrap_or_else(|error| {
+                        panic!(
+                            "{}: {error}; the tests read make's runs, so run `make all` first",
+                            run.display()
+                        )
+                    });
+                    assert!(
+                        made == deck,
+                        "{} is not the deck that the code writes; run `make all` again",
+                        run.join("deck.sp").display()
+                    );
+                    read_run(&run, &corner.name, 0.0).unwrap()
+                })
+                .collect();
             for run in &runs {
                 eprintln!(
                     "{}: output {:.4} uA, supply {:.4} uA, own {:.4} uA, settled {}, gm {:.4} uS, R {:.1} Ohm, \
-                     gm R {:.4}, mirrored gm {:.4} uS, mirrored gm R {:.4}, run {:.1} s",
+                     gm R {:.4}, mirrored gm {:.4} uS, mirrored gm R {:.4}",
                     run.corner,
                     run.output * 1e6,
                     run.supply * 1e6,
@@ -601,8 +609,7 @@ mod tests {
                     run.resistance,
                     run.gm_r(),
                     run.mirrored_gm * 1e6,
-                    run.mirrored_gm * run.resistance,
-                    run.seconds
+                    run.mirrored_gm * run.resistance
                 );
             }
             runs
@@ -869,7 +876,7 @@ mod tests {
         text
     }
 
-    fn results(name: &str, operating: Option<&str>, transient: Option<&str>) -> PathBuf {
+    fn results(name: &str, operating: Option<&str>, transient: Option<&str>) -> Scratch {
         let folder = scratch(name);
         if let Some(text) = operating {
             std::fs::write(folder.join("op.dat"), text).unwrap();
@@ -949,10 +956,11 @@ mod tests {
             &wrong,
             &wrong.corners,
             &pdk_root(),
-            &Simulator::default(),
+            &no_ngspice(),
             &scratch("kit"),
         )
         .unwrap_err();
+        assert_no_run(&error);
         assert!(error.contains("nokit"), "{error}");
 
         let error = simulate(
@@ -960,10 +968,11 @@ mod tests {
             &specification,
             &specification.corners[..1],
             Path::new("/nonexistent"),
-            &Simulator::default(),
+            &no_ngspice(),
             &scratch("root"),
         )
         .unwrap_err();
+        assert_no_run(&error);
         assert!(error.contains("/nonexistent"), "{error}");
     }
 
@@ -1042,6 +1051,7 @@ mod tests {
     }
 
     /// The same decks with the start-up branch's lines taken out.
+    // The stripped decks are runs of their own, which no make target records
     #[test]
     fn start_up_branch_needed() {
         let specification = specification();
@@ -1050,7 +1060,6 @@ mod tests {
         let folder = scratch("stripped");
         let simulator = Simulator::default();
         let reference = design();
-        let _turn = SIMULATIONS.lock().unwrap_or_else(PoisonError::into_inner);
         let stripped = run_each(&corners, |corner| {
             let text = corner_deck(&reference, corner, &library, &pdk_root())?;
             let text: String = text
