@@ -16,7 +16,7 @@ use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::report;
 use mirror_sizer::sizing::solve::{self, Bench, Overrides, Sizer};
 use mirror_sizer::sizing::Kind;
-use mirror_sizer::spice::Simulator;
+use mirror_sizer::spice::{Simulator, Slots};
 
 const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
@@ -406,6 +406,7 @@ fn compare_replica(arguments: &[String]) -> Result<(), String> {
         MONTE_CARLO_SAMPLES,
         &Simulator::default(),
         &options.path("--folder", REPLICA_RUN),
+        &Slots::cores(),
     )?;
     let comparison = SpreadComparison {
         predicted: record.bias.spread_side,

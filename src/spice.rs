@@ -1,8 +1,9 @@
+use std::collections::VecDeque;
 use std::fmt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Condvar, Mutex, PoisonError};
 use std::time::{Duration, Instant};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -147,6 +148,95 @@ pub fn in_parallel<I: Sync, T: Send>(items: &[I], jobs: usize, job: impl Fn(&I) 
         .into_iter()
         .map(|result| result.expect("every item ran"))
         .collect()
+}
+
+/// Runs first here and second in a thread of its own, and gives both results.
+pub fn together<A, B: Send>(first: impl FnOnce() -> A, second: impl FnOnce() -> B + Send) -> (A, B) {
+    std::thread::scope(|scope| {
+        let other = scope.spawn(second);
+        let mine = first();
+        let theirs = other.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic));
+        (mine, theirs)
+    })
+}
+
+/// Room for a fixed number of ngspice runs at once, shared by every thread that holds
+/// the same `Slots` and handed out in the order that the threads asked.
+///
+/// A sizing starts its independent runs in threads of their own and lets each take a
+/// slot for the run alone, so that one run never waits for another that it does not need.
+pub struct Slots {
+    count: usize,
+    state: Mutex<Queue>,
+    changed: Condvar,
+}
+
+struct Queue {
+    free: usize,
+    issued: u64,
+    waiting: VecDeque<u64>,
+}
+
+/// Frees its slot when dropped, also when the job panics.
+struct Held<'a>(&'a Slots);
+
+impl Drop for Held<'_> {
+    fn drop(&mut self) {
+        let mut queue = self.0.state.lock().unwrap_or_else(PoisonError::into_inner);
+        queue.free += 1;
+        self.0.changed.notify_all();
+    }
+}
+
+impl Slots {
+    pub fn new(count: usize) -> Slots {
+        let count = count.max(1);
+        Slots {
+            count,
+            state: Mutex::new(Queue {
+                free: count,
+                issued: 0,
+                waiting: VecDeque::new(),
+            }),
+            changed: Condvar::new(),
+        }
+    }
+
+    /// One slot for each core that this process may run on.
+    pub fn cores() -> Slots {
+        Slots::new(std::thread::available_parallelism().map_or(1, |count| count.get()))
+    }
+
+    pub fn count(&self) -> usize {
+        self.count
+    }
+
+    /// Waits for a free slot, then runs job in it.
+    pub fn hold<T>(&self, job: impl FnOnce() -> T) -> T {
+        let held = {
+            let mut queue = self.state.lock().unwrap_or_else(PoisonError::into_inner);
+            let ticket = queue.issued;
+            queue.issued += 1;
+            queue.waiting.push_back(ticket);
+            while !(queue.free > 0 && queue.waiting.front() == Some(&ticket)) {
+                queue = self.changed.wait(queue).unwrap_or_else(PoisonError::into_inner);
+            }
+            queue.waiting.pop_front();
+            queue.free -= 1;
+            // The next in line may find a slot free too
+            self.changed.notify_all();
+            Held(self)
+        };
+        let result = job();
+        drop(held);
+        result
+    }
+
+    /// Runs job on every item, each in a slot of its own, and gives the results in the
+    /// items' order.
+    pub fn each<I: Sync, T: Send>(&self, items: &[I], job: impl Fn(&I) -> T + Sync) -> Vec<T> {
+        in_parallel(items, items.len(), |item| self.hold(|| job(item)))
+    }
 }
 
 // KIT INSTANCES
@@ -317,6 +407,77 @@ mod tests {
             assert_eq!(found, [1, 4, 9, 16, 25, 36, 49], "{jobs} jobs");
         }
         assert!(in_parallel(&[] as &[u64], 2, |item| *item).is_empty());
+    }
+
+    #[test]
+    fn slots_hold_the_limit_and_keep_the_order() {
+        for (count, most) in [(0, 1), (1, 1), (2, 2), (3, 3)] {
+            let slots = Slots::new(count);
+            assert_eq!(slots.count(), most);
+            let running = AtomicUsize::new(0);
+            let busiest = AtomicUsize::new(0);
+            let items: Vec<u64> = (1..=7).collect();
+            let found = slots.each(&items, |item| {
+                let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+                busiest.fetch_max(now, Ordering::SeqCst);
+                std::thread::sleep(Duration::from_millis(8 - item));
+                running.fetch_sub(1, Ordering::SeqCst);
+                item * item
+            });
+            assert_eq!(found, [1, 4, 9, 16, 25, 36, 49], "{count} slots");
+            assert!(busiest.load(Ordering::SeqCst) <= most, "{count} slots");
+        }
+        assert!(Slots::new(2).each(&[] as &[u64], |item| *item).is_empty());
+    }
+
+    #[test]
+    fn failed_job_reported_in_its_place() {
+        let items = ["tt", "ss_hot", "ff_cold"];
+        let found: Vec<Result<&str, String>> = Slots::new(2).each(&items, |&corner| match corner {
+            "ss_hot" => Err(format!("{corner}: ngspice failed")),
+            _ => Ok(corner),
+        });
+        assert_eq!(found[0], Ok("tt"));
+        assert_eq!(found[1], Err("ss_hot: ngspice failed".to_string()));
+        assert_eq!(found[2], Ok("ff_cold"));
+        let all: Result<Vec<&str>, String> = found.into_iter().collect();
+        assert_eq!(all.unwrap_err(), "ss_hot: ngspice failed");
+    }
+
+    #[test]
+    fn slot_freed_by_a_panicking_job() {
+        let slots = Slots::new(1);
+        let caught = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| {
+            slots.hold(|| panic!("the job failed"));
+        }));
+        assert!(caught.is_err());
+        assert_eq!(slots.hold(|| 7), 7);
+    }
+
+    #[test]
+    fn slots_shared_by_threads_of_their_own() {
+        // Two searches of three runs each share one slot, as the cancellation's corners do.
+        let slots = Slots::new(1);
+        let running = AtomicUsize::new(0);
+        let busiest = AtomicUsize::new(0);
+        let run = |name: &str| {
+            slots.hold(|| {
+                let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+                busiest.fetch_max(now, Ordering::SeqCst);
+                std::thread::sleep(Duration::from_millis(2));
+                running.fetch_sub(1, Ordering::SeqCst);
+                name.to_string()
+            })
+        };
+        let search = |corner: &str| {
+            (1..=3)
+                .map(|round| run(&format!("{corner} {round}")))
+                .collect::<Vec<_>>()
+        };
+        let (first, second) = together(|| search("tt"), || search("fs"));
+        assert_eq!(first, ["tt 1", "tt 2", "tt 3"]);
+        assert_eq!(second, ["fs 1", "fs 2", "fs 3"]);
+        assert_eq!(busiest.load(Ordering::SeqCst), 1);
     }
 
     #[test]

@@ -1,11 +1,12 @@
 use std::fmt::Write;
 use std::path::Path;
+use std::sync::atomic::{AtomicBool, Ordering};
 
 use super::bias::REFERENCE;
 use super::network::Complex;
 use crate::characterise::Corner;
 use crate::netlist::BIAS_SUBCIRCUIT;
-use crate::spice::{in_parallel, kit_transistor, Simulator, Table, SEED};
+use crate::spice::{in_parallel, kit_transistor, Simulator, Slots, Table, SEED};
 
 // TONES AND LO
 pub const RADIO_TONES: [f64; 2] = [2.404e9, 2.410e9];
@@ -1158,133 +1159,187 @@ fn next(points: &[(u32, f64)]) -> Result<Result<f64, u32>, String> {
     }))
 }
 
+/// Why a corner's search stopped short: its own run failed, or another corner's did.
+enum Halt {
+    Failed { round: usize, error: String },
+    Stopped,
+}
+
+/// The output voltage run and then the cancellation run of one round at one corner,
+/// each in a slot of its own.
+fn run_round(
+    stage: &Stage,
+    counts: &[u32],
+    round: usize,
+    simulator: &Simulator,
+    folder: &Path,
+    slots: &Slots,
+    stopped: &AtomicBool,
+) -> Result<Vec<(u32, Readings)>, Halt> {
+    let failed = |error: String| Halt::Failed { round, error };
+    let corner = folder.join(&stage.corner.name);
+
+    // OUTPUT VOLTAGES
+    if stopped.load(Ordering::SeqCst) {
+        return Err(Halt::Stopped);
+    }
+    let output_folder = corner.join(format!("outputs_{round}"));
+    let tables: Vec<String> = counts
+        .iter()
+        .map(|&fingers| format!("{}outputs_{LO_PHASES}.dat", prefix(fingers)))
+        .collect();
+    let tables: Vec<&str> = tables.iter().map(String::as_str).collect();
+    let outputs = slots
+        .hold(|| simulator.run(&output_folder, &output_deck(stage, counts), &tables))
+        .map_err(|error| error.0)
+        .and_then(|_| read_outputs(&output_folder, stage, counts))
+        .map_err(|error| failed(format!("output voltage run {}: {error}", output_folder.display())))?;
+
+    // READINGS
+    if stopped.load(Ordering::SeqCst) {
+        return Err(Halt::Stopped);
+    }
+    let run_folder = corner.join(format!("round_{round}"));
+    let expected: Vec<String> = counts
+        .iter()
+        .flat_map(|&fingers| {
+            ["low_1.dat", "probes_0.dat", "radio_0_1.dat"].map(|table| format!("{}{table}", prefix(fingers)))
+        })
+        .collect();
+    let expected: Vec<&str> = expected.iter().map(String::as_str).collect();
+    slots
+        .hold(|| simulator.run(&run_folder, &deck(stage, counts, &outputs), &expected))
+        .map_err(|error| error.0)
+        .and_then(|_| {
+            counts
+                .iter()
+                .map(|&fingers| Ok((fingers, read(&run_folder, fingers)?)))
+                .collect::<Result<Vec<_>, String>>()
+        })
+        .map_err(|error| failed(format!("cancellation run {}: {error}", run_folder.display())))
+}
+
+/// The search of one corner, round after round, from its first tile and summed-drain guesses.
+fn search(
+    stage: &Stage,
+    guess: (f64, f64),
+    simulator: &Simulator,
+    folder: &Path,
+    slots: &Slots,
+    stopped: &AtomicBool,
+) -> Result<Cancellation, Halt> {
+    let mut runs: Vec<(u32, Readings)> = Vec::new();
+    let tile = guess.0.round().max(1.0) as u32;
+    let summed = guess.1.round().max(1.0) as u32;
+    let mut wanted = vec![0, tile, tile + 4, summed, summed + 4];
+    wanted.sort();
+    wanted.dedup();
+    let mut found = [None; FORMS.len()];
+    let mut given_up = [false; FORMS.len()];
+    for round in 1..=SEARCH_ROUNDS {
+        let fresh: Vec<u32> = wanted
+            .iter()
+            .copied()
+            .filter(|fingers| !runs.iter().any(|run| run.0 == *fingers))
+            .collect();
+        if !fresh.is_empty() {
+            runs.extend(run_round(stage, &fresh, round, simulator, folder, slots, stopped)?);
+        }
+
+        // NEXT COUNTS
+        wanted.clear();
+        let reference = runs
+            .iter()
+            .find(|run| run.0 == 0)
+            .map(|run| run.1.clone())
+            .ok_or_else(|| Halt::Failed {
+                round,
+                error: "no run without M3a".into(),
+            })?;
+        for (number, form) in FORMS.iter().enumerate() {
+            if found[number].is_some() || given_up[number] {
+                continue;
+            }
+            let base = reference.form(*form, &stage.load);
+            // The run without M3a is a point of the search too, since a form whose
+            // zero lies below the first guess is bracketed only by it.
+            let mut points: Vec<(u32, f64)> = runs
+                .iter()
+                .map(|run| (run.0, share(run.1.form(*form, &stage.load), base)))
+                .collect();
+            // The secant takes the two points nearest the zero, last.
+            points.sort_by(|a, b| b.1.abs().total_cmp(&a.1.abs()));
+            // A reading that runs away or stays flat has no cancelling count, which
+            // the record shows as a missing prediction.
+            match next(&points) {
+                Ok(Ok(zero)) => found[number] = Some(zero),
+                Ok(Err(fingers)) => wanted.push(fingers),
+                Err(_) => given_up[number] = true,
+            }
+        }
+        wanted.sort();
+        wanted.dedup();
+        if wanted.is_empty() {
+            break;
+        }
+    }
+    let reference = &runs.iter().find(|run| run.0 == 0).unwrap().1;
+    Ok(Cancellation {
+        corner: stage.corner.name.clone(),
+        lo_on: found[0],
+        lo_dc: found[1],
+        low_offset: found[2],
+        summed_drain: found[3],
+        paper_sign: found[4],
+        whole: found[5],
+        whole_summed: found[6],
+        main_im2: reference.form(Form::LowOffset, &stage.load).abs(),
+    })
+}
+
 /// The cancelling M3a fingers of every form at every corner. `guesses` gives each stage's
 /// first finger count, tile first.
+///
+/// Each corner goes on to its next round as soon as its own round is read, and every
+/// run takes one of the shared slots. A failed run stops the other corners before their
+/// next run, and the failure of the earliest round is reported, the first corner first.
 pub fn predict(
     stages: &[Stage],
     guesses: &[(f64, f64)],
     simulator: &Simulator,
     folder: &Path,
-    jobs: usize,
+    slots: &Slots,
 ) -> Result<Vec<Cancellation>, String> {
-    let mut runs: Vec<Vec<(u32, Readings)>> = vec![Vec::new(); stages.len()];
-    let mut wanted: Vec<Vec<u32>> = guesses
-        .iter()
-        .map(|(tile, summed)| {
-            let tile = tile.round().max(1.0) as u32;
-            let summed = summed.round().max(1.0) as u32;
-            let mut list = vec![0, tile, tile + 4, summed, summed + 4];
-            list.sort();
-            list.dedup();
-            list
-        })
-        .collect();
-    let mut found: Vec<[Option<f64>; FORMS.len()]> = vec![[None; FORMS.len()]; stages.len()];
-    let mut given_up: Vec<[bool; FORMS.len()]> = vec![[false; FORMS.len()]; stages.len()];
-    for round in 1..=SEARCH_ROUNDS {
-        // One deck a corner
-        let batches: Vec<(usize, Vec<u32>)> = wanted
-            .iter()
-            .enumerate()
-            .map(|(index, list)| {
-                let fresh: Vec<u32> = list
-                    .iter()
-                    .copied()
-                    .filter(|fingers| !runs[index].iter().any(|run| run.0 == *fingers))
-                    .collect();
-                (index, fresh)
-            })
-            .filter(|(_, counts)| !counts.is_empty())
-            .collect();
-        let results = in_parallel(&batches, jobs, |(index, counts)| {
-            let stage = &stages[*index];
-            let output_folder = folder.join(&stage.corner.name).join(format!("outputs_{round}"));
-            let tables: Vec<String> = counts
-                .iter()
-                .map(|&fingers| format!("{}outputs_{LO_PHASES}.dat", prefix(fingers)))
-                .collect();
-            let tables: Vec<&str> = tables.iter().map(String::as_str).collect();
-            let outputs = simulator
-                .run(&output_folder, &output_deck(stage, counts), &tables)
-                .map_err(|error| error.0)
-                .and_then(|_| read_outputs(&output_folder, stage, counts))
-                .map_err(|error| format!("output voltage run {}: {error}", output_folder.display()))?;
-            let run_folder = folder.join(&stage.corner.name).join(format!("round_{round}"));
-            let expected: Vec<String> = counts
-                .iter()
-                .flat_map(|&fingers| {
-                    ["low_1.dat", "probes_0.dat", "radio_0_1.dat"].map(|table| format!("{}{table}", prefix(fingers)))
-                })
-                .collect();
-            let expected: Vec<&str> = expected.iter().map(String::as_str).collect();
-            simulator
-                .run(&run_folder, &deck(stage, counts, &outputs), &expected)
-                .map_err(|error| error.0)
-                .and_then(|_| {
-                    counts
-                        .iter()
-                        .map(|&fingers| Ok((fingers, read(&run_folder, fingers)?)))
-                        .collect::<Result<Vec<_>, String>>()
-                })
-                .map_err(|error| format!("cancellation run {}: {error}", run_folder.display()))
-        });
-        for ((index, _), result) in batches.iter().zip(results) {
-            runs[*index].extend(result?);
+    if guesses.len() != stages.len() {
+        return Err(format!("{} guesses for {} stages", guesses.len(), stages.len()));
+    }
+    let corners: Vec<(&Stage, (f64, f64))> = stages.iter().zip(guesses.iter().copied()).collect();
+    let stopped = AtomicBool::new(false);
+    let searches = in_parallel(&corners, corners.len(), |&(stage, guess)| {
+        let result = search(stage, guess, simulator, folder, slots, &stopped);
+        if result.is_err() {
+            stopped.store(true, Ordering::SeqCst);
         }
-        for (index, list) in wanted.iter_mut().enumerate() {
-            list.clear();
-            let reference = runs[index]
-                .iter()
-                .find(|run| run.0 == 0)
-                .map(|run| run.1.clone())
-                .ok_or("no run without M3a")?;
-            for (number, form) in FORMS.iter().enumerate() {
-                if found[index][number].is_some() || given_up[index][number] {
-                    continue;
-                }
-                let load = &stages[index].load;
-                let base = reference.form(*form, load);
-                // The run without M3a is a point of the search too, since a form whose
-                // zero lies below the first guess is bracketed only by it.
-                let mut points: Vec<(u32, f64)> = runs[index]
-                    .iter()
-                    .map(|run| (run.0, share(run.1.form(*form, load), base)))
-                    .collect();
-                // The secant takes the two points nearest the zero, last.
-                points.sort_by(|a, b| b.1.abs().total_cmp(&a.1.abs()));
-                // A reading that runs away or stays flat has no cancelling count, which
-                // the record shows as a missing prediction.
-                match next(&points) {
-                    Ok(Ok(zero)) => found[index][number] = Some(zero),
-                    Ok(Err(fingers)) => list.push(fingers),
-                    Err(_) => given_up[index][number] = true,
+        result
+    });
+    let mut predictions = Vec::new();
+    let mut first: Option<(usize, String)> = None;
+    for search in searches {
+        match search {
+            Ok(prediction) => predictions.push(prediction),
+            Err(Halt::Failed { round, error }) => {
+                if first.as_ref().is_none_or(|(earliest, _)| round < *earliest) {
+                    first = Some((round, error));
                 }
             }
-            list.sort();
-            list.dedup();
-        }
-        if wanted.iter().all(|list| list.is_empty()) {
-            break;
+            Err(Halt::Stopped) => {}
         }
     }
-    let mut predictions = Vec::new();
-    for (index, stage) in stages.iter().enumerate() {
-        let name = &stage.corner.name;
-        let zero = |number: usize| found[index][number];
-        let reference = &runs[index].iter().find(|run| run.0 == 0).unwrap().1;
-        predictions.push(Cancellation {
-            corner: name.clone(),
-            lo_on: zero(0),
-            lo_dc: zero(1),
-            low_offset: zero(2),
-            summed_drain: zero(3),
-            paper_sign: zero(4),
-            whole: zero(5),
-            whole_summed: zero(6),
-            main_im2: reference.form(Form::LowOffset, &stage.load).abs(),
-        });
+    match first {
+        Some((_, error)) => Err(error),
+        None if predictions.len() == stages.len() => Ok(predictions),
+        None => Err("a cancellation search stopped with no failed run".into()),
     }
-    Ok(predictions)
 }
 
 #[cfg(test)]
@@ -1867,7 +1922,7 @@ mod tests {
         let folder = scratch("failure");
         let simulator = Simulator { program: "true".into() };
         let stages = [stage(tt(), "/kit/sky130.lib.spice")];
-        let error = predict(&stages, &[(16.0, 19.0)], &simulator, &folder, 2).unwrap_err();
+        let error = predict(&stages, &[(16.0, 19.0)], &simulator, &folder, &Slots::new(2)).unwrap_err();
         let run = folder.join("tt").join("outputs_1");
         assert!(
             error.starts_with(&format!("output voltage run {}: ", run.display()))
@@ -1876,6 +1931,42 @@ mod tests {
         );
         let text = std::fs::read_to_string(run.join("deck.sp")).unwrap();
         assert!(text.starts_with("Output voltage at tt, M3a 0, 16, 19, 20, 23 fingers\n"));
+    }
+
+    #[test]
+    fn first_failed_corner_reported() {
+        let folder = scratch("corners");
+        let program = folder.join("ngspice");
+        std::fs::write(&program, "#!/bin/sh\ncase \"$PWD\" in\n*/ss_hot/*) exit 1 ;;\nesac\n").unwrap();
+        std::fs::set_permissions(&program, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+        let simulator = Simulator { program };
+        let hot = Corner {
+            name: "ss_hot".into(),
+            ..tt()
+        };
+        let library = "/kit/sky130.lib.spice";
+        let guesses = [(16.0, 19.0), (16.0, 19.0)];
+        let slots = Slots::new(2);
+
+        // Both corners fail in round 1, so the first corner's failure is the one reported
+        let stages = [stage(hot.clone(), library), stage(tt(), library)];
+        let error = predict(&stages, &guesses, &simulator, &folder, &slots).unwrap_err();
+        let run = folder.join("ss_hot").join("outputs_1");
+        assert!(
+            error.starts_with(&format!("output voltage run {}: ngspice failed", run.display())),
+            "{error}"
+        );
+        let stages = [stage(tt(), library), stage(hot, library)];
+        let error = predict(&stages, &guesses, &simulator, &folder, &slots).unwrap_err();
+        let run = folder.join("tt").join("outputs_1");
+        assert!(
+            error.starts_with(&format!("output voltage run {}: ngspice wrote no ", run.display())),
+            "{error}"
+        );
+        assert!(!folder.join("tt").join("round_1").exists());
+
+        let error = predict(&stages, &guesses[..1], &simulator, &folder, &slots).unwrap_err();
+        assert_eq!(error, "1 guesses for 2 stages");
     }
 
     /// Two counts in one deck read as each does in a deck of its own.

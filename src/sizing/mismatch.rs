@@ -3,7 +3,7 @@ use std::fmt::{self, Write};
 use std::path::Path;
 
 use super::{DeviceSize, Kind};
-use crate::spice::{Simulator, Table, SEED};
+use crate::spice::{Simulator, Slots, Table, SEED};
 
 pub const FET_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_fet.spice";
 pub const GLOBAL_MODELS: &str = "sky130A/libs.tech/combined/continuous/models_global.spice";
@@ -1019,13 +1019,14 @@ pub fn monte_carlo(
     samples: usize,
     simulator: &Simulator,
     folder: &Path,
+    slots: &Slots,
 ) -> Result<MonteCarlo, String> {
     chain.check()?;
     if samples < 2 {
         return Err(format!("{samples} samples give no sigma"));
     }
-    simulator
-        .run(folder, &deck(chain, library, samples), &["samples.dat", "nominal.dat"])
+    slots
+        .hold(|| simulator.run(folder, &deck(chain, library, samples), &["samples.dat", "nominal.dat"]))
         .map_err(|error| error.to_string())?;
     let read = |name: &str| Table::read(&folder.join(name)).map_err(|error| error.to_string());
     gather(
@@ -1531,18 +1532,28 @@ mod tests {
             program: "/nonexistent/ngspice".into(),
         };
         let library = pdk_root().join(crate::characterise::LIBRARY);
-        assert!(monte_carlo(&probe_chain(), &library, 10, &simulator, &scratch("no-ngspice")).is_err());
+        let slots = Slots::cores();
+        assert!(monte_carlo(&probe_chain(), &library, 10, &simulator, &scratch("no-ngspice"), &slots).is_err());
         let mut chain = probe_chain();
         chain.stages[0].output.kind = Kind::Pfet;
-        assert!(monte_carlo(&chain, &library, 10, &Simulator::default(), &scratch("bad-chain")).is_err());
-        assert!(monte_carlo(&probe_chain(), &library, 1, &Simulator::default(), &scratch("one")).is_err());
+        let ngspice = Simulator::default();
+        assert!(monte_carlo(&chain, &library, 10, &ngspice, &scratch("bad-chain"), &slots).is_err());
+        assert!(monte_carlo(&probe_chain(), &library, 1, &ngspice, &scratch("one"), &slots).is_err());
     }
 
     fn run(name: &str, chain: &BiasChain, samples: usize) -> (MonteCarlo, SpreadComparison) {
         let mismatch = ThresholdMismatch::read(&pdk_root()).unwrap();
         let library = pdk_root().join(crate::characterise::LIBRARY);
         let start = Instant::now();
-        let result = monte_carlo(chain, &library, samples, &Simulator::default(), &scratch(name)).unwrap();
+        let result = monte_carlo(
+            chain,
+            &library,
+            samples,
+            &Simulator::default(),
+            &scratch(name),
+            &Slots::cores(),
+        )
+        .unwrap();
         let seconds = start.elapsed().as_secs_f64();
         let comparison = SpreadComparison {
             predicted: predicted_spread(chain, &mismatch, &result.gm_over_id).unwrap(),

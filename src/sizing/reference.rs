@@ -5,7 +5,7 @@ use super::kit::ResistorTemperature;
 use super::solve::{greatest, least};
 use super::{DeviceSize, Kind, RESISTOR_UNIT};
 use crate::characterise::{Corner, Specification};
-use crate::spice::{in_parallel, Simulator, Table, SEED};
+use crate::spice::{Simulator, Slots, Table, SEED};
 
 // DESIGN
 
@@ -385,9 +385,6 @@ pub fn read_run(folder: &Path, corner: &str, seconds: f64) -> Result<ReferenceRu
 
 // RUNS
 
-/// At most this many ngspice runs at a time.
-const JOBS: usize = 2;
-
 /// ss at -40 C and 1.62 V, the highest thresholds on the lowest supply. It is a
 /// start-up corner, not a row of the limits file.
 pub fn start_up_corner() -> Corner {
@@ -399,13 +396,18 @@ pub fn start_up_corner() -> Corner {
     }
 }
 
-/// One job a corner, JOBS at a time, the results in the corners' order.
-fn run_each<T: Send>(corners: &[Corner], job: impl Fn(&Corner) -> Result<T, String> + Sync) -> Result<Vec<T>, String> {
-    in_parallel(corners, JOBS, |corner| {
-        job(corner).map_err(|error| format!("{}: {error}", corner.name))
-    })
-    .into_iter()
-    .collect()
+/// One job a corner, each in one of the slots, the results in the corners' order.
+fn run_each<T: Send>(
+    corners: &[Corner],
+    slots: &Slots,
+    job: impl Fn(&Corner) -> Result<T, String> + Sync,
+) -> Result<Vec<T>, String> {
+    slots
+        .each(corners, |corner| {
+            job(corner).map_err(|error| format!("{}: {error}", corner.name))
+        })
+        .into_iter()
+        .collect()
 }
 
 /// The corners given and ss_cold_low, unless it is among them.
@@ -442,9 +444,10 @@ pub fn simulate(
     pdk_root: &Path,
     simulator: &Simulator,
     folder: &Path,
+    slots: &Slots,
 ) -> Result<Vec<ReferenceRun>, String> {
     let library = specification.library()?;
-    run_each(&corners_with_start_up(corners), |corner| {
+    run_each(&corners_with_start_up(corners), slots, |corner| {
         let deck = corner_deck(reference, corner, &library, pdk_root)?;
         run_deck(simulator, &folder.join(&corner.name), corner, &deck)
     })
@@ -550,6 +553,9 @@ mod tests {
 
     use super::*;
 
+    /// At most this many ngspice runs at a time.
+    const JOBS: usize = 2;
+
     // Tests that run ngspice take turns, so that no more than JOBS runs share the machine.
     static SIMULATIONS: std::sync::Mutex<()> = std::sync::Mutex::new(());
 
@@ -583,6 +589,7 @@ mod tests {
                 &pdk_root(),
                 &Simulator::default(),
                 &scratch("corners"),
+                &Slots::new(JOBS),
             )
             .unwrap();
             for run in &runs {
@@ -938,6 +945,7 @@ mod tests {
             &pdk_root(),
             &missing,
             &scratch("tool"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("did not start"), "{error}");
@@ -951,6 +959,7 @@ mod tests {
             &pdk_root(),
             &Simulator::default(),
             &scratch("kit"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("nokit"), "{error}");
@@ -962,6 +971,7 @@ mod tests {
             Path::new("/nonexistent"),
             &Simulator::default(),
             &scratch("root"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("/nonexistent"), "{error}");
@@ -1051,7 +1061,7 @@ mod tests {
         let simulator = Simulator::default();
         let reference = design();
         let _turn = SIMULATIONS.lock().unwrap_or_else(PoisonError::into_inner);
-        let stripped = run_each(&corners, |corner| {
+        let stripped = run_each(&corners, &Slots::new(JOBS), |corner| {
             let text = corner_deck(&reference, corner, &library, &pdk_root())?;
             let text: String = text
                 .lines()

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use super::record::Record;
 use super::Kind;
 use crate::characterise::{Corner, Specification};
-use crate::spice::{in_parallel, Simulator, Table, SEED};
+use crate::spice::{Simulator, Slots, Table, SEED};
 
 /// LO amplitude per side, V peak, as the plan drives the switches.
 pub const LO_PEAK: f64 = 0.6;
@@ -668,12 +668,13 @@ fn run_corner(bias: &CornerBias, library: &Path, simulator: &Simulator, folder: 
     read(folder, bias)
 }
 
-/// Runs every corner in folder/<corner name>, as many at a time as there are cores.
+/// Runs every corner in folder/<corner name>, each in one of the slots.
 pub fn measure(
     biases: &[CornerBias],
     specification: &Specification,
     simulator: &Simulator,
     folder: &Path,
+    slots: &Slots,
 ) -> Result<Vec<SmallSignal>, String> {
     if biases.is_empty() {
         return Err("no corner to measure".into());
@@ -692,8 +693,7 @@ pub fn measure(
     }
     let library = specification.library()?;
 
-    let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
-    let results = in_parallel(biases, jobs, |bias| {
+    let results = slots.each(biases, |bias| {
         run_corner(bias, &library, simulator, &folder.join(&bias.corner.name))
     });
 
@@ -825,7 +825,14 @@ mod tests {
                 },
             ];
             let folder = scratch("runs");
-            let results = measure(&biases, &specification(&[&tt(), &long]), &Simulator::default(), &folder).unwrap();
+            let results = measure(
+                &biases,
+                &specification(&[&tt(), &long]),
+                &Simulator::default(),
+                &folder,
+                &Slots::cores(),
+            )
+            .unwrap();
             let [tt, long] = <[SmallSignal; 2]>::try_from(results).unwrap();
             Runs { folder, tt, long }
         })
@@ -1001,6 +1008,7 @@ mod tests {
             &specification(&[&low, &high]),
             &Simulator::default(),
             &scratch(folder),
+            &Slots::cores(),
         )
     }
 
@@ -1050,7 +1058,14 @@ mod tests {
         let simulator = Simulator {
             program: "false".into(),
         };
-        let error = measure(&[sized(&tt())], &specification(&[&tt()]), &simulator, &scratch("false")).unwrap_err();
+        let error = measure(
+            &[sized(&tt())],
+            &specification(&[&tt()]),
+            &simulator,
+            &scratch("false"),
+            &Slots::cores(),
+        )
+        .unwrap_err();
         assert!(error.starts_with("corner tt: ngspice failed"), "{error}");
     }
 
@@ -1059,18 +1074,19 @@ mod tests {
         let simulator = Simulator::default();
         let folder = scratch("inputs");
         let spec = specification(&[&tt()]);
-        assert!(measure(&[], &spec, &simulator, &folder).is_err());
-        let error = measure(&[sized(&tt()), sized(&tt())], &spec, &simulator, &folder).unwrap_err();
+        let slots = Slots::cores();
+        assert!(measure(&[], &spec, &simulator, &folder, &slots).is_err());
+        let error = measure(&[sized(&tt()), sized(&tt())], &spec, &simulator, &folder, &slots).unwrap_err();
         assert!(error.contains("twice"), "{error}");
-        let error = measure(&[sized(&renamed("ss_hot"))], &spec, &simulator, &folder).unwrap_err();
+        let error = measure(&[sized(&renamed("ss_hot"))], &spec, &simulator, &folder, &slots).unwrap_err();
         assert!(error.contains("unknown corner ss_hot"), "{error}");
 
         let mut hotter = sized(&tt());
         hotter.corner.temp = 125.0;
-        assert!(measure(&[hotter], &spec, &simulator, &folder).is_err());
+        assert!(measure(&[hotter], &spec, &simulator, &folder, &slots).is_err());
         let mut diode = sized(&tt());
         diode.diode.vds = diode.diode.vgs + 1.5e-3;
-        let error = measure(&[diode], &spec, &simulator, &folder).unwrap_err();
+        let error = measure(&[diode], &spec, &simulator, &folder, &slots).unwrap_err();
         assert!(error.contains("corner tt: diode"), "{error}");
         let mut diode = sized(&tt());
         diode.diode.vds = diode.diode.vgs + 0.5e-3;

@@ -1,5 +1,6 @@
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
+use std::sync::mpsc::{channel, Receiver};
 
 use super::bias::{
     self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
@@ -9,7 +10,7 @@ use super::cancellation::{self, OutputLoad, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
 use super::load::{fewest_segments, longest_fitting, Segment, Shape, LOAD_SIGMA};
-use super::mismatch::{self, ResistorMismatch, ThresholdMismatch};
+use super::mismatch::{self, MonteCarlo, ResistorMismatch, ThresholdMismatch};
 use super::model::{check_poles, least_damped, poles, Half, LoState, Mode, Pole, FIRST_TONE};
 use super::network::{compare_poles, Complex};
 use super::noise;
@@ -17,12 +18,12 @@ use super::record::{
     BiasRecord, BiasTime, Corner as CornerRecord, Device, Headroom, Load, Miller, OperatingPoint, Prediction, Record,
     Stability,
 };
-use super::reference;
+use super::reference::{self, ReferenceRun};
 use super::small_signal::{self, CornerBias, FingerBias, SmallSignal, SwitchBias};
 use super::{DeviceSize, Kind, SizingError, AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
 use crate::characterise::{Corner, Finger, Measured, Specification, Sweeps, FINGERS};
 use crate::layout::cells;
-use crate::spice::Simulator;
+use crate::spice::{together, Simulator, Slots};
 
 // DESIGN CHOICES
 
@@ -843,7 +844,13 @@ impl Sizer<'_> {
     }
 
     /// The small-signal table of every corner from ngspice, at this core's bias.
-    fn measure(&self, core: &Core, operating: &Operating, pass: u32) -> Result<Vec<SmallSignal>, SizingError> {
+    fn measure(
+        &self,
+        core: &Core,
+        operating: &Operating,
+        pass: u32,
+        slots: &Slots,
+    ) -> Result<Vec<SmallSignal>, SizingError> {
         let mut biases = Vec::new();
         for (fits, (_, side)) in self.fits.iter().zip(&operating.sides) {
             let finger = |finger: &Finger, fingers, vgs, vds| FingerBias {
@@ -882,6 +889,7 @@ impl Sizer<'_> {
             self.bench.specification,
             &self.bench.simulator,
             &self.bench.folder.join(format!("small_signal_{pass}")),
+            slots,
         )
         .map_err(|error| SizingError(format!("small-signal table: {error}")))
     }
@@ -926,13 +934,67 @@ impl Sizer<'_> {
 
     /// The constrained sizes and the predicted figures at every corner.
     pub fn size(&self, overrides: &Overrides) -> Result<Record, SizingError> {
-        let design = self.design()?;
-        let index = self.design_index();
-
         // FIRST PASS, LOW OFFSET
         let first_core = self.core(overrides)?;
         let first = self.operating(&first_core)?;
-        let first_tables = self.measure(&first_core, &first, 1)?;
+
+        // The constant-gm reference needs nothing of the sizing, so its runs start now and
+        // fill the slots that the corners leave idle. A point refused above runs none of them.
+        let slots = Slots::cores();
+        let (sender, references) = channel();
+        let (record, _) = together(
+            || self.size_from(overrides, first_core, first, &slots, &references),
+            || sender.send(self.constant_gm(&slots)),
+        );
+        record
+    }
+
+    /// The runs of the constant-gm reference at every corner and at start-up.
+    fn constant_gm(&self, slots: &Slots) -> Result<Vec<ReferenceRun>, String> {
+        let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
+        reference::simulate(
+            &reference::design(),
+            self.bench.specification,
+            &corners,
+            &self.bench.pdk_root,
+            &self.bench.simulator,
+            &self.bench.folder.join("constant_gm"),
+            slots,
+        )
+    }
+
+    /// The nominal bias chain at the design corner. Its long mirrors run at the same
+    /// current whatever the replica, so one run gives their gm/Id. Two samples is the
+    /// least that the run takes.
+    fn nominal_chain(&self, core: &Core, operating: &Operating, slots: &Slots) -> Result<MonteCarlo, SizingError> {
+        let design = self.design()?;
+        let side = &operating.sides[self.design_index()].1;
+        let switch_finger = side.switch_current() / 2.0 / operating.switch_fingers as f64;
+        let library = self.bench.specification.library().map_err(SizingError)?;
+        let trial = bias::design(design, core, side, switch_finger, 1)?;
+        mismatch::monte_carlo(
+            &trial.chain(core.main_fingers, design.corner.vdd, core.node_a),
+            &library,
+            2,
+            &self.bench.simulator,
+            &self.bench.folder.join("bias_chain"),
+            slots,
+        )
+        .map_err(|error| SizingError(format!("bias chain: {error}")))
+    }
+
+    /// The sizing from the first core on, every ngspice run in one of the slots.
+    fn size_from(
+        &self,
+        overrides: &Overrides,
+        first_core: Core,
+        first: Operating,
+        slots: &Slots,
+        references: &Receiver<Result<Vec<ReferenceRun>, String>>,
+    ) -> Result<Record, SizingError> {
+        let design = self.design()?;
+        let index = self.design_index();
+        let first_tables = self.measure(&first_core, &first, 1, slots)?;
         let first_miller = self.miller(&first, &first_tables, overrides.miller_units)?;
 
         // SECOND PASS, 4 MHz TERMS
@@ -943,14 +1005,20 @@ impl Sizer<'_> {
             miller: first_miller.capacitance,
         };
         let refined = overrides.ratio.is_none() && overrides.auxiliary_current.is_none();
-        let (core, operating, tables, miller) = if refined {
+        // The bias chain needs the core alone, so it runs beside the second small-signal pass.
+        let (core, operating, tables, miller, chain) = if refined {
             let core = self.refine(&first_core, &refinement)?;
             let operating = self.operating(&core)?;
-            let tables = self.measure(&core, &operating, 2)?;
+            let (tables, chain) = together(
+                || self.measure(&core, &operating, 2, slots),
+                || self.nominal_chain(&core, &operating, slots),
+            );
+            let tables = tables?;
             let miller = self.miller(&operating, &tables, overrides.miller_units)?;
-            (core, operating, tables, miller)
+            (core, operating, tables, miller, chain)
         } else {
-            (first_core, first, first_tables.clone(), first_miller)
+            let chain = self.nominal_chain(&first_core, &first, slots);
+            (first_core, first, first_tables.clone(), first_miller, chain)
         };
         let design_side = operating.sides[index].1;
         let final_refinement = Refinement {
@@ -963,30 +1031,46 @@ impl Sizer<'_> {
         // ngspice's pole search gives up on the four-node network when the two modes'
         // poles lie close together, so each mode's two-node network goes to it alone.
         // poles() has checked that the four-node network's poles are their union.
-        let mut pole_check = 0.0f64;
+        let mut checks = Vec::new();
         for ((corner, side), table) in operating.sides.iter().zip(&tables) {
             for state in [LoState::Balanced, LoState::Steered] {
-                let half = Half::new(side, table, 1.0, state, miller.capacitance);
                 for mode in [Mode::Differential, Mode::Common] {
-                    let place = format!("{corner}, {} LO, {} mode", state.name(), mode.name());
-                    let folder = self
-                        .bench
-                        .folder
-                        .join(format!("poles_{corner}_{}_{}", state.name(), mode.name()));
-                    let comparisons = compare_poles(&half.mode_network(mode), &self.bench.simulator, &folder)
-                        .map_err(|error| SizingError(format!("pole check: {place}: {error}")))?;
-                    for comparison in &comparisons {
-                        comparison
-                            .judge()
-                            .map_err(|error| SizingError(format!("pole check: {place}: {error}")))?;
-                        pole_check = pole_check.max(comparison.difference().abs());
-                    }
+                    checks.push((corner, side, table, state, mode));
                 }
             }
         }
+        let differences = slots.each(&checks, |&(corner, side, table, state, mode)| {
+            let half = Half::new(side, table, 1.0, state, miller.capacitance);
+            let place = format!("{corner}, {} LO, {} mode", state.name(), mode.name());
+            let failed = |error: String| SizingError(format!("pole check: {place}: {error}"));
+            let folder = self
+                .bench
+                .folder
+                .join(format!("poles_{corner}_{}_{}", state.name(), mode.name()));
+            let comparisons =
+                compare_poles(&half.mode_network(mode), &self.bench.simulator, &folder).map_err(failed)?;
+            let mut largest = 0.0f64;
+            for comparison in &comparisons {
+                comparison.judge().map_err(failed)?;
+                largest = largest.max(comparison.difference().abs());
+            }
+            Ok(largest)
+        });
+        let mut pole_check = 0.0f64;
+        for difference in differences {
+            pole_check = pole_check.max(difference?);
+        }
 
         // BIAS NETWORK
-        let network = self.bias(&core, &operating, &tables, &miller, overrides.replica_fingers)?;
+        let network = self.bias(
+            &core,
+            &operating,
+            &tables,
+            &miller,
+            overrides.replica_fingers,
+            chain,
+            references,
+        )?;
 
         // PREDICTIONS
         let faulted = Core {
@@ -1140,13 +1224,12 @@ impl Sizer<'_> {
         // CANCELLATION
         // The cancellation runs take most of the sizer's time, so a point refused on its
         // figures above is refused before them.
-        let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
         let cancelling = cancellation::predict(
             &stages,
             &guesses,
             &self.bench.simulator,
             &self.bench.folder.join("cancellation"),
-            jobs,
+            slots,
         )
         .map_err(SizingError)?;
         let mut predictions = Vec::new();
@@ -1376,6 +1459,8 @@ impl Sizer<'_> {
         tables: &[SmallSignal],
         miller: &MillerChoice,
         given: Option<u32>,
+        chain: Result<MonteCarlo, SizingError>,
+        references: &Receiver<Result<Vec<ReferenceRun>, String>>,
     ) -> Result<BiasOutcome, SizingError> {
         let design = self.design()?;
         let index = self.design_index();
@@ -1384,20 +1469,9 @@ impl Sizer<'_> {
         let switch_finger = side.switch_current() / 2.0 / operating.switch_fingers as f64;
         let failed = |what: &'static str| move |error: String| SizingError(format!("{what}: {error}"));
         let mismatch = ThresholdMismatch::read(&self.bench.pdk_root).map_err(failed("mismatch"))?;
-        let library = self.bench.specification.library().map_err(SizingError)?;
 
         // NOMINAL CHAIN
-        // The long mirrors run at the same current whatever the replica, so one nominal
-        // run gives their gm/Id. Two samples is the least that the run takes.
-        let trial = bias::design(design, core, side, switch_finger, 1)?;
-        let nominal = mismatch::monte_carlo(
-            &trial.chain(core.main_fingers, design.corner.vdd, core.node_a),
-            &library,
-            2,
-            &self.bench.simulator,
-            &self.bench.folder.join("bias_chain"),
-        )
-        .map_err(failed("bias chain"))?;
+        let nominal = chain?;
         let ratios = [
             nominal.gm_over_id[0],
             nominal.gm_over_id[1],
@@ -1568,16 +1642,10 @@ impl Sizer<'_> {
         check_time_constants(&items)?;
 
         // STUDY
-        let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
-        let runs = reference::simulate(
-            &reference::design(),
-            self.bench.specification,
-            &corners,
-            &self.bench.pdk_root,
-            &self.bench.simulator,
-            &self.bench.folder.join("constant_gm"),
-        )
-        .map_err(failed("constant-gm reference"))?;
+        let runs = references
+            .recv()
+            .map_err(|_| SizingError("constant-gm reference: its runs ended without a result".into()))?
+            .map_err(failed("constant-gm reference"))?;
         let started = reference::check_start_up(&runs).is_ok();
         let scales = self
             .fits
