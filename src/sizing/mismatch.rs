@@ -21,6 +21,10 @@ pub const TEMP: f64 = 27.0;
 /// The mult of every kit instance in the nominal copy of the chain.
 const NOMINAL_MULT: f64 = 1e12;
 
+/// Most copies of the chain in one deck. ngspice's parse grows faster than the copies,
+/// so a larger count is split into decks that run side by side.
+pub const PART_SAMPLES: usize = 50;
+
 /// Instance parameters that the sigma sets itself, whatever the card's defaults are.
 const FIXED: [&str; 5] = ["l", "w", "mult", "mc_mm_switch", "mismatch_factor"];
 
@@ -863,13 +867,26 @@ pub struct MonteCarlo {
     pub gm_over_id: Vec<f64>,
 }
 
+/// The copies of each deck that `samples` take, as even as they go, none over PART_SAMPLES.
+pub fn parts(samples: usize) -> Vec<usize> {
+    let count = samples.div_ceil(PART_SAMPLES).max(1);
+    (0..count)
+        .map(|part| samples / count + usize::from(part < samples % count))
+        .collect()
+}
+
+/// The fixed seed of each part, SEED for the first and one more for each after it.
+pub fn part_seed(part: usize) -> u32 {
+    SEED + part as u32
+}
+
 /// One operating point of `samples` copies of the chain and a nominal copy, for a chain
 /// that passes its check.
-pub fn deck(chain: &BiasChain, library: &Path, samples: usize) -> String {
+pub fn deck(chain: &BiasChain, library: &Path, samples: usize, seed: u32) -> String {
     let mut text = String::new();
     writeln!(text, "Bias chain mismatch at {PROCESS}, {samples} samples").unwrap();
     writeln!(text, ".lib \"{}\" {PROCESS}", library.display()).unwrap();
-    writeln!(text, ".option seed={SEED}").unwrap();
+    writeln!(text, ".option seed={seed}").unwrap();
     writeln!(text, ".temp {TEMP}").unwrap();
 
     writeln!(text, "\n* CHAIN").unwrap();
@@ -963,11 +980,8 @@ pub fn deck(chain: &BiasChain, library: &Path, samples: usize) -> String {
     text
 }
 
-/// The statistics of the two wrdata tables of one run.
-fn gather(samples: &Table, nominal: &Table, count: usize, stages: usize) -> Result<MonteCarlo, String> {
-    if count < 2 {
-        return Err(format!("{count} samples give no sigma"));
-    }
+/// M1's current in each copy of one part's samples table.
+fn currents(samples: &Table, count: usize) -> Result<Vec<f64>, String> {
     let mut currents = Vec::new();
     for sample in 0..count {
         let current = samples
@@ -977,6 +991,14 @@ fn gather(samples: &Table, nominal: &Table, count: usize, stages: usize) -> Resu
             return Err(format!("samples.dat: sample {sample} gives M1 {current} A"));
         }
         currents.push(current);
+    }
+    Ok(currents)
+}
+
+/// The statistics of the currents of every part, with the nominal copy's table.
+fn gather(currents: &[f64], nominal: &Table, stages: usize) -> Result<MonteCarlo, String> {
+    if currents.len() < 2 {
+        return Err(format!("{} samples give no sigma", currents.len()));
     }
     let value = |name: &str| nominal.single(name).map_err(|error| format!("nominal.dat: {error}"));
     let current = value("nominal")?;
@@ -1007,7 +1029,11 @@ fn gather(samples: &Table, nominal: &Table, count: usize, stages: usize) -> Resu
     })
 }
 
-/// Runs the deck in folder and gathers M1's current over the samples.
+/// Runs the decks of every part in folder/part_N, each in one of the slots, and gathers
+/// M1's current over all their samples.
+///
+/// Each part draws with its own fixed seed, so the samples depend on the count alone.
+/// The first part's nominal copy gives the nominal current and the gm/Id.
 ///
 /// The project's runner sets ngbehavior=hsa, which draws the offsets in another order than
 /// `ngspice -n` does, so seed 1 gives other samples than the replica probe's own run. We
@@ -1025,17 +1051,31 @@ pub fn monte_carlo(
     if samples < 2 {
         return Err(format!("{samples} samples give no sigma"));
     }
-    slots
-        .hold(|| simulator.run(folder, &deck(chain, library, samples), &["samples.dat", "nominal.dat"]))
-        .map_err(|error| error.to_string())?;
-    let read = |name: &str| Table::read(&folder.join(name)).map_err(|error| error.to_string());
-    gather(
-        &read("samples.dat")?,
-        &read("nominal.dat")?,
-        samples,
-        chain.stages.len(),
-    )
-    .map_err(|error| format!("{}: {error}", folder.display()))
+    let numbered: Vec<(usize, usize)> = parts(samples).into_iter().enumerate().collect();
+    let runs = slots.each(&numbered, |&(part, count)| -> Result<(Vec<f64>, Table), String> {
+        let run = folder.join(format!("part_{}", part + 1));
+        simulator
+            .run(
+                &run,
+                &deck(chain, library, count, part_seed(part)),
+                &["samples.dat", "nominal.dat"],
+            )
+            .map_err(|error| error.to_string())?;
+        let read = |name: &str| Table::read(&run.join(name)).map_err(|error| error.to_string());
+        let found = currents(&read("samples.dat")?, count).map_err(|error| format!("{}: {error}", run.display()))?;
+        Ok((found, read("nominal.dat")?))
+    });
+
+    // POOLED SAMPLES
+    let mut pooled = Vec::new();
+    let mut nominal = None;
+    for run in runs {
+        let (found, table) = run?;
+        pooled.extend(found);
+        nominal.get_or_insert(table);
+    }
+    let nominal = nominal.ok_or("the Monte Carlo ran no part")?;
+    gather(&pooled, &nominal, chain.stages.len()).map_err(|error| format!("{}: {error}", folder.display()))
 }
 
 // COMPARISON
@@ -1081,10 +1121,17 @@ impl fmt::Display for SpreadComparison {
 mod tests {
     use super::*;
     use std::path::PathBuf;
+    use std::sync::OnceLock;
     use std::time::Instant;
 
     fn pdk_root() -> PathBuf {
         PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is set"))
+    }
+
+    /// One set of slots for every test here that runs ngspice.
+    fn slots() -> &'static Slots {
+        static SLOTS: OnceLock<Slots> = OnceLock::new();
+        SLOTS.get_or_init(Slots::cores)
     }
 
     fn scratch(name: &str) -> PathBuf {
@@ -1466,7 +1513,7 @@ mod tests {
 
     #[test]
     fn deck_of_the_tile_chain() {
-        let text = deck(&tile_chain(), Path::new("/kit/sky130.lib.spice"), 3);
+        let text = deck(&tile_chain(), Path::new("/kit/sky130.lib.spice"), 3, 1);
         assert!(text.contains(".lib \"/kit/sky130.lib.spice\" tt_mm\n.option seed=1\n.temp 27\n"));
         assert!(text.contains("iref top gate0 0.00001\n"));
         assert!(text.contains("xmb1_4 gate1 gate0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 mult={mismatch_mult}\n"));
@@ -1482,7 +1529,7 @@ mod tests {
     }
 
     fn tables(samples: &str, nominal: &str) -> Result<MonteCarlo, String> {
-        gather(&Table::parse(samples)?, &Table::parse(nominal)?, 3, 1)
+        gather(&currents(&Table::parse(samples)?, 3)?, &Table::parse(nominal)?, 1)
     }
 
     #[test]
@@ -1523,7 +1570,79 @@ mod tests {
         assert!(tables(samples, " v(top) nominal gm_over_id0\n 1.8 1.0e-3 -8.7\n").is_err());
         assert!(tables(samples, "").is_err());
         let table = Table::parse(samples).unwrap();
-        assert!(gather(&table, &Table::parse(nominal).unwrap(), 1, 1).is_err());
+        let one = currents(&table, 1).unwrap();
+        assert!(gather(&one, &Table::parse(nominal).unwrap(), 1).is_err());
+    }
+
+    #[test]
+    fn parts_of_even_size_with_their_own_seeds() {
+        assert_eq!(parts(200), [50, 50, 50, 50]);
+        assert_eq!(parts(2), [2]);
+        assert_eq!(parts(50), [50]);
+        assert_eq!(parts(51), [26, 25]);
+        assert_eq!(parts(130), [44, 43, 43]);
+        assert_eq!((0..4).map(part_seed).collect::<Vec<_>>(), [1, 2, 3, 4]);
+        let text = deck(&tile_chain(), Path::new("/kit/sky130.lib.spice"), 50, 3);
+        assert!(text.contains("\n.option seed=3\n"));
+        assert!(text.contains("x49 drain top chain\n") && !text.contains("x50 drain"));
+    }
+
+    /// A stand-in for ngspice that writes 50 samples of `part` mA and a nominal copy of
+    /// `part` mA, and fails in part_`failing`.
+    fn fake_ngspice(name: &str, failing: usize) -> Simulator {
+        let program = scratch(name).join("ngspice");
+        let script = format!(
+            "#!/bin/sh\n\
+             part=${{PWD##*_}}\n\
+             [ \"$part\" = {failing} ] && exit 1\n\
+             awk -v part=\"$part\" 'BEGIN {{ printf \" v(top)\"; for (i = 0; i < 50; i++) printf \" current%d\", i; \
+             printf \"\\n 1.8\"; for (i = 0; i < 50; i++) printf \" %e\", part * 1e-3; printf \"\\n\" }}' > samples.dat\n\
+             printf ' v(top) nominal gm_over_id0\\n 1.8 %se-3 8.7\\n' \"$part\" > nominal.dat\n"
+        );
+        std::fs::write(&program, script).unwrap();
+        std::fs::set_permissions(&program, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+        Simulator { program }
+    }
+
+    #[test]
+    fn parts_pooled_in_their_order() {
+        let folder = scratch("pooled");
+        let library = Path::new("/kit/sky130.lib.spice");
+        let slots = Slots::new(2);
+        let result = monte_carlo(
+            &probe_chain(),
+            library,
+            150,
+            &fake_ngspice("pooled-ngspice", 0),
+            &folder,
+            &slots,
+        )
+        .unwrap();
+        // 50 samples each of 1, 2 and 3 mA: squares 50 + 0 + 50 (mA)^2 over 149
+        assert!(close(result.mean, 2e-3), "{result:?}");
+        assert!(close(result.sigma, 0.819232e-3), "{result:?}");
+        assert_eq!((result.least, result.greatest), (1e-3, 3e-3));
+        assert_eq!((result.nominal, result.gm_over_id.clone()), (1e-3, vec![8.7]));
+        for part in 1..=3 {
+            let text = std::fs::read_to_string(folder.join(format!("part_{part}")).join("deck.sp")).unwrap();
+            assert!(text.contains(&format!("\n.option seed={part}\n")), "part {part}");
+        }
+        assert!(!folder.join("part_4").exists());
+
+        let error = monte_carlo(
+            &probe_chain(),
+            library,
+            150,
+            &fake_ngspice("failing-ngspice", 2),
+            &folder,
+            &slots,
+        )
+        .unwrap_err();
+        let run = folder.join("part_2");
+        assert!(
+            error.starts_with(&format!("ngspice failed in run folder {}", run.display())),
+            "{error}"
+        );
     }
 
     #[test]
@@ -1532,28 +1651,20 @@ mod tests {
             program: "/nonexistent/ngspice".into(),
         };
         let library = pdk_root().join(crate::characterise::LIBRARY);
-        let slots = Slots::cores();
-        assert!(monte_carlo(&probe_chain(), &library, 10, &simulator, &scratch("no-ngspice"), &slots).is_err());
+        let slots = slots();
+        assert!(monte_carlo(&probe_chain(), &library, 10, &simulator, &scratch("no-ngspice"), slots).is_err());
         let mut chain = probe_chain();
         chain.stages[0].output.kind = Kind::Pfet;
         let ngspice = Simulator::default();
-        assert!(monte_carlo(&chain, &library, 10, &ngspice, &scratch("bad-chain"), &slots).is_err());
-        assert!(monte_carlo(&probe_chain(), &library, 1, &ngspice, &scratch("one"), &slots).is_err());
+        assert!(monte_carlo(&chain, &library, 10, &ngspice, &scratch("bad-chain"), slots).is_err());
+        assert!(monte_carlo(&probe_chain(), &library, 1, &ngspice, &scratch("one"), slots).is_err());
     }
 
     fn run(name: &str, chain: &BiasChain, samples: usize) -> (MonteCarlo, SpreadComparison) {
         let mismatch = ThresholdMismatch::read(&pdk_root()).unwrap();
         let library = pdk_root().join(crate::characterise::LIBRARY);
         let start = Instant::now();
-        let result = monte_carlo(
-            chain,
-            &library,
-            samples,
-            &Simulator::default(),
-            &scratch(name),
-            &Slots::cores(),
-        )
-        .unwrap();
+        let result = monte_carlo(chain, &library, samples, &Simulator::default(), &scratch(name), slots()).unwrap();
         let seconds = start.elapsed().as_secs_f64();
         let comparison = SpreadComparison {
             predicted: predicted_spread(chain, &mismatch, &result.gm_over_id).unwrap(),
