@@ -1032,7 +1032,8 @@ fn gather(currents: &[f64], nominal: &Table, stages: usize) -> Result<MonteCarlo
 /// Runs the decks of every part in folder/part_N, each in one of the slots, and gathers
 /// M1's current over all their samples.
 ///
-/// Each part draws with its own fixed seed, so the samples depend on the count alone.
+/// Each part draws with its own fixed seed, so the samples depend on the count alone and
+/// never on which part runs first.
 /// The first part's nominal copy gives the nominal current and the gm/Id.
 ///
 /// The project's runner sets ngbehavior=hsa, which draws the offsets in another order than

@@ -1062,15 +1062,8 @@ impl Sizer<'_> {
         }
 
         // BIAS NETWORK
-        let network = self.bias(
-            &core,
-            &operating,
-            &tables,
-            &miller,
-            overrides.replica_fingers,
-            chain,
-            references,
-        )?;
+        let runs = BiasRuns { chain, references };
+        let network = self.bias(&core, &operating, &tables, &miller, overrides.replica_fingers, runs)?;
 
         // PREDICTIONS
         let faulted = Core {
@@ -1449,6 +1442,13 @@ struct BiasOutcome {
     spread_gain: Vec<f64>,
 }
 
+/// The bias network's runs that start before it is sized: the nominal chain's result and
+/// the constant-gm reference's on its way.
+struct BiasRuns<'r> {
+    chain: Result<MonteCarlo, SizingError>,
+    references: &'r Receiver<Result<Vec<ReferenceRun>, String>>,
+}
+
 impl Sizer<'_> {
     /// The mirrored IREF network with its replica sized for mismatch, the gate
     /// couplings and resistors, and the study against a constant-gm reference.
@@ -1459,8 +1459,7 @@ impl Sizer<'_> {
         tables: &[SmallSignal],
         miller: &MillerChoice,
         given: Option<u32>,
-        chain: Result<MonteCarlo, SizingError>,
-        references: &Receiver<Result<Vec<ReferenceRun>, String>>,
+        runs: BiasRuns,
     ) -> Result<BiasOutcome, SizingError> {
         let design = self.design()?;
         let index = self.design_index();
@@ -1471,7 +1470,7 @@ impl Sizer<'_> {
         let mismatch = ThresholdMismatch::read(&self.bench.pdk_root).map_err(failed("mismatch"))?;
 
         // NOMINAL CHAIN
-        let nominal = chain?;
+        let nominal = runs.chain?;
         let ratios = [
             nominal.gm_over_id[0],
             nominal.gm_over_id[1],
@@ -1642,7 +1641,8 @@ impl Sizer<'_> {
         check_time_constants(&items)?;
 
         // STUDY
-        let runs = references
+        let runs = runs
+            .references
             .recv()
             .map_err(|_| SizingError("constant-gm reference: its runs ended without a result".into()))?
             .map_err(failed("constant-gm reference"))?;
