@@ -385,6 +385,9 @@ pub fn read_run(folder: &Path, corner: &str, seconds: f64) -> Result<ReferenceRu
 
 // RUNS
 
+/// At most this many ngspice runs at a time, where the caller gives no slots.
+const JOBS: usize = 2;
+
 /// ss at -40 C and 1.62 V, the highest thresholds on the lowest supply. It is a
 /// start-up corner, not a row of the limits file.
 pub fn start_up_corner() -> Corner {
@@ -396,8 +399,14 @@ pub fn start_up_corner() -> Corner {
     }
 }
 
+/// One job a corner, JOBS at a time, the results in the corners' order.
+#[cfg(test)]
+fn run_each<T: Send>(corners: &[Corner], job: impl Fn(&Corner) -> Result<T, String> + Sync) -> Result<Vec<T>, String> {
+    run_in(corners, &Slots::new(JOBS), job)
+}
+
 /// One job a corner, each in one of the slots, the results in the corners' order.
-fn run_each<T: Send>(
+fn run_in<T: Send>(
     corners: &[Corner],
     slots: &Slots,
     job: impl Fn(&Corner) -> Result<T, String> + Sync,
@@ -436,8 +445,23 @@ fn run_deck(simulator: &Simulator, folder: &Path, corner: &Corner, deck: &str) -
     read_run(folder, &corner.name, run.seconds.as_secs_f64())
 }
 
-/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low.
+/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
+/// JOBS at a time.
 pub fn simulate(
+    reference: &Reference,
+    specification: &Specification,
+    corners: &[Corner],
+    pdk_root: &Path,
+    simulator: &Simulator,
+    folder: &Path,
+) -> Result<Vec<ReferenceRun>, String> {
+    let slots = Slots::new(JOBS);
+    simulate_in(reference, specification, corners, pdk_root, simulator, folder, &slots)
+}
+
+/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
+/// each in one of the slots.
+pub fn simulate_in(
     reference: &Reference,
     specification: &Specification,
     corners: &[Corner],
@@ -447,7 +471,7 @@ pub fn simulate(
     slots: &Slots,
 ) -> Result<Vec<ReferenceRun>, String> {
     let library = specification.library()?;
-    run_each(&corners_with_start_up(corners), slots, |corner| {
+    run_in(&corners_with_start_up(corners), slots, |corner| {
         let deck = corner_deck(reference, corner, &library, pdk_root)?;
         run_deck(simulator, &folder.join(&corner.name), corner, &deck)
     })
@@ -553,9 +577,6 @@ mod tests {
 
     use super::*;
 
-    /// At most this many ngspice runs at a time.
-    const JOBS: usize = 2;
-
     // Tests that run ngspice take turns, so that no more than JOBS runs share the machine.
     static SIMULATIONS: std::sync::Mutex<()> = std::sync::Mutex::new(());
 
@@ -589,7 +610,6 @@ mod tests {
                 &pdk_root(),
                 &Simulator::default(),
                 &scratch("corners"),
-                &Slots::new(JOBS),
             )
             .unwrap();
             for run in &runs {
@@ -945,7 +965,6 @@ mod tests {
             &pdk_root(),
             &missing,
             &scratch("tool"),
-            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("did not start"), "{error}");
@@ -959,7 +978,6 @@ mod tests {
             &pdk_root(),
             &Simulator::default(),
             &scratch("kit"),
-            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("nokit"), "{error}");
@@ -971,7 +989,6 @@ mod tests {
             Path::new("/nonexistent"),
             &Simulator::default(),
             &scratch("root"),
-            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("/nonexistent"), "{error}");
@@ -1061,7 +1078,7 @@ mod tests {
         let simulator = Simulator::default();
         let reference = design();
         let _turn = SIMULATIONS.lock().unwrap_or_else(PoisonError::into_inner);
-        let stripped = run_each(&corners, &Slots::new(JOBS), |corner| {
+        let stripped = run_each(&corners, |corner| {
             let text = corner_deck(&reference, corner, &library, &pdk_root())?;
             let text: String = text
                 .lines()

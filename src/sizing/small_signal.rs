@@ -668,8 +668,18 @@ fn run_corner(bias: &CornerBias, library: &Path, simulator: &Simulator, folder: 
     read(folder, bias)
 }
 
-/// Runs every corner in folder/<corner name>, each in one of the slots.
+/// Runs every corner in folder/<corner name>, as many at a time as there are cores.
 pub fn measure(
+    biases: &[CornerBias],
+    specification: &Specification,
+    simulator: &Simulator,
+    folder: &Path,
+) -> Result<Vec<SmallSignal>, String> {
+    measure_in(biases, specification, simulator, folder, &Slots::cores())
+}
+
+/// Runs every corner in folder/<corner name>, each in one of the slots.
+pub fn measure_in(
     biases: &[CornerBias],
     specification: &Specification,
     simulator: &Simulator,
@@ -825,14 +835,7 @@ mod tests {
                 },
             ];
             let folder = scratch("runs");
-            let results = measure(
-                &biases,
-                &specification(&[&tt(), &long]),
-                &Simulator::default(),
-                &folder,
-                &Slots::cores(),
-            )
-            .unwrap();
+            let results = measure(&biases, &specification(&[&tt(), &long]), &Simulator::default(), &folder).unwrap();
             let [tt, long] = <[SmallSignal; 2]>::try_from(results).unwrap();
             Runs { folder, tt, long }
         })
@@ -1008,7 +1011,6 @@ mod tests {
             &specification(&[&low, &high]),
             &Simulator::default(),
             &scratch(folder),
-            &Slots::cores(),
         )
     }
 
@@ -1058,14 +1060,7 @@ mod tests {
         let simulator = Simulator {
             program: "false".into(),
         };
-        let error = measure(
-            &[sized(&tt())],
-            &specification(&[&tt()]),
-            &simulator,
-            &scratch("false"),
-            &Slots::cores(),
-        )
-        .unwrap_err();
+        let error = measure(&[sized(&tt())], &specification(&[&tt()]), &simulator, &scratch("false")).unwrap_err();
         assert!(error.starts_with("corner tt: ngspice failed"), "{error}");
     }
 
@@ -1074,19 +1069,18 @@ mod tests {
         let simulator = Simulator::default();
         let folder = scratch("inputs");
         let spec = specification(&[&tt()]);
-        let slots = Slots::cores();
-        assert!(measure(&[], &spec, &simulator, &folder, &slots).is_err());
-        let error = measure(&[sized(&tt()), sized(&tt())], &spec, &simulator, &folder, &slots).unwrap_err();
+        assert!(measure(&[], &spec, &simulator, &folder).is_err());
+        let error = measure(&[sized(&tt()), sized(&tt())], &spec, &simulator, &folder).unwrap_err();
         assert!(error.contains("twice"), "{error}");
-        let error = measure(&[sized(&renamed("ss_hot"))], &spec, &simulator, &folder, &slots).unwrap_err();
+        let error = measure(&[sized(&renamed("ss_hot"))], &spec, &simulator, &folder).unwrap_err();
         assert!(error.contains("unknown corner ss_hot"), "{error}");
 
         let mut hotter = sized(&tt());
         hotter.corner.temp = 125.0;
-        assert!(measure(&[hotter], &spec, &simulator, &folder, &slots).is_err());
+        assert!(measure(&[hotter], &spec, &simulator, &folder).is_err());
         let mut diode = sized(&tt());
         diode.diode.vds = diode.diode.vgs + 1.5e-3;
-        let error = measure(&[diode], &spec, &simulator, &folder, &slots).unwrap_err();
+        let error = measure(&[diode], &spec, &simulator, &folder).unwrap_err();
         assert!(error.contains("corner tt: diode"), "{error}");
         let mut diode = sized(&tt());
         diode.diode.vds = diode.diode.vgs + 0.5e-3;

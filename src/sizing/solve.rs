@@ -884,7 +884,7 @@ impl Sizer<'_> {
                 },
             });
         }
-        small_signal::measure(
+        small_signal::measure_in(
             &biases,
             self.bench.specification,
             &self.bench.simulator,
@@ -952,7 +952,7 @@ impl Sizer<'_> {
     /// The runs of the constant-gm reference at every corner and at start-up.
     fn constant_gm(&self, slots: &Slots) -> Result<Vec<ReferenceRun>, String> {
         let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
-        reference::simulate(
+        reference::simulate_in(
             &reference::design(),
             self.bench.specification,
             &corners,
