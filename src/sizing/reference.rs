@@ -5,7 +5,7 @@ use super::kit::ResistorTemperature;
 use super::solve::{greatest, least};
 use super::{DeviceSize, Kind, RESISTOR_UNIT};
 use crate::characterise::{Corner, Specification};
-use crate::spice::{in_parallel, Simulator, Table, SEED};
+use crate::spice::{Simulator, Slots, Table, SEED};
 
 // DESIGN
 
@@ -385,7 +385,7 @@ pub fn read_run(folder: &Path, corner: &str, seconds: f64) -> Result<ReferenceRu
 
 // RUNS
 
-/// At most this many ngspice runs at a time.
+/// At most this many ngspice runs at a time, where the caller gives no slots.
 const JOBS: usize = 2;
 
 /// ss at -40 C and 1.62 V, the highest thresholds on the lowest supply. It is a
@@ -400,12 +400,23 @@ pub fn start_up_corner() -> Corner {
 }
 
 /// One job a corner, JOBS at a time, the results in the corners' order.
+#[cfg(test)]
 fn run_each<T: Send>(corners: &[Corner], job: impl Fn(&Corner) -> Result<T, String> + Sync) -> Result<Vec<T>, String> {
-    in_parallel(corners, JOBS, |corner| {
-        job(corner).map_err(|error| format!("{}: {error}", corner.name))
-    })
-    .into_iter()
-    .collect()
+    run_in(corners, &Slots::new(JOBS), job)
+}
+
+/// One job a corner, each in one of the slots, the results in the corners' order.
+fn run_in<T: Send>(
+    corners: &[Corner],
+    slots: &Slots,
+    job: impl Fn(&Corner) -> Result<T, String> + Sync,
+) -> Result<Vec<T>, String> {
+    slots
+        .each(corners, |corner| {
+            job(corner).map_err(|error| format!("{}: {error}", corner.name))
+        })
+        .into_iter()
+        .collect()
 }
 
 /// The corners given and ss_cold_low, unless it is among them.
@@ -434,7 +445,8 @@ fn run_deck(simulator: &Simulator, folder: &Path, corner: &Corner, deck: &str) -
     read_run(folder, &corner.name, run.seconds.as_secs_f64())
 }
 
-/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low.
+/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
+/// JOBS at a time.
 pub fn simulate(
     reference: &Reference,
     specification: &Specification,
@@ -443,8 +455,23 @@ pub fn simulate(
     simulator: &Simulator,
     folder: &Path,
 ) -> Result<Vec<ReferenceRun>, String> {
+    let slots = Slots::new(JOBS);
+    simulate_in(reference, specification, corners, pdk_root, simulator, folder, &slots)
+}
+
+/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
+/// each in one of the slots.
+pub fn simulate_in(
+    reference: &Reference,
+    specification: &Specification,
+    corners: &[Corner],
+    pdk_root: &Path,
+    simulator: &Simulator,
+    folder: &Path,
+    slots: &Slots,
+) -> Result<Vec<ReferenceRun>, String> {
     let library = specification.library()?;
-    run_each(&corners_with_start_up(corners), |corner| {
+    run_in(&corners_with_start_up(corners), slots, |corner| {
         let deck = corner_deck(reference, corner, &library, pdk_root)?;
         run_deck(simulator, &folder.join(&corner.name), corner, &deck)
     })

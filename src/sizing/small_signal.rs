@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use super::record::Record;
 use super::Kind;
 use crate::characterise::{Corner, Specification};
-use crate::spice::{in_parallel, Simulator, Table, SEED};
+use crate::spice::{Simulator, Slots, Table, SEED};
 
 /// LO amplitude per side, V peak, as the plan drives the switches.
 pub const LO_PEAK: f64 = 0.6;
@@ -675,6 +675,17 @@ pub fn measure(
     simulator: &Simulator,
     folder: &Path,
 ) -> Result<Vec<SmallSignal>, String> {
+    measure_in(biases, specification, simulator, folder, &Slots::cores())
+}
+
+/// Runs every corner in folder/<corner name>, each in one of the slots.
+pub fn measure_in(
+    biases: &[CornerBias],
+    specification: &Specification,
+    simulator: &Simulator,
+    folder: &Path,
+    slots: &Slots,
+) -> Result<Vec<SmallSignal>, String> {
     if biases.is_empty() {
         return Err("no corner to measure".into());
     }
@@ -692,8 +703,7 @@ pub fn measure(
     }
     let library = specification.library()?;
 
-    let jobs = std::thread::available_parallelism().map_or(1, |count| count.get());
-    let results = in_parallel(biases, jobs, |bias| {
+    let results = slots.each(biases, |bias| {
         run_corner(bias, &library, simulator, &folder.join(&bias.corner.name))
     });
 
