@@ -4,6 +4,8 @@ TOOL := target/release/diode-mirror-sizer
 CELLS := mirror_array switching_quad
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 LIMITS := signoff/mixer.limits.toml
+# Each step's time goes to the log, from which the budget is read.
+TIMED = /usr/bin/time --format='time: $@ %e s wall, %U s user'
 
 TILES := mixer conventional
 VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(TILES:%=build/netlist/%.spice)
@@ -32,7 +34,7 @@ redraw:
 	$(MAKE) views -o $(CHARACTERISATION) -o $(SIZING)
 
 $(TOOL): $(SOURCES)
-	$(CARGO) build --release --locked
+	$(TIMED) $(CARGO) build --release --locked
 	touch $@
 
 build/gds/%.gds: $(TOOL) $(SIZING)
@@ -44,13 +46,13 @@ build/netlist/%.spice: $(TOOL) $(SIZING)
 	$(TOOL) netlist $* --sizing $(SIZING) $@
 
 $(CHARACTERISATION): $(TOOL) $(LIMITS)
-	$(TOOL) characterise --limits $(LIMITS) --output $(@D)
+	$(TIMED) $(TOOL) characterise --limits $(LIMITS) --output $(@D)
 
 $(SIZING): $(TOOL) $(LIMITS) $(CHARACTERISATION)
-	$(TOOL) size --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
+	$(TIMED) $(TOOL) size -j $(SIZE_JOBS) --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
 
 $(BARE): $(TOOL) $(LIMITS) $(CHARACTERISATION)
-	$(TOOL) size --cn 0 --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
+	$(TIMED) $(TOOL) size -j $(SIZE_JOBS) --cn 0 --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION)) --output $@
 
 $(SIZING_REPORT): $(SIZING)
 	$(TOOL) sizing-report --sizing $< $@
@@ -67,8 +69,13 @@ doc/characterisation_tables.rst: $(CHARACTERISATION)
 # and signoff each keep one ngspice thread a run.
 JOBS ?= $(shell nproc)
 
+# Under make test the two sizings run side by side, so each takes half the cores, since
+# more ngspice runs than cores slow them all down.
+SIZE_JOBS ?= $(JOBS)
+SIDE_BY_SIDE_JOBS := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+
 test:
-	$(MAKE) --jobs=$(JOBS) --keep-going --output-sync=target test-steps
+	$(MAKE) --jobs=$(JOBS) --keep-going --output-sync=target SIZE_JOBS=$(SIDE_BY_SIDE_JOBS) test-steps
 
 # Listed first so that make starts it as soon as the views are drawn
 TEST_STEPS := test-signoff test-cargo test-fits test-gm test-bias test-replica test-n-sweep test-benches test-results
@@ -79,36 +86,36 @@ test-steps: $(TEST_STEPS)
 
 # The test binaries compile beside the sizings.
 test-build: $(TOOL)
-	$(CARGO) test --release --locked --no-run
+	$(TIMED) $(CARGO) test --release --locked --no-run
 
 test-cargo: test-build all $(BARE)
-	$(CARGO) test --release --locked
+	$(TIMED) $(CARGO) test --release --locked
 
 test-fits: $(CHARACTERISATION)
-	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
-	$(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
+	$(TIMED) $(PYTHON) -m unittest discover -s checks -p 'test_*.py'
+	$(TIMED) $(PYTHON) checks/numpy_fit.py --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 
 test-gm: $(CHARACTERISATION)
-	$(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
+	$(TIMED) $(TOOL) compare-gm --limits $(LIMITS) --sweeps $(dir $(CHARACTERISATION))
 
 test-bias: $(SIZING)
-	$(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
+	$(TIMED) $(TOOL) compare-bias --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/bias
 
 test-replica: $(SIZING)
-	$(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
+	$(TIMED) $(TOOL) compare-replica --limits $(LIMITS) --sizing $(SIZING) --folder build/sizing/replica
 
 test-n-sweep: $(BARE)
-	$(TOOL) n-sweep-sign --sizing $(BARE) --limits $(LIMITS) --corners tt --stages tile --forms whole \
+	$(TIMED) $(TOOL) n-sweep-sign --sizing $(BARE) --limits $(LIMITS) --corners tt --stages tile --forms whole \
 		--folder build/n_sweep_ci --results build/n_sweep_ci/results.toml --misses $(N_SWEEP_CI_MISSES)
 
 test-signoff: all
 	signoff run signoff/mixer.toml
 
 test-benches: test-signoff
-	$(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
+	$(TIMED) $(TOOL) compare-benches --limits $(LIMITS) --sizing $(SIZING) --values $(SIGNOFF_SPEC)/values.csv --folder build/comparisons
 
 test-results: test-signoff
-	$(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv build/results/schematic_results.rst
+	$(TIMED) $(TOOL) schematic-report --table $(SIGNOFF_SPEC)/table.md --values $(SIGNOFF_SPEC)/values.csv build/results/schematic_results.rst
 	diff -u doc/schematic_results.rst build/results/schematic_results.rst
 
 results:

@@ -5,8 +5,8 @@ We keep the review of our plan here as a short table of our own. The first
 table holds the twelve findings of the design review of the plan, and the
 second the later findings 13 to 17 and 21 to 23. Findings 18 to 20 and 24 to
 26 belong to the whole-tile N sweep and the mismatch budget, and go in with
-them. The last section holds the cases of a
-second review of the plan. Each row names the
+them. The third section holds the cases of a
+second review of the plan, and the last the review of the gate feeds. Each row names the
 test or run that covers it. Most of these tests and runs are not built yet,
 and each such row says so.
 
@@ -439,8 +439,127 @@ Second review
        sigma within 20% of theirs, and
        ``replica_one_step_too_small_refused`` in tests/sizing.rs refuses a
        replica one finger too small. In the CI run of that check the
-       prediction was 11.8% and the samples gave 10.8%, with one replica
+       prediction was 11.8% and the samples gave 12.0%, with one replica
        finger of 2.07 um. Every two-tone run, each mismatch sample
        included, prints its own gain and supply current as gain_twotone_db
        and idd_twotone_ma. The check of every sample against the limits is
        not built yet, listed in signoff/pending under release1:mc200.
+
+Gate feeds
+----------
+
+The six gate feeds are one res_xhigh_po_1p41 segment each: RG1 and RG2 from
+main_bias, RG1a and RG2a from auxiliary_bias and RLOP and RLON from
+switch_bias. The kit evaluates the body of each as an expression of its node
+voltages, which makes the feeds about half of a two-tone run. One design
+reviewer, who saw the specification, the plan and the tile as sized at
+e9eef21, weighed cheaper feeds within the specification's four devices. The
+rule was that a feed changes only where no figure worsens.
+
+Every variant was compared with the drawn tile with its six feeds moved to
+the end of the subcircuit, so that all other devices draw the same mismatch
+values in both. The runs were ``signoff run signoff/mixer.toml --only spec``
+on a copy of the tile for each variant, and one-core ngspice runs of the tt
+nominal two-tone deck. We change no feed.
+
+.. list-table:: Table 4. Findings of the review of the gate feeds
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+     - Test or run
+   * - 1
+     - An nfet_01v8 feed with its gate at VDD varies far more over the corners
+       than the resistor. At main_bias, w=0.42 l=1 reads 19.0 kOhm at
+       ff_cold, 58.1 kOhm at tt and 320 kOhm at ss_hot, a spread of 17 times.
+       The resistors read 11.86, 38.45 and 23.68 kOhm at every corner within
+       0.2%, and the gates' RC of 15.4 to 17.5 ns leaves 1.14 times of room
+       to 20 ns. No nfet size keeps both the RC and today's loading.
+     - high
+     - No transistor feed on the RF gates.
+     - A 1 mV DC run through each feed at every corner's bias, temperature
+       and supply.
+   * - 2
+     - nfet RF feeds sized for the RC (main w=7 l=0.5, auxiliary w=0.7 l=1)
+       lose 0.07 to 0.13 dB of gain at every corner. IIP3 falls at four
+       corners, at fs from 7.90 to 3.33 dBm. The worst IIP2 falls at every
+       corner, at tt from 29.88 to 16.47 dBm. Sample 2 drops by 14.7 to
+       15.5 dB at all five corners, so the feed pair's own mismatch and
+       nonlinearity make the IM2. The run took 10.5 s against 12.7 s.
+     - high
+     - Rejected.
+     - The spec runs of the baseline and of this variant, against the
+       baseline with the feeds' ends swapped, whose samples moved by -0.10 to
+       +0.25 dB.
+   * - 3
+     - nfet feeds on the auxiliary gates only leave the gain alone, but IIP3
+       changes by -0.93, -0.30, +0.80, -0.68 and -1.58 dB at tt, ff_cold,
+       ss_hot, sf and fs. Single IIP2 samples move by -25.3 to +23.3 dB.
+       The run took 12.5 s against 12.7 s, within the timing's spread.
+     - medium
+     - Rejected.
+     - The spec run of this variant.
+   * - 4
+     - An nfet_01v8 of w=0.42 l=1 with its gate at VDD on the LO gates is
+       nearly off at switch_bias (1.08 to 1.25 V), 11.9 MOhm at tt and
+       5 GOhm at fs. IIP2 fell to -1.44 dBm and IIP3 to -10.6 dBm. A pfet
+       with its gate at VSS reads 112 kOhm to 1.5 MOhm there.
+     - high
+     - No transistor feed on the LO gates.
+     - The DC feed runs and a one-core two-tone run at tt.
+   * - 5
+     - The feeds cost time a model evaluation, not in extra time points.
+       Every variant took 46,087 time points and about 164,000 iterations.
+       Medians of one-core tt runs were 12.7 s as drawn, 9.9 s with the four
+       RF feeds ideal, 11.0 s with the two LO feeds ideal and 7.7 s with all
+       six ideal. The ideal feeds were diagnostics only.
+     - medium
+     - The CI budget is met by running the steps side by side and by tests
+       that read make's records, not by the feeds.
+     - Timed runs of the tt nominal deck on one core, three or four each.
+   * - 6
+     - The nominal IM2 is not settled after the bench's 100 ns lead-in.
+       Recorded again from 600 to 1100 ns, the nominal IIP2 moves from
+       79.3 to 114.7 dBm at tt and similarly at the other corners, while gain,
+       supply current and IIP3 stay within 0.03 dB. The LO gates still move
+       by 7 to 35 uV, since switch_bias sees 22 to 32 kOhm at DC, and holding
+       switch_bias does not remove all of it. The fine run has the same
+       lead-in, so the convergence goal passes. The worst samples, which set
+       the IIP2 row, hold within 0.5 dB.
+     - medium
+     - Not fixed in this change. The nominal IM2 readings at tt are not to
+       be trusted until the lead-in is lengthened or the start-up removed.
+     - The two-tone deck recorded twice at every corner, nominal and two
+       samples.
+   * - 7
+     - The order of the instances alone moves the worst IIP2 at tt from
+       32.79 dBm (sample 14) as drawn to 29.88 dBm (sample 10) with the feeds
+       last, at an identical nominal.
+     - medium
+     - Variants are compared only with the same draw order.
+     - The spec runs of the tile as drawn and of the baseline.
+   * - 8
+     - With R_L at its hot card value of 1009 Ohm in place of the 1293 Ohm
+       the plain bench holds, the conv bench at ss_hot gives 12.46 dB against
+       14.13 dB. With R_L at its cold value, ff_cold gives 19.49 dB and
+       32.4 MHz against 18.35 dB and 37.2 MHz. With their tc honoured, the
+       gate feeds would be about 17% higher at -40 C, which by hand puts the
+       main gate's common-mode RC near 21.8 ns.
+     - high
+     - Known, and the subject of the issue that holds the load resistor at
+       its real temperature.
+     - conv runs at ss_hot and ff_cold with R_L lengthened or shortened to
+       its card value, as diagnostics.
+   * - 9
+     - The plan holds every bias RC at 20 ns or less, and the sizer checks
+       each gate's differential RC and each bias node's RC apart. The gate AC
+       runs read the main gates' common-mode RC, through the feeds and
+       main_bias together, at 19.1 to 20.7 ns over the corners, over 20 ns at
+       ss_hot. The differential RC is 15.4 ns.
+     - medium
+     - Not fixed in this change. The sizer's RC check should take the feed
+       and its bias node in series.
+     - Gate AC runs, differential and common mode, at every corner.

@@ -351,8 +351,10 @@ The replica takes the fewest fingers for which M1's current 2.5 sigma up keeps
 the supply within the limit at every corner, and 2.5 sigma down keeps the gain
 1.5 dB over its limit at every corner. ``--replica`` gives the count, which must
 pass the same rule. Here one finger passes. ``compare-replica`` runs 200
-samples of the chain at tt with seed 1 and holds the predicted sigma of M1's
-current within 20% of theirs.
+samples of the chain at tt and holds the predicted sigma of M1's current within
+20% of theirs. The samples run as four decks of 50 copies side by side, with
+seeds 1 to 4, since one deck of 200 copies parses far more slowly than four of
+50.
 
 Bias study
 ----------
@@ -681,7 +683,8 @@ the CI run rebuilt on 2 cores.
 - A replica of one finger is enough. With M1 2.5 sigma up the supply reaches
   2.41 mA at ss_hot, and 2.5 sigma down the gain is 14.15 dB there. The
   predicted sigma of one side's I1 is 11.8%, and 200 samples of the chain gave
-  10.8% (compare-replica in the CI run). Their nominal I1 is 0.7785 mA against
+  12.0% (compare-replica in the CI run named under Budget in Mixer netlist and
+  benches). Their nominal I1 is 0.7785 mA against
   the fits' 0.7999 mA, since the long mirrors run at unequal drain voltages,
   which the fits don't cover.
 - The constant-gm reference holds the gain from 17.9 dB to 19.2 dB over the

@@ -22,7 +22,7 @@ const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
   diode-mirror-sizer netlist mixer|conventional [--sizing FILE] OUTPUT
   diode-mirror-sizer size [--n N] [--i1 A] [--i2a A] [--cn UNITS] [--replica FINGERS] [--limits FILE] [--sweeps DIR]
-                          [--output FILE]
+                          [--output FILE] [-j N]
   diode-mirror-sizer sizing-report [--sizing FILE] OUTPUT
   diode-mirror-sizer compare-bias [--limits FILE] [--sizing FILE] [--folder DIR]
   diode-mirror-sizer compare-replica [--limits FILE] [--sizing FILE] [--folder DIR]
@@ -291,6 +291,7 @@ fn size(arguments: &[String]) -> Result<(), String> {
             "--limits",
             "--sweeps",
             "--output",
+            "-j",
         ],
     )?;
     if !options.words.is_empty() {
@@ -303,6 +304,7 @@ fn size(arguments: &[String]) -> Result<(), String> {
         std::fs::remove_file(&output).map_err(|error| format!("removing {}: {error}", output.display()))?;
     }
 
+    let jobs = options.jobs()?;
     let overrides = Overrides {
         ratio: options.number("--n")?,
         main_current: options.number("--i1")?,
@@ -332,6 +334,7 @@ fn size(arguments: &[String]) -> Result<(), String> {
             simulator: Simulator::default(),
             folder: runs,
             pdk_root: PathBuf::from(&root),
+            jobs,
         },
     };
     let record = sizer.size(&overrides).map_err(|error| format!("refused: {error}"))?;

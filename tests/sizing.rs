@@ -76,6 +76,7 @@ fn first_pass(overrides: &Overrides) -> (Core, Transconductor) {
             simulator: common::no_ngspice(),
             folder: PathBuf::from("/nonexistent"),
             pdk_root: pdk_root(),
+            jobs: 1,
         },
     };
     let core = sizer.core(overrides).unwrap_or_else(|error| panic!("{error}"));
@@ -412,6 +413,8 @@ fn bad_overrides_refused() {
     refused("negative", &["--n", "-3"], "--n -3 is not positive");
     refused("zero", &["--i1", "0"], "--i1 0 is not positive");
     refused("word", &["--i2a", "some"], "--i2a some is not a number");
+    refused("no-jobs", &["-j", "0"], "-j 0 is not a positive count");
+    refused("word-jobs", &["-j", "two"], "-j two is not a positive count");
 }
 
 // BAD FITS

@@ -1347,6 +1347,7 @@ mod tests {
     use std::path::PathBuf;
 
     use super::*;
+    use crate::testing::Scratch;
     use crate::characterise::{Finger, Specification};
     use crate::sizing::{AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
 
@@ -1666,14 +1667,8 @@ mod tests {
         }
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder =
-            std::env::temp_dir().join(format!("diode-mirror-sizer-cancellation-{name}-{}", std::process::id()));
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).unwrap();
-        }
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
+    fn scratch(name: &str) -> Scratch {
+        Scratch::made(&format!("cancellation-{name}"))
     }
 
     /// Tables of one count under the names that the deck gives them, with made-up values.

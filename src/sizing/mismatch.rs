@@ -1121,6 +1121,7 @@ impl fmt::Display for SpreadComparison {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::testing::Scratch;
     use std::path::PathBuf;
     use std::sync::OnceLock;
     use std::time::Instant;
@@ -1135,13 +1136,8 @@ mod tests {
         SLOTS.get_or_init(Slots::cores)
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-mismatch-{name}-{}", std::process::id()));
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder).unwrap();
-        }
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
+    fn scratch(name: &str) -> Scratch {
+        Scratch::made(&format!("mismatch-{name}"))
     }
 
     fn value(text: &str, draw: f64) -> Result<f64, String> {
@@ -1336,7 +1332,7 @@ mod tests {
     }
 
     /// A copy of the kit's two cards under a made-up PDK_ROOT, changed by `edit`.
-    fn fake_kit(name: &str, edit: &dyn Fn(&str, &str) -> (String, String)) -> PathBuf {
+    fn fake_kit(name: &str, edit: &dyn Fn(&str, &str) -> (String, String)) -> Scratch {
         let root = scratch(name);
         let fet = std::fs::read_to_string(pdk_root().join(FET_MODELS)).unwrap();
         let global = std::fs::read_to_string(pdk_root().join(GLOBAL_MODELS)).unwrap();
@@ -1590,8 +1586,9 @@ mod tests {
 
     /// A stand-in for ngspice that writes 50 samples of `part` mA and a nominal copy of
     /// `part` mA, and fails in part_`failing`.
-    fn fake_ngspice(name: &str, failing: usize) -> Simulator {
-        let program = scratch(name).join("ngspice");
+    fn fake_ngspice(name: &str, failing: usize) -> FakeNgspice {
+        let folder = scratch(name);
+        let program = folder.join("ngspice");
         let script = format!(
             "#!/bin/sh\n\
              part=${{PWD##*_}}\n\
@@ -1602,7 +1599,24 @@ mod tests {
         );
         std::fs::write(&program, script).unwrap();
         std::fs::set_permissions(&program, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
-        Simulator { program }
+        FakeNgspice {
+            simulator: Simulator { program },
+            _folder: folder,
+        }
+    }
+
+    /// A stand-in ngspice, whose folder goes with it.
+    struct FakeNgspice {
+        simulator: Simulator,
+        _folder: Scratch,
+    }
+
+    impl std::ops::Deref for FakeNgspice {
+        type Target = Simulator;
+
+        fn deref(&self) -> &Simulator {
+            &self.simulator
+        }
     }
 
     #[test]

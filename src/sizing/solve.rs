@@ -440,6 +440,8 @@ pub struct Bench<'a> {
     pub simulator: Simulator,
     pub folder: PathBuf,
     pub pdk_root: PathBuf,
+    /// ngspice runs at a time
+    pub jobs: usize,
 }
 
 pub struct Sizer<'a> {
@@ -940,7 +942,7 @@ impl Sizer<'_> {
 
         // The constant-gm reference needs nothing of the sizing, so its runs start now and
         // fill the slots that the corners leave idle. A point refused above runs none of them.
-        let slots = Slots::cores();
+        let slots = Slots::new(self.bench.jobs);
         let (sender, references) = channel();
         let (record, _) = together(
             || self.size_from(overrides, first_core, first, &slots, &references),

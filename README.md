@@ -39,5 +39,8 @@ The project needs:
 - `signoff`, the machine's sign-off command, which runs KLayout, Magic and netgen on the sky130A kit under `$PDK_ROOT`.
 - ngspice, for the characterisation, the sizer's runs, the second calculations and the probes in benches/probes. signoff runs the benches with the same ngspice.
 - python3 with numpy, for the independent check of the fits. `make PYTHON=...` picks another interpreter.
+- GNU time at /usr/bin/time, which prints each step's time into the log.
+
+`cargo test` reads what make built, so `make all build/sizing/bare/mixer.toml` comes first, and a test whose record is missing fails and says so. Readings that a test cannot get from make's records are committed in tests/cases. `FORMS_READINGS=write cargo test --release --locked --test forms` writes the corner and Monte Carlo readings of tests/forms.rs again after a change of their decks.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `.ci/run` runs `make test` with an empty HOME, prints that list and fails on SIGNOFF FAIL or ERROR.
