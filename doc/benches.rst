@@ -68,9 +68,12 @@ mismatch models right and the two-tone run short.
   The mixer holds 8 and the conventional tile 6.
 - The cells' LVS netlists keep one instance a finger.
 
-tests/forms.rs runs one deck a corner with each form beside one instance a
-finger, and four Monte Carlo decks at tt_mm with 200 copies of each transistor
-form and 300 of each R_L form, seeds 1 to 4. In its run at this landing
+tests/forms.rs holds the readings of one deck a corner with each form beside
+one instance a finger, and of four Monte Carlo decks at tt_mm with 200 copies
+of each transistor form and 300 of each R_L form, seeds 1 to 4. The readings
+are committed in tests/cases/forms with a fingerprint of their decks, so a
+changed deck fails until ``FORMS_READINGS=write cargo test --release --locked
+--test forms`` writes them again. In its run at this landing
 (``cargo test --release --test forms -- --nocapture``) the merged form gave
 the fingers' current to 0.000% at every corner, where the old total-width form
 of M1 read 7.4% low at ff_cold, 5.8% high at ss_hot, 9.6% low at sf and 16.2%
@@ -344,65 +347,89 @@ run.
 Budget
 ------
 
-A two-tone run's time goes mostly to the kit's resistors. On one core of this
-machine, each run alone at tt through ``signoff sim signoff/mixer.toml
-twotone --corner tt --schematic --samples 0``, the present netlist took 46 s,
-the netlist with seven R_L strings a side and the total-width transistors
-took 90 s, the present netlist with the six gate resistors ideal took 22 s,
-and with all eight resistors ideal 14 s. The last two are diagnostics only.
-Three runs of each of the first two, alternating on one core beside other
-work, gave medians of 46.9 s and 87.7 s. The same runs took about half as
-long on the machine behind the 44 s and 21 s of the design review's
-finding 21, so the times below are this machine's.
+CI runs on two cores, and the specification gives it an hour. ``make test``
+runs its steps as one make job a core, as soon as their inputs are there.
 
-We ran ``.ci/run`` on a clean clone of the commit that brought these netlists
-and benches, with env -i, an empty HOME and taskset to two cores, beside other
-work on the other six. It passed, SIGNOFF OPEN, in 83.8 min.
+- cargo build and the characterisation come first.
+- The committed record and the record without C_N are sized side by side,
+  with one ngspice run each, while the test binaries compile. Two sizings
+  of two runs each on two cores took 394 s, against 298 s with one run each
+  and 322 s one after the other (one sizing pair each, cores 2 to 5 of this
+  machine, at 9844214).
+- signoff starts as soon as the committed record's views are drawn. cargo
+  test, the N sign check and the own checks share the cores with it.
+- Inside the sizer every ngspice run takes one of a set of slots, one a
+  core. Each corner goes through its cancellation rounds on its own, and
+  the constant-gm runs fill the slots the corners leave idle.
+- The bias chain's 200-copy Monte Carlo runs as four decks of 50, seeds 1
+  to 4, side by side.
+- No test sizes the tile. Tests read make's records, and readings that make
+  does not write are committed in tests/cases.
 
-.. list-table:: Where the CI run's time went, on two cores
+One two-tone run at tt on one core of this machine took 11.7, 13.9 and
+14.0 s, three runs of ``signoff sim signoff/mixer.toml twotone --corner tt
+--schematic --samples 0`` at e9eef21 beside other work on other cores. The
+gate feeds stay as drawn, since the review of the gate feeds found no
+cheaper feed that leaves every figure as it was (Design review, Gate feeds).
+
+We ran ``.ci/run`` on a clean clone of e7abffd with env -i, an empty HOME
+and taskset to two cores. It passed, SIGNOFF OPEN, in 23.7 minutes of clock
+and 47.1 minutes of CPU. Each step printed its time through GNU time, and
+signoff's report.json gives its checks' times. The steps overlap, so their
+times add up to more than the run.
+
+.. list-table:: The steps of the CI run of e7abffd on two cores
    :header-rows: 1
 
    * - Step
-     - Minutes
-   * - cargo build and the characterisation
-     - 2.4
-   * - ``size`` of the committed record and of the record without C_N
-     - 6.2
-   * - ``cargo test``, of which tests/sizing.rs 8.9, the library's tests 2.9
-       and tests/forms.rs 1.8
-     - 14.5
+     - Clock (s)
+     - CPU (s)
+   * - cargo build
+     - 45
+     - 77
+   * - characterisation
+     - 25
+     - 33
+   * - compile of the test binaries
+     - 46
+     - 35
+   * - ``size``, committed record, one run at a time
+     - 291
+     - 278
+   * - ``size --cn 0``, one run at a time
+     - 305
+     - 290
+   * - cargo test
+     - 202
+     - 224
    * - the numpy check, compare-gm, compare-bias and compare-replica
-     - 2.6
-   * - the CI form of the N sweep, 30 runs
-     - 11.9
-   * - ``signoff run``, of which the spec 45.0 and the two fault copies 0.9
-     - 45.9
+     - 34
+     - 32
+   * - the N sign check, 3 runs
+     - 310
+     - 302
+   * - ``signoff run``, of which the spec 996 and the fault copies 30
+     - 1036
+     - not printed
    * - compare-benches and the schematic report
-     - 0.1
+     - 2
+     - 2
 
-The signoff spec holds 113 runs, 105 of them two-tone runs of about 46 s, so
-on two cores of this machine it takes 45 minutes by itself, and the hour is
-out of reach here. What fitting it would cost:
+A clean clone of 626450a, the commit before this work, ran at the same time
+on two other cores of the same machine, with env -i, an empty HOME and its
+own Makefile. It passed in 33.0 minutes with 60.9 minutes of CPU. Its cargo
+test ran for 552 s, of which tests/sizing.rs took 423 s. The same commit took
+56.1 minutes on the machine the plan's budget was drawn up on, so that
+machine is about 1.7 times slower than this one.
 
-- The six gate resistors take about half of each two-tone run. A kit resistor
-  whose body ngspice evaluates as a plain resistor, such as res_high_po, would
-  bring a run to about 22 s and the spec to about 22 minutes. That changes the
-  device of the bias network that the plan names, so it needs its own change
-  of the plan and its design review.
-- The CI form of the N sweep runs with its step set by the truncation error at
-  tight tolerances, about 47 s a run. A fixed step of T_LO / 32 took about 30%
-  of the time but missed its own convergence check by 5.8 and 8.9 dB, so the
-  sweep keeps its settings until the whole-tile sweep chooses a finer fixed
-  step.
-- tests/sizing.rs sizes the tile six times in full on its two corners. The
-  sizer's cancellation runs now take one deck a corner and search round,
-  which halved each sizing, and the default point is sized once for the two
-  tests that read it.
-- The library's Monte Carlo of the bias chain, 200 copies in one deck, takes
-  103 s alone on one core. ngspice's parse grows faster than the copies. In
-  tests/forms.rs one deck of every copy took 750 s against about a minute for
-  each of four, so splitting the chain's deck is the likely cure. We did not
-  try it here.
+- cargo test took 202 s in the CI run, beside the sizing without C_N, the N
+  sign check and signoff. Alone on two cores of this machine, at e7abffd, it took 101 s.
+- Scaled by 1.7, the CI run would take about 40 minutes on the plan's
+  machine, over the 35 minutes that leave room for the layout, extraction,
+  faults and post-layout benches of Release 2. The run is bound by its CPU
+  time, not by the order of its steps. Most of the CPU goes to signoff's
+  113 runs, about 26 minutes by difference. The two sizings take 9.5
+  minutes, the N sign check 5 and cargo test 3.7.
 
 Findings
 --------

@@ -285,8 +285,9 @@ Later findings
        87.7 s with the old netlist and 46.9 s with the new one, three runs
        each, alternating, beside other work on the other cores. A clean-clone
        CI run on two cores of the same machine passed in 83.8 minutes, 45 of
-       them signoff's spec, so the hour is out of reach on that machine until
-       the gate resistors cost less (doc/benches.rst, Budget).
+       them signoff's spec. The review of the gate feeds below keeps the six
+       feeds, and CI now runs its steps side by side (Mixer netlist and
+       benches, Budget).
    * - 22
      - The kit scales a transistor's corner shift and mismatch by factors of
        the instance's own w, so M1 written as w=40 nf=20 gave 9% less current
@@ -517,8 +518,9 @@ nominal two-tone deck. We change no feed.
        RF feeds ideal, 11.0 s with the two LO feeds ideal and 7.7 s with all
        six ideal. The ideal feeds were diagnostics only.
      - medium
-     - The CI budget is met by running the steps side by side and by tests
-       that read make's records, not by the feeds.
+     - The feeds stay. CI time is cut by running the steps side by side
+       and by tests that read make's records instead (Mixer netlist and
+       benches, Budget).
      - Timed runs of the tt nominal deck on one core, three or four each.
    * - 6
      - The nominal IM2 is not settled after the bench's 100 ns lead-in.

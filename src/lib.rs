@@ -7,5 +7,5 @@ pub mod results;
 pub mod sizing;
 pub mod spice;
 pub mod taylor;
-#[cfg(test)]
-mod testing;
+/// Scratch folders and a stand-in ngspice for the unit and integration tests
+pub mod testing;

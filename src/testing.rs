@@ -43,6 +43,18 @@ impl Scratch {
     }
 }
 
+impl Scratch {
+    pub fn path(&self) -> &Path {
+        &self.0
+    }
+}
+
+impl AsRef<Path> for Scratch {
+    fn as_ref(&self) -> &Path {
+        &self.0
+    }
+}
+
 impl Deref for Scratch {
     type Target = Path;
 

@@ -333,43 +333,37 @@ fn recorded_bias_against_ngspice() {
 
 // CONSTRAINTS
 
-/// `size` at the two corners on make's fits, with a stale record planted first.
-fn size(limits: &str, name: &str, extra: &[&str]) -> (bool, String, common::Scratch) {
+/// The arguments of `size` into a scratch folder, with a stale record planted there first.
+fn size_arguments(limits: &str, sweeps: &Path, name: &str, extra: &[&str]) -> (Vec<String>, common::Scratch) {
     let folder = scratch(&format!("sizing-{name}"));
     let output = folder.join("mixer.toml");
     std::fs::write(&output, "stale").unwrap();
-    let limits = root().join(limits);
-    let sweeps = made(CHARACTERISATION);
-    let mut arguments = vec![
-        "size",
-        "--limits",
-        limits.to_str().unwrap(),
-        "--sweeps",
-        sweeps.to_str().unwrap(),
-        "--output",
-        output.to_str().unwrap(),
+    let mut arguments: Vec<String> = vec![
+        "size".into(),
+        "--limits".into(),
+        root().join(limits).to_str().unwrap().into(),
+        "--sweeps".into(),
+        sweeps.to_str().unwrap().into(),
+        "--output".into(),
+        output.to_str().unwrap().into(),
     ];
-    arguments.extend_from_slice(extra);
+    arguments.extend(extra.iter().map(|argument| argument.to_string()));
+    (arguments, folder)
+}
+
+/// `size` at the two corners on make's fits.
+fn size(limits: &str, name: &str, extra: &[&str]) -> (bool, String, common::Scratch) {
+    let (arguments, folder) = size_arguments(limits, &made(CHARACTERISATION), name, extra);
+    let arguments: Vec<&str> = arguments.iter().map(String::as_str).collect();
     let (success, _, stderr) = common::tool(&arguments);
     (success, stderr, folder)
 }
 
 /// A point refused before any ngspice run, leaving no record.
 fn refused_on(sweeps: &Path, name: &str, extra: &[&str], says: &str) {
-    let folder = scratch(&format!("sizing-{name}"));
+    let (arguments, folder) = size_arguments(TWO_CORNERS, sweeps, name, extra);
     let output = folder.join("mixer.toml");
-    std::fs::write(&output, "stale").unwrap();
-    let limits = root().join(TWO_CORNERS);
-    let mut arguments = vec![
-        "size",
-        "--limits",
-        limits.to_str().unwrap(),
-        "--sweeps",
-        sweeps.to_str().unwrap(),
-        "--output",
-        output.to_str().unwrap(),
-    ];
-    arguments.extend_from_slice(extra);
+    let arguments: Vec<&str> = arguments.iter().map(String::as_str).collect();
     let (success, _, stderr) = tool_without_ngspice(&arguments);
     assert!(!success, "{extra:?} was accepted");
     assert!(stderr.contains(says), "{extra:?}: {stderr}");

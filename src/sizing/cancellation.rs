@@ -1347,9 +1347,9 @@ mod tests {
     use std::path::PathBuf;
 
     use super::*;
-    use crate::testing::Scratch;
     use crate::characterise::{Finger, Specification};
     use crate::sizing::{AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
+    use crate::testing::Scratch;
 
     const AGREEMENT: f64 = 1e-6;
 

@@ -1,11 +1,9 @@
 #![allow(dead_code)]
 
-use std::ops::Deref;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 
 use mirror_sizer::sizing::record::Record;
-use mirror_sizer::spice::Simulator;
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -38,66 +36,14 @@ pub fn made_record(path: &str) -> Record {
     Record::read(&full).unwrap_or_else(|error| panic!("{error}; run `make all {BARE_SIZING}` first"))
 }
 
-// SCRATCH FOLDERS
+// SCRATCH FOLDERS AND NO NGSPICE
 
-/// An empty folder of one test's own under the system's temporary folder, removed
-/// when it goes out of scope, also when the test panics.
-pub struct Scratch(PathBuf);
+#[allow(unused_imports)]
+pub use mirror_sizer::testing::{assert_no_run, no_ngspice, Scratch, NO_NGSPICE};
 
-impl Scratch {
-    pub fn path(&self) -> &Path {
-        &self.0
-    }
-}
-
-impl Deref for Scratch {
-    type Target = Path;
-
-    fn deref(&self) -> &Path {
-        &self.0
-    }
-}
-
-impl AsRef<Path> for Scratch {
-    fn as_ref(&self) -> &Path {
-        &self.0
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        // A failed removal must not turn a failing test into an abort
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
-}
-
+/// An empty folder of one test's own, removed when it goes out of scope.
 pub fn scratch(name: &str) -> Scratch {
-    let folder = std::env::temp_dir().join(format!("diode-mirror-sizer-{name}-{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    Scratch(folder)
-}
-
-// NO NGSPICE
-
-/// A program that does not exist, given as ngspice where a case must be refused
-/// before any run. A run that starts anyway fails with this name in its message.
-pub const NO_NGSPICE: &str = "refused-before-any-ngspice-run";
-
-pub fn no_ngspice() -> Simulator {
-    Simulator {
-        program: NO_NGSPICE.into(),
-    }
-}
-
-/// Fails the test when a message shows that ngspice was started.
-pub fn assert_no_run(message: &str) {
-    assert!(
-        !message.contains(NO_NGSPICE),
-        "ngspice was started where the case should be refused first: {message}"
-    );
+    Scratch::made(name)
 }
 
 // THE TOOL
