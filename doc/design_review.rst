@@ -532,8 +532,8 @@ nominal two-tone deck. We change no feed.
        lead-in, so the convergence goal passes. The worst samples, which set
        the IIP2 row, hold within 0.5 dB.
      - medium
-     - Not fixed in this change. The nominal IM2 readings at tt are not to
-       be trusted until the lead-in is lengthened or the start-up removed.
+     - Open. The nominal IM2 readings at tt are not to be trusted until the
+       lead-in is lengthened or the start-up removed.
      - The two-tone deck recorded twice at every corner, nominal and two
        samples.
    * - 7
@@ -562,6 +562,6 @@ nominal two-tone deck. We change no feed.
        main_bias together, at 19.1 to 20.7 ns over the corners, over 20 ns at
        ss_hot. The differential RC is 15.4 ns.
      - medium
-     - Not fixed in this change. The sizer's RC check should take the feed
-       and its bias node in series.
+     - Open. The sizer's RC check should take the feed and its bias node in
+       series.
      - Gate AC runs, differential and common mode, at every corner.

@@ -385,7 +385,8 @@ pub fn read_run(folder: &Path, corner: &str, seconds: f64) -> Result<ReferenceRu
 
 // RUNS
 
-/// At most this many ngspice runs at a time, where the caller gives no slots.
+/// At most this many ngspice runs at a time in the tests.
+#[cfg(test)]
 const JOBS: usize = 2;
 
 /// ss at -40 C and 1.62 V, the highest thresholds on the lowest supply. It is a
@@ -446,22 +447,8 @@ fn run_deck(simulator: &Simulator, folder: &Path, corner: &Corner, deck: &str) -
 }
 
 /// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
-/// JOBS at a time.
-pub fn simulate(
-    reference: &Reference,
-    specification: &Specification,
-    corners: &[Corner],
-    pdk_root: &Path,
-    simulator: &Simulator,
-    folder: &Path,
-) -> Result<Vec<ReferenceRun>, String> {
-    let slots = Slots::new(JOBS);
-    simulate_in(reference, specification, corners, pdk_root, simulator, folder, &slots)
-}
-
-/// One ngspice run a corner, in folder/corner, for the corners given and ss_cold_low,
 /// each in one of the slots.
-pub fn simulate_in(
+pub fn simulate(
     reference: &Reference,
     specification: &Specification,
     corners: &[Corner],
@@ -972,6 +959,7 @@ mod tests {
             &pdk_root(),
             &missing,
             &scratch("tool"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert!(error.contains("did not start"), "{error}");
@@ -985,6 +973,7 @@ mod tests {
             &pdk_root(),
             &no_ngspice(),
             &scratch("kit"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert_no_run(&error);
@@ -997,6 +986,7 @@ mod tests {
             Path::new("/nonexistent"),
             &no_ngspice(),
             &scratch("root"),
+            &Slots::new(JOBS),
         )
         .unwrap_err();
         assert_no_run(&error);

@@ -954,7 +954,7 @@ impl Sizer<'_> {
     /// The runs of the constant-gm reference at every corner and at start-up.
     fn constant_gm(&self, slots: &Slots) -> Result<Vec<ReferenceRun>, String> {
         let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
-        reference::simulate_in(
+        reference::simulate(
             &reference::design(),
             self.bench.specification,
             &corners,
