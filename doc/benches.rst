@@ -72,7 +72,7 @@ tests/forms.rs holds the readings of one deck a corner with each form beside
 one instance a finger, and of four Monte Carlo decks at tt_mm with 200 copies
 of each transistor form and 300 of each R_L form, seeds 1 to 4. The readings
 are committed in tests/cases/forms with a fingerprint of their decks, so a
-changed deck fails until ``FORMS_READINGS=write cargo test --release --locked
+changed deck fails until ``READINGS=write cargo test --release --locked
 --test forms`` writes them again. In its run at this landing
 (``cargo test --release --test forms -- --nocapture``) the merged form gave
 the fingers' current to 0.000% at every corner, where the old total-width form

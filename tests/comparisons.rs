@@ -1,10 +1,11 @@
 use std::path::{Path, PathBuf};
 
 use mirror_sizer::characterise::Specification;
-use mirror_sizer::comparisons::{self, Figure, HEADER};
+use mirror_sizer::comparisons::{self, Estimate, Figure, HEADER};
 use mirror_sizer::netlist::{tile, Tile};
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::spice::{Simulator, Table};
+use mirror_sizer::testing::{fingerprint, row_figures, table_text, Reading, Replay, READINGS};
 
 mod common;
 use common::{assert_no_run, limits, no_ngspice, root, scratch};
@@ -20,20 +21,44 @@ fn netlist(folder: &Path, garble: impl Fn(String) -> String) -> PathBuf {
     path
 }
 
-// The estimates read an operating point of the committed record's tile at tt, which no make target records
+/// The estimates from the operating point of the committed record's tile at tt. Its op.dat
+/// comes from the committed reading of the deck, which a stand-in for ngspice leaves in
+/// the run folder, or from ngspice under READINGS=write.
+fn estimates_at_tt(folder: &Path) -> Vec<Estimate> {
+    let specification = Specification::read(&limits()).unwrap();
+    let library = specification.library().unwrap();
+    let netlist = std::fs::canonicalize(netlist(folder, |text| text)).unwrap();
+    let deck = comparisons::deck(&specification, &netlist, &library).unwrap();
+
+    // The netlist's text stands in the fingerprint for its scratch path
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let print = fingerprint(
+        &(deck.replace(&netlist.display().to_string(), "NETLIST") + &text),
+        &library,
+    );
+    let path = root().join(READINGS).join("comparisons-tt.toml");
+    let reading = Reading::get(&path, &print, "--test comparisons", || {
+        let run = folder.join("ngspice");
+        comparisons::estimate(&committed(), &specification, &netlist, &Simulator::default(), &run)?;
+        let table = Table::read(&run.join("op.dat")).map_err(|error| error.to_string())?;
+        let mut figures = toml::Table::new();
+        figures.insert("op".into(), toml::Value::Table(row_figures(&table)?));
+        Ok(figures)
+    })
+    .unwrap_or_else(|error| panic!("{error}"));
+
+    let operating = table_text(&reading.row("op").unwrap());
+    let stand_in = Replay::new("comparisons-tt", &[("op.dat", operating)]);
+    let run = folder.join("op");
+    let estimates = comparisons::estimate(&committed(), &specification, &netlist, &stand_in, &run).unwrap();
+    assert_eq!(std::fs::read_to_string(run.join("deck.sp")).unwrap(), deck);
+    estimates
+}
+
 #[test]
 fn estimates_meet_themselves_at_tt() {
     let folder = scratch("comparisons-tt");
-    let specification = Specification::read(&limits()).unwrap();
-    let netlist = netlist(&folder, |text| text);
-    let estimates = comparisons::estimate(
-        &committed(),
-        &specification,
-        &netlist,
-        &Simulator::default(),
-        &folder.join("op"),
-    )
-    .unwrap();
+    let estimates = estimates_at_tt(&folder);
 
     // Bench values fabricated from the estimates
     let mut text = format!("{HEADER}\n");
@@ -75,7 +100,7 @@ fn estimates_meet_themselves_at_tt() {
     );
 }
 
-// ngspice itself rejects the garbled netlist, which is the failure under test
+/// A stand-in fails in ngspice's place, as ngspice does on the garbled netlist.
 #[test]
 fn failed_run_names_its_folder() {
     let folder = scratch("comparisons-garbled");
@@ -86,15 +111,10 @@ fn failed_run_names_its_folder() {
     ))
     .unwrap();
     let run = folder.join("op");
-    let error = comparisons::compare(
-        &values,
-        &committed(),
-        &specification,
-        &netlist,
-        &Simulator::default(),
-        &run,
-    )
-    .unwrap_err();
+    let failing = Simulator {
+        program: "false".into(),
+    };
+    let error = comparisons::compare(&values, &committed(), &specification, &netlist, &failing, &run).unwrap_err();
     assert!(error.contains(&run.display().to_string()), "{error}");
 
     let error = comparisons::compare(

@@ -11,6 +11,7 @@ use mirror_sizer::netlist::load_instance;
 use mirror_sizer::sizing::record::{Device, Load, Record};
 use mirror_sizer::sizing::Kind;
 use mirror_sizer::spice::{in_parallel, kit_transistor, microns, Simulator, Table, SEED};
+use mirror_sizer::testing::{fingerprint, rewrite, writing, WRITE};
 
 const DEVICES: [&str; 4] = ["M1", "M3a", "M5a", "M3"];
 const MAIN: &str = "M1";
@@ -384,22 +385,10 @@ type Currents = HashMap<String, Vec<f64>>;
 // READINGS
 
 /// Each deck's currents as ngspice gave them, committed so that the cases compare the
-/// forms without running the 1000-odd instances again. `FORMS_READINGS=write cargo test
+/// forms without running the 1000-odd instances again. `READINGS=write cargo test
 /// --release --locked --test forms` runs every deck in ngspice and writes them anew.
 const READINGS: &str = "tests/cases/forms";
-const WRITE: &str = "FORMS_READINGS";
-
-/// FNV-1a over the deck with the kit's path left out, so that a reading belongs to one deck
-/// wherever the kit is installed.
-fn fingerprint(text: &str, library: &Path) -> String {
-    let text = text.replace(&library.display().to_string(), "LIBRARY");
-    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
-    for byte in text.bytes() {
-        hash ^= byte as u64;
-        hash = hash.wrapping_mul(0x0100_0000_01b3);
-    }
-    format!("{hash:016x}")
-}
+const TARGET: &str = "--test forms";
 
 fn reading_path(name: &str) -> PathBuf {
     common::root().join(READINGS).join(format!("{name}.toml"))
@@ -408,8 +397,9 @@ fn reading_path(name: &str) -> PathBuf {
 fn write_reading(path: &Path, deck: &str, circuits: &[(Circuit, usize)], currents: &Currents) -> Result<(), String> {
     let mut text = format!(
         "# ngspice's currents in A for the deck of this name in tests/forms.rs, written by\n\
-         # `{WRITE}=write cargo test --release --locked --test forms`.\n\
-         deck = \"{deck}\"\n\n[currents]\n"
+         # `{}`.\n\
+         deck = \"{deck}\"\n\n[currents]\n",
+        rewrite(TARGET)
     );
     for (circuit, _) in circuits {
         let values: Vec<String> = currents[&circuit.name]
@@ -424,7 +414,7 @@ fn write_reading(path: &Path, deck: &str, circuits: &[(Circuit, usize)], current
 /// The committed currents of one deck, refused when the deck has changed since.
 fn read_reading(path: &Path, deck: &str, circuits: &[(Circuit, usize)]) -> Result<Currents, String> {
     let name = path.display();
-    let rerun = format!("run `{WRITE}=write cargo test --release --locked --test forms` to write it again");
+    let rerun = format!("run `{}` to write it again", rewrite(TARGET));
     let text = std::fs::read_to_string(path).map_err(|error| format!("reading {name}: {error}; {rerun}"))?;
     let table: toml::Table = text.parse().map_err(|error| format!("{name}: {error}"))?;
     let written = table.get("deck").and_then(|value| value.as_str());
@@ -477,7 +467,7 @@ fn simulate(name: &str, setting: &Setting, circuits: &[(Circuit, usize)]) -> Res
     let text = deck(setting, &bench.devices(), circuits);
     let print = fingerprint(&text, setting.library);
     let path = reading_path(name);
-    if std::env::var_os(WRITE).is_none() {
+    if !writing()? {
         return read_reading(&path, &print, circuits);
     }
     let folder = common::scratch(name);
@@ -805,22 +795,6 @@ fn stale_or_garbled_readings_refused() {
     }
     let error = read_reading(&folder.join("absent.toml"), "0123", &circuits).unwrap_err();
     assert!(error.contains(WRITE), "{error}");
-}
-
-#[test]
-fn fingerprint_leaves_out_the_kit_path() {
-    let print = |library: &str, value: u32| {
-        fingerprint(&format!(".lib \"{library}\" tt\nv1 a 0 {value}\n"), Path::new(library))
-    };
-    assert_eq!(
-        print("/opt/pdk/sky130.lib.spice", 1),
-        print("/home/kit/sky130.lib.spice", 1)
-    );
-    assert_ne!(
-        print("/opt/pdk/sky130.lib.spice", 1),
-        print("/opt/pdk/sky130.lib.spice", 2)
-    );
-    assert_eq!(print("/opt/pdk/sky130.lib.spice", 1).len(), 16);
 }
 
 #[test]

@@ -5,9 +5,10 @@ use mirror_sizer::characterise::Specification;
 use mirror_sizer::nsweep::{self, Circuit, Form, Phasor, Reading, Setting, Stage, Study, Swept};
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::spice::{in_parallel, Simulator};
+use mirror_sizer::testing::{self, fingerprint, READINGS};
 
 mod common;
-use common::{limits, made_record, scratch, tool, tool_without_ngspice, SIZING};
+use common::{limits, made_record, root, scratch, tool, tool_without_ngspice, SIZING};
 
 /// M1's own IM2 current at tt, g'_m1 (5 mV)^2, with g'_m1 = 0.0229 A/V^2 from the fits for
 /// its 20 fingers at 0.8 mA.
@@ -18,31 +19,59 @@ fn record() -> Record {
     made_record(SIZING)
 }
 
-// The study's bench at tt is the thing under test, and make records no reading of it before cargo test
+/// The runs of circuit at each M3a count, from the committed reading of their decks or,
+/// under READINGS=write, from ngspice. The decks come from make's record, so a new sizing
+/// asks for the readings to be written again.
+fn measured(name: &str, circuit: &Circuit, counts: &[u32]) -> Vec<Reading> {
+    let library = Specification::read(&limits()).unwrap().library().unwrap();
+    let decks: String = counts
+        .iter()
+        .map(|&fingers| nsweep::deck::deck(circuit, &library, fingers, Setting::Sweep).unwrap())
+        .collect();
+    let path = root().join(READINGS).join(format!("nsweep-{name}.toml"));
+    let reading = testing::Reading::get(&path, &fingerprint(&decks, &library), "--test nsweep", || {
+        let folder = scratch(&format!("nsweep-{name}"));
+        let start = Instant::now();
+        let readings = in_parallel(counts, counts.len(), |&fingers| {
+            let run = folder.join(format!("m3a_{fingers}"));
+            nsweep::measure(circuit, &library, fingers, Setting::Sweep, &run, &Simulator::default())
+        });
+        println!("{name}: ngspice took {:.1} s", start.elapsed().as_secs_f64());
+        let mut figures = toml::Table::new();
+        for reading in readings {
+            let reading = reading?;
+            let mut one = toml::Table::new();
+            one.insert("im2_re".into(), reading.current.re.into());
+            one.insert("im2_im".into(), reading.current.im.into());
+            one.insert("node_a_mean".into(), reading.node_a_mean.into());
+            figures.insert(format!("m3a_{}", reading.fingers), toml::Value::Table(one));
+        }
+        Ok(figures)
+    })
+    .unwrap_or_else(|error| panic!("{error}"));
+    counts
+        .iter()
+        .map(|&fingers| {
+            let figure = |name: &str| reading.number(&format!("m3a_{fingers}.{name}")).unwrap();
+            Reading {
+                fingers,
+                current: Phasor {
+                    re: figure("im2_re"),
+                    im: figure("im2_im"),
+                },
+                node_a_mean: figure("node_a_mean"),
+            }
+        })
+        .collect()
+}
+
 #[test]
 fn one_tile_run_reads_the_main_im2() {
-    let folder = scratch("nsweep-lo-dc");
     let specification = Specification::read(&limits()).unwrap();
-    let library = specification.library().unwrap();
     let circuit = Circuit::from_record(&record(), &specification, "tt", Stage::Tile, Form::LoDc).unwrap();
-    let start = Instant::now();
-    let readings = in_parallel(&[0, 16], 2, |&fingers| {
-        nsweep::measure(
-            &circuit,
-            &library,
-            fingers,
-            Setting::Sweep,
-            &folder.join(format!("m3a_{fingers}")),
-            &Simulator::default(),
-        )
-    });
-    let [reference, mirrored] = [&readings[0], &readings[1]].map(|reading| reading.clone().unwrap());
-    println!(
-        "reference {:?}, 16 fingers {:?}, in {:.1} s",
-        reference,
-        mirrored,
-        start.elapsed().as_secs_f64()
-    );
+    let readings = measured("lo-dc", &circuit, &[0, 16]);
+    let (reference, mirrored) = (readings[0], readings[1]);
+    println!("reference {reference:?}, 16 fingers {mirrored:?}");
 
     // With no M3a the reading is M1's own IM2, and with g'_m1 > 0 it is a cosine at 6 MHz
     // from t = 0, which the record starts 100 ns into.
@@ -67,22 +96,12 @@ fn one_tile_run_reads_the_main_im2() {
 
 /// The second calculation of the study: with node A held and no M3a the reading is M1's
 /// IM2 alone, g'_m1 from the fits times the product of the two 5 mV tones, within 1 dB.
-// The held bench is the second calculation itself, and make records no reading of it before cargo test
 #[test]
 fn held_main_im2_against_the_fits() {
-    let folder = scratch("nsweep-low-offset");
     let specification = Specification::read(&limits()).unwrap();
     let record = record();
     let circuit = Circuit::from_record(&record, &specification, "tt", Stage::Tile, Form::LowOffset).unwrap();
-    let reading = nsweep::measure(
-        &circuit,
-        &specification.library().unwrap(),
-        0,
-        Setting::Sweep,
-        &folder.join("m3a_0"),
-        &Simulator::default(),
-    )
-    .unwrap();
+    let reading = measured("low-offset", &circuit, &[0])[0];
     let tt = record.corners.iter().find(|corner| corner.name == "tt").unwrap();
     let expected = tt.main_gm2 * 5e-3 * 5e-3;
     let difference = 20.0 * (reading.current.magnitude() / expected).log10();
@@ -93,21 +112,24 @@ fn held_main_im2_against_the_fits() {
     assert!(difference.abs() < 1.0, "{difference:+.2} dB");
 }
 
-/// A whole-tile run whose kit does not load fails and names its run folder.
-// ngspice itself fails on the missing kit, which is the failure under test
+/// A whole-tile run whose kit does not load fails and names its run folder. A stand-in
+/// fails in ngspice's place, as ngspice does on the missing kit.
 #[test]
 fn failed_whole_tile_run_names_its_folder() {
     let folder = scratch("nsweep-whole-failed");
     let specification = Specification::read(&limits()).unwrap();
     let circuit = Circuit::from_record(&record(), &specification, "tt", Stage::Tile, Form::Whole).unwrap();
     let run = folder.join("m3a_16");
+    let failing = Simulator {
+        program: "false".into(),
+    };
     let error = nsweep::measure(
         &circuit,
         &folder.join("nokit.lib.spice"),
         16,
         Setting::Sweep,
         &run,
-        &Simulator::default(),
+        &failing,
     )
     .unwrap_err();
     assert!(error.contains(run.to_str().unwrap()), "{error}");

@@ -5,9 +5,12 @@ use mirror_sizer::sizing::bias::BIAS_TIME_CONSTANT;
 use mirror_sizer::sizing::kit::ResistorTemperature;
 use mirror_sizer::sizing::limits::Limits;
 use mirror_sizer::sizing::model::LEAST_DAMPING;
+use mirror_sizer::sizing::operating;
 use mirror_sizer::sizing::record::Record;
 use mirror_sizer::sizing::solve::{self, Bench, Core, Overrides, Sizer, Transconductor, MILLER_UNITS};
 use mirror_sizer::sizing::solve::{CONSTANT_GM, MIRRORED, SWITCH_SHARE};
+use mirror_sizer::spice::{Simulator, Table};
+use mirror_sizer::testing::{fingerprint, row_figures, table_text, Reading, Replay, READINGS};
 
 mod common;
 use common::{limits, made, made_record, root, scratch, tool_without_ngspice, BARE_SIZING, CHARACTERISATION, SIZING};
@@ -290,34 +293,54 @@ fn replica_one_step_too_small_refused() {
 
 // SECOND SIMULATION
 
+/// compare-bias on make's record. The currents of its operating-point deck come from the
+/// committed reading of the deck, which a stand-in for ngspice leaves in the run folder, or
+/// from ngspice under READINGS=write. The deck holds no recorded current, so a record with
+/// one changed runs the same deck.
 #[test]
 fn recorded_bias_against_ngspice() {
     let output = made(SIZING);
     let folder = scratch("sizing-bias");
     let limits = root().join(TWO_CORNERS);
-    let arguments = |record: &Path| {
-        vec![
-            "compare-bias".to_string(),
-            "--limits".into(),
-            limits.display().to_string(),
-            "--sizing".into(),
-            record.display().to_string(),
-            "--folder".into(),
-            folder.join("run").display().to_string(),
-        ]
-    };
-    // compare-bias is the second simulation of the recorded bias, so it runs ngspice
+    let specification = Specification::read(&limits).unwrap();
+    let library = specification.library().unwrap();
+    let record = made_record(SIZING);
+    let deck = operating::deck(&record, &specification, &library).unwrap();
+    let path = root().join(READINGS).join("sizing-recorded-bias.toml");
+    let reading = Reading::get(&path, &fingerprint(&deck, &library), "--test sizing", || {
+        let run = folder.join("ngspice");
+        operating::compare(&record, &specification, &Simulator::default(), &run)?;
+        let table = Table::read(&run.join("bias.dat")).map_err(|error| error.to_string())?;
+        let mut figures = toml::Table::new();
+        figures.insert("bias".into(), toml::Value::Table(row_figures(&table)?));
+        Ok(figures)
+    })
+    .unwrap_or_else(|error| panic!("{error}"));
+    let stand_in = Replay::new(
+        "sizing-bias",
+        &[("bias.dat", table_text(&reading.row("bias").unwrap()))],
+    );
+
+    let run_folder = folder.join("run");
     let run = |record: &Path| {
-        let list = arguments(record);
-        let list: Vec<&str> = list.iter().map(String::as_str).collect();
-        common::tool(&list)
+        let list = [
+            "compare-bias",
+            "--limits",
+            limits.to_str().unwrap(),
+            "--sizing",
+            record.to_str().unwrap(),
+            "--folder",
+            run_folder.to_str().unwrap(),
+        ];
+        let result = common::tool_on(&list, stand_in.program());
+        assert_eq!(std::fs::read_to_string(run_folder.join("deck.sp")).unwrap(), deck);
+        result
     };
     let (success, stdout, stderr) = run(&output);
     assert!(success && stdout.contains("bias check: pass"), "{stdout}{stderr}");
 
     // The mirror's current doubled in the record is caught
-    let text = std::fs::read_to_string(&output).unwrap();
-    let mut record = Record::parse(&text).unwrap();
+    let mut record = record;
     for device in record.devices.iter_mut().filter(|device| device.name == "M3a") {
         device.id *= 2.0;
     }

@@ -1344,12 +1344,10 @@ pub fn predict(
 
 #[cfg(test)]
 mod tests {
-    use std::path::PathBuf;
-
     use super::*;
     use crate::characterise::{Finger, Specification};
     use crate::sizing::{AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
-    use crate::testing::Scratch;
+    use crate::testing::{fingerprint, reading_path, Reading, Scratch};
 
     const AGREEMENT: f64 = 1e-6;
 
@@ -1964,32 +1962,60 @@ mod tests {
         assert_eq!(error, "1 guesses for 2 stages");
     }
 
-    /// Two counts in one deck read as each does in a deck of its own.
+    /// Two counts in one deck read as each does in a deck of its own. Each deck's readings
+    /// of every form come from their committed reading, or from ngspice under READINGS=write.
     #[test]
     fn counts_in_one_deck_read_as_alone() {
         let specification =
             Specification::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/mixer.limits.toml")).unwrap();
-        let library = specification.library().unwrap().display().to_string();
-        let stage = stage(specification.corner("tt").unwrap().clone(), &library);
-        let folder = scratch("batched");
+        let library = specification.library().unwrap();
+        let stage = stage(
+            specification.corner("tt").unwrap().clone(),
+            &library.display().to_string(),
+        );
         let decks = [("both", vec![0, 16]), ("bare", vec![0]), ("mirrored", vec![16])];
-        let simulator = Simulator::default();
-        let runs: Vec<PathBuf> = in_parallel(&decks, decks.len(), |(name, counts)| {
-            let run = folder.join(name);
-            let outputs = vec![[0.8, 0.9]; counts.len()];
-            simulator.run(&run, &deck(&stage, counts, &outputs), &[]).map(|_| run)
+        let texts: Vec<String> = decks
+            .iter()
+            .map(|(_, counts)| deck(&stage, counts, &vec![[0.8, 0.9]; counts.len()]))
+            .collect();
+        let path = reading_path("cancellation-batched");
+        let reading = Reading::get(&path, &fingerprint(&texts.concat(), &library), "--lib", || {
+            let folder = scratch("batched");
+            let simulator = Simulator::default();
+            let numbered: Vec<usize> = (0..decks.len()).collect();
+            let runs = in_parallel(&numbered, decks.len(), |&index| {
+                let (name, counts) = &decks[index];
+                let run = folder.join(name);
+                simulator
+                    .run(&run, &texts[index], &[])
+                    .map_err(|error| error.to_string())?;
+                let mut figures = toml::Table::new();
+                for &fingers in counts {
+                    let readings = read(&run, fingers)?;
+                    let mut forms = toml::Table::new();
+                    for form in FORMS {
+                        let value = readings.form(form, &stage.load);
+                        forms.insert(format!("{form:?}"), vec![value.re, value.im].into());
+                    }
+                    figures.insert(format!("m3a_{fingers}"), toml::Value::Table(forms));
+                }
+                Ok((name.to_string(), toml::Value::Table(figures)))
+            });
+            runs.into_iter().collect()
         })
-        .into_iter()
-        .collect::<Result<_, _>>()
-        .unwrap();
-        for (fingers, alone) in [(0, &runs[1]), (16, &runs[2])] {
-            let batched = read(&runs[0], fingers).unwrap();
-            let single = read(alone, fingers).unwrap();
-            for form in FORMS {
-                let (together, apart) = (batched.form(form, &stage.load), single.form(form, &stage.load));
+        .unwrap_or_else(|error| panic!("{error}"));
+
+        let form = |deck: &str, fingers: u32, form: Form| {
+            let value = reading.numbers(&format!("{deck}.m3a_{fingers}.{form:?}")).unwrap();
+            assert_eq!(value.len(), 2, "{deck}, M3a {fingers}, {form:?}: {value:?}");
+            Complex::new(value[0], value[1])
+        };
+        for (fingers, alone) in [(0, "bare"), (16, "mirrored")] {
+            for item in FORMS {
+                let (together, apart) = (form("both", fingers, item), form(alone, fingers, item));
                 assert!(
                     (together - apart).abs() <= AGREEMENT * apart.abs(),
-                    "M3a {fingers}, {form:?}: {together} in one deck against {apart} alone"
+                    "M3a {fingers}, {item:?}: {together} in one deck against {apart} alone"
                 );
             }
         }

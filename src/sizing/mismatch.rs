@@ -1121,7 +1121,7 @@ impl fmt::Display for SpreadComparison {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::testing::Scratch;
+    use crate::testing::{assert_no_run, fingerprint, no_ngspice, reading_path, Reading, Scratch};
     use std::path::PathBuf;
     use std::sync::OnceLock;
     use std::time::Instant;
@@ -1670,23 +1670,62 @@ mod tests {
         assert!(monte_carlo(&probe_chain(), &library, 10, &simulator, &scratch("no-ngspice"), slots).is_err());
         let mut chain = probe_chain();
         chain.stages[0].output.kind = Kind::Pfet;
-        let ngspice = Simulator::default();
-        assert!(monte_carlo(&chain, &library, 10, &ngspice, &scratch("bad-chain"), slots).is_err());
-        assert!(monte_carlo(&probe_chain(), &library, 1, &ngspice, &scratch("one"), slots).is_err());
+        let ngspice = no_ngspice();
+        for error in [
+            monte_carlo(&chain, &library, 10, &ngspice, &scratch("bad-chain"), slots).unwrap_err(),
+            monte_carlo(&probe_chain(), &library, 1, &ngspice, &scratch("one"), slots).unwrap_err(),
+        ] {
+            assert_no_run(&error);
+        }
     }
 
+    /// The Monte Carlo of chain from the committed reading of its decks, or from ngspice
+    /// under READINGS=write.
     fn run(name: &str, chain: &BiasChain, samples: usize) -> (MonteCarlo, SpreadComparison) {
         let mismatch = ThresholdMismatch::read(&pdk_root()).unwrap();
         let library = pdk_root().join(crate::characterise::LIBRARY);
-        let start = Instant::now();
-        let result = monte_carlo(chain, &library, samples, &Simulator::default(), &scratch(name), slots()).unwrap();
-        let seconds = start.elapsed().as_secs_f64();
+        let decks: String = parts(samples)
+            .into_iter()
+            .enumerate()
+            .map(|(part, count)| deck(chain, &library, count, part_seed(part)))
+            .collect();
+        let path = reading_path(&format!("mismatch-{name}"));
+        let reading = Reading::get(&path, &fingerprint(&decks, &library), "--lib", || {
+            let start = Instant::now();
+            let result = monte_carlo(chain, &library, samples, &Simulator::default(), &scratch(name), slots())?;
+            println!("{name}: {samples} samples in {:.1} s", start.elapsed().as_secs_f64());
+            let mut figures = toml::Table::new();
+            for (figure, value) in [
+                ("nominal", result.nominal),
+                ("mean", result.mean),
+                ("sigma", result.sigma),
+                ("least", result.least),
+                ("greatest", result.greatest),
+            ] {
+                figures.insert(figure.into(), value.into());
+            }
+            figures.insert("gm_over_id".into(), result.gm_over_id.clone().into());
+            Ok(figures)
+        })
+        .unwrap_or_else(|error| panic!("{error}"));
+
+        let figure = |name: &str| reading.number(name).unwrap();
+        let (mean, sigma) = (figure("mean"), figure("sigma"));
+        let result = MonteCarlo {
+            nominal: figure("nominal"),
+            mean,
+            sigma,
+            relative: sigma / mean,
+            least: figure("least"),
+            greatest: figure("greatest"),
+            gm_over_id: reading.numbers("gm_over_id").unwrap(),
+        };
         let comparison = SpreadComparison {
             predicted: predicted_spread(chain, &mismatch, &result.gm_over_id).unwrap(),
             simulated: result.relative,
         };
         println!(
-            "{name}: {samples} samples in {seconds:.1} s, nominal {:.4} mA, mean {:.4} mA, sigma {:.4} mA, \
+            "{name}: {samples} samples, nominal {:.4} mA, mean {:.4} mA, sigma {:.4} mA, \
              {:.4} to {:.4} mA, gm/Id {:?}\n{name}: {comparison}",
             result.nominal * 1e3,
             result.mean * 1e3,

@@ -563,7 +563,7 @@ mod tests {
     use std::sync::OnceLock;
 
     use super::*;
-    use crate::testing::{assert_no_run, no_ngspice, Scratch};
+    use crate::testing::{assert_no_run, fingerprint, no_ngspice, reading_path, row_figures, Reading, Scratch};
 
     /// The constant-gm runs that make's sizing of build/sizing/mixer.toml leaves.
     const MADE_RUNS: &str = "build/sizing/runs/constant_gm";
@@ -1067,45 +1067,101 @@ mod tests {
         check_start_up(runs()).unwrap();
     }
 
-    /// The same decks with the start-up branch's lines taken out.
-    // The stripped decks are runs of their own, which no make target records
+    /// One stripped run's figures: its op.dat, its largest output after the ramp and its
+    /// settle time.
+    fn stripped_figures(
+        simulator: &Simulator,
+        folder: &Path,
+        corner: &Corner,
+        deck: &str,
+    ) -> Result<toml::Table, String> {
+        let run = run_deck(simulator, folder, corner, deck)?;
+        let table = |name: &str| Table::read(&folder.join(name)).map_err(|error| error.to_string());
+        let transient = table("tran.dat")?;
+        let (time, output) = (transient.column("time")?, transient.column("output")?);
+        let largest = time
+            .iter()
+            .zip(&output)
+            .filter(|(t, _)| **t >= RAMP)
+            .map(|(_, value)| value.abs())
+            .fold(0.0, f64::max);
+        let mut figures = toml::Table::new();
+        figures.insert("op".into(), toml::Value::Table(row_figures(&table("op.dat")?)?));
+        figures.insert("largest".into(), largest.into());
+        let settled = match run.settled {
+            Some(seconds) => seconds.into(),
+            None => "never".into(),
+        };
+        figures.insert("settled".into(), settled);
+        Ok(figures)
+    }
+
+    /// The committed run of one stripped deck, with its largest output after the ramp.
+    fn stripped_run(reading: &Reading, corner: &str) -> (ReferenceRun, f64) {
+        let place = |figure: &str| format!("{corner}.{figure}");
+        let operating = reading.row(&place("op")).unwrap();
+        let value = |name: &str| operating.single(name).unwrap();
+        let settled = match reading.text(&place("settled")) {
+            Ok("never") => None,
+            Ok(other) => panic!("{corner}: settled is {other}, neither a time nor never"),
+            Err(_) => Some(reading.number(&place("settled")).unwrap()),
+        };
+        let run = ReferenceRun {
+            corner: corner.to_string(),
+            output: value("output"),
+            supply: value("supply"),
+            settled,
+            gm: value("gm"),
+            resistance: value("resistance"),
+            mirrored_gm: value("mirrored_gm"),
+            seconds: 0.0,
+        };
+        (run, reading.number(&place("largest")).unwrap())
+    }
+
+    /// The same decks with the start-up branch's lines taken out, read from their
+    /// committed reading or, under READINGS=write, run in ngspice.
     #[test]
     fn start_up_branch_needed() {
         let specification = specification();
         let library = specification.library().unwrap();
         let corners = corners_with_start_up(&specification.corners);
-        let folder = scratch("stripped");
-        let simulator = Simulator::default();
         let reference = design();
-        let stripped = run_each(&corners, |corner| {
-            let text = corner_deck(&reference, corner, &library, &pdk_root())?;
-            let text: String = text
-                .lines()
-                .filter(|line| !line.starts_with(START_UP_PREFIX))
-                .map(|line| format!("{line}\n"))
-                .collect();
-            let run = run_deck(&simulator, &folder.join(&corner.name), corner, &text)?;
-            let path = folder.join(&corner.name).join("tran.dat");
-            let table = Table::read(&path).map_err(|error| error.to_string())?;
-            let (time, output) = (table.column("time")?, table.column("output")?);
-            let largest = time
-                .iter()
-                .zip(&output)
-                .filter(|(t, _)| **t >= RAMP)
-                .map(|(_, value)| value.abs())
-                .fold(0.0, f64::max);
-            Ok((run, largest))
+        let decks: Vec<String> = corners
+            .iter()
+            .map(|corner| {
+                let text = corner_deck(&reference, corner, &library, &pdk_root()).unwrap();
+                text.lines()
+                    .filter(|line| !line.starts_with(START_UP_PREFIX))
+                    .map(|line| format!("{line}\n"))
+                    .collect()
+            })
+            .collect();
+        let path = reading_path("reference-start-up-stripped");
+        let reading = Reading::get(&path, &fingerprint(&decks.concat(), &library), "--lib", || {
+            let folder = scratch("stripped");
+            let simulator = Simulator::default();
+            let figures = run_each(&corners, |corner| {
+                let index = corners.iter().position(|known| known == corner).unwrap();
+                let figures = stripped_figures(&simulator, &folder.join(&corner.name), corner, &decks[index])?;
+                Ok((corner.name.clone(), toml::Value::Table(figures)))
+            })?;
+            Ok(figures.into_iter().collect())
         })
-        .unwrap();
+        .unwrap_or_else(|error| panic!("{error}"));
+
+        let stripped: Vec<(ReferenceRun, f64)> = corners
+            .iter()
+            .map(|corner| stripped_run(&reading, &corner.name))
+            .collect();
         let mut dead = Vec::new();
         for (run, largest) in &stripped {
             eprintln!(
-                "{} without start-up: op {:.4} uA, largest after the ramp {:.3e} A, settled {:?}, run {:.1} s",
+                "{} without start-up: op {:.4} uA, largest after the ramp {:.3e} A, settled {:?}",
                 run.corner,
                 run.output * 1e6,
                 largest,
-                run.settled,
-                run.seconds
+                run.settled
             );
             if *largest < 0.01 * run.output {
                 dead.push(run.corner.clone());

@@ -459,8 +459,8 @@ pub fn deck(bias: &CornerBias, library: &Path) -> String {
     writeln!(text, "\n.control").unwrap();
     writeln!(text, "set wr_singlescale\nset wr_vecnames\nset numdgt=15").unwrap();
 
-    // The guard echoes an error line, which the runner finds in the log, so that a
-    // target outside the sweep is refused rather than left to meas.
+    // The guards stop the run where meas would find no crossing, and check_sweep gives
+    // the reason from sweep.dat once the run has ended.
     writeln!(text, "\n* LO BIAS").unwrap();
     writeln!(text, "dc vsweep_gate 0 {vdd} {GATE_STEP}").unwrap();
     writeln!(text, "let switch_current = -i(vsweep_drain)").unwrap();
@@ -468,24 +468,12 @@ pub fn deck(bias: &CornerBias, library: &Path) -> String {
     writeln!(text, "let target = {}", switch.finger_current()).unwrap();
     writeln!(text, "let least = vecmin(switch_current)").unwrap();
     writeln!(text, "let most = vecmax(switch_current)").unwrap();
-    writeln!(text, "if target < least | target > most").unwrap();
-    writeln!(
-        text,
-        "  echo Error: the switch finger current $&target A lies outside the $&least A to $&most A of the gate sweep from 0 V to {vdd} V"
-    )
-    .unwrap();
-    writeln!(text, "  quit\nend").unwrap();
+    writeln!(text, "if target < least | target > most\n  quit\nend").unwrap();
     // meas keeps six significant digits, a few uV here, which the balanced currents in op.dat bound.
     writeln!(text, "meas dc lo_bias when switch_current=target").unwrap();
     // At the LO's peak one switch takes the whole pair current, and the other's gate sits 2 LO_PEAK lower.
     writeln!(text, "let whole = 2 * target").unwrap();
-    writeln!(text, "if whole > most").unwrap();
-    writeln!(
-        text,
-        "  echo Error: the steered switch finger current $&whole A lies above the $&most A of the gate sweep"
-    )
-    .unwrap();
-    writeln!(text, "  quit\nend").unwrap();
+    writeln!(text, "if whole > most\n  quit\nend").unwrap();
     writeln!(text, "meas dc steered_on when switch_current=whole").unwrap();
     writeln!(text, "let steered_off = steered_on - {}", 2.0 * LO_PEAK).unwrap();
     writeln!(text, "alter vbalanced_gate dc = $&lo_bias").unwrap();
@@ -581,6 +569,28 @@ fn check_frequency(table: &Table, path: &Path, frequency: f64) -> Result<(), Str
     Ok(())
 }
 
+/// Refuses a switch current that the gate sweep from 0 V to VDD does not reach, balanced
+/// or steered, as the deck's guards do.
+pub fn check_sweep(sweep: &Table, bias: &CornerBias) -> Result<(), String> {
+    let current = sweep.column("switch_current")?;
+    let least = current.iter().copied().fold(f64::INFINITY, f64::min);
+    let most = current.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let target = bias.switch.finger_current();
+    if target < least || target > most {
+        return Err(format!(
+            "the switch finger current {target:e} A lies outside the {least:e} A to {most:e} A of the gate sweep from 0 V to {} V",
+            bias.corner.vdd
+        ));
+    }
+    let whole = 2.0 * target;
+    if whole > most {
+        return Err(format!(
+            "the steered switch finger current {whole:e} A lies above the {most:e} A of the gate sweep"
+        ));
+    }
+    Ok(())
+}
+
 /// The small-signal table of one corner from the outputs of its run in folder.
 pub fn read(folder: &Path, bias: &CornerBias) -> Result<SmallSignal, String> {
     let (operating, op_path) = read_table(folder, "op.dat")?;
@@ -662,9 +672,17 @@ pub fn gamma(output_noise: f64, gm: f64, temp: f64) -> f64 {
 // RUN
 
 fn run_corner(bias: &CornerBias, library: &Path, simulator: &Simulator, folder: &Path) -> Result<SmallSignal, String> {
-    simulator
+    let run = simulator
         .run(folder, &deck(bias, library), &OUTPUTS)
-        .map_err(|error| error.to_string())?;
+        .map_err(|error| error.to_string());
+
+    // A run that its guards stopped leaves the sweep alone, which gives the reason
+    let (sweep, path) = match read_table(folder, "sweep.dat") {
+        Ok(sweep) => sweep,
+        Err(error) => return Err(run.err().unwrap_or(error)),
+    };
+    check_sweep(&sweep, bias).map_err(|error| format!("{}: {error}", path.display()))?;
+    run?;
     read(folder, bias)
 }
 
@@ -724,7 +742,9 @@ pub fn measure_in(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::testing::{assert_no_run, no_ngspice, Scratch};
+    use crate::testing::{
+        assert_no_run, fingerprint, no_ngspice, reading_path, row_figures, table_text, Reading, Replay, Scratch,
+    };
     use std::sync::OnceLock;
 
     /// The value that every bin of the kit's nfet_01v8 card gives `key`. The card writes
@@ -812,19 +832,93 @@ mod tests {
         vds: 0.9,
     };
 
-    /// The shared runs' tables, read before their folder is removed.
-    struct Runs {
-        tt: SmallSignal,
-        long: SmallSignal,
-        operating: [(PathBuf, Table); 2],
-        sweep: Vec<f64>,
+    // READINGS
+
+    /// What the tests read of one corner's run: its table, the one row of op.dat and the
+    /// two ends of the gate sweep.
+    struct Measured {
+        table: SmallSignal,
+        operating: (PathBuf, Table),
+        sweep: Table,
+    }
+
+    /// The gate sweep as its two ends, at 0 V and at VDD.
+    fn sweep_ends_table(least: f64, most: f64, vdd: f64) -> Table {
+        Table {
+            names: vec!["v-sweep".into(), "switch_current".into()],
+            rows: vec![vec![0.0, least], vec![vdd, most]],
+        }
+    }
+
+    /// One corner's outputs as figures, the gate sweep kept as its two ends.
+    fn corner_figures(run: &Path) -> Result<toml::Table, String> {
+        let mut figures = toml::Table::new();
+        for file in ["op", "ac", "noise"] {
+            let (table, _) = read_table(run, &format!("{file}.dat"))?;
+            figures.insert(file.into(), toml::Value::Table(row_figures(&table)?));
+        }
+        let (sweep, _) = read_table(run, "sweep.dat")?;
+        let current = sweep.column("switch_current")?;
+        let mut ends = toml::Table::new();
+        ends.insert(
+            "least".into(),
+            current.iter().copied().fold(f64::INFINITY, f64::min).into(),
+        );
+        ends.insert(
+            "most".into(),
+            current.iter().copied().fold(f64::NEG_INFINITY, f64::max).into(),
+        );
+        figures.insert("sweep".into(), toml::Value::Table(ends));
+        Ok(figures)
+    }
+
+    /// The runs of biases from the committed reading of their decks, or from ngspice under
+    /// READINGS=write. Each corner's outputs go through read as the run's own would.
+    fn measured(name: &str, biases: &[CornerBias], specification: &Specification) -> Vec<Measured> {
+        let library = specification.library().unwrap();
+        let decks: String = biases.iter().map(|bias| deck(bias, &library)).collect();
+        let path = reading_path(&format!("small-signal-{name}"));
+        let reading = Reading::get(&path, &fingerprint(&decks, &library), "--lib", || {
+            let _guard = lock();
+            let folder = scratch(name);
+            measure(biases, specification, &Simulator::default(), &folder)?;
+            let mut figures = toml::Table::new();
+            for bias in biases {
+                let corner = &bias.corner.name;
+                figures.insert(
+                    corner.clone(),
+                    toml::Value::Table(corner_figures(&folder.join(corner))?),
+                );
+            }
+            Ok(figures)
+        })
+        .unwrap_or_else(|error| panic!("{error}"));
+
+        let folder = Scratch::made(&format!("small-signal-{name}-read"));
+        biases
+            .iter()
+            .map(|bias| {
+                let corner = &bias.corner.name;
+                let run = folder.join(corner);
+                std::fs::create_dir_all(&run).unwrap();
+                for file in ["op", "ac", "noise"] {
+                    let table = reading.row(&format!("{corner}.{file}")).unwrap();
+                    std::fs::write(run.join(format!("{file}.dat")), table_text(&table)).unwrap();
+                }
+                let end = |which: &str| reading.number(&format!("{corner}.sweep.{which}")).unwrap();
+                Measured {
+                    table: read(&run, bias).unwrap_or_else(|error| panic!("{error}")),
+                    operating: (path.clone(), reading.row(&format!("{corner}.op")).unwrap()),
+                    sweep: sweep_ends_table(end("least"), end("most"), bias.corner.vdd),
+                }
+            })
+            .collect()
     }
 
     /// The sized devices at tt and, as a second corner, the same with M1 replaced by the long finger.
-    fn runs() -> &'static Runs {
-        static RUNS: OnceLock<Runs> = OnceLock::new();
+    fn runs() -> &'static [Measured] {
+        static RUNS: OnceLock<Vec<Measured>> = OnceLock::new();
         RUNS.get_or_init(|| {
-            let _guard = lock();
             let long = renamed("long");
             let biases = [
                 sized(&tt()),
@@ -833,36 +927,22 @@ mod tests {
                     ..sized(&long)
                 },
             ];
-            let folder = scratch("runs");
-            let results = measure(&biases, &specification(&[&tt(), &long]), &Simulator::default(), &folder).unwrap();
-            let [tt, long] = <[SmallSignal; 2]>::try_from(results).unwrap();
-            let operating = ["tt", "long"].map(|corner| {
-                let path = folder.join(corner).join("op.dat");
-                let table = Table::read(&path).unwrap();
-                (path, table)
-            });
-            let sweep = Table::read(&folder.join("tt/sweep.dat"))
-                .unwrap()
-                .column("switch_current")
-                .unwrap();
-            Runs {
-                tt,
-                long,
-                operating,
-                sweep,
-            }
+            measured("runs", &biases, &specification(&[&tt(), &long]))
         })
     }
 
-    fn operating(corner: &str, name: &str) -> f64 {
+    fn run(corner: &str) -> &'static Measured {
         let index = ["tt", "long"].iter().position(|known| *known == corner).unwrap();
-        let (path, table) = &runs().operating[index];
+        &runs()[index]
+    }
+
+    fn operating(corner: &str, name: &str) -> f64 {
+        let (path, table) = &run(corner).operating;
         single(table, path, name).unwrap()
     }
 
     // HAND CALCULATIONS
 
-    // Reads the shared ngspice run, since the capacitance is the kit model's own
     #[test]
     fn main_cgg_by_hand() {
         let finger = sized(&tt()).main;
@@ -870,7 +950,7 @@ mod tests {
         let cox = card_value("epsrox") * 8.8541878128e-12 / card_value("toxe");
         let overlap = card_value("cgso");
         let hand = 2.0 / 3.0 * width * length * cox + 2.0 * width * overlap;
-        let measured = runs().tt.main.cgg / finger.fingers as f64;
+        let measured = run("tt").table.main.cgg / finger.fingers as f64;
         println!(
             "M1 finger cgg {measured:.4e} F, by hand {hand:.4e} F, ratio {:.3}",
             measured / hand
@@ -885,7 +965,7 @@ mod tests {
     #[ignore = "listed miss: @m[gm] is the inner gm, 1.9% above the terminal gm that Y gives"]
     fn main_gm_against_operating_point() {
         let finger = sized(&tt()).main;
-        let from_y = runs().tt.main.gm / finger.fingers as f64;
+        let from_y = run("tt").table.main.gm / finger.fingers as f64;
         let from_op = operating("tt", "main_gm");
         println!("M1 finger gm from Y {from_y:.6e} S, @m[gm] {from_op:.6e} S");
         assert!((from_y / from_op - 1.0).abs() < 0.01, "{from_y:e} against {from_op:e}");
@@ -893,7 +973,6 @@ mod tests {
 
     /// @m[gm] belongs to the inner nodes. Seen from the terminals it is degenerated by the
     /// finger's source and drain resistances, which the op's inner Vgs and Vds give.
-    // Reads the shared ngspice run, since the terminal gm is the kit model's own
     #[test]
     fn main_gm_behind_series_resistance() {
         let finger = sized(&tt()).main;
@@ -902,7 +981,7 @@ mod tests {
         let source = (finger.vgs - value("vgs")) / id;
         let drain = (finger.vds - value("vds")) / id - source;
         let terminal = gm / (1.0 + (gm + gmbs) * source + gds * (source + drain));
-        let from_y = runs().tt.main.gm / finger.fingers as f64;
+        let from_y = run("tt").table.main.gm / finger.fingers as f64;
         println!("M1 finger R_S {source:.2} Ohm, R_D {drain:.2} Ohm, gm at the terminals {terminal:.6e} S, from Y {from_y:.6e} S");
         assert!(
             (from_y / terminal - 1.0).abs() < 2e-3,
@@ -938,7 +1017,7 @@ mod tests {
     #[test]
     #[ignore = "listed miss: the kit's tnoimod = 1 card gives about 2.2 for a long channel, not 2/3"]
     fn long_channel_gamma() {
-        let gamma = runs().long.gamma;
+        let gamma = run("long").table.gamma;
         println!(
             "gamma of nfet_01v8 W = 4 um, L = 4 um at {:.3e} A: {gamma:.3}",
             operating("long", "noise_id")
@@ -949,7 +1028,6 @@ mod tests {
     /// The card's tnoimod = 1 channel noise, (beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2
     /// over ID / Vdseff, with beta = rnoia and theta = rnoib. At L = 4 um their
     /// velocity-saturation terms stay under 1%.
-    // Reads the shared ngspice run, since the noise is the kit card's own
     #[test]
     fn long_channel_noise_against_card() {
         let value = |name: &str| operating("long", &format!("noise_{name}"));
@@ -957,7 +1035,7 @@ mod tests {
         let (beta, theta) = (card_value("rnoia"), card_value("rnoib"));
         let card = ((beta * (gm + gmbs) + gds).powi(2) - (theta * (gm + gmbs + gds)).powi(2)) * vdseff / id;
         let expected = card / gm;
-        let measured = runs().long.gamma;
+        let measured = run("long").table.gamma;
         println!("long-channel gamma {measured:.3}, from the card's expression {expected:.3}");
         assert!(
             (measured / expected - 1.0).abs() < 0.03,
@@ -967,10 +1045,9 @@ mod tests {
 
     /// The pfet's Y gives gm and gds as positive magnitudes, as @m[gm] does. They differ
     /// by the finger's series resistance, about 260 Ohm at W = 1 um.
-    // Reads the shared ngspice run, since the sign of the pfet's Y is ngspice's
     #[test]
     fn pfet_magnitudes_positive() {
-        let mirror = runs().tt.mirror;
+        let mirror = run("tt").table.mirror;
         let from_y = mirror.gm / sized(&tt()).mirror.fingers as f64;
         let from_op = operating("tt", "mirror_gm");
         println!("M3a finger gm from Y {from_y:.6e} S, @m[gm] {from_op:.6e} S");
@@ -981,11 +1058,10 @@ mod tests {
         );
     }
 
-    // Reads the shared ngspice run of the sized devices, which no make target records at this bias
     #[test]
     fn sized_devices_at_tt() {
         let bias = sized(&tt());
-        let table = &runs().tt;
+        let table = &run("tt").table;
         println!("{table:#?}");
         println!("M1 finger gamma {:.3}", table.gamma);
         assert_eq!(table.corner, "tt");
@@ -1010,34 +1086,37 @@ mod tests {
     /// The two ends of the tt switch finger's swept current, and the switch current of a
     /// target `share` of the way past them, outwards for a share above 0.
     fn sweep_ends(share: f64) -> (f64, f64) {
-        let current = &runs().sweep;
-        let least = current.iter().copied().fold(f64::INFINITY, f64::min);
-        let most = current.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let current = run("tt").sweep.column("switch_current").unwrap();
+        let (least, most) = (current[0], current[1]);
         assert!(least > 0.0 && most > 1e3 * least, "{least:e} to {most:e}");
         let fingers = sized(&tt()).switch.fingers as f64;
         (least * (1.0 - share) * fingers, most * (1.0 + share) * fingers)
     }
 
-    fn at_switch_currents(currents: [f64; 2], folder: &str) -> Result<Vec<SmallSignal>, String> {
+    /// The sized devices at tt under two names, with the switch currents given. Their gate
+    /// sweeps are the tt run's, since the switch current sets only the target.
+    fn at_switch_currents(currents: [f64; 2]) -> ([CornerBias; 2], Specification) {
         let (low, high) = (renamed("low"), renamed("high"));
         let mut biases = [sized(&low), sized(&high)];
         for (bias, current) in biases.iter_mut().zip(currents) {
             bias.switch.current = current;
         }
-        let _guard = lock();
-        measure(
-            &biases,
-            &specification(&[&low, &high]),
-            &Simulator::default(),
-            &scratch(folder),
-        )
+        (biases, specification(&[&low, &high]))
     }
 
-    // The gate sweep whose ends are checked is itself an ngspice run
+    /// measure on a stand-in for ngspice that leaves the tt run's gate sweep alone, as a run
+    /// that its guards stop does.
+    fn stopped_after_the_sweep(currents: [f64; 2], name: &str) -> String {
+        let (biases, specification) = at_switch_currents(currents);
+        let sweep = table_text(&run("tt").sweep);
+        let stand_in = Replay::new(&format!("small-signal-{name}"), &[("sweep.dat", sweep)]);
+        measure(&biases, &specification, &stand_in, &scratch(name)).unwrap_err()
+    }
+
     #[test]
     fn target_just_past_sweep_refused() {
         let (below, above) = sweep_ends(1e-3);
-        let error = at_switch_currents([below, above], "past").unwrap_err();
+        let error = stopped_after_the_sweep([below, above], "past");
         for corner in ["corner low:", "corner high:"] {
             let line = error
                 .lines()
@@ -1051,12 +1130,15 @@ mod tests {
     }
 
     /// The steered switch takes twice the balanced current, so the high end is half the sweep's top.
-    // The gate sweep whose ends are checked is itself an ngspice run
     #[test]
     fn target_just_inside_sweep_measured() {
         let (below, above) = sweep_ends(-1e-3);
-        let [low, high] =
-            <[SmallSignal; 2]>::try_from(at_switch_currents([below, above / 2.0], "inside").unwrap()).unwrap();
+        let (biases, specification) = at_switch_currents([below, above / 2.0]);
+        for bias in &biases {
+            check_sweep(&run("tt").sweep, bias).unwrap();
+        }
+        let measured = measured("inside", &biases, &specification);
+        let (low, high) = (&measured[0].table, &measured[1].table);
         let vdd = tt().vdd;
         assert!(low.lo_bias < 0.5 * vdd, "{}", low.lo_bias);
         assert!(
@@ -1065,16 +1147,31 @@ mod tests {
         );
     }
 
-    // The gate sweep whose ends are checked is itself an ngspice run
+    /// The low corner's target lies inside, so the stand-in's missing outputs fail it alone.
     #[test]
     fn steered_current_just_past_sweep_refused() {
         let (below, above) = sweep_ends(1e-3);
-        let error = at_switch_currents([below * 1e3, above / 2.0], "steered").unwrap_err();
+        let error = stopped_after_the_sweep([below * 1e3, above / 2.0], "steered");
         let line = error
             .lines()
             .find(|line| line.starts_with("corner high:"))
             .unwrap_or_else(|| panic!("{error}"));
         assert!(line.contains("steered switch finger current"), "{line}");
+    }
+
+    #[test]
+    fn sweep_ends_judged_as_the_guards_do() {
+        let bias = sized(&tt());
+        let target = bias.switch.finger_current();
+        let ends = |least: f64, most: f64| sweep_ends_table(least, most, 1.8);
+        assert!(check_sweep(&ends(target, 2.0 * target), &bias).is_ok());
+        let error = check_sweep(&ends(target * 1.001, 4.0 * target), &bias).unwrap_err();
+        assert!(error.contains("lies outside"), "{error}");
+        let error = check_sweep(&ends(target * 0.5, target * 0.999), &bias).unwrap_err();
+        assert!(error.contains("lies outside"), "{error}");
+        let error = check_sweep(&ends(target * 0.5, 1.999 * target), &bias).unwrap_err();
+        assert!(error.contains("steered switch finger current"), "{error}");
+        assert!(check_sweep(&Table::parse(" v-sweep current\n 0 1e-3\n").unwrap(), &bias).is_err());
     }
 
     #[test]

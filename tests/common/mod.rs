@@ -1,6 +1,6 @@
 #![allow(dead_code)]
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use mirror_sizer::sizing::record::Record;
@@ -65,6 +65,11 @@ fn run(arguments: &[&str], ngspice: Option<&str>) -> (bool, String, String) {
 /// The tool run from the project's root: success, stdout and stderr.
 pub fn tool(arguments: &[&str]) -> (bool, String, String) {
     run(arguments, None)
+}
+
+/// The tool run with a stand-in for ngspice.
+pub fn tool_on(arguments: &[&str], ngspice: &Path) -> (bool, String, String) {
+    run(arguments, Some(ngspice.to_str().unwrap()))
 }
 
 /// The tool run with no ngspice to start, for cases that must be refused before any run.

@@ -1,5 +1,5 @@
 # ngspice's currents in A for the deck of this name in tests/forms.rs, written by
-# `FORMS_READINGS=write cargo test --release --locked --test forms`.
+# `READINGS=write cargo test --release --locked --test forms`.
 deck = "e1f0ff8efc752f97"
 
 [currents]

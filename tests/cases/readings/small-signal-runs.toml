@@ -1,0 +1,117 @@
+# ngspice's figures for the decks of this fingerprint, written by
+# `READINGS=write cargo test --release --locked --lib`.
+deck = "4f5c30c4dee557e5"
+
+[long.ac]
+auxiliary_dd_imag = 0.000000241619954371275
+auxiliary_dd_real = 0.000001558223536844011
+auxiliary_dg_imag = -0.0000002558042356581549
+auxiliary_dg_real = 0.00003568065941238527
+auxiliary_gd_imag = -0.0000001541723028674847
+auxiliary_gd_real = -0.000000000002600681384684209
+auxiliary_gg_imag = 0.000000690777410285925
+auxiliary_gg_real = 0.00000000001213470955994652
+balanced_imag = 0.000002011987651475832
+balanced_real = 0.001107761593902551
+diode_imag = 0.0000005589594404103745
+diode_real = 0.00007691455330304992
+frequency = 100000000.0
+main_dd_imag = 0.0000009943503262669892
+main_dd_real = 0.0000001256326678730768
+main_dg_imag = -0.0000188076200762044
+main_dg_real = 0.00003763382173600451
+main_gd_imag = -0.0000006387081218234747
+main_gd_real = 0.00000000001032592779101488
+main_gg_imag = 0.00005545239371940787
+main_gg_real = 0.0000000237749365401112
+mirror_dd_imag = 0.00000009587118981929864
+mirror_dd_real = 0.00001002916651858315
+mirror_dg_imag = -0.0000002378917992760994
+mirror_dg_real = 0.00008818299647879819
+mirror_gd_imag = -0.000000005798720425957897
+mirror_gd_real = 0.000000000004165907042056124
+mirror_gg_imag = 0.0000006892916690653511
+mirror_gg_real = 0.00000000003981195786977578
+steered_imag = 0.000001574347497995463
+steered_real = 0.0007753562836872521
+
+[long.noise]
+frequency = 1000000000.0
+onoise_spectrum = 0.000000000001177805945501978
+
+[long.op]
+balanced_left = 0.00004575810355041815
+balanced_right = 0.00004575810355041815
+lo_bias = 1.17106
+main_gm = 0.00003767231231726149
+mirror_gm = 0.00009116044824971658
+noise_gds = 0.0000001256817705367265
+noise_gm = 0.00003767231231726149
+noise_gmbs = 0.000009045716574944675
+noise_id = 0.000003188990118234355
+noise_vds = 0.8998960253537723
+noise_vdseff = 0.147858525516692
+noise_vgs = 0.6999480126844699
+steered_current = 0.00009151437184612421
+top = 1.8
+
+[long.sweep]
+least = 0.000000000001102243296635663
+most = 0.0005561562999238587
+
+[tt.ac]
+auxiliary_dd_imag = 0.000000241619954371275
+auxiliary_dd_real = 0.000001558223536844011
+auxiliary_dg_imag = -0.0000002558042356581549
+auxiliary_dg_real = 0.00003568065941238527
+auxiliary_gd_imag = -0.0000001541723028674847
+auxiliary_gd_real = -0.000000000002600681384684209
+auxiliary_gg_imag = 0.000000690777410285925
+auxiliary_gg_real = 0.00000000001213470955994652
+balanced_imag = 0.000002011987651475832
+balanced_real = 0.001107761593902551
+diode_imag = 0.0000005589594404103745
+diode_real = 0.00007691455330304992
+frequency = 100000000.0
+main_dd_imag = 0.0000005678573746849005
+main_dd_real = 0.00003680297172249311
+main_dg_imag = -0.0000006262890410908518
+main_dg_real = 0.000409784594565302
+main_gd_imag = -0.0000003200954193310142
+main_gd_real = -0.000000000005558329864760028
+main_gg_imag = 0.000001570066221465274
+main_gg_real = 0.00000000003299800432230886
+mirror_dd_imag = 0.00000009587118981929864
+mirror_dd_real = 0.00001002916651858315
+mirror_dg_imag = -0.0000002378917992760994
+mirror_dg_real = 0.00008818299647879819
+mirror_gd_imag = -0.000000005798720425957897
+mirror_gd_real = 0.000000000004165907042056124
+mirror_gg_imag = 0.0000006892916690653511
+mirror_gg_real = 0.00000000003981195786977578
+steered_imag = 0.000001574347497995463
+steered_real = 0.0007753562836872521
+
+[tt.noise]
+frequency = 1000000000.0
+onoise_spectrum = 0.000000000003566504602703679
+
+[tt.op]
+balanced_left = 0.00004575810355041815
+balanced_right = 0.00004575810355041815
+lo_bias = 1.17106
+main_gm = 0.0004177388254093293
+mirror_gm = 0.00009116044824971658
+noise_gds = 0.00003751732909391976
+noise_gm = 0.0004177388254093293
+noise_gmbs = 0.00007539754042537041
+noise_id = 0.00004005149948160071
+noise_vds = 0.2852634011848472
+noise_vdseff = 0.1128244647301029
+noise_vgs = 0.8596586005975208
+steered_current = 0.00009151437184612421
+top = 1.8
+
+[tt.sweep]
+least = 0.000000000001102243296635663
+most = 0.0005561562999238587

@@ -41,6 +41,6 @@ The project needs:
 - python3 with numpy, for the independent check of the fits. `make PYTHON=...` picks another interpreter.
 - GNU time at /usr/bin/time, which prints each step's time into the log.
 
-`cargo test` reads what make built, so `make all build/sizing/bare/mixer.toml` comes first, and a test whose record is missing fails and says so. Readings that a test cannot get from make's records are committed in tests/cases. `FORMS_READINGS=write cargo test --release --locked --test forms` writes the corner and Monte Carlo readings of tests/forms.rs again after a change of their decks.
+`cargo test` reads what make built, so `make all build/sizing/bare/mixer.toml` comes first, and a test whose record is missing fails and says so. Readings that a test cannot get from make's records are committed in tests/cases beside a fingerprint of the decks that gave them, the currents of tests/forms.rs in tests/cases/forms and the other tests' figures in tests/cases/readings. A test whose decks have changed fails until `READINGS=write cargo test --release --locked` runs them in ngspice and writes the readings again. The readings of tests/nsweep.rs and of the bias check in tests/sizing.rs come from decks of make's record, so they are written again after any change that alters that record.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, with its reason. `.ci/run` runs `make test` with an empty HOME, prints that list and fails on SIGNOFF FAIL or ERROR.
