@@ -359,8 +359,10 @@ runs its steps as one make job a core, as soon as their inputs are there.
 - signoff starts as soon as the committed record's views are drawn. cargo
   test, the N sign check and the own checks share the cores with it.
 - Inside the sizer every ngspice run takes one of a set of slots, one a
-  core. Each corner goes through its cancellation rounds on its own, and
-  the constant-gm runs fill the slots the corners leave idle.
+  core. Each corner goes through its cancellation rounds on its own. The
+  constant-gm runs wait for the replica and run beside the second
+  small-signal pass, so a point refused for its supply or its replica runs
+  none of them.
 - The bias chain's 200-copy Monte Carlo runs as four decks of 50, seeds 1
   to 4, side by side.
 - No test sizes the tile. Tests read make's records, and readings that make

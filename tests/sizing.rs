@@ -281,7 +281,7 @@ fn replica_one_step_too_small_refused() {
     assert_eq!(given.point.overrides, ["--replica"]);
     assert_eq!(given.bias.replica_fingers, fingers);
 
-    // The replica is refused in the bias step, after the small-signal and bias-chain runs that it needs
+    // The replica needs the refined core and the nominal chain's gm/Id, which are ngspice runs of their own
     let smaller = (fingers - 1).to_string();
     let (success, stderr, folder) = size(TIGHT_SUPPLY, "replica-small", &["--replica", &smaller]);
     assert!(!success && !folder.join("mixer.toml").exists(), "{stderr}");
@@ -413,7 +413,7 @@ fn large_main_current_refused_for_headroom() {
 
 #[test]
 fn large_main_current_refused_for_supply() {
-    // The supply is judged in the bias step, after the small-signal and bias-chain runs that it needs
+    // The supply is judged on the core that the first small-signal pass refines, which is an ngspice run
     let (success, stderr, folder) = size(TWO_CORNERS, "supply", &["--i1", "1.3e-3"]);
     assert!(!success, "--i1 1.3e-3 was accepted");
     assert!(stderr.contains("refused: supply current: at ss_hot"), "{stderr}");

@@ -1,6 +1,5 @@
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
-use std::sync::mpsc::{channel, Receiver};
 
 use super::bias::{
     self, check_time_constants, BiasNode, SchemePoint, MOST_REPLICA_FINGERS, SINK_FINGERS, SINK_LENGTH, SINK_WIDTH,
@@ -939,16 +938,7 @@ impl Sizer<'_> {
         // FIRST PASS, LOW OFFSET
         let first_core = self.core(overrides)?;
         let first = self.operating(&first_core)?;
-
-        // The constant-gm reference needs nothing of the sizing, so its runs start now and
-        // fill the slots that the corners leave idle. A point refused above runs none of them.
-        let slots = Slots::new(self.bench.jobs);
-        let (sender, references) = channel();
-        let (record, _) = together(
-            || self.size_from(overrides, first_core, first, &slots, &references),
-            || sender.send(self.constant_gm(&slots)),
-        );
-        record
+        self.size_from(overrides, first_core, first, &Slots::new(self.bench.jobs))
     }
 
     /// The runs of the constant-gm reference at every corner and at start-up.
@@ -971,9 +961,8 @@ impl Sizer<'_> {
     fn nominal_chain(&self, core: &Core, operating: &Operating, slots: &Slots) -> Result<MonteCarlo, SizingError> {
         let design = self.design()?;
         let side = &operating.sides[self.design_index()].1;
-        let switch_finger = side.switch_current() / 2.0 / operating.switch_fingers as f64;
         let library = self.bench.specification.library().map_err(SizingError)?;
-        let trial = bias::design(design, core, side, switch_finger, 1)?;
+        let trial = bias::design(design, core, side, self.switch_finger(operating), 1)?;
         mismatch::monte_carlo(
             &trial.chain(core.main_fingers, design.corner.vdd, core.node_a),
             &library,
@@ -985,6 +974,24 @@ impl Sizer<'_> {
         .map_err(|error| SizingError(format!("bias chain: {error}")))
     }
 
+    /// The nominal chain, the replica that it gives and the constant-gm reference, which
+    /// need the core alone. The reference's runs wait for the replica, so that a point
+    /// refused for its replica runs none of them.
+    fn early_bias(
+        &self,
+        core: &Core,
+        operating: &Operating,
+        given: Option<u32>,
+        slots: &Slots,
+    ) -> Result<EarlyBias, SizingError> {
+        let chain = self.nominal_chain(core, operating, slots)?;
+        let replica = self.replica(core, operating, &chain, given)?;
+        Ok(EarlyBias {
+            replica,
+            references: self.constant_gm(slots),
+        })
+    }
+
     /// The sizing from the first core on, every ngspice run in one of the slots.
     fn size_from(
         &self,
@@ -992,7 +999,6 @@ impl Sizer<'_> {
         first_core: Core,
         first: Operating,
         slots: &Slots,
-        references: &Receiver<Result<Vec<ReferenceRun>, String>>,
     ) -> Result<Record, SizingError> {
         let design = self.design()?;
         let index = self.design_index();
@@ -1007,20 +1013,24 @@ impl Sizer<'_> {
             miller: first_miller.capacitance,
         };
         let refined = overrides.ratio.is_none() && overrides.auxiliary_current.is_none();
-        // The bias chain needs the core alone, so it runs beside the second small-signal pass.
-        let (core, operating, tables, miller, chain) = if refined {
+        // The bias network's early runs need the core alone, so they run beside the second
+        // small-signal pass.
+        let given = overrides.replica_fingers;
+        let (core, operating, tables, miller, early) = if refined {
             let core = self.refine(&first_core, &refinement)?;
             let operating = self.operating(&core)?;
-            let (tables, chain) = together(
+            self.check_nominal_supply(&core, &operating, given)?;
+            let (tables, early) = together(
                 || self.measure(&core, &operating, 2, slots),
-                || self.nominal_chain(&core, &operating, slots),
+                || self.early_bias(&core, &operating, given, slots),
             );
             let tables = tables?;
             let miller = self.miller(&operating, &tables, overrides.miller_units)?;
-            (core, operating, tables, miller, chain)
+            (core, operating, tables, miller, early)
         } else {
-            let chain = self.nominal_chain(&first_core, &first, slots);
-            (first_core, first, first_tables.clone(), first_miller, chain)
+            self.check_nominal_supply(&first_core, &first, given)?;
+            let early = self.early_bias(&first_core, &first, given, slots);
+            (first_core, first, first_tables.clone(), first_miller, early)
         };
         let design_side = operating.sides[index].1;
         let final_refinement = Refinement {
@@ -1064,8 +1074,7 @@ impl Sizer<'_> {
         }
 
         // BIAS NETWORK
-        let runs = BiasRuns { chain, references };
-        let network = self.bias(&core, &operating, &tables, &miller, overrides.replica_fingers, runs)?;
+        let network = self.bias(&core, &operating, &tables, &miller, early)?;
 
         // PREDICTIONS
         let faulted = Core {
@@ -1444,84 +1453,108 @@ struct BiasOutcome {
     spread_gain: Vec<f64>,
 }
 
-/// The bias network's runs that start before it is sized: the nominal chain's result and
-/// the constant-gm reference's on its way.
-struct BiasRuns<'r> {
-    chain: Result<MonteCarlo, SizingError>,
-    references: &'r Receiver<Result<Vec<ReferenceRun>, String>>,
+/// The replica that keeps M1's current within the supply and gain limits at SPREAD_SIGMAS,
+/// with the figures that it gives.
+struct Replica {
+    /// gm/Id of the two long mirrors in the nominal chain and of M1 at the design corner
+    ratios: [f64; 3],
+    network: bias::Network,
+    spread: bias::Spread,
+    mirrored: Vec<SchemePoint>,
+    supplies: Vec<(String, f64)>,
+    gains: Vec<(String, f64)>,
+}
+
+/// What the bias network takes from the runs that start before the tables are final.
+struct EarlyBias {
+    replica: Replica,
+    references: Result<Vec<ReferenceRun>, String>,
 }
 
 impl Sizer<'_> {
-    /// The mirrored IREF network with its replica sized for mismatch, the gate
-    /// couplings and resistors, and the study against a constant-gm reference.
-    fn bias(
+    /// One scheme's currents, supply and gain at every corner, with each corner's IREF
+    /// scaled and its own supply added.
+    fn scheme(
         &self,
         core: &Core,
         operating: &Operating,
-        tables: &[SmallSignal],
-        miller: &MillerChoice,
-        given: Option<u32>,
-        runs: BiasRuns,
-    ) -> Result<BiasOutcome, SizingError> {
+        network: &bias::Network,
+        name: &str,
+        scales: &[(f64, f64)],
+    ) -> Result<Vec<SchemePoint>, SizingError> {
+        self.fits
+            .iter()
+            .zip(scales)
+            .map(|(fits, &(scale, extra))| {
+                let corner = fits.corner.name.as_str();
+                let (main, auxiliary) =
+                    bias::realised(fits, core, network, fits.corner.vdd, scale).map_err(sizing_error(corner))?;
+                let load = operating.load(fits, &self.body);
+                Ok(SchemePoint {
+                    scheme: name.to_string(),
+                    corner: corner.to_string(),
+                    main_current: main,
+                    auxiliary_current: auxiliary,
+                    supply: 2.0 * (main + auxiliary) + network.supply() * scale + extra,
+                    gain_db: bias::shifted_gain(fits, core, main, auxiliary, 0.0, load)
+                        .map_err(sizing_error(corner))?,
+                })
+            })
+            .collect()
+    }
+
+    fn unscaled(&self) -> Vec<(f64, f64)> {
+        self.fits.iter().map(|_| (1.0, 0.0)).collect()
+    }
+
+    /// The switch finger's current at the design corner.
+    fn switch_finger(&self, operating: &Operating) -> f64 {
+        operating.sides[self.design_index()].1.switch_current() / 2.0 / operating.switch_fingers as f64
+    }
+
+    /// A point whose supply is over the limit with the fewest replica fingers and no
+    /// mismatch is refused for that. It needs the fits alone, so it is checked before the
+    /// runs that the replica needs.
+    fn check_nominal_supply(&self, core: &Core, operating: &Operating, given: Option<u32>) -> Result<(), SizingError> {
         let design = self.design()?;
-        let index = self.design_index();
-        let side = &operating.sides[index].1;
-        let table = &tables[index];
-        let switch_finger = side.switch_current() / 2.0 / operating.switch_fingers as f64;
+        let side = &operating.sides[self.design_index()].1;
+        let least = bias::design(design, core, side, self.switch_finger(operating), given.unwrap_or(1))?;
+        let nominal_supply: Vec<(String, f64)> = self
+            .scheme(core, operating, &least, MIRRORED, &self.unscaled())?
+            .into_iter()
+            .map(|point| (point.corner, point.supply))
+            .collect();
+        check_supply(&nominal_supply, self.limits.supply_current)
+    }
+
+    /// The given replica, or the fewest fingers up to MOST_REPLICA_FINGERS whose spread of
+    /// M1's current keeps the supply and the gain within their limits.
+    fn replica(
+        &self,
+        core: &Core,
+        operating: &Operating,
+        nominal: &MonteCarlo,
+        given: Option<u32>,
+    ) -> Result<Replica, SizingError> {
+        let design = self.design()?;
+        let side = &operating.sides[self.design_index()].1;
         let failed = |what: &'static str| move |error: String| SizingError(format!("{what}: {error}"));
         let mismatch = ThresholdMismatch::read(&self.bench.pdk_root).map_err(failed("mismatch"))?;
-
-        // NOMINAL CHAIN
-        let nominal = runs.chain?;
         let ratios = [
             nominal.gm_over_id[0],
             nominal.gm_over_id[1],
             side.main.gm / side.main.id,
         ];
-
-        let scheme = |network: &bias::Network, name: &str, scales: &[(f64, f64)]| {
-            self.fits
-                .iter()
-                .zip(scales)
-                .map(|(fits, &(scale, extra))| {
-                    let corner = fits.corner.name.as_str();
-                    let (main, auxiliary) =
-                        bias::realised(fits, core, network, fits.corner.vdd, scale).map_err(sizing_error(corner))?;
-                    let load = operating.load(fits, &self.body);
-                    Ok(SchemePoint {
-                        scheme: name.to_string(),
-                        corner: corner.to_string(),
-                        main_current: main,
-                        auxiliary_current: auxiliary,
-                        supply: 2.0 * (main + auxiliary) + network.supply() * scale + extra,
-                        gain_db: bias::shifted_gain(fits, core, main, auxiliary, 0.0, load)
-                            .map_err(sizing_error(corner))?,
-                    })
-                })
-                .collect::<Result<Vec<SchemePoint>, SizingError>>()
-        };
-        let unscaled: Vec<(f64, f64)> = self.fits.iter().map(|_| (1.0, 0.0)).collect();
-
-        // REPLICA
         let counts: Vec<u32> = match given {
             Some(fingers) => vec![fingers],
             None => (1..=MOST_REPLICA_FINGERS).collect(),
         };
-        // A point whose supply is over the limit before any mismatch is refused for that
-        let least = bias::design(design, core, side, switch_finger, counts[0])?;
-        let nominal_supply: Vec<(String, f64)> = scheme(&least, MIRRORED, &unscaled)?
-            .into_iter()
-            .map(|point| (point.corner, point.supply))
-            .collect();
-        check_supply(&nominal_supply, self.limits.supply_current)?;
-
-        let mut chosen = None;
         let mut refusal = None;
         for fingers in counts {
-            let network = bias::design(design, core, side, switch_finger, fingers)?;
+            let network = bias::design(design, core, side, self.switch_finger(operating), fingers)?;
             let chain = network.chain(core.main_fingers, design.corner.vdd, core.node_a);
             let spread = bias::spread(&chain, &mismatch, &ratios).map_err(failed("mismatch"))?;
-            let points = scheme(&network, MIRRORED, &unscaled)?;
+            let points = self.scheme(core, operating, &network, MIRRORED, &self.unscaled())?;
             let mut supplies = Vec::new();
             let mut gains = Vec::new();
             for (fits, point) in self.fits.iter().zip(&points) {
@@ -1537,8 +1570,14 @@ impl Sizer<'_> {
                 .and_then(|()| check_gain(&gains, self.limits.gain_db));
             match verdict {
                 Ok(()) => {
-                    chosen = Some((network, spread, points, supplies, gains));
-                    break;
+                    return Ok(Replica {
+                        ratios,
+                        network,
+                        spread,
+                        mirrored: points,
+                        supplies,
+                        gains,
+                    })
                 }
                 Err(error) => {
                     refusal = Some(SizingError(format!(
@@ -1547,9 +1586,33 @@ impl Sizer<'_> {
                 }
             }
         }
-        let Some((network, spread, mirrored, supplies, gains)) = chosen else {
-            return Err(refusal.unwrap());
-        };
+        Err(refusal.unwrap())
+    }
+
+    /// The mirrored IREF network with its replica sized for mismatch, the gate
+    /// couplings and resistors, and the study against a constant-gm reference.
+    fn bias(
+        &self,
+        core: &Core,
+        operating: &Operating,
+        tables: &[SmallSignal],
+        miller: &MillerChoice,
+        early: Result<EarlyBias, SizingError>,
+    ) -> Result<BiasOutcome, SizingError> {
+        let design = self.design()?;
+        let index = self.design_index();
+        let side = &operating.sides[index].1;
+        let table = &tables[index];
+        let failed = |what: &'static str| move |error: String| SizingError(format!("{what}: {error}"));
+        let EarlyBias { replica, references } = early?;
+        let Replica {
+            ratios,
+            network,
+            spread,
+            mirrored,
+            supplies,
+            gains,
+        } = replica;
 
         // GATES
         let half = Half::new(side, table, 1.0, LoState::Balanced, miller.capacitance);
@@ -1643,11 +1706,7 @@ impl Sizer<'_> {
         check_time_constants(&items)?;
 
         // STUDY
-        let runs = runs
-            .references
-            .recv()
-            .map_err(|_| SizingError("constant-gm reference: its runs ended without a result".into()))?
-            .map_err(failed("constant-gm reference"))?;
+        let runs = references.map_err(failed("constant-gm reference"))?;
         let started = reference::check_start_up(&runs).is_ok();
         let scales = self
             .fits
@@ -1659,7 +1718,7 @@ impl Sizer<'_> {
                     .ok_or_else(|| SizingError(format!("constant-gm reference: no run at {}", fits.corner.name)))
             })
             .collect::<Result<Vec<_>, _>>()?;
-        let constant = scheme(&network, CONSTANT_GM, &scales)?;
+        let constant = self.scheme(core, operating, &network, CONSTANT_GM, &scales)?;
         let mirrored_margins = bias::margins(&mirrored, self.limits.gain_db, self.limits.supply_current);
         let constant_margins = bias::margins(&constant, self.limits.gain_db, self.limits.supply_current);
         let kept = if started {
