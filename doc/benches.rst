@@ -374,13 +374,18 @@ One two-tone run at tt on one core of this machine took 11.7, 13.9 and
 gate feeds stay as drawn, since the review of the gate feeds found no
 cheaper feed that leaves every figure as it was (Design review, Gate feeds).
 
-We ran ``.ci/run`` on a clean clone of e7abffd with env -i, an empty HOME
-and taskset to two cores. It passed, SIGNOFF OPEN, in 23.7 minutes of clock
-and 47.1 minutes of CPU. Each step printed its time through GNU time, and
-signoff's report.json gives its checks' times. The steps overlap, so their
-times add up to more than the run.
+A copy of signoff's run folder twotone/tt_sample_1 from a CI run of 2ffc7f6
+took 14.8 s on one core beside other work. Its ngspice accounting (``rusage
+all``) gave 46,087 time points without a rejected one, and 10.4 s of the
+13.7 s of analysis went to loading the devices, not to the matrix.
 
-.. list-table:: The steps of the CI run of e7abffd on two cores
+We ran ``.ci/run`` on a clean clone of 64a158e with env -i, an empty HOME
+and taskset to two cores. It passed, SIGNOFF OPEN, in 1,415 s (23.6
+minutes). Each step printed its time through GNU time, and signoff's
+report.json gives its checks' times. The steps overlap, so their times add
+up to more than the run.
+
+.. list-table:: The steps of the CI run of 64a158e on two cores
    :header-rows: 1
 
    * - Step
@@ -390,48 +395,64 @@ times add up to more than the run.
      - 45
      - 77
    * - characterisation
-     - 25
-     - 33
+     - 28
+     - 38
    * - compile of the test binaries
-     - 46
-     - 35
+     - 53
+     - 40
    * - ``size``, committed record, one run at a time
-     - 291
-     - 278
+     - 320
+     - 306
    * - ``size --cn 0``, one run at a time
-     - 305
-     - 290
+     - 347
+     - 325
    * - cargo test
-     - 202
-     - 224
+     - 35
+     - 30
    * - the numpy check, compare-gm, compare-bias and compare-replica
-     - 34
-     - 32
+     - 24
+     - 26
    * - the N sign check, 3 runs
-     - 310
-     - 302
-   * - ``signoff run``, of which the spec 996 and the fault copies 30
-     - 1036
+     - 323
+     - 306
+   * - ``signoff run``, of which the spec 959 and the fault copies 34
+     - 1004
      - not printed
    * - compare-benches and the schematic report
-     - 2
-     - 2
+     - 4
+     - 4
 
 A clean clone of 626450a, the commit before this work, ran at the same time
 on two other cores of the same machine, with env -i, an empty HOME and its
-own Makefile. It passed in 33.0 minutes with 60.9 minutes of CPU. Its cargo
-test ran for 552 s, of which tests/sizing.rs took 423 s. The same commit took
-56.1 minutes on the machine the plan's budget was drawn up on, so that
-machine is about 1.7 times slower than this one.
+own Makefile. It passed in 2,163 s (36.0 minutes), and its signoff spec took
+791 s. The same commit took 3,365 s on the machine the plan's budget was
+drawn up on, and its spec 1,224 s there, so that machine is about 1.55 times
+slower than this one.
 
-- cargo test took 202 s in the CI run, beside the sizing without C_N, the N
-  sign check and signoff. Alone on two cores of this machine, at e7abffd, it took 101 s.
-- Scaled by 1.7, the CI run would take about 40 minutes on the plan's
-  machine, over the 35 minutes that leave room for the layout, extraction,
-  faults and post-layout benches of Release 2. The run is bound by its CPU
-  time, not by the order of its steps. Most of the CPU goes to signoff's
-  113 runs, about 26 minutes by difference. The two sizings take 9.5
-  minutes, the N sign check 5 and cargo test 3.7.
+- cargo test took 35 s in the CI run, against 212 s in a CI run of 2ffc7f6
+  on the same machine earlier that day. No test sizes the tile. The tests
+  that ran decks of the tile, its bias chain or its reference now read
+  committed readings. The two design refusals of tests/sizing.rs still
+  size up to the bias step, in 5.2 s and 16.5 s on one core at 64a158e.
+- The run is bound by its CPU time, not by the order of its steps. Our own
+  steps took 1,152 s of CPU, which leaves signoff at most 1,680 of the
+  2,830 core-seconds that the run had.
+- The N sign check's three runs take about 100 s each on one core, against
+  14 s for a two-tone run. At its tolerances the step control takes 287,454
+  time points and rejects 99,482 more (``rusage all`` in a copy of the
+  m3a_5 deck of the CI run above). We ran copies of the three decks with a
+  fixed step, trtol at 1e7, and at the study's convergence setting, T_LO/64
+  with the step control. At T_LO/32 fixed, the reading without M3a lay
+  5.1 dB off the convergence setting's and Re z no longer changed sign
+  between 5 and 6 fingers. At T_LO/64 fixed, a run took 30 s, but the
+  crossing moved to 5.88 fingers, against 5.78 as run and 5.69 at the
+  convergence setting. The check keeps its setting.
+- Scaled by 1.55, the run would take about 36.7 minutes on the plan's
+  machine, over the 35 minutes that leave room for Release 2. What is left
+  is signoff's 113 runs, the two sizings and the N sign check. The plan
+  closes the budget on that machine only with a cheaper two-tone run, and
+  the review of the gate feeds found no cheaper feed that leaves every
+  figure as it was (Design review, Gate feeds).
 
 Findings
 --------
