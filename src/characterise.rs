@@ -47,6 +47,19 @@ pub struct Corner {
     pub temp: f64,
 }
 
+impl Corner {
+    /// A deck's title line, the kit's library at this corner's process, the seed and the temperature.
+    pub fn header(&self, title: &str, library: &Path) -> String {
+        format!(
+            "{title} at {}\n.lib \"{}\" {}\n.option seed={SEED}\n.temp {}\n",
+            self.name,
+            library.display(),
+            self.process,
+            self.temp
+        )
+    }
+}
+
 /// The kit and the corners of the specification's limits file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Specification {
@@ -185,10 +198,7 @@ pub fn find_finger(list: &[Finger], kind: Kind, width: f64, length: f64) -> Resu
 pub fn deck(corner: &Corner, library: &Path, fingers: &[Finger]) -> String {
     let mut text = String::new();
     let volts = |mv: i64| mv as f64 / 1000.0;
-    writeln!(text, "Unit device characterisation at {}", corner.name).unwrap();
-    writeln!(text, ".lib \"{}\" {}", library.display(), corner.process).unwrap();
-    writeln!(text, ".option seed={SEED}").unwrap();
-    writeln!(text, ".temp {}", corner.temp).unwrap();
+    text.push_str(&corner.header("Unit device characterisation", library));
 
     // The pfet's gate and drain follow the nfet's, mirrored below ground, so one
     // nested sweep covers both devices in magnitudes.

@@ -564,8 +564,8 @@ fn garbled_record_refused_by_the_views() {
             "bias: kept is missing or not a name",
         ),
         (
-            "damping = ",
-            "damping = \"high\" #",
+            "\ndamping = ",
+            "\ndamping = \"high\" #",
             "stability: damping is missing or not a number",
         ),
         (

@@ -7,6 +7,7 @@ pub mod cancellation;
 pub mod kit;
 pub mod limits;
 pub mod load;
+pub mod miller;
 pub mod mismatch;
 pub mod model;
 pub mod network;

@@ -118,60 +118,66 @@ impl Half {
         self.node_c().1 + self.mirror.ports.cgd
     }
 
-    /// The four-node network of A, B, C and D. M3a's gate is D and its drain A, M4a's gate C and its drain B.
-    pub fn network(&self) -> (Network, [Node; 4]) {
-        let mut network = Network::new();
-        let nodes = [
-            network.node("a"),
-            network.node("b"),
-            network.node("c"),
-            network.node("d"),
-        ];
-        let [a, b, c, d] = nodes;
-        let ground = Node::Ground;
+    /// The C_N loop's elements with node A as the small-signal table gives it.
+    pub fn loop_model(&self) -> Loop {
         let (conductance_a, capacitance_a) = self.node_a();
         let (conductance_c, capacitance_c) = self.node_c();
-        for (drain, gate, mirrored_drain) in [(a, c, b), (b, d, a)] {
-            network.conductance(drain, ground, conductance_a);
-            network.capacitance(drain, ground, capacitance_a);
-            network.conductance(gate, ground, conductance_c);
-            network.capacitance(gate, ground, capacitance_c);
-            network.capacitance(drain, gate, self.miller);
-            network.capacitance(gate, mirrored_drain, self.mirror.ports.cgd);
-            network.transconductance(mirrored_drain, ground, gate, ground, self.mirror.gm);
+        Loop {
+            conductance_a,
+            capacitance_a,
+            conductance_c,
+            capacitance_c,
+            coupling: self.mirror.ports.cgd,
+            transconductance: self.mirror.gm,
+            miller: self.miller,
         }
-        (network, nodes)
     }
 
-    /// The two-node network of A and C in one mode, with B = -A and D = -C in the
-    /// differential mode and B = A and D = C in the common mode.
+    /// The four-node network of A, B, C and D.
+    pub fn network(&self) -> (Network, [Node; 4]) {
+        self.loop_model().network()
+    }
+
     pub fn mode_network(&self, mode: Mode) -> Network {
-        let mut network = Network::new();
-        let a = network.node("a");
-        let c = network.node("c");
-        let ground = Node::Ground;
-        let (conductance_a, capacitance_a) = self.node_a();
-        let (conductance_c, capacitance_c) = self.node_c();
-        let coupling = self.mirror.ports.cgd;
-        network.conductance(a, ground, conductance_a);
-        network.capacitance(a, ground, capacitance_a);
-        network.conductance(c, ground, conductance_c);
-        network.capacitance(c, ground, capacitance_c);
-        network.capacitance(a, c, self.miller);
-        match mode {
-            // A gate-drain capacitance c from C to -A is 2 c to ground and -c from A to C.
-            Mode::Differential => {
-                network.capacitance(a, ground, 2.0 * coupling);
-                network.capacitance(c, ground, 2.0 * coupling);
-                network.capacitance(a, c, -coupling);
-                network.transconductance(a, ground, c, ground, -self.mirror.gm);
-            }
-            Mode::Common => {
-                network.capacitance(a, c, coupling);
-                network.transconductance(a, ground, c, ground, self.mirror.gm);
-            }
+        self.loop_model().mode_network(mode)
+    }
+
+    /// The currents that M1 and M1a inject into A and C per volt at RFP.
+    pub fn drives(&self, frequency: f64) -> (Complex, Complex) {
+        let s = Complex::new(0.0, 2.0 * PI * frequency);
+        let drive = |device: &Device| -(Complex::real(device.gm) - s.scale(device.ports.cdg));
+        (drive(&self.main), drive(&self.auxiliary))
+    }
+
+    /// The loop with the admittance at node A that makes its K at frequency equal to
+    /// `gain`, and that admittance as a conductance and a capacitance.
+    ///
+    /// Node A is where the model is least sure, with the switches, both drains and the
+    /// wiring on it, so a K from ngspice corrects the model there and nowhere else.
+    pub fn fitted_loop(&self, frequency: f64, gain: Complex) -> Result<(Loop, Admittance), String> {
+        let model = self.loop_model();
+        let network = model.mode_network(Mode::Differential);
+        let s = Complex::new(0.0, 2.0 * PI * frequency);
+        let (main, auxiliary) = self.drives(frequency);
+        let driven = network.solve(s, &[main, auxiliary])?;
+        let unit = network.solve(s, &[Complex::real(1.0), Complex::real(0.0)])?;
+
+        // The shunt y at A gives v = v0 - y v(A) z, with z the response to 1 A into A.
+        let denominator = driven[1] * unit[0] - driven[0] * unit[1];
+        let added = (driven[0] / gain - driven[1]) / denominator;
+        if !(added.is_finite() && denominator.abs() > 0.0) {
+            return Err(format!("no admittance at node A gives K = {gain}"));
         }
-        network
+        let fit = Admittance {
+            conductance: added.re,
+            capacitance: added.im / s.im,
+        };
+        let fitted = model.with_node_a(fit);
+        let check = fitted.differential_gain(frequency, main, auxiliary)?;
+        if !((check - gain).abs() <= 1e-6 * gain.abs()) {
+            return Err(format!("the fitted loop gives K = {check} where {gain} was fitted"));
+        }
+        Ok((fitted, fit))
     }
 
     // RESPONSE
@@ -180,9 +186,7 @@ impl Half {
     pub fn first_order(&self, frequency: f64) -> Result<Vec<Complex>, String> {
         let (network, _) = self.network();
         let s = Complex::new(0.0, 2.0 * PI * frequency);
-        let drive = |device: &Device| -(Complex::real(device.gm) - s.scale(device.ports.cdg));
-        let main = drive(&self.main);
-        let auxiliary = drive(&self.auxiliary);
+        let (main, auxiliary) = self.drives(frequency);
         network.solve(s, &[main, -main, auxiliary, -auxiliary])
     }
 
@@ -228,6 +232,95 @@ impl Half {
     }
 }
 
+// LOOP
+
+/// The elements of the C_N loop on one side, in S and F: node A and node C to ground
+/// without C_N, M4a's gate-drain capacitance and g_m, and C_N.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Loop {
+    pub conductance_a: f64,
+    pub capacitance_a: f64,
+    pub conductance_c: f64,
+    pub capacitance_c: f64,
+    pub coupling: f64,
+    pub transconductance: f64,
+    pub miller: f64,
+}
+
+impl Loop {
+    /// The same loop with `added` in parallel at node A.
+    pub fn with_node_a(&self, added: Admittance) -> Loop {
+        Loop {
+            conductance_a: self.conductance_a + added.conductance,
+            capacitance_a: self.capacitance_a + added.capacitance,
+            ..*self
+        }
+    }
+
+    pub fn with_miller(&self, miller: f64) -> Loop {
+        Loop { miller, ..*self }
+    }
+
+    /// The four-node network of A, B, C and D. M3a's gate is D and its drain A, M4a's gate C and its drain B.
+    pub fn network(&self) -> (Network, [Node; 4]) {
+        let mut network = Network::new();
+        let nodes = [
+            network.node("a"),
+            network.node("b"),
+            network.node("c"),
+            network.node("d"),
+        ];
+        let [a, b, c, d] = nodes;
+        let ground = Node::Ground;
+        for (drain, gate, mirrored_drain) in [(a, c, b), (b, d, a)] {
+            network.conductance(drain, ground, self.conductance_a);
+            network.capacitance(drain, ground, self.capacitance_a);
+            network.conductance(gate, ground, self.conductance_c);
+            network.capacitance(gate, ground, self.capacitance_c);
+            network.capacitance(drain, gate, self.miller);
+            network.capacitance(gate, mirrored_drain, self.coupling);
+            network.transconductance(mirrored_drain, ground, gate, ground, self.transconductance);
+        }
+        (network, nodes)
+    }
+
+    /// The two-node network of A and C in one mode, with B = -A and D = -C in the
+    /// differential mode and B = A and D = C in the common mode.
+    pub fn mode_network(&self, mode: Mode) -> Network {
+        let mut network = Network::new();
+        let a = network.node("a");
+        let c = network.node("c");
+        let ground = Node::Ground;
+        let coupling = self.coupling;
+        network.conductance(a, ground, self.conductance_a);
+        network.capacitance(a, ground, self.capacitance_a);
+        network.conductance(c, ground, self.conductance_c);
+        network.capacitance(c, ground, self.capacitance_c);
+        network.capacitance(a, c, self.miller);
+        match mode {
+            // A gate-drain capacitance c from C to -A is 2 c to ground and -c from A to C.
+            Mode::Differential => {
+                network.capacitance(a, ground, 2.0 * coupling);
+                network.capacitance(c, ground, 2.0 * coupling);
+                network.capacitance(a, c, -coupling);
+                network.transconductance(a, ground, c, ground, -self.transconductance);
+            }
+            Mode::Common => {
+                network.capacitance(a, c, coupling);
+                network.transconductance(a, ground, c, ground, self.transconductance);
+            }
+        }
+        network
+    }
+
+    /// K = v(A) / v(C) of the differential mode, driven by `main` into A and `auxiliary` into C.
+    pub fn differential_gain(&self, frequency: f64, main: Complex, auxiliary: Complex) -> Result<Complex, String> {
+        let s = Complex::new(0.0, 2.0 * PI * frequency);
+        let voltages = self.mode_network(Mode::Differential).solve(s, &[main, auxiliary])?;
+        Ok(voltages[0] / voltages[1])
+    }
+}
+
 // POLES
 
 /// One pole of one mode and LO state at one corner.
@@ -252,9 +345,13 @@ impl Pole {
 /// The poles of both modes, checked against the four-node network's, whose
 /// poles must be the union of the two.
 pub fn poles(half: &Half, corner: &str, state: LoState) -> Result<Vec<Pole>, String> {
+    loop_poles(&half.loop_model(), corner, state)
+}
+
+pub fn loop_poles(model: &Loop, corner: &str, state: LoState) -> Result<Vec<Pole>, String> {
     let mut found = Vec::new();
     for mode in [Mode::Differential, Mode::Common] {
-        for pole in half.mode_network(mode).poles()? {
+        for pole in model.mode_network(mode).poles()? {
             found.push(Pole {
                 corner: corner.to_string(),
                 state,
@@ -263,7 +360,7 @@ pub fn poles(half: &Half, corner: &str, state: LoState) -> Result<Vec<Pole>, Str
             });
         }
     }
-    let (network, _) = half.network();
+    let (network, _) = model.network();
     let mut whole = network.poles()?;
     let mut agrees = whole.len() == found.len();
     for pole in &found {
@@ -415,6 +512,25 @@ mod tests {
         assert!(least_damped(&under).unwrap().damping() < LEAST_DAMPING);
         assert!(check_poles(&under).unwrap_err().contains("ss_hot, steered LO"));
         assert!(check_poles(&over).is_ok(), "{:?}", least_damped(&over));
+    }
+
+    /// A K equal to the model's adds nothing at node A, and any other is met exactly.
+    #[test]
+    fn fit_at_node_a_gives_the_simulated_gain() {
+        let model = half(3e-3, 0.2e-12);
+        let gain = model.miller_gain(FIRST_TONE).unwrap();
+        let (_, nothing) = model.fitted_loop(FIRST_TONE, gain).unwrap();
+        assert!(
+            nothing.conductance.abs() < 1e-9 && nothing.capacitance.abs() < 1e-21,
+            "{nothing:?}"
+        );
+
+        let moved = gain * Complex::new(1.02, 0.01);
+        let (fitted, fit) = model.fitted_loop(FIRST_TONE, moved).unwrap();
+        let (main, auxiliary) = model.drives(FIRST_TONE);
+        let found = fitted.differential_gain(FIRST_TONE, main, auxiliary).unwrap();
+        assert!((found - moved).abs() < 1e-9, "{found} against {moved}");
+        assert!(fit.conductance.abs() > 1e-6, "{fit:?}");
     }
 
     /// The cancellation at a low offset reduces to the sizer's nodal form.

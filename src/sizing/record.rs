@@ -3,7 +3,11 @@ use std::path::Path;
 
 use super::bias::{Branch, Network, SchemePoint};
 use super::load::Shape;
+use super::miller::NodeCheck;
 use super::mismatch::BiasChain;
+use super::model::{LoState, Loop, Pole};
+use super::network::Complex;
+use super::small_signal::Admittance;
 use super::{DeviceSize, Kind, Sizing, SizingError};
 use crate::characterise::number;
 use crate::characterise::Specification;
@@ -73,11 +77,25 @@ pub struct Miller {
     pub share: f64,
     /// The largest difference of a pole from ngspice's pole analysis of the same network.
     pub pole_check: f64,
+    /// No C_N is drawn, as `--cn 0` asks.
+    pub removed: bool,
+    /// K from the AC run of the tile at the design corner.
+    pub simulated_re: f64,
+    pub simulated_im: f64,
+    pub check: NodeCheck,
+    /// The smallest count of units that the pole rule refuses with the simulated K, and
+    /// the least damped pole that refuses it.
+    pub refused_units: u32,
+    pub refused: Stability,
 }
 
 impl Miller {
     pub fn capacitance(&self) -> f64 {
         self.unit * self.units as f64
+    }
+
+    pub fn simulated_gain(&self) -> Complex {
+        Complex::new(self.simulated_re, self.simulated_im)
     }
 }
 
@@ -196,6 +214,55 @@ pub struct Corner {
     /// M1's g'_m from the fits, and its IM2 current per volt squared with node A held, from the cancellation runs.
     pub main_gm2: f64,
     pub main_im2: f64,
+    /// K from the AC run of the tile, and the K that node C is held at, which is the
+    /// same but for a record without C_N, where a copy with one unit gives it.
+    pub simulated_gain_re: f64,
+    pub simulated_gain_im: f64,
+    pub held_gain_re: f64,
+    pub held_gain_im: f64,
+    /// The C_N loop as the model has it, node A in the balanced and the steered LO state.
+    pub loop_balanced: Admittance,
+    pub loop_steered: Admittance,
+    pub loop_node_c: Admittance,
+    pub m4a_cgd: f64,
+    pub m3a_gm: f64,
+    /// The admittance added at node A that gives the model the held K, at one unit of C_N
+    /// where C_N is removed.
+    pub loop_fit: Admittance,
+    /// g_m of M1 and M1a from the fits.
+    pub main_gm: f64,
+    pub auxiliary_gm: f64,
+    /// C_P2 + C_N (1 - Re K) with the simulated K, and node C's pole with K held, in Hz.
+    pub held_capacitance: f64,
+    pub held_pole: f64,
+}
+
+impl Corner {
+    pub fn simulated_gain(&self) -> Complex {
+        Complex::new(self.simulated_gain_re, self.simulated_gain_im)
+    }
+
+    pub fn held_gain(&self) -> Complex {
+        Complex::new(self.held_gain_re, self.held_gain_im)
+    }
+
+    /// The loop of one LO state with `miller` of C_N, fitted to the simulated K.
+    pub fn fitted_loop(&self, state: LoState, miller: f64) -> Loop {
+        let node_a = match state {
+            LoState::Balanced => self.loop_balanced,
+            LoState::Steered => self.loop_steered,
+        };
+        Loop {
+            conductance_a: node_a.conductance,
+            capacitance_a: node_a.capacitance,
+            conductance_c: self.loop_node_c.conductance,
+            capacitance_c: self.loop_node_c.capacitance,
+            coupling: self.m4a_cgd,
+            transconductance: self.m3a_gm,
+            miller,
+        }
+        .with_node_a(self.loop_fit)
+    }
 }
 
 /// The M3a finger count, not rounded, that the model predicts for one stage and form of the N sweep.
@@ -342,8 +409,21 @@ impl Record {
         let miller = &self.miller;
         writeln!(text, "\n[miller]").unwrap();
         writeln!(text, "cn_units = {}", miller.units).unwrap();
+        writeln!(text, "cn_removed = {}", miller.removed).unwrap();
         for (key, value) in miller.figures() {
             writeln!(text, "{key} = {value:.6e}").unwrap();
+        }
+        writeln!(text, "cc_check_units = {}", miller.check.units).unwrap();
+        for (key, value) in miller.check_figures() {
+            writeln!(text, "{key} = {value:.6e}").unwrap();
+        }
+        writeln!(text, "cn_units_refused = {}", miller.refused_units).unwrap();
+        let refused = &miller.refused;
+        writeln!(text, "refused_corner = \"{}\"", refused.corner).unwrap();
+        writeln!(text, "refused_lo = \"{}\"", refused.state).unwrap();
+        writeln!(text, "refused_mode = \"{}\"", refused.mode).unwrap();
+        for (key, value) in refused.figures() {
+            writeln!(text, "refused_{key} = {value:.6e}").unwrap();
         }
         for row in &self.stability {
             writeln!(text, "\n[[stability]]").unwrap();
@@ -470,10 +550,7 @@ impl Record {
             node_c: positive(point, "operating_point", "v_c")?,
             ratio_offset: positive(point, "operating_point", "n_offset")?,
             first_ratio: positive(point, "operating_point", "n_first_pass")?,
-            refined: point
-                .get("refined")
-                .and_then(|value| value.as_bool())
-                .ok_or("operating_point: refined is not true or false")?,
+            refined: flag(point, "operating_point", "refined")?,
         };
 
         let mut devices = Vec::new();
@@ -542,7 +619,42 @@ impl Record {
             node_c_capacitance: positive(entry, "miller", "cp2_f")?,
             share: real(entry, "miller", "cancelled_share")?,
             pole_check: real(entry, "miller", "pz_difference")?,
+            removed: flag(entry, "miller", "cn_removed")?,
+            simulated_re: real(entry, "miller", "k_simulated_re")?,
+            simulated_im: real(entry, "miller", "k_simulated_im")?,
+            check: NodeCheck {
+                units: count(entry, "miller", "cc_check_units")?,
+                gain: Complex::new(
+                    real(entry, "miller", "cc_check_k_re")?,
+                    real(entry, "miller", "cc_check_k_im")?,
+                ),
+                seen: real(entry, "miller", "cc_seen_f")?,
+                expected: real(entry, "miller", "cc_expected_f")?,
+                without_miller: positive(entry, "miller", "cc_without_cn_f")?,
+            },
+            refused_units: count(entry, "miller", "cn_units_refused")?,
+            refused: Stability {
+                corner: text_of(entry, "miller", "refused_corner")?,
+                state: text_of(entry, "miller", "refused_lo")?,
+                mode: text_of(entry, "miller", "refused_mode")?,
+                damping: real(entry, "miller", "refused_damping")?,
+                real_hz: real(entry, "miller", "refused_pole_re_hz")?,
+                imaginary_hz: real(entry, "miller", "refused_pole_im_hz")?,
+            },
         };
+        if miller.removed != (miller.units == 0) {
+            return Err(format!(
+                "miller: cn_removed = {} does not agree with cn_units = {}",
+                miller.removed, miller.units
+            ));
+        }
+        miller.check.judge().map_err(|error| format!("miller: {error}"))?;
+        if miller.refused_units <= miller.units {
+            return Err(format!(
+                "miller: cn_units_refused = {} is no more than the {} units drawn",
+                miller.refused_units, miller.units
+            ));
+        }
 
         let mut stability = Vec::new();
         for entry in list("stability")? {
@@ -561,10 +673,7 @@ impl Record {
         let figure = |key: &str| real(entry, "bias", key);
         let bias = BiasRecord {
             kept: text_of(entry, "bias", "kept")?,
-            constant_started: entry
-                .get("constant_gm_started")
-                .and_then(|value| value.as_bool())
-                .ok_or("bias: constant_gm_started is not true or false")?,
+            constant_started: flag(entry, "bias", "constant_gm_started")?,
             replica_fingers: count(entry, "bias", "replica_fingers")?,
             main_source_fingers: count(entry, "bias", "main_source_fingers")?,
             auxiliary_source_fingers: count(entry, "bias", "auxiliary_source_fingers")?,
@@ -690,6 +799,32 @@ impl Record {
                 quad_drain: positive(entry, &place, "v_out")?,
                 main_gm2: positive(entry, &place, "gm2_m1")?,
                 main_im2: positive(entry, &place, "im2_m1_held")?,
+                simulated_gain_re: figure("k_simulated_re")?,
+                simulated_gain_im: figure("k_simulated_im")?,
+                held_gain_re: figure("k_held_re")?,
+                held_gain_im: figure("k_held_im")?,
+                loop_balanced: Admittance {
+                    conductance: positive(entry, &place, "g_a_s")?,
+                    capacitance: positive(entry, &place, "c_a_f")?,
+                },
+                loop_steered: Admittance {
+                    conductance: positive(entry, &place, "g_a_steered_s")?,
+                    capacitance: positive(entry, &place, "c_a_steered_f")?,
+                },
+                loop_node_c: Admittance {
+                    conductance: positive(entry, &place, "g_c_s")?,
+                    capacitance: positive(entry, &place, "c_c_f")?,
+                },
+                m4a_cgd: figure("cgd_m4a_f")?,
+                m3a_gm: positive(entry, &place, "gm_m3a_s")?,
+                loop_fit: Admittance {
+                    conductance: figure("g_a_fit_s")?,
+                    capacitance: figure("c_a_fit_f")?,
+                },
+                main_gm: positive(entry, &place, "gm_m1_s")?,
+                auxiliary_gm: positive(entry, &place, "gm_m1a_s")?,
+                held_capacitance: figure("c_c_held_f")?,
+                held_pole: figure("pole_c_held_hz")?,
                 name,
             });
         }
@@ -721,7 +856,7 @@ impl Record {
 }
 
 impl Miller {
-    fn figures(&self) -> [(&'static str, f64); 6] {
+    fn figures(&self) -> [(&'static str, f64); 8] {
         [
             ("cn_unit_f", self.unit),
             ("k_re", self.gain_re),
@@ -729,11 +864,34 @@ impl Miller {
             ("cp2_f", self.node_c_capacitance),
             ("cancelled_share", self.share),
             ("pz_difference", self.pole_check),
+            ("k_simulated_re", self.simulated_re),
+            ("k_simulated_im", self.simulated_im),
+        ]
+    }
+
+    fn check_figures(&self) -> [(&'static str, f64); 5] {
+        [
+            ("cc_check_k_re", self.check.gain.re),
+            ("cc_check_k_im", self.check.gain.im),
+            ("cc_seen_f", self.check.seen),
+            ("cc_expected_f", self.check.expected),
+            ("cc_without_cn_f", self.check.without_miller),
         ]
     }
 }
 
 impl Stability {
+    pub fn of(pole: &Pole) -> Stability {
+        Stability {
+            corner: pole.corner.clone(),
+            state: pole.state.name().to_string(),
+            mode: pole.mode.name().to_string(),
+            damping: pole.damping(),
+            real_hz: pole.pole.re / (2.0 * std::f64::consts::PI),
+            imaginary_hz: pole.pole.im.abs() / (2.0 * std::f64::consts::PI),
+        }
+    }
+
     fn figures(&self) -> [(&'static str, f64); 3] {
         [
             ("damping", self.damping),
@@ -807,7 +965,7 @@ fn count(table: &toml::Table, place: &str, key: &str) -> Result<u32, String> {
 }
 
 impl Corner {
-    fn figures(&self) -> [(&'static str, f64); 39] {
+    fn figures(&self) -> [(&'static str, f64); 57] {
         [
             ("i_sw", self.switch_current),
             ("idd", self.supply_current),
@@ -851,8 +1009,33 @@ impl Corner {
             ("v_out", self.quad_drain),
             ("gm2_m1", self.main_gm2),
             ("im2_m1_held", self.main_im2),
+            ("k_simulated_re", self.simulated_gain_re),
+            ("k_simulated_im", self.simulated_gain_im),
+            ("k_held_re", self.held_gain_re),
+            ("k_held_im", self.held_gain_im),
+            ("g_a_s", self.loop_balanced.conductance),
+            ("c_a_f", self.loop_balanced.capacitance),
+            ("g_a_steered_s", self.loop_steered.conductance),
+            ("c_a_steered_f", self.loop_steered.capacitance),
+            ("g_c_s", self.loop_node_c.conductance),
+            ("c_c_f", self.loop_node_c.capacitance),
+            ("cgd_m4a_f", self.m4a_cgd),
+            ("gm_m3a_s", self.m3a_gm),
+            ("g_a_fit_s", self.loop_fit.conductance),
+            ("c_a_fit_f", self.loop_fit.capacitance),
+            ("gm_m1_s", self.main_gm),
+            ("gm_m1a_s", self.auxiliary_gm),
+            ("c_c_held_f", self.held_capacitance),
+            ("pole_c_held_hz", self.held_pole),
         ]
     }
+}
+
+fn flag(table: &toml::Table, place: &str, key: &str) -> Result<bool, String> {
+    table
+        .get(key)
+        .and_then(|value| value.as_bool())
+        .ok_or_else(|| format!("{place}: {key} is not true or false"))
 }
 
 fn text_of(table: &toml::Table, place: &str, key: &str) -> Result<String, String> {

@@ -5,7 +5,7 @@ use super::kit::ResistorTemperature;
 use super::solve::{greatest, least};
 use super::{DeviceSize, Kind, RESISTOR_UNIT};
 use crate::characterise::{Corner, Specification};
-use crate::spice::{Simulator, Slots, Table, SEED};
+use crate::spice::{Simulator, Slots, Table};
 
 // DESIGN
 
@@ -243,10 +243,7 @@ fn sum(terms: impl Iterator<Item = String>) -> String {
 
 pub fn deck(reference: &Reference, corner: &Corner, library: &Path, resistor_factor: f64) -> String {
     let mut text = String::new();
-    writeln!(text, "Constant-gm reference at {}", corner.name).unwrap();
-    writeln!(text, ".lib \"{}\" {}", library.display(), corner.process).unwrap();
-    writeln!(text, ".option seed={SEED}").unwrap();
-    writeln!(text, ".temp {}", corner.temp).unwrap();
+    text.push_str(&corner.header("Constant-gm reference", library));
     writeln!(text, ".param mb0_voltage={MB0_VOLTAGE}").unwrap();
     writeln!(text).unwrap();
     text.push_str(&netlist(reference, resistor_factor));

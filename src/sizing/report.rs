@@ -339,12 +339,64 @@ pub fn sizing(record: &Record, path: &Path) -> String {
     // MILLER CAPACITOR
     section(&mut text, "C_N and the pole rule");
     let miller = &record.miller;
+    let check = &miller.check;
+    let refused = &miller.refused;
+    writeln!(
+        text,
+        "We take K = v(A) / v(C) from an AC run of the whole tile at 2.402 GHz at every corner,\n\
+         with both LO pins on AC ground so that the switches sit at the tile's own LO bias.\n\
+         The model's node A takes the admittance that gives it the simulated K, and the pole\n\
+         rule holds C_N with that loop at every corner and in both LO states. The rule also\n\
+         holds node C with A at K times v(C), where C_N adds C_N (1 - K) to C_P2. That pole\n\
+         leaves the left half plane once C_N (K - 1) outgrows C_P2. It holds K at its value for\n\
+         the drawn C_N, while in the whole loop K tends to 1 as C_N grows, so it is the cautious\n\
+         side of the rule.\n"
+    )
+    .unwrap();
+    if miller.removed {
+        writeln!(
+            text,
+            "This record removes C_N, so a copy of the tile with one unit runs beside it at every\n\
+             corner. Its K is the one that the fit at node A, the C_C check and node C's held pole use.\n"
+        )
+        .unwrap();
+    }
+    writeln!(
+        text,
+        "- At {}, node C shows {:.2} fF through M4a, M6a and C_N of {}. C_N (1 - K) gives\n  \
+         {:.2} fF with K = {:.3} {:+.3}j, and the rest of node C shows {:.2} fF.\n\
+         - The smallest count that the rule refuses is {} units. The pole that refuses it lies at {} ({} LO,\n  \
+         {}) at {:.1} {:+.1}j MHz with a damping ratio of {:.3}.\n",
+        point.corner,
+        check.seen * 1e15,
+        if check.units == 1 {
+            "one unit".to_string()
+        } else {
+            format!("{} units", check.units)
+        },
+        check.miller() * 1e15,
+        check.gain.re,
+        check.gain.im,
+        check.without_miller * 1e15,
+        miller.refused_units,
+        refused.corner,
+        refused.state,
+        refused.mode,
+        refused.real_hz / 1e6,
+        refused.imaginary_hz / 1e6,
+        refused.damping,
+    )
+    .unwrap();
     let rows = vec![
         vec!["C_N, cap_mim_m3_1 units".into(), miller.units.to_string()],
         vec!["C_N (pF)".into(), format!("{:.3}", miller.capacitance() * 1e12)],
         vec![
-            "K = v(A) / v(C) at 2.402 GHz".into(),
+            "K = v(A) / v(C) at 2.402 GHz, model".into(),
             format!("{:.3} {:+.3}j", miller.gain_re, miller.gain_im),
+        ],
+        vec![
+            "K at 2.402 GHz, AC run of the tile".into(),
+            format!("{:.3} {:+.3}j", miller.simulated_re, miller.simulated_im),
         ],
         vec!["C_P2 (fF)".into(), format!("{:.2}", miller.node_c_capacitance * 1e15)],
         vec![
@@ -374,7 +426,9 @@ pub fn sizing(record: &Record, path: &Path) -> String {
             vec![
                 corner.name.clone(),
                 format!("{:.3} {:+.3}j", corner.miller_gain_re, corner.miller_gain_im),
+                format!("{:.3} {:+.3}j", corner.simulated_gain_re, corner.simulated_gain_im),
                 format!("{:.2}", corner.node_c_capacitance * 1e15),
+                format!("{:.2}", corner.held_capacitance * 1e15),
                 format!("{:.0}", corner.miller_share * 100.0),
                 format!("{:.2}", corner.radio_transconductance * 1e3),
                 format!("{:.2}", corner.radio_gain_db),
@@ -386,11 +440,13 @@ pub fn sizing(record: &Record, path: &Path) -> String {
         .collect();
     table(
         &mut text,
-        "K, the cancelled share of C_P2, the transconductance that reaches the switches at 2.402 GHz with the gain it gives, and the least damping ratio in each LO state",
+        "K of the model and of the tile, C_P2 alone and with C_N at the tile's K, the cancelled share of C_P2, the transconductance that reaches the switches at 2.402 GHz with the gain it gives, and the least damping ratio in each LO state with the simulated K",
         &[
             "Corner",
-            "K",
+            "K, model",
+            "K, tile",
             "C_P2 (fF)",
+            "C_P2 + C_N (1 - K), tile (fF)",
             "Share (%)",
             "G_m at 2.4 GHz (mS)",
             "Gain at 2.4 GHz (dB)",
@@ -415,7 +471,7 @@ pub fn sizing(record: &Record, path: &Path) -> String {
         .collect();
     table(
         &mut text,
-        "The least damped pole of the four-node model in each corner, LO state and mode",
+        "The least damped pole of the four-node model fitted to the simulated K in each corner, LO state and mode",
         &["Corner", "LO", "Mode", "Damping ratio", "Pole (MHz)"],
         &rows,
     );

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use super::record::Record;
 use super::Kind;
 use crate::characterise::{Corner, Specification};
-use crate::spice::{Simulator, Slots, Table, SEED};
+use crate::spice::{Simulator, Slots, Table};
 
 /// LO amplitude per side, V peak, as the plan drives the switches.
 pub const LO_PEAK: f64 = 0.6;
@@ -376,10 +376,7 @@ pub fn deck(bias: &CornerBias, library: &Path) -> String {
     let switch = &bias.switch;
     let nfet = Kind::Nfet;
     let mut text = String::new();
-    writeln!(text, "Small-signal measurement of the sized devices at {}", corner.name).unwrap();
-    writeln!(text, ".lib \"{}\" {}", library.display(), corner.process).unwrap();
-    writeln!(text, ".option seed={SEED}").unwrap();
-    writeln!(text, ".temp {}", corner.temp).unwrap();
+    text.push_str(&corner.header("Small-signal measurement of the sized devices", library));
     writeln!(text, "vtop top 0 {vdd}").unwrap();
 
     writeln!(text, "\n* TWO-PORTS").unwrap();

@@ -9,6 +9,7 @@ use super::cancellation::{self, OutputLoad, Stage};
 use super::kit::ResistorTemperature;
 use super::limits::Limits;
 use super::load::{fewest_segments, longest_fitting, Segment, Shape, LOAD_SIGMA};
+use super::miller::{self as miller_gain, NodeCheck};
 use super::mismatch::{self, MonteCarlo, ResistorMismatch, ThresholdMismatch};
 use super::model::{check_poles, least_damped, poles, Half, LoState, Mode, Pole, FIRST_TONE};
 use super::network::{compare_poles, Complex};
@@ -18,7 +19,7 @@ use super::record::{
     Stability,
 };
 use super::reference::{self, ReferenceRun};
-use super::small_signal::{self, CornerBias, FingerBias, SmallSignal, SwitchBias};
+use super::small_signal::{self, Admittance, CornerBias, FingerBias, SmallSignal, SwitchBias};
 use super::{DeviceSize, Kind, SizingError, AUXILIARY_FINGER, MAIN_FINGER, MIRROR_FINGER};
 use crate::characterise::{Corner, Finger, Measured, Specification, Sweeps, FINGERS};
 use crate::layout::cells;
@@ -1082,6 +1083,7 @@ impl Sizer<'_> {
             ..core
         };
         let mut corners = Vec::new();
+        let mut halves = Vec::new();
         let mut guesses = Vec::new();
         let mut stages = Vec::new();
         let library = self
@@ -1108,6 +1110,7 @@ impl Sizer<'_> {
                 miller: miller.capacitance,
             };
             let half = refinement.half(side, core.mirror_fingers as f64);
+            let steered = Half::new(side, table, 1.0, LoState::Steered, miller.capacitance).loop_model();
             let gain = half.miller_gain(FIRST_TONE).map_err(sizing_error(name))?;
             let radio = half.transconductance(FIRST_TONE).map_err(sizing_error(name))?;
             let bare = Half { miller: 0.0, ..half }
@@ -1185,7 +1188,35 @@ impl Sizer<'_> {
                 quad_drain,
                 main_gm2: side.main.gm2,
                 main_im2: 0.0,
+                // The AC run of the tile needs the record, so K and the fit come after it.
+                simulated_gain_re: f64::NAN,
+                simulated_gain_im: f64::NAN,
+                held_gain_re: f64::NAN,
+                held_gain_im: f64::NAN,
+                loop_balanced: Admittance {
+                    conductance: half.loop_model().conductance_a,
+                    capacitance: half.loop_model().capacitance_a,
+                },
+                loop_steered: Admittance {
+                    conductance: steered.conductance_a,
+                    capacitance: steered.capacitance_a,
+                },
+                loop_node_c: Admittance {
+                    conductance: steered.conductance_c,
+                    capacitance: steered.capacitance_c,
+                },
+                m4a_cgd: steered.coupling,
+                m3a_gm: steered.transconductance,
+                loop_fit: Admittance {
+                    conductance: f64::NAN,
+                    capacitance: f64::NAN,
+                },
+                main_gm: side.main.gm,
+                auxiliary_gm: side.auxiliary.gm,
+                held_capacitance: f64::NAN,
+                held_pole: f64::NAN,
             });
+            halves.push(half);
             let diode = core.diode_fingers as f64;
             guesses.push((
                 self.offset_ratio(fits, &core, &refinement)? * diode,
@@ -1365,6 +1396,18 @@ impl Sizer<'_> {
                 node_c_capacitance: miller.node_c,
                 share: miller.share,
                 pole_check,
+                removed: miller.units == 0,
+                simulated_re: f64::NAN,
+                simulated_im: f64::NAN,
+                check: NodeCheck {
+                    units: 0,
+                    gain: Complex::real(f64::NAN),
+                    seen: f64::NAN,
+                    expected: f64::NAN,
+                    without_miller: f64::NAN,
+                },
+                refused_units: 0,
+                refused: stability_rows(&miller.poles)[0].clone(),
             },
             stability: stability_rows(&miller.poles),
             bias: network.record,
@@ -1377,6 +1420,83 @@ impl Sizer<'_> {
         let sizing = record.sizing()?;
         cells::mirror(&sizing)?;
         cells::quad(&sizing)?;
+        self.simulated_gain(record, &halves, slots)
+    }
+
+    /// K from the AC run of the tile at every corner, the pole rule held with it, the
+    /// C_C check at the design corner and the smallest count that the rule refuses.
+    fn simulated_gain(&self, mut record: Record, halves: &[Half], slots: &Slots) -> Result<Record, SizingError> {
+        let corners: Vec<Corner> = self.fits.iter().map(|fits| fits.corner.clone()).collect();
+        let library = self.bench.specification.library().map_err(SizingError)?;
+        let readings = miller_gain::simulate(
+            &record,
+            &corners,
+            &library,
+            &self.bench.simulator,
+            &self.bench.folder.join("miller_gain"),
+            slots,
+        );
+        let units = record.miller.units;
+        let unit = record.miller.unit;
+        for ((corner, half), readings) in record.corners.iter_mut().zip(halves).zip(readings) {
+            let failed = |error: String| SizingError(format!("K from the tile: {error}"));
+            let readings = readings.map_err(failed)?;
+            let gain = readings[0].gain;
+            let held = readings
+                .last()
+                .ok_or_else(|| failed(format!("{}: no reading", corner.name)))?;
+
+            // Without C_N, A hardly reaches C and a fit to the tile's K can put any admittance
+            // at A, so the loop is fitted with one unit to the copy that has it.
+            let loaded = Half {
+                miller: units.max(1) as f64 * unit,
+                ..*half
+            };
+            let (_, fit) = loaded
+                .fitted_loop(FIRST_TONE, held.gain)
+                .map_err(|error| failed(format!("{}: {error}", corner.name)))?;
+            corner.simulated_gain_re = gain.re;
+            corner.simulated_gain_im = gain.im;
+            corner.held_gain_re = held.gain.re;
+            corner.held_gain_im = held.gain.im;
+            corner.loop_fit = fit;
+            if corner.name == DESIGN_CORNER {
+                record.miller.simulated_re = gain.re;
+                record.miller.simulated_im = gain.im;
+                let check = NodeCheck::new(held, units.max(1), unit);
+                check.judge().map_err(failed)?;
+                record.miller.check = check;
+            }
+        }
+
+        // POLE RULE WITH THE SIMULATED K
+        let capacitance = record.miller.capacitance();
+        if let Some((error, _)) = miller_gain::check_rule(&record.corners, capacitance).map_err(SizingError)? {
+            return Err(SizingError(format!(
+                "{error}, with C_N of {units} units and the simulated K"
+            )));
+        }
+        let found = miller_gain::fitted_poles(&record.corners, capacitance).map_err(SizingError)?;
+        record.stability = stability_rows(&found);
+        for corner in &mut record.corners {
+            let name = corner.name.clone();
+            let damping = |state: LoState| {
+                let items: Vec<Pole> = found
+                    .iter()
+                    .filter(|pole| pole.corner == name && pole.state == state)
+                    .cloned()
+                    .collect();
+                least_damped(&items).map_or(f64::NAN, Pole::damping)
+            };
+            corner.balanced_damping = damping(LoState::Balanced);
+            corner.steered_damping = damping(LoState::Steered);
+            let (held, pole) = miller_gain::held_node_c(corner, capacitance);
+            corner.held_capacitance = held;
+            corner.held_pole = pole.re / (2.0 * PI);
+        }
+        let (refused_units, refused) = miller_gain::smallest_refused(&record.corners, unit).map_err(SizingError)?;
+        record.miller.refused_units = refused_units;
+        record.miller.refused = refused;
         Ok(record)
     }
 
@@ -1417,20 +1537,13 @@ impl Sizer<'_> {
 }
 
 /// The least damped pole of each corner, LO state and mode.
-fn stability_rows(poles: &[Pole]) -> Vec<Stability> {
+pub fn stability_rows(poles: &[Pole]) -> Vec<Stability> {
     let mut rows: Vec<Stability> = Vec::new();
     for pole in poles {
         let known = rows
             .iter_mut()
             .find(|row| row.corner == pole.corner && row.state == pole.state.name() && row.mode == pole.mode.name());
-        let row = Stability {
-            corner: pole.corner.clone(),
-            state: pole.state.name().to_string(),
-            mode: pole.mode.name().to_string(),
-            damping: pole.damping(),
-            real_hz: pole.pole.re / (2.0 * PI),
-            imaginary_hz: pole.pole.im.abs() / (2.0 * PI),
-        };
+        let row = Stability::of(pole);
         match known {
             Some(known) if row.damping < known.damping || row.damping.is_nan() => *known = row,
             Some(_) => {}

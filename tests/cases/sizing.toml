@@ -152,19 +152,35 @@ cl_unit_f = 2.060450e-13
 
 [miller]
 cn_units = 1
+cn_removed = false
 cn_unit_f = 2.060450e-13
 k_re = 1.107385e0
 k_im = 4.413701e-2
 cp2_f = 2.317739e-14
 cancelled_share = 9.546417e-1
 pz_difference = 1.660003e-15
+k_simulated_re = 1.108536e0
+k_simulated_im = 4.098090e-2
+cc_check_units = 1
+cc_check_k_re = 1.108536e0
+cc_check_k_im = 4.098090e-2
+cc_seen_f = -2.901093e-15
+cc_expected_f = -2.901093e-15
+cc_without_cn_f = 1.946217e-14
+cn_units_refused = 2
+refused_corner = "ff_cold"
+refused_lo = "balanced"
+refused_mode = "node C with K held"
+refused_damping = -1.000000e0
+refused_pole_re_hz = 4.139310e9
+refused_pole_im_hz = 0.000000e0
 
 [[stability]]
 corner = "tt"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.384302e8
+pole_re_hz = -1.391224e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -172,15 +188,15 @@ corner = "tt"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.911391e7
-pole_im_hz = 0.000000e0
+pole_re_hz = -9.867679e7
+pole_im_hz = 9.950630e-21
 
 [[stability]]
 corner = "tt"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.478782e8
+pole_re_hz = -1.493632e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -188,7 +204,7 @@ corner = "tt"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.381720e7
+pole_re_hz = -9.308872e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -196,7 +212,7 @@ corner = "ff_cold"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.604073e8
+pole_re_hz = -1.598204e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -204,7 +220,7 @@ corner = "ff_cold"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.109298e8
+pole_re_hz = -1.112795e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -212,7 +228,7 @@ corner = "ff_cold"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.710158e8
+pole_re_hz = -1.698858e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -220,7 +236,7 @@ corner = "ff_cold"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.054401e8
+pole_re_hz = -1.059787e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -228,7 +244,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.123244e8
+pole_re_hz = -1.107919e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -236,7 +252,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -8.325565e7
+pole_re_hz = -8.434136e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -244,7 +260,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.197516e8
+pole_re_hz = -1.164913e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -252,7 +268,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -7.871899e7
+pole_re_hz = -8.057256e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -260,7 +276,7 @@ corner = "sf"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.431979e8
+pole_re_hz = -1.432135e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -268,7 +284,7 @@ corner = "sf"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.025964e8
+pole_re_hz = -1.025883e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -276,7 +292,7 @@ corner = "sf"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.529614e8
+pole_re_hz = -1.529961e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -284,7 +300,7 @@ corner = "sf"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.708345e7
+pole_re_hz = -9.707042e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -292,7 +308,7 @@ corner = "fs"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.325518e8
+pole_re_hz = -1.338961e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -300,7 +316,7 @@ corner = "fs"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.527541e7
+pole_re_hz = -9.442970e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -308,7 +324,7 @@ corner = "fs"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.414643e8
+pole_re_hz = -1.443838e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -316,7 +332,7 @@ corner = "fs"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.025328e7
+pole_re_hz = -8.883311e7
 pole_im_hz = 0.000000e0
 
 [bias]
@@ -568,6 +584,24 @@ vgs_m1a = 6.798733e-1
 v_out = 1.092218e0
 gm2_m1 = 2.271603e-2
 im2_m1_held = 2.286447e-2
+k_simulated_re = 1.108536e0
+k_simulated_im = 4.098090e-2
+k_held_re = 1.108536e0
+k_held_im = 4.098090e-2
+g_a_s = 7.571486e-3
+c_a_f = 3.958221e-14
+g_a_steered_s = 5.577054e-3
+c_a_steered_f = 3.540305e-14
+g_c_s = 1.693921e-4
+c_c_f = 2.302973e-14
+cgd_m4a_f = 1.476632e-16
+gm_m3a_s = 1.410873e-3
+g_a_fit_s = -2.095525e-4
+c_a_fit_f = -4.867772e-15
+gm_m1_s = 8.175955e-3
+gm_m1a_s = 3.568055e-4
+c_c_held_f = 8.141316e-16
+pole_c_held_hz = -5.802730e10
 
 [[corner]]
 name = "ff_cold"
@@ -612,6 +646,24 @@ vgs_m1a = 6.774722e-1
 v_out = 1.272520e0
 gm2_m1 = 3.300934e-2
 im2_m1_held = 3.310618e-2
+k_simulated_re = 1.102575e0
+k_simulated_im = 4.839527e-2
+k_held_re = 1.102575e0
+k_held_im = 4.839527e-2
+g_a_s = 8.322290e-3
+c_a_f = 3.743485e-14
+g_a_steered_s = 6.371930e-3
+c_a_steered_f = 3.342140e-14
+g_c_s = 1.924828e-4
+c_c_f = 2.345156e-14
+cgd_m4a_f = -1.552349e-16
+gm_m3a_s = 1.710471e-3
+g_a_fit_s = 1.630254e-4
+c_a_fit_f = 9.304739e-15
+gm_m1_s = 9.581461e-3
+gm_m1a_s = 4.293497e-4
+c_c_held_f = 2.161294e-15
+pole_c_held_hz = -2.525634e10
 
 [[corner]]
 name = "ss_hot"
@@ -656,6 +708,24 @@ vgs_m1a = 6.610542e-1
 v_out = 1.023317e0
 gm2_m1 = 1.425866e-2
 im2_m1_held = 1.447395e-2
+k_simulated_re = 1.108867e0
+k_simulated_im = 5.382848e-2
+k_held_re = 1.108867e0
+k_held_im = 5.382848e-2
+g_a_s = 6.596118e-3
+c_a_f = 4.153801e-14
+g_a_steered_s = 4.718983e-3
+c_a_steered_f = 3.733574e-14
+g_c_s = 1.399892e-4
+c_c_f = 2.257380e-14
+cgd_m4a_f = 3.743176e-16
+gm_m3a_s = 1.101725e-3
+g_a_fit_s = 6.419090e-4
+c_a_fit_f = -2.653867e-15
+gm_m1_s = 6.737814e-3
+gm_m1a_s = 2.957679e-4
+c_c_held_f = 5.165620e-16
+pole_c_held_hz = -9.470454e10
 
 [[corner]]
 name = "sf"
@@ -700,6 +770,24 @@ vgs_m1a = 6.199407e-1
 v_out = 1.080103e0
 gm2_m1 = 2.300344e-2
 im2_m1_held = 2.315115e-2
+k_simulated_re = 1.106128e0
+k_simulated_im = 4.260997e-2
+k_held_re = 1.106128e0
+k_held_im = 4.260997e-2
+g_a_s = 7.663229e-3
+c_a_f = 3.696679e-14
+g_a_steered_s = 5.637101e-3
+c_a_steered_f = 3.276818e-14
+g_c_s = 1.751054e-4
+c_c_f = 2.266120e-14
+cgd_m4a_f = 1.649645e-16
+gm_m3a_s = 1.423801e-3
+g_a_fit_s = -1.616167e-6
+c_a_fit_f = 3.436987e-15
+gm_m1_s = 8.208177e-3
+gm_m1a_s = 3.549957e-4
+c_c_held_f = 9.589483e-16
+pole_c_held_hz = -5.105324e10
 
 [[corner]]
 name = "fs"
@@ -744,6 +832,24 @@ vgs_m1a = 7.403832e-1
 v_out = 1.102092e0
 gm2_m1 = 2.238457e-2
 im2_m1_held = 2.253408e-2
+k_simulated_re = 1.110874e0
+k_simulated_im = 3.995538e-2
+k_held_re = 1.110874e0
+k_held_im = 3.995538e-2
+g_a_s = 7.485804e-3
+c_a_f = 4.200990e-14
+g_a_steered_s = 5.518017e-3
+c_a_steered_f = 3.784617e-14
+g_c_s = 1.626957e-4
+c_c_f = 2.335733e-14
+cgd_m4a_f = 1.315466e-16
+gm_m3a_s = 1.379947e-3
+g_a_fit_s = -4.140329e-4
+c_a_fit_f = -1.337319e-14
+gm_m1_s = 8.137672e-3
+gm_m1a_s = 3.583583e-4
+c_c_held_f = 6.438769e-16
+pole_c_held_hz = -7.092745e10
 
 [[n_prediction]]
 corner = "tt"
@@ -770,6 +876,12 @@ form = "lo_on"
 m3a_fingers = 8.792029e0
 
 [[n_prediction]]
+corner = "tt"
+stage = "summed_drain"
+form = "whole"
+m3a_fingers = 3.154537e0
+
+[[n_prediction]]
 corner = "ff_cold"
 stage = "tile"
 form = "low_offset"
@@ -786,6 +898,18 @@ corner = "ff_cold"
 stage = "summed_drain"
 form = "lo_on"
 m3a_fingers = 8.238897e0
+
+[[n_prediction]]
+corner = "ff_cold"
+stage = "tile"
+form = "whole"
+m3a_fingers = 1.886676e1
+
+[[n_prediction]]
+corner = "ff_cold"
+stage = "summed_drain"
+form = "whole"
+m3a_fingers = 4.847946e0
 
 [[n_prediction]]
 corner = "ss_hot"
@@ -842,6 +966,12 @@ form = "lo_on"
 m3a_fingers = 9.327888e0
 
 [[n_prediction]]
+corner = "sf"
+stage = "summed_drain"
+form = "whole"
+m3a_fingers = 2.817645e0
+
+[[n_prediction]]
 corner = "fs"
 stage = "tile"
 form = "lo_on"
@@ -870,3 +1000,15 @@ corner = "fs"
 stage = "summed_drain"
 form = "lo_on"
 m3a_fingers = 8.335486e0
+
+[[n_prediction]]
+corner = "fs"
+stage = "tile"
+form = "whole"
+m3a_fingers = 5.949316e0
+
+[[n_prediction]]
+corner = "fs"
+stage = "summed_drain"
+form = "whole"
+m3a_fingers = 3.472828e0

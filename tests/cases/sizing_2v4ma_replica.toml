@@ -154,19 +154,35 @@ cl_unit_f = 2.060450e-13
 
 [miller]
 cn_units = 1
+cn_removed = false
 cn_unit_f = 2.060450e-13
 k_re = 1.107368e0
 k_im = 4.370221e-2
 cp2_f = 2.317744e-14
 cancelled_share = 9.544877e-1
 pz_difference = 2.322574e-15
+k_simulated_re = 1.108405e0
+k_simulated_im = 4.057940e-2
+cc_check_units = 1
+cc_check_k_re = 1.108405e0
+cc_check_k_im = 4.057940e-2
+cc_seen_f = -2.872963e-15
+cc_expected_f = -2.872963e-15
+cc_without_cn_f = 1.946325e-14
+cn_units_refused = 2
+refused_corner = "ss_hot"
+refused_lo = "balanced"
+refused_mode = "node C with K held"
+refused_damping = -1.000000e0
+refused_pole_re_hz = 3.524455e9
+refused_pole_im_hz = 0.000000e0
 
 [[stability]]
 corner = "tt"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.385392e8
+pole_re_hz = -1.392313e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -174,7 +190,7 @@ corner = "tt"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.906119e7
+pole_re_hz = -9.862555e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -182,7 +198,7 @@ corner = "tt"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.481402e8
+pole_re_hz = -1.496360e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -190,7 +206,7 @@ corner = "tt"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -9.370235e7
+pole_re_hz = -9.297370e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -198,7 +214,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.123951e8
+pole_re_hz = -1.106450e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -206,7 +222,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -8.322159e7
+pole_re_hz = -8.446417e7
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -214,7 +230,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.199429e8
+pole_re_hz = -1.162172e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -222,7 +238,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -7.862904e7
+pole_re_hz = -8.075229e7
 pole_im_hz = 0.000000e0
 
 [bias]
@@ -426,6 +442,24 @@ vgs_m1a = 6.798822e-1
 v_out = 9.676667e-1
 gm2_m1 = 2.271603e-2
 im2_m1_held = 2.286447e-2
+k_simulated_re = 1.108405e0
+k_simulated_im = 4.057940e-2
+k_held_re = 1.108405e0
+k_held_im = 4.057940e-2
+g_a_s = 7.542388e-3
+c_a_f = 3.967308e-14
+g_a_steered_s = 5.541599e-3
+c_a_steered_f = 3.544073e-14
+g_c_s = 1.694070e-4
+c_c_f = 2.302979e-14
+cgd_m4a_f = 1.476585e-16
+gm_m3a_s = 1.410950e-3
+g_a_fit_s = -2.072192e-4
+c_a_fit_f = -4.379693e-15
+gm_m1_s = 8.175955e-3
+gm_m1a_s = 3.568494e-4
+c_c_held_f = 8.412312e-16
+pole_c_held_hz = -5.592460e10
 
 [[corner]]
 name = "ss_hot"
@@ -470,6 +504,24 @@ vgs_m1a = 6.610650e-1
 v_out = 9.181968e-1
 gm2_m1 = 1.425866e-2
 im2_m1_held = 1.447395e-2
+k_simulated_re = 1.108513e0
+k_simulated_im = 5.500018e-2
+k_held_re = 1.108513e0
+k_held_im = 5.500018e-2
+g_a_s = 6.573878e-3
+c_a_f = 4.159880e-14
+g_a_steered_s = 4.689123e-3
+c_a_steered_f = 3.736394e-14
+g_c_s = 1.400021e-4
+c_c_f = 2.257390e-14
+cgd_m4a_f = 3.743118e-16
+gm_m3a_s = 1.101800e-3
+g_a_fit_s = 7.400133e-4
+c_a_fit_f = -1.192135e-15
+gm_m1_s = 6.737814e-3
+gm_m1a_s = 2.958051e-4
+c_c_held_f = 5.896673e-16
+pole_c_held_hz = -8.395024e10
 
 [[n_prediction]]
 corner = "tt"

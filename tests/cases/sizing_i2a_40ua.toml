@@ -154,19 +154,35 @@ cl_unit_f = 2.060450e-13
 
 [miller]
 cn_units = 1
+cn_removed = false
 cn_unit_f = 2.060450e-13
 k_re = 1.058392e0
 k_im = 1.431663e-1
 cp2_f = 1.845418e-14
 cancelled_share = 6.519610e-1
 pz_difference = 1.816441e-15
+k_simulated_re = 1.061614e0
+k_simulated_im = 1.356622e-1
+cc_check_units = 1
+cc_check_k_re = 1.061614e0
+cc_check_k_im = 1.356622e-1
+cc_seen_f = -2.002609e-15
+cc_expected_f = -2.002609e-15
+cc_without_cn_f = 1.069263e-14
+cn_units_refused = 2
+refused_corner = "ss_hot"
+refused_lo = "balanced"
+refused_mode = "node C with K held"
+refused_damping = -1.000000e0
+refused_pole_re_hz = 2.676876e10
+refused_pole_im_hz = 0.000000e0
 
 [[stability]]
 corner = "tt"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.969458e8
+pole_re_hz = -1.974889e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -174,7 +190,7 @@ corner = "tt"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.622613e8
+pole_re_hz = -1.616433e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -182,7 +198,7 @@ corner = "tt"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -2.023852e8
+pole_re_hz = -2.034267e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -190,7 +206,7 @@ corner = "tt"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.564367e8
+pole_re_hz = -1.554013e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -198,7 +214,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.655124e8
+pole_re_hz = -1.644483e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -206,7 +222,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.377395e8
+pole_re_hz = -1.390201e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -214,7 +230,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.701443e8
+pole_re_hz = -1.681196e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -222,7 +238,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.326073e8
+pole_re_hz = -1.347653e8
 pole_im_hz = 0.000000e0
 
 [bias]
@@ -426,6 +442,24 @@ vgs_m1a = 6.859061e-1
 v_out = 8.866544e-1
 gm2_m1 = 2.271603e-2
 im2_m1_held = 2.286447e-2
+k_simulated_re = 1.061614e0
+k_simulated_im = 1.356622e-1
+k_held_re = 1.061614e0
+k_held_im = 1.356622e-1
+g_a_s = 8.608095e-3
+c_a_f = 4.490443e-14
+g_a_steered_s = 6.448076e-3
+c_a_steered_f = 3.929679e-14
+g_c_s = 2.573412e-4
+c_c_f = 1.838862e-14
+cgd_m4a_f = 6.555547e-17
+gm_m3a_s = 9.210797e-4
+g_a_fit_s = -2.891861e-4
+c_a_fit_f = -3.385739e-15
+gm_m1_s = 8.175955e-3
+gm_m1a_s = 7.202750e-4
+c_c_held_f = 5.758940e-15
+pole_c_held_hz = -1.877065e10
 
 [[corner]]
 name = "ss_hot"
@@ -470,6 +504,24 @@ vgs_m1a = 6.684387e-1
 v_out = 8.750640e-1
 gm2_m1 = 1.425866e-2
 im2_m1_held = 1.447395e-2
+k_simulated_re = 1.062301e0
+k_simulated_im = 1.517345e-1
+k_held_re = 1.062301e0
+k_held_im = 1.517345e-1
+g_a_s = 7.458381e-3
+c_a_f = 4.685615e-14
+g_a_steered_s = 5.471604e-3
+c_a_steered_f = 4.127908e-14
+g_c_s = 2.176324e-4
+c_c_f = 1.859214e-14
+cgd_m4a_f = 1.768339e-16
+gm_m3a_s = 7.572562e-4
+g_a_fit_s = 7.051067e-4
+c_a_fit_f = 1.373468e-17
+gm_m1_s = 6.737814e-3
+gm_m1a_s = 6.002712e-4
+c_c_held_f = 5.932141e-15
+pole_c_held_hz = -1.849816e10
 
 [[n_prediction]]
 corner = "tt"

@@ -154,19 +154,35 @@ cl_unit_f = 2.060450e-13
 
 [miller]
 cn_units = 1
+cn_removed = false
 cn_unit_f = 2.060450e-13
 k_re = 1.088181e0
 k_im = 7.205948e-2
 cp2_f = 2.043674e-14
 cancelled_share = 8.890536e-1
 pz_difference = 2.142474e-15
+k_simulated_re = 1.087940e0
+k_simulated_im = 6.838986e-2
+cc_check_units = 1
+cc_check_k_re = 1.087940e0
+cc_check_k_im = 6.838986e-2
+cc_seen_f = -3.003189e-15
+cc_expected_f = -3.003189e-15
+cc_without_cn_f = 1.511650e-14
+cn_units_refused = 2
+refused_corner = "ss_hot"
+refused_lo = "balanced"
+refused_mode = "node C with K held"
+refused_damping = -1.000000e0
+refused_pole_re_hz = 7.042078e9
+refused_pole_im_hz = 0.000000e0
 
 [[stability]]
 corner = "tt"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.684840e8
+pole_re_hz = -1.690637e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -174,7 +190,7 @@ corner = "tt"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.261371e8
+pole_re_hz = -1.256973e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -182,7 +198,7 @@ corner = "tt"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.777638e8
+pole_re_hz = -1.789905e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -190,7 +206,7 @@ corner = "tt"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.197493e8
+pole_re_hz = -1.190049e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -198,7 +214,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.392790e8
+pole_re_hz = -1.374400e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -206,7 +222,7 @@ corner = "ss_hot"
 lo = "balanced"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.065207e8
+pole_re_hz = -1.080581e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -214,7 +230,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "differential"
 damping = 1.000000e0
-pole_re_hz = -1.469484e8
+pole_re_hz = -1.431136e8
 pole_im_hz = 0.000000e0
 
 [[stability]]
@@ -222,7 +238,7 @@ corner = "ss_hot"
 lo = "steered"
 mode = "common"
 damping = 1.000000e0
-pole_re_hz = -1.009390e8
+pole_re_hz = -1.035799e8
 pole_im_hz = 0.000000e0
 
 [bias]
@@ -426,6 +442,24 @@ vgs_m1a = 6.836064e-1
 v_out = 9.549423e-1
 gm2_m1 = 2.271603e-2
 im2_m1_held = 2.286447e-2
+k_simulated_re = 1.087940e0
+k_simulated_im = 6.838986e-2
+k_held_re = 1.087940e0
+k_held_im = 6.838986e-2
+g_a_s = 7.553908e-3
+c_a_f = 3.911443e-14
+g_a_steered_s = 5.533265e-3
+c_a_steered_f = 3.487388e-14
+g_c_s = 2.100379e-4
+c_c_f = 2.033361e-14
+cgd_m4a_f = 1.031299e-16
+gm_m3a_s = 1.212360e-3
+g_a_fit_s = -1.752115e-4
+c_a_fit_f = 1.748056e-15
+gm_m1_s = 8.175955e-3
+gm_m1a_s = 5.092314e-4
+c_c_held_f = 2.317046e-15
+pole_c_held_hz = -2.903528e10
 
 [[corner]]
 name = "ss_hot"
@@ -470,6 +504,24 @@ vgs_m1a = 6.656265e-1
 v_out = 9.175156e-1
 gm2_m1 = 1.425866e-2
 im2_m1_held = 1.447395e-2
+k_simulated_re = 1.088065e0
+k_simulated_im = 8.430501e-2
+k_held_re = 1.088065e0
+k_held_im = 8.430501e-2
+g_a_s = 6.550652e-3
+c_a_f = 4.097837e-14
+g_a_steered_s = 4.672826e-3
+c_a_steered_f = 3.674432e-14
+g_c_s = 1.756556e-4
+c_c_f = 2.019943e-14
+cgd_m4a_f = 2.713087e-16
+gm_m3a_s = 9.740516e-4
+g_a_fit_s = 7.594589e-4
+c_a_fit_f = 5.672316e-15
+gm_m1_s = 6.737814e-3
+gm_m1a_s = 4.231952e-4
+c_c_held_f = 2.325419e-15
+pole_c_held_hz = -2.996480e10
 
 [[n_prediction]]
 corner = "tt"
