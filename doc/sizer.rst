@@ -58,6 +58,9 @@ The sizer works at tt, the design corner, and then checks every corner.
     bias study compares the two schemes.
 13. The figures are predicted at every corner from the fits at that corner, at
     its own supply and temperature, and the constraints below are applied.
+14. An AC run of the whole tile drawn from the record gives K at every corner,
+    and C_N must stay inside the pole rule with that K (C_N and the pole rule,
+    below).
 
 Every device is read from the sweeps at its own Vds: M1 at V_A, M1a at V_C,
 the diode at its own Vgs and M3a at VDD minus V_A. A device is in saturation
@@ -278,10 +281,32 @@ holds no prediction for that form.
 
 ``--cn`` gives a count. It must keep every pole in the left half plane with a
 damping ratio of 0.3 or more, in either mode and either LO state at every
-corner. K = v(A) / v(C) comes from the differential model at 2.402 GHz, and the
-Miller capacitance at node C is C_N (1 - K). The record gives K and the share
-of C_P2 that C_N cancels, 95% at tt. A later issue replaces the model's K with
-K from an AC run (release1:miller_k).
+corner. The model's K = v(A) / v(C) comes from the differential model at
+2.402 GHz, and the Miller capacitance at node C is C_N (1 - K). The record gives
+the model's K, the share of C_P2 that C_N cancels (95% at tt) and the K of an AC
+run of the tile.
+
+We run the netlister's whole tile at every corner with RF driven differentially
+at 2.402 GHz and both LO pins on AC ground, so that the switches sit at the
+tile's own LO bias. Every element on node C but M1a sits behind a 0 V sense
+source. The pole rule then uses the simulated K in two ways.
+
+- The model's node A takes the admittance that gives the model the simulated K,
+  and the four-node poles of both modes and both LO states come from that loop.
+- Node C is held with A at K times v(C), so that C_N adds C_N (1 - K) to C_P2.
+  Its pole leaves the left half plane once C_N (K - 1) outgrows C_P2.
+
+The second is the cautious side of the rule, since it keeps K at its value for
+the drawn C_N, while in the whole loop K tends to 1 as C_N grows. In make's
+record the fitted four-node loop alone refuses no count up to 64 units
+(``four_node_loop_alone_refuses_no_count`` in tests/miller.rs), and the held
+node C refuses 2 units at every corner. With one unit it keeps between 0.52 fF
+(ss_hot) and 2.16 fF (ff_cold) of its 23 fF, so the unit sits just inside the
+rule. At tt the capacitance seen at C through the sensed elements equals
+C_N (1 - K) plus the rest of node C, which holds the unit's value, the count
+and the sign of 1 - K. Where C_N is removed, a copy with one unit runs beside
+the tile at every corner and gives the K of the fit, of that check and of the
+held node C.
 
 The 4 MHz terms
 ---------------
@@ -731,9 +756,9 @@ cause is met.
 Not covered
 -----------
 
-- K from an AC run of the transconductor, and the stability bench on the
-  extracted tile, which stay on the pending list (release1:miller_k and
-  release1:benches).
+- The stability bench on the extracted tile, which stays on the pending list
+  (release1:benches). The pole rule's refused count has not been run on a
+  bench with the LO on.
 - Node A's rise over the LO cycle. The steered state holds node A at V_A, so
   M1 and M3a keep their balanced g_ds.
 - The asymmetry of the gate-drain transcapacitances, which the model keeps in

@@ -1,7 +1,7 @@
 use std::f64::consts::PI;
 
 use mirror_sizer::sizing::miller::{
-    check_rule, fitted_poles, held_node_c, smallest_refused, NodeCheck, CHECK_TOLERANCE,
+    check_rule, fitted_poles, held_node_c, smallest_refused, NodeCheck, CHECK_TOLERANCE, MOST_UNITS,
 };
 use mirror_sizer::sizing::model::{check_poles, least_damped, FIRST_TONE, LEAST_DAMPING};
 use mirror_sizer::sizing::network::Complex;
@@ -125,6 +125,17 @@ fn pole_rule_just_past_and_just_inside_the_refused_count() {
             tightest.abs() <= 1e-3 * record.corners[0].node_c_capacitance,
             "{tightest}"
         );
+    }
+}
+
+/// The fitted four-node loop alone refuses no count that the search tries, so node C
+/// held at K sets the refused count.
+#[test]
+fn four_node_loop_alone_refuses_no_count() {
+    let record = made_record(SIZING);
+    for units in 1..=MOST_UNITS {
+        let found = fitted_poles(&record.corners, units as f64 * record.miller.unit).unwrap();
+        assert!(check_poles(&found).is_ok(), "{units} units: {:?}", least_damped(&found));
     }
 }
 
