@@ -132,9 +132,10 @@ belongs to the conventional reference study.
 Benches
 -------
 
-The decks live in benches/ and share three include files. drive.inc holds the
+The decks live in benches/ and share five include files. drive.inc holds the
 supply, IREF, the LO and the tile, tones.inc reads tones from the record, and
-twotone.inc works out the two-tone figures. signoff pastes the includes into
+twotone.inc works out the two-tone figures. kick.inc and record.inc belong to
+the stability bench. signoff pastes the includes into
 each run's deck and adds the kit's models, the corner's temperature and
 supply, and the seed.
 
@@ -156,6 +157,9 @@ supply, and the seed.
    * - tone_first, tone_second
      - 2.402 GHz alone, and 2.406 GHz alone, at -30 dBm
      - bin4_uv, the 4 MHz output, and tone_mv, the tone's own output
+   * - stability, stability_fine
+     - LO alone, RF at its DC, a current kick into node C
+     - the largest unexpected tone of each node, worst_dbv and threshold_ratio
 
 In every bench the LO is a 2.4 GHz sine of 600 mV peak on each of LOP and
 LON in opposite phase, reaching the switch gates through the tile's own
@@ -294,6 +298,124 @@ bin also holds each tone's own second-order products. tone_first and
 tone_second run each tone alone once at tt, and the rows first_tone_bin4_tt
 and second_tone_bin4_tt carry their 4 MHz readings into the results beside
 the two-tone IM2. The IIP2 row keeps the specification's tones.
+
+Stability bench
+---------------
+
+C_N closes a positive-feedback loop through both mirrors, so the sizer holds
+its poles to a rule on a small-signal model. The stability bench checks the
+tile itself. It drives the tile with the LO and the supply of drive.inc,
+holds RFP and RFN at 0 V, and puts a short current pulse into node C, the
+inner net ``xdut.c``. It then records nodes A, B, C and D and both outputs
+over the usual 500 ns window, with the two-tone bench's step and tolerances,
+and writes them to stability.txt. The bench's post script, ``diode-mirror-sizer
+stability``, reads that record and prints the figures that signoff judges.
+
+The kick is 100 uA for 26 ps with 13 ps edges, about 3.9 fC, and lifts node C
+by about 25 mV at tt. It falls at 350 ns, the middle of the window, where the
+Hann window of the check weighs most. The sizing record puts the loop's
+poles 83 to 171 MHz out on the negative real axis, and in our runs its
+response fell to the record's noise within about 50 ns. A lightly damped or
+growing loop would ring on for the rest of the window.
+
+The check takes each node's 19,200 samples and reads two spectra.
+
+- Every 2 MHz bin, by the benches' single-bin DFT, computed for all bins at
+  once by a mixed-radix transform that gives the same sums. DC and the LO
+  harmonics are dropped, and nothing else, because a tone that repeats in the
+  window leaks into no other bin. A tone at f_LO / 5 = 480 MHz lies on this
+  grid, so it is read here.
+- Every half bin under a Hann window, which catches a tone between bins. A
+  tone a quarter of a bin from the nearest half bin reads about 4% low. This
+  scan leaves out 40 bins either side of DC and of each LO harmonic, since a
+  1 V tone leaks about 10 uV into the scan that far away.
+
+The largest tone over both spectra is the node's figure. The check prints
+``tone_NODE_uv`` and ``tone_NODE_mhz`` for each node, ``worst_dbv`` for the
+largest of all, and ``threshold_ratio``, that tone over the threshold. A
+missing column, a line that is not a row of numbers, a record of other than
+19,201 points or off its time grid, and a missing record each stop the check
+with an error, so the run prints no figure and signoff fails it.
+
+.. list-table:: Stability figures in signoff/mixer.toml
+   :header-rows: 1
+
+   * - Row or goal
+     - Figure
+     - Corners
+     - Bound
+   * - stability_a to stability_outn
+     - stability.tone_NODE_uv
+     - all five
+     - none, stretch rows
+   * - stability_ratio
+     - stability.threshold_ratio
+     - all five
+     - stretch row
+   * - goal stability_threshold_ratio
+     - the worst stability_ratio on the schematic
+     - all five
+     - at most 1
+   * - stability_tt, stability_fine_tt
+     - worst_dbv of each bench
+     - tt
+     - none, stretch rows
+   * - goal convergence_stability_db
+     - their difference
+     - tt
+     - at most 0.5 dB
+
+stability_fine is the convergence run, at half the step with reltol 1e-6,
+vntol 1e-9, chgtol 1e-18 and trtol 1e7, as twotone_fine.
+
+Threshold
+~~~~~~~~~
+
+The threshold is 1.5 mV at every node, THRESHOLD in src/stability.rs. We set
+it from two runs of ``diode-mirror-sizer stability-bench``, which runs the
+same deck at the five corners outside signoff and gives the same figures as
+signoff's runs.
+
+- On the tile as sized, the largest unexpected tone was 190.6 uV, at node C
+  and 83 MHz at ss_hot, the kick's own response. The other corners read
+  149 to 181 uV there. The sidebands at 2 f_LO +/- 2 MHz on nodes A, B and D
+  read about 136 uV at tt, and 40 to 45 uV in the convergence run, so most of
+  them come from the step. The outputs read 53 to 108 uV at 2 and 4 MHz, where the bias is
+  still settling.
+- On the planted fault (below), the largest tone was 11.2 mV at ss_hot and
+  up to 14.7 mV at fs, at 2 MHz on every corner.
+
+1.5 mV lies 7.9 times over the first and 7.5 times under the second.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/miller_units.patch makes the netlister write forty times the
+C_N units of the record, 40 a side in place of 1, and the fault entry
+miller_units in signoff/mixer.toml builds it with ``make redraw``. signoff's
+goals can't catch a fault, so the entry runs ``diode-mirror-sizer
+stability-bench``, which fails with each node over the threshold.
+
+The faulted loop does not ring. It settles slowly from the start of the
+window, and the check reads that drift at 2 MHz. In probe runs at tt with 8,
+20, 60 and 150 units a side, the Hann scan read under 40 uV at every node
+and the grid scan's largest tones lay at 2 and 4 MHz, so we found no count
+at which the loop rings with the LO switching. We have not held 40 units to
+the sizer's pole rule.
+
+Tests
+~~~~~
+
+The unit tests in src/stability.rs run on synthetic records with no ngspice.
+
+- A tone 2% over the threshold at 480 MHz, on the grid, fails, and one 2%
+  under passes. The same holds at 481.3 MHz, between bins.
+- DC with LO harmonics of 600 mV, 150 mV, 50 mV and 20 mV passes.
+- Of two tones, the larger is the one printed, in both orders.
+- A missing node, a garbled line, a short line, a NaN, a short record, an
+  empty one and one off its time grid each fail.
+- The transform equals the single-bin sum on six bins, and the bench's own
+  deck at ss_hot carries the corner's library, temperature and supply.
 
 Second calculations
 -------------------

@@ -6,6 +6,7 @@ pub mod nsweep;
 pub mod results;
 pub mod sizing;
 pub mod spice;
+pub mod stability;
 pub mod taylor;
 /// Scratch folders and a stand-in ngspice for the unit and integration tests
 pub mod testing;

@@ -17,6 +17,7 @@ use mirror_sizer::sizing::report;
 use mirror_sizer::sizing::solve::{self, Bench, Overrides, Sizer};
 use mirror_sizer::sizing::Kind;
 use mirror_sizer::spice::{Simulator, Slots};
+use mirror_sizer::stability;
 
 const USAGE: &str = "usage:
   diode-mirror-sizer gds|netlist mirror_array|switching_quad [--sizing FILE] OUTPUT
@@ -36,7 +37,9 @@ const USAGE: &str = "usage:
   diode-mirror-sizer n-sweep [--sizing FILE] [--limits FILE] [--folder DIR] [--corners C,...] [--stages S,...]
                              [--forms F,...] [-j N] [--misses FILE] [--results FILE]
   diode-mirror-sizer n-sweep-sign (the options of n-sweep)
-  diode-mirror-sizer n-sweep-report [--results FILE] OUTPUT";
+  diode-mirror-sizer n-sweep-report [--results FILE] OUTPUT
+  diode-mirror-sizer stability RECORD
+  diode-mirror-sizer stability-bench [--limits FILE] [--netlist FILE] [--folder DIR] [-j N]";
 
 const LIMITS: &str = "signoff/mixer.limits.toml";
 const SWEEPS: &str = "build/characterisation";
@@ -49,6 +52,8 @@ const BENCH_RUN: &str = "build/comparisons";
 const TABLE: &str = "build/signoff/mixer/spec/table.md";
 const N_SWEEP_RUN: &str = "build/n_sweep";
 const N_SWEEP_RESULTS: &str = "build/n_sweep/results.toml";
+const STABILITY_BENCH: &str = "benches/stability.sp";
+const STABILITY_RUN: &str = "build/stability";
 
 /// `--name value` pairs and the bare words left over.
 struct Options {
@@ -594,6 +599,59 @@ fn n_sweep_report(arguments: &[String]) -> Result<(), String> {
     write(output, &document.text)
 }
 
+/// Prints the stability bench's figures for signoff, which judges them. A record that can't
+/// be read prints none and fails the run.
+fn stability_check(arguments: &[String]) -> Result<(), String> {
+    let [record] = arguments else {
+        return Err(USAGE.into());
+    };
+    let text = std::fs::read_to_string(record).map_err(|error| format!("reading {record}: {error}"))?;
+    let reading = stability::check(&text).map_err(|error| format!("{record}: {error}"))?;
+    for line in reading.lines() {
+        println!("{line}");
+    }
+    for failure in reading.failures() {
+        println!("stability: {failure}");
+    }
+    Ok(())
+}
+
+/// The stability bench at every corner outside signoff, for the planted fault's own check.
+fn stability_bench(arguments: &[String]) -> Result<(), String> {
+    let options = Options::parse(arguments, &["--limits", "--netlist", "--folder", "-j"])?;
+    if !options.words.is_empty() {
+        return Err(USAGE.into());
+    }
+    let specification = Specification::read(&options.path("--limits", LIMITS))?;
+    let netlist = std::fs::canonicalize(options.path("--netlist", MIXER_NETLIST))
+        .map_err(|error| format!("reading the mixer netlist: {error}"))?;
+    let bench =
+        std::fs::canonicalize(STABILITY_BENCH).map_err(|error| format!("reading {STABILITY_BENCH}: {error}"))?;
+    let readings = stability::run_corners(
+        &bench,
+        &specification,
+        &netlist,
+        &Simulator::default(),
+        &options.path("--folder", STABILITY_RUN),
+        options.jobs()?,
+    )?;
+    let mut failures = Vec::new();
+    for (corner, reading) in &readings {
+        println!("{corner}: {}", reading.lines().join(", "));
+        failures.extend(
+            reading
+                .failures()
+                .into_iter()
+                .map(|failure| format!("{corner}: {failure}")),
+        );
+    }
+    if !failures.is_empty() {
+        return Err(format!("stability bench: {}", failures.join("; ")));
+    }
+    println!("stability bench: pass");
+    Ok(())
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments {
         [command, rest @ ..] if command == "characterise" => characterise(rest),
@@ -609,6 +667,8 @@ fn run(arguments: &[String]) -> Result<(), String> {
         [command, rest @ ..] if command == "n-sweep" => n_sweep(rest, false),
         [command, rest @ ..] if command == "n-sweep-sign" => n_sweep(rest, true),
         [command, rest @ ..] if command == "n-sweep-report" => n_sweep_report(rest),
+        [command, rest @ ..] if command == "stability" => stability_check(rest),
+        [command, rest @ ..] if command == "stability-bench" => stability_bench(rest),
         [kind, rest @ ..] if kind == "gds" || kind == "netlist" => view(kind, rest),
         _ => Err(USAGE.into()),
     }
