@@ -372,20 +372,32 @@ Threshold
 ~~~~~~~~~
 
 The threshold is 1.5 mV at every node, THRESHOLD in src/stability.rs. We set
-it from two runs of ``diode-mirror-sizer stability-bench``, which runs the
-same deck at the five corners outside signoff and gives the same figures as
-signoff's runs.
+it from runs of ``diode-mirror-sizer stability-bench``, which runs the same
+deck at the five corners outside signoff, on the tile as sized and on the
+planted fault's netlist. ``signoff run signoff/mixer.toml --only
+spec,goals,faults`` on 5eafeb0 read the same figures, the sized tile's in its
+stretch rows and the fault's in its faults check.
 
 - On the tile as sized, the largest unexpected tone was 190.6 uV, at node C
   and 83 MHz at ss_hot, the kick's own response. The other corners read
   149 to 181 uV there. The sidebands at 2 f_LO +/- 2 MHz on nodes A, B and D
   read about 136 uV at tt, and 40 to 45 uV in the convergence run, so most of
-  them come from the step. The outputs read 53 to 108 uV at 2 and 4 MHz, where the bias is
-  still settling.
+  them come from the step. The outputs read 53 to 108 uV at 2 and 4 MHz.
+  At tt the tones at node C and the outputs halved when we halved the kick,
+  and those beside 2 f_LO did not move.
 - On the planted fault (below), the largest tone was 11.2 mV at ss_hot and
   up to 14.7 mV at fs, at 2 MHz on every corner.
 
 1.5 mV lies 7.9 times over the first and 7.5 times under the second.
+
+Run time
+~~~~~~~~
+
+Copies of that signoff run's folders, run on one core of this machine, took
+13.5 s for the bench at tt and 21.6 s for the convergence run, and the check
+took 0.2 s. A two-tone run takes about 14 s. In that run the spec check took
+1,028 s on two cores and the faults check 139 s, where the miller_units entry
+runs the bench at five corners on the clean copy and on the faulted one.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -394,13 +406,14 @@ tests/faults/miller_units.patch makes the netlister write forty times the
 C_N units of the record, 40 a side in place of 1, and the fault entry
 miller_units in signoff/mixer.toml builds it with ``make redraw``. signoff's
 goals can't catch a fault, so the entry runs ``diode-mirror-sizer
-stability-bench``, which fails with each node over the threshold.
+stability-bench``, which fails when any node reaches the threshold. On the
+fault every node does, at every corner.
 
-The faulted loop does not ring. It settles slowly from the start of the
-window, and the check reads that drift at 2 MHz. In probe runs at tt with 8,
-20, 60 and 150 units a side, the Hann scan read under 40 uV at every node
-and the grid scan's largest tones lay at 2 and 4 MHz, so we found no count
-at which the loop rings with the LO switching. We have not held 40 units to
+The faulted loop does not ring. Its record drifts over the window, and the
+check reads that drift at 2 MHz. In probe runs at tt with 8, 20, 60 and 150
+units a side, the Hann scan read under 40 uV at every node and the grid
+scan's largest tones lay at 2 and 4 MHz or beside 2 f_LO, so we found no
+count at which the loop rings with the LO switching. We have not held 40 units to
 the sizer's pole rule.
 
 Tests
