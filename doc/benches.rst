@@ -395,9 +395,11 @@ Run time
 
 Copies of that signoff run's folders, run on one core of this machine, took
 13.5 s for the bench at tt and 21.6 s for the convergence run, and the check
-took 0.2 s. A two-tone run takes about 14 s. In that run the spec check took
-1,028 s on two cores and the faults check 139 s, where the miller_units entry
-runs the bench at five corners on the clean copy and on the faulted one.
+took 0.2 s. A two-tone run takes about 14 s, so the six runs add about 90 s
+of one core to the spec check. In the same signoff command on e27545a, on
+two cores, the spec check took 759 s and the faults check 145 s, where the
+miller_units entry runs the bench at five corners on the clean copy and on
+the faulted one.
 
 Planted fault
 ~~~~~~~~~~~~~
