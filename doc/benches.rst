@@ -314,7 +314,7 @@ stability``, reads that record and prints the figures that signoff judges.
 The kick is 100 uA for 26 ps with 13 ps edges, about 3.9 fC, and lifts node C
 by about 25 mV at tt. It falls at 350 ns, the middle of the window, where the
 Hann window of the check weighs most. The sizing record puts the loop's
-poles 83 to 171 MHz out on the negative real axis, and in our runs its
+poles 81 to 170 MHz out on the negative real axis, and in our runs its
 response fell to the record's noise within about 50 ns. A lightly damped or
 growing loop would ring on for the rest of the window.
 

@@ -93,9 +93,31 @@ Findings
        either side of a damping ratio of 0.3 in
        ``model_just_past_the_damping_rule``. Every ``size`` run checks both
        modes and both LO states at every corner, and checks the model's
-       poles against ngspice .pz of the same network within 1%. Not built
-       yet: the stability bench (LO on, no RF, kick at node C) on the
-       extracted tile; see case 1 below.
+       poles against ngspice .pz of the same network within 1%.
+
+       K comes from an AC run of the whole tile at 2.402 GHz at every
+       corner, with the LO pins at AC ground, and the rule also holds node A
+       at that K, so node C carries C_P2 + C_N (1 - K). The sized C_N of one
+       unit keeps node C positive at every corner, by 0.52 fF at ss_hot and
+       2.16 fF at ff_cold, and two units put a real pole in the right half
+       plane at every corner, fastest at ff_cold, +4.14 GHz
+       (``pole_rule_just_past_and_just_inside_the_refused_count`` in
+       tests/miller.rs). The four-node model alone refuses no count up to 64
+       units, because node A's switch conductance outweighs the mirror's
+       g_m (``four_node_loop_alone_refuses_no_count``).
+
+       The stability bench (LO on, RF at its DC, a kick into node C) runs at
+       every corner on the schematic through signoff. On the sized tile
+       every node stays under the check's threshold, and the planted fault
+       of forty units a side fails it at every corner (Mixer netlist and
+       benches, Stability bench). The two agree on the sized C_N and on the
+       planted one, but not on where instability starts. In probe runs at tt
+       with the LO switching and 8, 20, 60 and 150 units a side, the bench
+       saw no ringing, and the planted fault fails the bench by drifting
+       over the window, not by ringing. The held node C of the rule is
+       therefore a cautious bound, and the bench has not yet been seen to
+       catch a loop that rings. The bench on the extracted tile comes with
+       the layout.
    * - 6
      - If the N sweep may pick Eq. (7) or Eq. (9) after the fact, the proof
        cannot fail.
@@ -394,7 +416,13 @@ Second review
        2.4 GHz, on or off the 2 MHz grid, read at nodes A to D and at OUTP and
        OUTN, from a record that has off-grid bins (for example a longer window
        or a denser DFT).
-     - not built yet, listed in signoff/pending under release1:benches
+     - Built. benches/stability.sp kicks node C at 350 ns, mid-window, and
+       ``diode-mirror-sizer stability`` reads every 2 MHz bin and a Hann
+       scan at half-bin steps at the six nodes. Its unit tests fail a tone
+       2% over the threshold at 480 MHz and at 481.3 MHz and pass one 2%
+       under. The kick's own response lies inside the window, so the
+       threshold stands above it (Mixer netlist and benches, Stability
+       bench).
    * - 2
      - The rows reach -40 C only with fast devices at 1.98 V and 125 C only
        with slow devices at 1.62 V, and never move the resistors on their own.

@@ -13,6 +13,7 @@ use common::{made, made_record, BARE_SIZING, SIZING};
 /// The smallest count of C_N units that the pole rule refuses with the simulated K, in
 /// make's record with C_N and in the bare one.
 const REFUSED_UNITS: u32 = 2;
+const PLANTED_FACTOR: u32 = 40;
 
 fn corner<'a>(record: &'a Record, name: &str) -> &'a Corner {
     record.corners.iter().find(|corner| corner.name == name).unwrap()
@@ -126,6 +127,23 @@ fn pole_rule_just_past_and_just_inside_the_refused_count() {
             "{tightest}"
         );
     }
+}
+
+/// tests/faults/miller_units.patch has the netlister write forty times the sized count,
+/// and the stability bench fails that copy, so the rule must refuse it too.
+#[test]
+fn planted_fault_count_refused() {
+    let record = made_record(SIZING);
+    let planted = record.miller.units * PLANTED_FACTOR;
+    let patch = std::fs::read_to_string(common::root().join("tests/faults/miller_units.patch")).unwrap();
+    assert!(
+        patch.contains(&format!("record.miller.units * {PLANTED_FACTOR}")),
+        "the patch no longer plants {PLANTED_FACTOR} times the count"
+    );
+    assert!(
+        refused(&record.corners, planted as f64 * record.miller.unit),
+        "{planted} units"
+    );
 }
 
 /// The fitted four-node loop alone refuses no count that the search tries, so node C

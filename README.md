@@ -13,9 +13,9 @@ doc/cells.rst describes them and doc/design_review.rst keeps the review of the p
 
 The sizer starts from the Taylor coefficients of real devices. `diode-mirror-sizer characterise` sweeps the sizer's finger library of nfet_01v8 and pfet_01v8 at each corner of the specification, and `diode-mirror-sizer taylor` prints g_m, g'_m and g''_m at a bias from the stored sweeps. doc/characterisation.rst gives the method, the checks and the results.
 
-`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, checks any given C_N against the pole rule of the C_N loop, refines N with the 4 MHz terms of the cancellation, predicts the cancelling M3a count of every form of the N sweep from the transconductor's second-order terms in ngspice, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
+`diode-mirror-sizer size` turns the fits into the operating point, N, the finger counts, R_L and C_L. It then measures the sized devices' capacitances in ngspice, takes K = v(A) / v(C) from an AC run of the tile at every corner, checks any given C_N against the pole rule of the C_N loop with that K, refines N with the 4 MHz terms of the cancellation, predicts the cancelling M3a count of every form of the N sweep from the transconductor's second-order terms in ngspice, sizes the bias network from IREF with its replica sized for mismatch, compares the mirrored IREF with a constant-gm reference, and gives the noise-factor penalty of N. It refuses a point that breaks a hard constraint, and writes the sizing record build/sizing/mixer.toml with the predicted figures at every corner. Both cells and their LVS netlists are drawn from that record. doc/sizer.rst gives the method and the generated doc/sizing.rst the record.
 
-`diode-mirror-sizer netlist mixer` writes the whole tile from the same record, with the ports VDD, VSS, RFP, RFN, LOP, LON, IREF, OUTP and OUTN, and `netlist conventional` the tile without its auxiliary path. signoff runs the benches in benches/ on the tile's schematic at every corner: conv for the gain, bandwidth and supply current, twotone for IIP2 and IIP3, and a convergence run and two single-tone runs at tt. `diode-mirror-sizer compare-benches` checks the conversion bench at tt against a second calculation. doc/benches.rst gives the benches and their checks, and the generated doc/schematic_results.rst the figures.
+`diode-mirror-sizer netlist mixer` writes the whole tile from the same record, with the ports VDD, VSS, RFP, RFN, LOP, LON, IREF, OUTP and OUTN, and `netlist conventional` the tile without its auxiliary path. signoff runs the benches in benches/ on the tile's schematic at every corner: conv for the gain, bandwidth and supply current, twotone for IIP2 and IIP3, stability for the C_N loop with the LO on and a kick at node C, and a convergence run of each distortion bench and two single-tone runs at tt. `diode-mirror-sizer stability` reads the stability bench's record and prints the largest tone at each node other than DC and the LO harmonics, and `diode-mirror-sizer stability-bench` runs that bench at every corner outside signoff for the planted C_N fault. `diode-mirror-sizer compare-benches` checks the conversion bench at tt against a second calculation. doc/benches.rst gives the benches and their checks, and the generated doc/schematic_results.rst the figures.
 
 `diode-mirror-sizer n-sweep` steps M3a one finger at a time, reads the whole tile's common-mode IM2 current into the quad in ngspice, and holds the swept optimum within one finger of the prediction. `diode-mirror-sizer n-sweep-sign` runs only the two counts either side of the prediction and fails unless the reading changes sign between them. doc/n_sweep_study.rst gives the study and its findings, and the generated doc/n_sweep.rst the figures.
 
