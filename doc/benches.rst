@@ -415,8 +415,9 @@ The faulted loop does not ring. Its record drifts over the window, and the
 check reads that drift at 2 MHz. In probe runs at tt with 8, 20, 60 and 150
 units a side, the Hann scan read under 40 uV at every node and the grid
 scan's largest tones lay at 2 and 4 MHz or beside 2 f_LO, so we found no
-count at which the loop rings with the LO switching. We have not held 40 units to
-the sizer's pole rule.
+count at which the loop rings with the LO switching. The sizer's pole rule
+refuses the forty units, as it refuses two
+(``planted_fault_count_refused`` in tests/miller.rs).
 
 Tests
 ~~~~~

@@ -758,8 +758,8 @@ Not covered
 
 - The stability bench on the extracted tile, which comes with the layout.
   The bench runs on the schematic, but the rule's refused count of two units
-  has not been run on it. Its probe runs at 8 units and more saw no ringing
-  (Mixer netlist and benches, Stability bench).
+  has not been run on it. Its probe runs at tt with 8 to 150 units a side saw
+  no ringing (Mixer netlist and benches, Stability bench).
 - Node A's rise over the LO cycle. The steered state holds node A at V_A, so
   M1 and M3a keep their balanced g_ds.
 - The asymmetry of the gate-drain transcapacitances, which the model keeps in
