@@ -280,10 +280,7 @@ pub fn deck(bench: &Path, corner: &Corner, library: &Path, netlist: &Path) -> Re
     let folder = bench.parent().unwrap_or(Path::new("."));
     let mut lines = text.lines();
     let title = lines.next().ok_or(format!("{} is empty", bench.display()))?;
-    let mut deck = String::new();
-    writeln!(deck, "{title} at {}", corner.name).unwrap();
-    writeln!(deck, ".lib \"{}\" {}", library.display(), corner.process).unwrap();
-    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    let mut deck = corner.header(title, library);
     writeln!(deck, ".param vdd={}", corner.vdd).unwrap();
     writeln!(deck, ".include \"{}\"", netlist.display()).unwrap();
     for line in lines {
@@ -418,6 +415,35 @@ mod tests {
             let printed: f64 = line.split(" = ").nth(1).unwrap().parse().unwrap();
             assert!((printed * 1e6 - expected).abs() <= 0.5 * GRID, "{line}");
         }
+    }
+
+    /// The worst node sets worst_dbv and threshold_ratio, whichever node comes first, and a
+    /// node exactly at the threshold fails.
+    #[test]
+    fn worst_node_in_both_orders() {
+        let tone = |amplitude: f64, frequency: f64| Tone { amplitude, frequency };
+        for (a, d) in [(0.4e-3, 1.2e-3), (1.2e-3, 0.4e-3)] {
+            let found = Reading {
+                tones: vec![("a".into(), tone(a, 83e6)), ("d".into(), tone(d, 4802e6))],
+            };
+            let worst = found.worst();
+            assert_eq!(worst.amplitude, a.max(d));
+            assert_eq!(worst.frequency, if a > d { 83e6 } else { 4802e6 });
+            assert!((found.ratio() - 0.8).abs() < 1e-12, "{found:?}");
+            assert!(found.failures().is_empty());
+            assert!(found
+                .lines()
+                .contains(&format!("worst_dbv = {:.6e}", 20.0 * 1.2e-3f64.log10())));
+        }
+        let at = Reading {
+            tones: vec![("a".into(), tone(0.4e-3, 83e6)), ("d".into(), tone(THRESHOLD, 480e6))],
+        };
+        let failures = at.failures();
+        assert_eq!(failures.len(), 1, "{failures:?}");
+        assert!(
+            failures[0].starts_with("node d shows 1.500 mV at 480.0 MHz"),
+            "{failures:?}"
+        );
     }
 
     #[test]
