@@ -97,8 +97,9 @@ Findings
 
        K comes from an AC run of the whole tile at 2.402 GHz at every
        corner, with the LO pins at AC ground, and the rule also holds node A
-       at that K, so node C carries C_P2 + C_N (1 - K). The sized C_N of one
-       unit keeps node C positive at every corner, by 0.52 fF at ss_hot and
+       at that K, so node C carries C_P2 + C_N (1 - K). In make's record at
+       110d7c8 the sized C_N of one unit keeps node C positive at every
+       corner, by 0.52 fF at ss_hot and
        2.16 fF at ff_cold, and two units put a real pole in the right half
        plane at every corner, fastest at ff_cold, +4.14 GHz
        (``pole_rule_just_past_and_just_inside_the_refused_count`` in
