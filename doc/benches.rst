@@ -666,5 +666,5 @@ rose from 2.07 dBm to 4.50 dBm and at sf from 2.82 dBm to 6.19 dBm.
   M1's current (Second calculations).
 - At tt each tone alone puts 0.30 uV and 0.32 uV into the 4 MHz bin, against
   0.23 uV with both tones. The nominal IIP2 at tt is therefore set by each
-  tone's own products, and only a mismatched tile brings the IM2 of the pair
-  above them.
+  tone's own products, and on the schematic only a mismatched tile brings the
+  IM2 of the pair above them.

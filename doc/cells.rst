@@ -195,3 +195,6 @@ Known limits
 - A row that ends in a drain gives that drain's net the dummy's outer
   diffusion as well. In the mirror array that adds junction capacitance to
   C and D, where C_N will connect, and to A and B.
+- The switching quad's LO nets couple unequally into A, B and the outputs.
+  In the tile the LO then mixes with itself, and the drawn quad leaves the
+  tile under the IIP2 row even without mismatch.

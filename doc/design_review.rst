@@ -439,7 +439,9 @@ Second review
        resistors at their low and high values at each crossing. The sizer
        sizes for the crossings. Any start-up bench also runs at slow, -40 C,
        1.62 V.
-     - not built yet, listed in signoff/pending under release2:crossings
+     - Not built yet, listed in signoff/pending under release2:crossings.
+       Runs with R_L's body at its card value already fail the gain and IIP3
+       rows at crossings the benches' corners leave out.
    * - 3
      - Only the IIP2 rows use mismatch samples, and mc200 runs only the
        two-tone bench, which prints neither gain nor supply current. A direct
